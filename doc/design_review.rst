@@ -1,0 +1,114 @@
+Design review
+=============
+
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - A DC sweep of dlclkp_1's NAND stage with the latch free lets M0 (a_642_307#) fall, and the table reads the pull-up current where the pull-down is right.
+     - Every gate input of the stage under test is forced, storage nodes included. A sweep fails when a held node leaves its rail by more than 10%.
+     - not built yet: ``baseline:req``, ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
+   * - R2
+     - medium
+     - A middle stage for dlxbn_1 D to Q_N has edge delays 90 ps apart, so one fixed delay is 45 ps off.
+     - The latch path is a chain of single-input stages with no middle. Where a middle remains it has a delay and lag for each edge.
+     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+   * - R3
+     - medium
+     - A DC sweep through dfxtp_4's slave latch flips between the rails at neighbouring points and starts metastable.
+     - The flip-flop middle comes from transients only, with every storage node set by ``.ic``.
+     - not built yet: ``csm:sky130_fd_sc_hd__dfxtp_4/CLK-Q``
+   * - R4
+     - medium
+     - A pin capacitance fitted only to ideal-source ramps is unobservable, and 1.1 fF of error behind 300 um of li1 moves the far-end crossing by 5%.
+     - The receiver's Cin and Cm are fitted to the current of the input source.
+     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+   * - R5
+     - medium
+     - OpenSTA with GATE_N tied low ends paths at the latch D pin, and later arcs see no slew. ``report_dcalc`` prints nothing for wires.
+     - GATE_N is a clock port, wires are read with ``report_edges``, and stage 0's slew comes from the CSM.
+     - not built yet: ``sta:opensta``
+   * - L1
+     - high
+     - A 5-stage ring started only by an ``.ic`` on stage 0 deadlocks, because a clock gate with CLK high stores M0 = 0.
+     - Every storage node of every stage is set by ``.ic`` from ``cells.toml``. The Liberty characteriser already sets M0 this way in every arc deck.
+     - not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``, ``supply:sweep``
+   * - L2
+     - medium
+     - Forcing dfxtp_4's a_27_47# from the top rail flips the slave while CLK is low.
+     - As R3.
+     - not built yet: ``csm:sky130_fd_sc_hd__dfxtp_4/CLK-Q``
+   * - L3
+     - medium
+     - With the CSM solved only on the full ladder, swapping the pi capacitors changes no bounded figure.
+     - The CSM against the pi reduction is a bounded figure on the resistive cases, and the fault names it.
+     - not built yet: ``wire:pi``, ``fault:pi_swap``
+   * - L4
+     - low
+     - A waveform with no crossing gives a NaN error, and a NaN compared with a bound passes.
+     - ``measure.py`` raises on a missing crossing and never returns NaN or zero. The centre check of the Liberty refinement raises on a value that is not finite.
+     - ``tests/test_measure.py::test_flat_waveform_raises``, ``test_rise_only_waveform_has_no_fall``, ``test_delay_without_later_output_crossing_raises``. The transposed-table fault is not built yet: ``fault:transpose_table``
+   * - L5
+     - low
+     - An XSPICE ``table2D`` file is read through a model parameter, so a deck keeps its hash after its table changes.
+     - The hash covers every file a deck reads, table files included, followed through nested includes.
+     - ``tests/test_runner.py::test_editing_a_table_file_changes_the_key``, ``test_editing_an_included_file_changes_the_key``, ``test_editing_a_nested_include_changes_the_key``
+   * - B1
+     - high
+     - NLDM and an ODE-based capacitance fit on 2 cores took about 111 minutes against a 60-minute CI.
+     - Many points share one model load. The capacitance fit is linear least squares (not built yet).
+     - the CI time of every landing, given in its closing note
+   * - B2
+     - medium
+     - A stage solve with a general interpolator at tight tolerances took about 1 s.
+     - Own bilinear lookup with an exact Jacobian, rtol 1e-4 and atol 1e-5 V.
+     - not built yet: ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
+   * - B3
+     - medium
+     - An ideal middle driving dlxbn_1's output stage gives a slew error past the bound before any fit error.
+     - The stage that drives the driver's gate is always a channel-connected component.
+     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+   * - B4
+     - low
+     - The ring prediction cannot reach a 20-fold speed-up, and laps of opposite edges never agree within 0.1 ps.
+     - The speed ratio is reported, not gated. Convergence compares laps n and n+2.
+     - not built yet: ``ring:predictor``
+   * - B5
+     - low
+     - ngspice 45 skips every ``.meas`` under ``-b`` with a raw file and still exits 0.
+     - Decks carry no ``.meas``. The runner refuses a deck that has one.
+     - ``tests/test_runner.py::test_measure_line_is_refused``
+   * - S1
+     - high
+     - The locked specification has no ``[[spec]]`` row and only the tt corner, so ``signoff`` could pass with a CSM, ring period or ss library far off.
+     - The bench and spec rows land in ``signoff/zarc.toml`` with their parts. Until then no SIGNOFF PASS covers those figures, and the list says so.
+     - not built yet: ``spec:bench-rows``, ``corner:ss``, ``corner:ff``
+   * - S2
+     - high
+     - dlclkp_1 with GATE falling 111 to 115 ps before CLK rises gives a GCLK runt of up to 0.86 V that returns low, so a final-value criterion accepts too short a setup.
+     - Constraint bisection passes an offset only where GCLK stays within 10% of its old rail for the whole run. For dlxbn_1, setup bounds the rise in D-to-output delay.
+     - ``tests/test_review_cases.py::test_gate_runt`` shows the runt. The check is not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1/tt``
+   * - S3
+     - medium
+     - The plan allowed a missed accuracy bound to be doubled for a class of arcs.
+     - No bound is widened. An arc or cell that misses is left out of the library and listed with its error. ``signoff/zarc.toml`` sets no ``wider``.
+     - ``signoff/zarc.toml``; ``cli.py`` writes only cells whose tables pass
+   * - S4
+     - medium
+     - The CI budget leaves out the ss and ff builds, which push it past 60 minutes.
+     - The ss and ff corners are not built until their budget is set. Their bisections start from the tt result in a narrow bracket.
+     - not built yet: ``corner:ss``, ``corner:ff``
+   * - S5
+     - medium
+     - A ring of four dlclkp_1 and one dlxbn_1 with arc D to Q has no net inversion, yet counting dlxbn_1 stages accepts it.
+     - D to Q is non-inverting. The predictor counts inversions from each stage's arc and refuses an even count.
+     - ``tests/test_review_cases.py::test_dlxbn_d_to_q_sense`` shows Q follows D. The check is not built yet: ``ring:predictor``

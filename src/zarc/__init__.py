@@ -1,0 +1,1 @@
+"""zarc: cell and wire characterisation for sky130_fd_sc_hd."""

@@ -1,0 +1,236 @@
+"""Cell descriptions and their logic."""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CELLS_FILE = Path(__file__).parent / "cells.toml"
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    timing_type: str
+    side_states: tuple[dict, ...]
+    held: dict
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}_to_{self.pin}"
+
+    def output_edge(self, input_edge: str) -> str:
+        """Output edge that an input edge gives on this arc."""
+        if self.timing_sense == "positive_unate":
+            return input_edge
+        if self.timing_sense == "negative_unate":
+            return "fall" if input_edge == "rise" else "rise"
+        raise CellError(f"arc {self.name}: timing_sense {self.timing_sense} has no single output edge")
+
+
+@dataclass(frozen=True)
+class Statetable:
+    inputs: tuple[str, ...]
+    states: tuple[str, ...]
+    rows: tuple[tuple[tuple[str, ...], tuple[str, ...], tuple[str, ...]], ...]
+
+    def liberty_table(self) -> str:
+        return ", ".join(" ".join(inputs) + " : " + " ".join(current) + " : " + " ".join(following) for inputs, current, following in self.rows)
+
+    def next_state(self, inputs: dict[str, int], current: dict[str, int]) -> dict[str, int] | None:
+        """The state that the first matching row gives, or None where no row matches."""
+        for row_inputs, row_current, row_next in self.rows:
+            if all(_matches(symbol, inputs[name]) for symbol, name in zip(row_inputs, self.inputs)) and all(
+                _matches(symbol, current[name]) for symbol, name in zip(row_current, self.states)
+            ):
+                following = {}
+                for symbol, name in zip(row_next, self.states):
+                    if symbol == "N":
+                        following[name] = current[name]
+                    elif symbol in ("L", "H"):
+                        following[name] = 1 if symbol == "H" else 0
+                    else:
+                        raise CellError(f"statetable next state '{symbol}' is not L, H or N")
+                return following
+        return None
+
+
+def _matches(symbol: str, value: int) -> bool:
+    if symbol == "-":
+        return True
+    if symbol in ("L", "H"):
+        return value == (1 if symbol == "H" else 0)
+    raise CellError(f"statetable symbol '{symbol}' is not L, H or -")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    footprint: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    clock_pins: tuple[str, ...]
+    functions: dict
+    storage: dict
+    statetable: Statetable | None
+    capacitance_states: dict
+    arcs: tuple[Arc, ...]
+    clock_gating: dict = field(default_factory=dict)
+
+    def evaluate(self, pin: str, values: dict[str, int]) -> int:
+        return evaluate(self.functions[pin], values)
+
+    def states(self) -> list[dict[str, int]]:
+        """Every stable state: input vectors with each stored value the cell can hold there."""
+        found = []
+        for vector in itertools.product((0, 1), repeat=len(self.inputs)):
+            inputs = dict(zip(self.inputs, vector))
+            names = self.statetable.states if self.statetable else ()
+            for stored in itertools.product((0, 1), repeat=len(names)):
+                current = dict(zip(names, stored))
+                if self.statetable:
+                    following = self.statetable.next_state(inputs, current)
+                    if following is None or following != current:
+                        continue
+                state = {**inputs, **current}
+                for output in self.outputs:
+                    state[output] = self.evaluate(output, state)
+                found.append(state)
+        return found
+
+
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[()!&|^*+']|[01])")
+
+
+def evaluate(expression: str, values: dict[str, int]) -> int:
+    """Value of a Liberty-style boolean expression (! ' & * | + ^, and 0 and 1)."""
+    tokens = []
+    position = 0
+    text = expression.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise CellError(f"cannot read '{expression}' at '{text[position:]}'")
+        tokens.append(match.group(1))
+        position = match.end()
+
+    # Liberty binds XOR tighter than AND: A ^ B & C is (A ^ B) & C
+    def parse_or(index):
+        value, index = parse_and(index)
+        while index < len(tokens) and tokens[index] in ("|", "+"):
+            right, index = parse_and(index + 1)
+            value = value | right
+        return value, index
+
+    def parse_and(index):
+        value, index = parse_xor(index)
+        while index < len(tokens) and tokens[index] in ("&", "*"):
+            right, index = parse_xor(index + 1)
+            value = value & right
+        return value, index
+
+    def parse_xor(index):
+        value, index = parse_not(index)
+        while index < len(tokens) and tokens[index] == "^":
+            right, index = parse_not(index + 1)
+            value = value ^ right
+        return value, index
+
+    def parse_not(index):
+        if index >= len(tokens):
+            raise CellError(f"'{expression}' ends early")
+        if tokens[index] == "!":
+            value, index = parse_not(index + 1)
+            return 1 - value, index
+        value, index = parse_atom(index)
+        while index < len(tokens) and tokens[index] == "'":
+            value, index = 1 - value, index + 1
+        return value, index
+
+    def parse_atom(index):
+        token = tokens[index]
+        if token == "(":
+            value, index = parse_or(index + 1)
+            if index >= len(tokens) or tokens[index] != ")":
+                raise CellError(f"'{expression}' lacks a closing parenthesis")
+            return value, index + 1
+        if token in ("0", "1"):
+            return int(token), index + 1
+        if token not in values:
+            raise CellError(f"'{expression}' names {token}, which has no value")
+        return values[token], index + 1
+
+    value, index = parse_or(0)
+    if index != len(tokens):
+        raise CellError(f"'{expression}' has extra text from '{tokens[index]}'")
+    return value
+
+
+def liberty_function(expression: str) -> str:
+    """A function in Liberty's own operators."""
+    return "(" + expression.replace("&", "*").replace("|", "+").replace(" ", "") + ")"
+
+
+def _read_statetable(name: str, data: dict | None) -> Statetable | None:
+    if data is None:
+        return None
+    rows = []
+    for row in data["rows"]:
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(data["inputs"]) or len(parts[1]) != len(data["states"]) or len(parts[2]) != len(data["states"]):
+            raise CellError(f"{name}: statetable row '{row}' does not fit its inputs and states")
+        rows.append(tuple(tuple(part) for part in parts))
+    return Statetable(tuple(data["inputs"]), tuple(data["states"]), tuple(rows))
+
+
+def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
+    """Read cells.toml; a missing key or an inconsistent entry is an error."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise CellError(f"{path}: {failure}") from None
+
+    cells = {}
+    for name, entry in data.items():
+        try:
+            arcs = tuple(
+                Arc(arc["related_pin"], arc["pin"], arc["timing_sense"], arc["timing_type"], tuple(arc["side_states"]), dict(arc.get("held", {})))
+                for arc in entry["arc"]
+            )
+            clock_gating = {key: entry[key] for key in entry if key.startswith("clock_gat")}
+            cell = Cell(
+                name=name,
+                footprint=entry["footprint"],
+                inputs=tuple(entry["inputs"]),
+                outputs=tuple(entry["outputs"]),
+                clock_pins=tuple(entry.get("clock_pins", ())),
+                functions=dict(entry["functions"]),
+                storage=dict(entry.get("storage", {})),
+                statetable=_read_statetable(name, entry.get("statetable")),
+                capacitance_states=dict(entry["capacitance_states"]),
+                arcs=arcs,
+                clock_gating=clock_gating,
+            )
+        except KeyError as missing:
+            raise CellError(f"{path}: cell {name} lacks {missing}") from None
+
+        # check pins and storage agree
+        for arc in cell.arcs:
+            if arc.related_pin not in cell.inputs or arc.pin not in cell.outputs:
+                raise CellError(f"{path}: {name} arc {arc.name} names a pin the cell lacks")
+            for held in arc.held:
+                if held not in cell.storage:
+                    raise CellError(f"{path}: {name} arc {arc.name} holds {held}, which is no storage node")
+        for pin in cell.inputs:
+            if pin not in cell.capacitance_states:
+                raise CellError(f"{path}: {name} gives no capacitance state for {pin}")
+        cells[name] = cell
+    return cells

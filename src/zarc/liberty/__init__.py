@@ -1,0 +1,1 @@
+"""NLDM Liberty characterisation."""

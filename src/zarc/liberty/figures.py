@@ -1,0 +1,73 @@
+"""Table figures from simulated waveforms."""
+
+import numpy as np
+
+from zarc.cells import Arc, Cell
+from zarc.liberty.stimulus import Schedule
+from zarc.measure import MeasureError, charge, delay, slew
+from zarc.raw import Plot
+from zarc.thresholds import Thresholds
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SETTLED_SHARE = 0.1
+
+
+def _settled(time, voltage, at: float, high: bool, vdd: float, what: str) -> None:
+    """The output must have reached its rail within 10% at the window's end."""
+    value = float(np.interp(at, time, voltage))
+    target = vdd if high else 0.0
+    if abs(value - target) > SETTLED_SHARE * vdd:
+        raise MeasureError(f"{what}: output at {value:.3f} V at {at * 1e9:.3f} ns has not settled to {target:g} V")
+
+
+def arc_figures(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, vdd: float, what: str) -> dict[str, float]:
+    """cell_rise, cell_fall, rise_transition and fall_transition of one point, in ns."""
+    time = plot.trace("time")
+    vin = plot.trace(f"v({arc.related_pin.lower()})")
+    vout = plot.trace(f"v({arc.pin.lower()})")
+    figures = {}
+    windows = (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop))
+    for input_edge, start, end in windows:
+        output_edge = arc.output_edge(input_edge)
+        start_s, end_s = start * 1e-9, min(end * 1e-9, float(time[-1]))
+        _settled(time, vout, end_s, output_edge == "rise", vdd, f"{what}, input {input_edge}")
+        figures[f"cell_{output_edge}"] = 1e9 * delay(time, vin, vout, input_edge, output_edge, thresholds, vdd, after=start_s, before=end_s)
+        figures[f"{output_edge}_transition"] = 1e9 * slew(time, vout, output_edge, thresholds, vdd, after=start_s, before=end_s)
+    for name, value in figures.items():
+        if not value > 0:
+            raise MeasureError(f"{what}: {name} = {value} ns is not positive")
+    return figures
+
+
+def pin_capacitances(plot: Plot, cell: Cell, times: Schedule, vdd: float) -> dict[str, tuple[float, float]]:
+    """Rise and fall capacitance of each input pin in pF, as charge over swing."""
+    time = plot.trace("time")
+    found = {}
+    for pin in cell.inputs:
+        # the source's current is positive into its plus node, so the pin draws its negative
+        current = -plot.trace(f"i(vcap{pin.lower()})")
+        rise = charge(time, current, times.rise_start * 1e-9, times.fall_start * 1e-9)
+        fall = -charge(time, current, times.fall_start * 1e-9, float(time[-1]))
+        if not (rise > 0 and fall > 0):
+            raise MeasureError(f"{cell.name} pin {pin}: charge {rise:.3g} C on the rise and {fall:.3g} C on the fall, both must be positive")
+        found[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
+    return found
+
+
+def leakage_powers(plot: Plot, cell: Cell, states: list[dict[str, int]], vdd: float) -> list[float]:
+    """Leakage power of each state in nW; every stored node and output must sit at its rail."""
+    powers = []
+    for number, state in enumerate(states):
+        for name, node in cell.storage.items():
+            value = float(plot.trace(f"v(xs{number}.{node})")[0])
+            if abs(value - (vdd if state[name] else 0.0)) > SETTLED_SHARE * vdd:
+                raise MeasureError(f"{cell.name} state {state}: stored node {name} sits at {value:.3f} V")
+        for output in cell.outputs:
+            value = float(plot.trace(f"v(s{number}_{output.lower()})")[0])
+            if abs(value - (vdd if state[output] else 0.0)) > SETTLED_SHARE * vdd:
+                raise MeasureError(f"{cell.name} state {state}: output {output} sits at {value:.3f} V")
+        current = -float(plot.trace(f"i(vvpwr{number})")[0])
+        if not current > 0:
+            raise MeasureError(f"{cell.name} state {state}: supply current {current:.3g} A is not positive")
+        powers.append(current * vdd * 1e9)
+    return powers

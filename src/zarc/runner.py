@@ -1,0 +1,294 @@
+"""ngspice runner and result cache."""
+
+import concurrent.futures
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from zarc.raw import Plot, RawError, read_raw
+
+DECKS = Path(__file__).parent / "decks"
+RAW_NAME = "out.raw"
+LOG_NAME = "ngspice.log"
+
+# a run that has not ended after this many seconds is stopped as hung; the limits
+# that shape a run are counts (itl1, itl2, itl4 and points per deck), not this
+WATCHDOG_BASE_SECONDS = 300
+WATCHDOG_SECONDS_PER_POINT = 60
+
+REQUIRED_LINES = (
+    (re.compile(r"^\s*\.options?\b.*\bseed\s*=\s*1\b", re.IGNORECASE | re.MULTILINE), ".option seed=1"),
+    (re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE), "set num_threads=1"),
+    (re.compile(r"^\s*\.options?\b.*\bitl1\s*=", re.IGNORECASE | re.MULTILINE), ".option itl1"),
+    (re.compile(r"^\s*\.options?\b.*\bitl4\s*=", re.IGNORECASE | re.MULTILINE), ".option itl4"),
+)
+MEASURE_LINE = re.compile(r"^\s*\.meas(ure)?\b", re.IGNORECASE | re.MULTILINE)
+# a .lib line with one word opens a section; with two it reads a file
+READ_LINE = re.compile(r'^[ \t]*\.(?:include|inc)[ \t]+"?([^"\s]+)"?|^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+', re.IGNORECASE | re.MULTILINE)
+TABLE_FILE = re.compile(r'\bfile\s*=\s*"([^"]+)"', re.IGNORECASE)
+ERROR_LINE = re.compile(r"^.*\b(error|fatal|aborted|timestep too small)\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    """An expanded deck; ${raw} stands for its raw file."""
+
+    name: str
+    text: str
+    points: int = 1
+    writes: int = 1
+
+
+@dataclass
+class Result:
+    deck: Deck
+    key: str
+    folder: Path
+    plots: list[Plot] = field(default_factory=list)
+    cached: bool = False
+
+
+def fill(template_name: str, **values) -> str:
+    """Fill a deck template from src/zarc/decks; a missing value is an error."""
+    path = DECKS / template_name
+    try:
+        return Template(path.read_text()).substitute(raw="${raw}", **values)
+    except KeyError as missing:
+        raise RunError(f"deck template {path.name} needs the value {missing}") from None
+
+
+_version = None
+
+
+def ngspice_version() -> str:
+    """The version banner of the ngspice on PATH."""
+    global _version
+    if _version is None:
+        if shutil.which("ngspice") is None:
+            raise RunError("ngspice is not on PATH")
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        lines = [line.strip() for line in done.stdout.splitlines() if "ngspice" in line.lower()]
+        if done.returncode != 0 or not lines:
+            raise RunError(f"ngspice -v failed: {done.stdout}{done.stderr}")
+        _version = lines[0]
+    return _version
+
+
+SETTLED_NANOSECONDS = 2_000_000_000
+_file_digests: dict[tuple[str, int, int], tuple[str, list[Path]]] = {}
+
+
+def _file_digest(path: Path) -> tuple[str, list[Path]]:
+    """Digest of a file and the files it reads in turn."""
+    stat = path.stat()
+    key = (str(path), stat.st_mtime_ns, stat.st_size)
+    if key in _file_digests:
+        return _file_digests[key]
+    data = path.read_bytes()
+    text = data.decode("latin-1")
+    digest = (hashlib.sha256(data).hexdigest(), _read_files(text, path.parent))
+
+    # a file written within the last clock tick can be written again without a new
+    # mtime on file systems with coarse timestamps, so its digest is kept only once settled
+    if time.time_ns() - stat.st_mtime_ns > SETTLED_NANOSECONDS:
+        _file_digests[key] = digest
+    return digest
+
+
+def _read_names(text: str) -> list[str]:
+    """Names of the files that a deck or model file reads: includes, libraries and table files."""
+    names = [match.group(1) or match.group(2) for match in READ_LINE.finditer(text)]
+    return names + [match.group(1) for match in TABLE_FILE.finditer(text)]
+
+
+def _read_files(text: str, base: Path) -> list[Path]:
+    """Paths of the files that a deck or model file reads, relative names taken from base."""
+    return [Path(name) if Path(name).is_absolute() else base / name for name in _read_names(text)]
+
+
+def deck_files(text: str, base: Path) -> list[Path]:
+    """Every file that a deck reads, followed through nested includes."""
+    seen: dict[Path, None] = {}
+    pending = _read_files(text, base)
+
+    # a deck runs in its own folder, so a relative name would not be the file hashed here
+    relative = [str(path) for path, name in zip(pending, _read_names(text)) if not Path(name).is_absolute()]
+    if relative:
+        raise RunError(f"deck reads {relative[0]} by a relative name; decks name the files they read by absolute path")
+    while pending:
+        path = pending.pop()
+        resolved = path.resolve()
+        if resolved in seen:
+            continue
+        if not resolved.is_file():
+            raise RunError(f"deck reads {path}, which does not exist")
+        seen[resolved] = None
+        pending.extend(_file_digest(resolved)[1])
+    return sorted(seen)
+
+
+def deck_key(deck: Deck, base: Path | None = None) -> str:
+    """Hash of the expanded deck, every file it reads and the ngspice version."""
+    base = base or Path.cwd()
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(deck.text.encode())
+    for path in deck_files(deck.text, base):
+        digest.update(str(path).encode())
+        digest.update(_file_digest(path)[0].encode())
+    return digest.hexdigest()[:24]
+
+
+def check_deck(deck: Deck) -> None:
+    """Refuse a deck that breaks the runner's rules."""
+    if MEASURE_LINE.search(deck.text):
+        raise RunError(f"deck {deck.name} has a .meas line; ngspice 45 skips .meas under -b with a raw file, so measure in measure.py")
+    for pattern, what in REQUIRED_LINES:
+        if not pattern.search(deck.text):
+            raise RunError(f"deck {deck.name} lacks '{what}'")
+    if "${raw}" not in deck.text:
+        raise RunError(f"deck {deck.name} writes no raw file")
+
+
+def _execute(name: str, text: str, folder: str, seconds: float) -> tuple[int, str]:
+    """Run one ngspice in its own folder; returns its exit code and log."""
+    folder_path = Path(folder)
+    if folder_path.exists():
+        shutil.rmtree(folder_path)
+    folder_path.mkdir(parents=True)
+    (folder_path / "deck.sp").write_text(text.replace("${raw}", RAW_NAME))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.sp"],
+            cwd=folder_path,
+            capture_output=True,
+            text=True,
+            timeout=seconds,
+            stdin=subprocess.DEVNULL,
+            env=environment,
+        )
+    except subprocess.TimeoutExpired as stopped:
+        log = (stopped.stdout or b"").decode(errors="replace") if isinstance(stopped.stdout, bytes) else (stopped.stdout or "")
+        (folder_path / LOG_NAME).write_text(log + f"\nwatchdog: stopped after {seconds:.0f} s\n")
+        return -1, "watchdog"
+    (folder_path / LOG_NAME).write_text(done.stdout + done.stderr)
+    return done.returncode, ""
+
+
+class Runner:
+    """Runs decks through ngspice, each in its own folder, and caches results by deck hash."""
+
+    def __init__(self, build: Path | str = "build", jobs: int | None = None, executor: concurrent.futures.Executor | None = None, progress=None):
+        self.build = Path(build).resolve()
+        self.cache = self.build / "cache"
+        self.runs = self.build / "runs"
+        self.jobs = jobs or os.cpu_count() or 1
+        self.executor = executor
+        self.progress = progress or (lambda message: print(message, file=sys.stderr, flush=True))
+        self.ran = 0
+
+    def _validate(self, deck: Deck, key: str, folder: Path, code: int, note: str) -> list[Plot]:
+        log_path = folder / LOG_NAME
+        where = f"deck {deck.name} (log {log_path})"
+        if note == "watchdog":
+            raise RunError(f"{where}: stopped by the watchdog")
+        log = log_path.read_text() if log_path.is_file() else ""
+        if code != 0:
+            raise RunError(f"{where}: ngspice exited with {code}")
+        error = ERROR_LINE.search(log)
+        if error:
+            raise RunError(f"{where}: {error.group(0).strip()}")
+        try:
+            plots = read_raw(folder / RAW_NAME)
+        except (RawError, OSError) as failure:
+            raise RunError(f"{where}: {failure}") from None
+        if len(plots) != deck.writes:
+            raise RunError(f"{where}: {len(plots)} plots written where {deck.writes} were expected")
+        for plot in plots:
+            for trace, values in plot.data.items():
+                if not np.all(np.isfinite(values)):
+                    raise RunError(f"{where}: trace {trace} of plot {plot.title} holds NaN or infinity")
+        return plots
+
+    def run_many(self, decks: list[Deck]) -> list[Result]:
+        """Run decks, from the cache where their hash is known; any failure raises."""
+        keys = []
+        for deck in decks:
+            check_deck(deck)
+            keys.append(deck_key(deck))
+
+        results: list[Result | None] = [None] * len(decks)
+        to_run = []
+
+        # a deck given twice runs once
+        first_position: dict[str, int] = {}
+        repeats = []
+        for position, (deck, key) in enumerate(zip(decks, keys)):
+            folder = self.cache / key
+            if (folder / "done").is_file():
+                try:
+                    plots = read_raw(folder / RAW_NAME)
+                except (RawError, OSError) as failure:
+                    raise RunError(f"deck {deck.name}: cached result {folder} cannot be read ({failure}); remove that folder to run it again") from None
+                results[position] = Result(deck, key, folder, plots, cached=True)
+            elif key in first_position:
+                repeats.append(position)
+            else:
+                first_position[key] = position
+                to_run.append(position)
+        if decks:
+            self.progress(f"runner: {len(decks)} decks, {len(decks) - len(to_run)} from the cache, {len(to_run)} to run")
+
+        executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs)
+        try:
+            futures = {}
+            for position in to_run:
+                deck = decks[position]
+                folder = self.runs / keys[position]
+                seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
+                futures[executor.submit(_execute, deck.name, deck.text, str(folder), seconds)] = position
+            failures = []
+            for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
+                position = futures[future]
+                deck, key = decks[position], keys[position]
+                folder = self.runs / key
+                try:
+                    code, note = future.result()
+                    plots = self._validate(deck, key, folder, code, note)
+                except RunError as failure:
+                    failures.append(str(failure))
+                    continue
+                cached = self.cache / key
+                if cached.exists():
+                    shutil.rmtree(cached)
+                shutil.move(str(folder), str(cached))
+                (cached / "done").write_text(deck.name + "\n")
+                results[position] = Result(deck, key, cached, plots)
+                self.ran += 1
+                self.progress(f"runner: {done_count}/{len(to_run)} done ({deck.name})")
+            if failures:
+                raise RunError("; ".join(failures))
+            for position in repeats:
+                first = results[first_position[keys[position]]]
+                results[position] = Result(decks[position], first.key, first.folder, first.plots, cached=True)
+        finally:
+            if self.executor is None:
+                executor.shutdown()
+        return results  # type: ignore[return-value]
+
+    def run(self, deck: Deck) -> Result:
+        return self.run_many([deck])[0]

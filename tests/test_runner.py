@@ -1,0 +1,338 @@
+"""ngspice runner tests."""
+
+import concurrent.futures
+import os
+import shutil
+import time
+from pathlib import Path
+from string import Template
+
+import numpy as np
+import pytest
+
+import zarc.runner
+from zarc.measure import crossing
+from zarc.runner import LOG_NAME, Deck, Runner, RunError, deck_key
+
+CASES = Path(__file__).resolve().parent / "cases"
+RC_DECK = (CASES / "runner_rc.sp").read_text()
+INVERTER_DECK = (CASES / "runner_inverter.sp").read_text()
+VDD = 1.8
+
+
+def rc_deck(old: str = "", new: str = "") -> str:
+    """The RC deck, with its first line old replaced by new."""
+    if not old:
+        return RC_DECK
+    assert old in RC_DECK, f"{old!r} is not in runner_rc.sp"
+    return RC_DECK.replace(old, new, 1)
+
+
+def done_markers(build: Path) -> list[Path]:
+    return sorted((build / "cache").glob("*/done"))
+
+
+def same_plots(first, second) -> bool:
+    """True when two plot lists hold the same names, traces and values."""
+    if len(first) != len(second):
+        return False
+    for one, other in zip(first, second):
+        if (one.name, one.variables) != (other.name, other.variables):
+            return False
+        for trace, values in one.data.items():
+            if not np.array_equal(values, other.data[trace]):
+                return False
+    return True
+
+
+@pytest.mark.parametrize(
+    ("old", "new", "reason"),
+    [
+        ("c1 out 0 1p", "c1 out 0 1p\nm1 out in 0 0 nomodel w=1u l=1u", "ngspice exited with 1"),
+        ("write ${raw}", "let broken = (1 +\nwrite ${raw}", "syntax error"),
+        ("write ${raw} v(in) v(out)", "write ${raw} v(in) v(out)\nquit 3", "ngspice exited with 3"),
+    ],
+    ids=["undefined_model", "control_syntax_error", "exit_code_3"],
+)
+def test_failed_run_raises_and_is_not_cached(tmp_path, old, new, reason):
+    build = tmp_path / "build"
+    messages = []
+    runner = Runner(build=build, jobs=1, progress=messages.append)
+    deck = Deck("failing", rc_deck(old, new))
+    log = build.resolve() / "runs" / deck_key(deck) / LOG_NAME
+
+    # run twice; the second run must run ngspice again
+    for attempt in (1, 2):
+        print(f"attempt {attempt}")
+        with pytest.raises(RunError) as failure:
+            runner.run_many([deck])
+        message = str(failure.value)
+        assert "deck failing" in message
+        assert str(log) in message
+        assert reason in message
+        assert messages[-1] == "runner: 1 decks, 0 from the cache, 1 to run"
+        assert log.is_file()
+        log.unlink()
+
+    assert runner.ran == 0
+    assert not done_markers(build)
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        ".meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1",
+        ".measure tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1",
+        ".MEAS tran peak max v(out)",
+    ],
+    ids=["meas", "measure", "meas_upper_case"],
+)
+def test_measure_line_is_refused(tmp_path, line):
+    build = tmp_path / "build"
+    runner = Runner(build=build, jobs=1)
+    deck = Deck("measuring", rc_deck("c1 out 0 1p", f"c1 out 0 1p\n{line}"))
+
+    with pytest.raises(RunError, match=r"deck measuring has a \.meas line"):
+        runner.run_many([deck])
+    assert runner.ran == 0
+    assert not (build / "runs").exists()
+
+
+@pytest.mark.parametrize(
+    ("old", "new", "reason"),
+    [
+        (".option seed=1 itl1=100 itl4=50", ".option itl1=100 itl4=50", "lacks '.option seed=1'"),
+        (".option seed=1 itl1=100 itl4=50", ".option seed=2 itl1=100 itl4=50", "lacks '.option seed=1'"),
+        ("set num_threads=1\n", "", "lacks 'set num_threads=1'"),
+        ("set num_threads=1\n", "set num_threads=2\n", "lacks 'set num_threads=1'"),
+        (".option seed=1 itl1=100 itl4=50", ".option seed=1 itl4=50", "lacks '.option itl1'"),
+        (".option seed=1 itl1=100 itl4=50", ".option seed=1 itl1=100", "lacks '.option itl4'"),
+        ("write ${raw} v(in) v(out)", "write out.raw v(in) v(out)", "writes no raw file"),
+    ],
+    ids=["no_seed", "seed_2", "no_num_threads", "num_threads_2", "no_itl1", "no_itl4", "no_raw"],
+)
+def test_deck_breaking_a_rule_is_refused(tmp_path, old, new, reason):
+    build = tmp_path / "build"
+    runner = Runner(build=build, jobs=1)
+    deck = Deck("unruly", rc_deck(old, new))
+
+    with pytest.raises(RunError, match=f"deck unruly {reason}"):
+        runner.run_many([deck])
+    assert runner.ran == 0
+    assert not (build / "runs").exists()
+
+
+def test_editing_an_included_file_changes_the_key(tmp_path):
+    include = tmp_path / "load.sp"
+    include.write_text("cextra out 0 1p\n")
+    deck = Deck("including", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{include}"'))
+    first = deck_key(deck, tmp_path)
+    assert deck_key(deck, tmp_path) == first
+
+    # edit the include, keeping its size
+    include.write_text("cextra out 0 2p\n")
+    assert deck_key(deck, tmp_path) != first
+
+
+def test_edit_within_one_clock_tick_changes_the_key(tmp_path):
+    include = tmp_path / "load.sp"
+    include.write_text("cextra out 0 1p\n")
+    written = include.stat()
+    deck = Deck("including", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{include}"'))
+    first = deck_key(deck, tmp_path)
+
+    # A file system with coarse timestamps gives two writes within one tick the same
+    # mtime; restoring the mtime makes that case certain.
+    # edit the include, keeping its size and its mtime
+    include.write_text("cextra out 0 2p\n")
+    os.utime(include, ns=(written.st_atime_ns, written.st_mtime_ns))
+    assert include.stat().st_mtime_ns == written.st_mtime_ns
+    assert deck_key(deck, tmp_path) != first
+
+
+def test_editing_a_table_file_changes_the_key(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("* table\n2\n2\n0 1\n0 1\n0 0\n0 1\n")
+    model = f'.model table_model table2d (offset=0.0 gain=1 order=2 file="{table}")'
+    deck = Deck("table", rc_deck("c1 out 0 1p", f"c1 out 0 1p\n{model}"))
+    first = deck_key(deck, tmp_path)
+    assert deck_key(deck, tmp_path) == first
+
+    # edit the table, keeping its size
+    table.write_text("* table\n2\n2\n0 1\n0 1\n0 0\n0 2\n")
+    assert deck_key(deck, tmp_path) != first
+
+
+def test_editing_a_nested_include_changes_the_key(tmp_path):
+    outer = tmp_path / "outer.sp"
+    inner = tmp_path / "inner.sp"
+    outer.write_text('.include "inner.sp"\n')
+    inner.write_text("cextra out 0 1p\n")
+    deck = Deck("nested", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{outer}"'))
+    first = deck_key(deck, tmp_path)
+    assert deck_key(deck, tmp_path) == first
+
+    # edit the inner file, keeping its size
+    inner.write_text("cextra out 0 2p\n")
+    assert deck_key(deck, tmp_path) != first
+
+
+def test_relative_file_name_is_refused(tmp_path):
+    (tmp_path / "inner.sp").write_text("cextra out 0 1p\n")
+    deck = Deck("relative", rc_deck("c1 out 0 1p", 'c1 out 0 1p\n.include "inner.sp"'))
+    with pytest.raises(RunError, match="relative name"):
+        deck_key(deck, tmp_path)
+
+
+def test_missing_included_file_fails(tmp_path):
+    missing = tmp_path / "missing.sp"
+    deck = Deck("missing", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{missing}"'))
+
+    with pytest.raises(RunError, match="which does not exist"):
+        deck_key(deck, tmp_path)
+
+
+def test_cached_result_does_not_run_ngspice(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    deck = Deck("rc", rc_deck())
+
+    # run with the real ngspice
+    print("first run")
+    first = Runner(build=build, jobs=1).run(deck)
+    assert not first.cached
+    assert len(first.plots) == 1
+
+    # put an ngspice that fails first on PATH
+    fake = tmp_path / "fake"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
+    assert shutil.which("ngspice") == str(script)
+
+    # run again from the cache
+    print("second run")
+    runner = Runner(build=build, jobs=1)
+    second = runner.run(deck)
+    assert second.cached
+    assert second.key == first.key
+    assert runner.ran == 0
+    assert same_plots(first.plots, second.plots)
+
+    # run an uncached deck on the failing ngspice
+    print("uncached run")
+    other = Deck("rc_2k", rc_deck("r1 in out 1k", "r1 in out 2k"))
+    with pytest.raises(RunError, match="deck rc_2k .*ngspice exited with 1"):
+        runner.run(other)
+
+
+def test_deck_given_twice_runs_once(tmp_path):
+    runner = Runner(build=tmp_path / "build", jobs=2)
+    first, second = runner.run_many([Deck("rc", rc_deck()), Deck("rc again", rc_deck())])
+    assert runner.ran == 1
+    assert first.key == second.key
+    assert same_plots(first.plots, second.plots)
+
+
+def test_unreadable_cached_result_fails(tmp_path):
+    build = tmp_path / "build"
+    deck = Deck("rc", rc_deck())
+    first = Runner(build=build, jobs=1).run(deck)
+
+    # damage the cached raw file
+    raw = first.folder / zarc.runner.RAW_NAME
+    raw.write_bytes(raw.read_bytes()[:100])
+    with pytest.raises(RunError, match="cached result .* cannot be read"):
+        Runner(build=build, jobs=1).run(deck)
+
+
+@pytest.mark.parametrize(
+    ("old", "new", "writes", "reason"),
+    [
+        ("", "", 2, "1 plots written where 2 were expected"),
+        ("write ${raw} v(in) v(out)", "set appendwrite\nwrite ${raw} v(in) v(out)\nwrite ${raw} v(in) v(out)", 1,
+         "2 plots written where 1 were expected"),
+    ],
+    ids=["fewer", "more"],
+)
+def test_wrong_plot_count_raises(tmp_path, old, new, writes, reason):
+    build = tmp_path / "build"
+    runner = Runner(build=build, jobs=1)
+    deck = Deck("counted", rc_deck(old, new), writes=writes)
+
+    with pytest.raises(RunError, match=f"deck counted .*{reason}"):
+        runner.run(deck)
+    assert runner.ran == 0
+    assert not done_markers(build)
+
+
+def test_fifty_points_load_the_models_once(tmp_path):
+    loads = [1 + 2 * number for number in range(50)]
+    points = "\n".join(
+        f"alter cload = {load}f\ntran 1p 1n\nwrite ${{raw}} v(in) v(out)" for load in loads
+    )
+    text = Template(INVERTER_DECK).safe_substitute(
+        PDK_ROOT=os.environ["PDK_ROOT"], count=len(loads), points=points
+    )
+    deck = Deck("inverter", text, points=len(loads), writes=len(loads))
+
+    # run the deck
+    print(f"running {len(loads)} points in one deck")
+    started = time.monotonic()
+    runner = Runner(build=tmp_path / "build", jobs=1, progress=print)
+    result = runner.run(deck)
+    print(f"ran in {time.monotonic() - started:.1f} s")
+    assert runner.ran == 1
+    assert len(result.plots) == len(loads)
+
+    # measure the delays
+    print("measuring delays")
+    level = VDD / 2
+    delays = []
+    for plot in result.plots:
+        time_axis = plot.trace("time")
+        input_time = crossing(time_axis, plot.trace("v(in)"), level, "rise")
+        output_time = crossing(time_axis, plot.trace("v(out)"), level, "fall", after=input_time)
+        delays.append(output_time - input_time)
+    print(f"delays from {delays[0] * 1e12:.1f} ps to {delays[-1] * 1e12:.1f} ps")
+    assert np.all(np.diff(delays) > 0)
+
+
+def test_watchdog_stop_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(zarc.runner, "WATCHDOG_BASE_SECONDS", 1)
+    monkeypatch.setattr(zarc.runner, "WATCHDOG_SECONDS_PER_POINT", 0)
+    build = tmp_path / "build"
+    runner = Runner(build=build, jobs=1)
+    deck = Deck("endless", rc_deck("tran 10p 5n", "tran 1p 1 0 1p"))
+    log = build.resolve() / "runs" / deck_key(deck) / LOG_NAME
+
+    # run until the watchdog stops it
+    started = time.monotonic()
+    with pytest.raises(RunError, match="deck endless .*stopped by the watchdog"):
+        runner.run(deck)
+    assert time.monotonic() - started < 30
+    assert "watchdog: stopped after 1 s" in log.read_text()
+    assert runner.ran == 0
+    assert not done_markers(build)
+
+
+def test_runner_accepts_any_executor(tmp_path):
+    decks = [
+        Deck("rc_1k", rc_deck()),
+        Deck("rc_2k", rc_deck("r1 in out 1k", "r1 in out 2k")),
+    ]
+    with concurrent.futures.ThreadPoolExecutor(2) as executor:
+        runner = Runner(build=tmp_path / "build", jobs=2, executor=executor)
+        results = runner.run_many(decks)
+
+        # check the executor stays open
+        assert executor.submit(sum, [1, 2]).result() == 3
+
+    assert runner.ran == 2
+    assert [result.deck.name for result in results] == ["rc_1k", "rc_2k"]
+    assert not any(result.cached for result in results)
+
+    # check the slower RC ends lower
+    final = [result.plots[0].trace("v(out)")[-1] for result in results]
+    assert final[0] > final[1]
