@@ -92,7 +92,7 @@ def main(argv=None) -> int:
     lib.add_argument("--kit", default="sky130hd")
     lib.add_argument("--corner", default="tt")
     lib.add_argument("--cells", nargs="*", help="cells of cells.toml (default: the clock gates)")
-    lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the core count)")
+    lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     lib.add_argument("--build", default="build", help="build folder, with the cache (default: build)")
     arguments = parser.parse_args(argv)
 

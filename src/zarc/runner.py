@@ -196,7 +196,7 @@ class Runner:
         self.build = Path(build).resolve()
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.executor = executor
         self.progress = progress or (lambda message: print(message, file=sys.stderr, flush=True))
         self.ran = 0
