@@ -16,7 +16,7 @@ def _settled(time, voltage, at: float, high: bool, vdd: float, what: str) -> Non
     """The output must have reached its rail within 10% at the window's end."""
     value = float(np.interp(at, time, voltage))
     target = vdd if high else 0.0
-    if abs(value - target) > SETTLED_SHARE * vdd:
+    if not abs(value - target) <= SETTLED_SHARE * vdd:
         raise MeasureError(f"{what}: output at {value:.3f} V at {at * 1e9:.3f} ns has not settled to {target:g} V")
 
 
@@ -60,11 +60,11 @@ def leakage_powers(plot: Plot, cell: Cell, states: list[dict[str, int]], vdd: fl
     for number, state in enumerate(states):
         for name, node in cell.storage.items():
             value = float(plot.trace(f"v(xs{number}.{node})")[0])
-            if abs(value - (vdd if state[name] else 0.0)) > SETTLED_SHARE * vdd:
+            if not abs(value - (vdd if state[name] else 0.0)) <= SETTLED_SHARE * vdd:
                 raise MeasureError(f"{cell.name} state {state}: stored node {name} sits at {value:.3f} V")
         for output in cell.outputs:
             value = float(plot.trace(f"v(s{number}_{output.lower()})")[0])
-            if abs(value - (vdd if state[output] else 0.0)) > SETTLED_SHARE * vdd:
+            if not abs(value - (vdd if state[output] else 0.0)) <= SETTLED_SHARE * vdd:
                 raise MeasureError(f"{cell.name} state {state}: output {output} sits at {value:.3f} V")
         current = -float(plot.trace(f"i(vvpwr{number})")[0])
         if not current > 0:
