@@ -24,7 +24,7 @@ related_pin = "GATE"
 pin = "Q"
 timing_sense = "non_unate"
 timing_type = "rising_edge"
-side_states = [{ D = 1 }]
+side_states = [{ rise = { D = 1 }, fall = { D = 0 } }]
 held = { M0 = 0 }
 """
 
@@ -191,6 +191,33 @@ def test_cell_lacking_a_key_fails(tmp_path, line):
 
     with pytest.raises(CellError, match=f"cell zarc_test_latch lacks '{line}'"):
         load_cells(path)
+
+
+def test_side_state_is_read_for_each_edge(tmp_path):
+    side = load_cells(write_cells(tmp_path, TEST_CELLS))["zarc_test_latch"].arcs[0].side_states[0]
+    assert side.rise == {"D": 1}
+    assert side.fall == {"D": 0}
+
+
+@pytest.mark.parametrize(
+    ("side", "reason"),
+    [
+        ("{ rise = { D = 1 }, fall = { } }", "other pins at the rise than at the fall"),
+        ("{ rise = { GATE = 1 }, fall = { GATE = 1 } }", "sets GATE = 1, which is no other input"),
+        ("{ rise = { D = 2 }, fall = { D = 1 } }", "sets D = 2"),
+        ("{ rise = { Q = 1 }, fall = { Q = 1 } }", "sets Q = 1"),
+    ],
+)
+def test_garbled_side_state_fails(tmp_path, side, reason):
+    text = TEST_CELLS.replace("side_states = [{ rise = { D = 1 }, fall = { D = 0 } }]", f"side_states = [{side}]")
+    with pytest.raises(CellError, match=f"zarc_test_latch arc GATE_to_Q side state .*{reason}"):
+        load_cells(write_cells(tmp_path, text))
+
+
+def test_side_state_lacking_an_edge_fails(tmp_path):
+    text = TEST_CELLS.replace("side_states = [{ rise = { D = 1 }, fall = { D = 0 } }]", "side_states = [{ rise = { D = 1 } }]")
+    with pytest.raises(CellError, match="cell zarc_test_latch lacks 'fall'"):
+        load_cells(write_cells(tmp_path, text))
 
 
 def test_cell_lacking_arcs_fails(tmp_path):

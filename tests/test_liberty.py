@@ -165,3 +165,45 @@ def test_command_line_refuses_unknown_kit_and_cell(tmp_path, capsys):
     print("unknown cell")
     assert cli.main(["lib", "--cells", "sky130_fd_sc_hd__nocell_1", "--build", str(tmp_path)]) == 1
     assert "sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
+
+
+def test_schedule_starts_edges_on_the_step_grid():
+    for load in (0.0005, 0.16, 0.5):
+        times = schedule(Point(0.0230506, load), KIT_THRESHOLDS)
+        print(load, times)
+        for moment in (times.rise_start, times.fall_start, times.stop):
+            assert moment / times.max_step == pytest.approx(round(moment / times.max_step), abs=1e-6)
+        assert times.rise_end - times.rise_start == pytest.approx(0.0230506 / 0.6)
+
+
+def test_max_step_grows_with_load_up_to_its_limit():
+    from zarc.liberty import stimulus
+
+    assert stimulus.max_step(0.0) == stimulus.MAX_STEP_NS
+    limit_load = (stimulus.MAX_STEP_LIMIT_NS - stimulus.MAX_STEP_NS) / stimulus.MAX_STEP_NS_PER_PF
+    assert stimulus.max_step(limit_load * 0.99) < stimulus.MAX_STEP_LIMIT_NS
+    assert stimulus.max_step(limit_load * 1.01) == stimulus.MAX_STEP_LIMIT_NS
+
+
+def test_arc_decks_move_only_changing_side_pins():
+    from zarc.liberty import stimulus
+
+    kit = load_kit("sky130hd", "tt")
+    cell = load_cells()[CELL]
+    arc = cell.arcs[0]
+    points = [Point(0.01, 0.0005), Point(1.5, 0.15)]
+    held, moving = arc.side_states
+
+    # GATE held high is a plain source
+    text = stimulus.arc_decks(kit, cell, arc, held, points, KIT_THRESHOLDS, "test")[0].text
+    assert "vgate gate 0 1.8\n" in text
+    assert "alter @vgate" not in text
+
+    # GATE falling while CLK is high moves between the edges at every point
+    text = stimulus.arc_decks(kit, cell, arc, moving, points, KIT_THRESHOLDS, "test")[0].text
+    assert "vgate gate 0 pwl(" in text
+    assert text.count("alter @vgate[pwl]") == len(points)
+    for point in points:
+        times = schedule(point, KIT_THRESHOLDS)
+        steps = stimulus.side_steps(times, VDD, 0.0)
+        assert times.rise_end < steps[1][0] < steps[2][0] < times.fall_start

@@ -25,7 +25,7 @@ RAIL_SHARE = 0.1
 # rise and fall capacitance of each pin in pF; all four differ, so a swapped
 # edge, a swapped pin or a factor of 2 reads back wrong
 RAMP_CAPACITANCE = {"CLK": (0.002, 0.003), "GATE": (0.0012, 0.0013)}
-RAMP_TIMES = Schedule(rise_start=0.1, rise_end=0.2, fall_start=1.2, fall_end=1.3, stop=2.3)
+RAMP_TIMES = Schedule(rise_start=0.1, rise_end=0.2, fall_start=1.2, fall_end=1.3, stop=2.3, max_step=0.002)
 RAMP_SAMPLE_NS = 1e-5
 RAMP_TOLERANCE = 0.005
 

@@ -14,12 +14,23 @@ class CellError(Exception):
 
 
 @dataclass(frozen=True)
+class SideState:
+    """Side pin levels at the input's rising edge and at its falling edge."""
+
+    rise: dict
+    fall: dict
+
+    def pins(self) -> list[str]:
+        return list(self.rise)
+
+
+@dataclass(frozen=True)
 class Arc:
     related_pin: str
     pin: str
     timing_sense: str
     timing_type: str
-    side_states: tuple[dict, ...]
+    side_states: tuple[SideState, ...]
     held: dict
 
     @property
@@ -202,7 +213,14 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
     for name, entry in data.items():
         try:
             arcs = tuple(
-                Arc(arc["related_pin"], arc["pin"], arc["timing_sense"], arc["timing_type"], tuple(arc["side_states"]), dict(arc.get("held", {})))
+                Arc(
+                    arc["related_pin"],
+                    arc["pin"],
+                    arc["timing_sense"],
+                    arc["timing_type"],
+                    tuple(SideState(dict(side["rise"]), dict(side["fall"])) for side in arc["side_states"]),
+                    dict(arc.get("held", {})),
+                )
                 for arc in entry["arc"]
             )
             clock_gating = {key: entry[key] for key in entry if key.startswith("clock_gat")}
@@ -229,6 +247,12 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
             for held in arc.held:
                 if held not in cell.storage:
                     raise CellError(f"{path}: {name} arc {arc.name} holds {held}, which is no storage node")
+            for side in arc.side_states:
+                if set(side.rise) != set(side.fall):
+                    raise CellError(f"{path}: {name} arc {arc.name} side state names other pins at the rise than at the fall")
+                for pin, value in (*side.rise.items(), *side.fall.items()):
+                    if pin not in cell.inputs or pin == arc.related_pin or value not in (0, 1):
+                        raise CellError(f"{path}: {name} arc {arc.name} side state sets {pin} = {value}, which is no other input at 0 or 1")
         for pin in cell.inputs:
             if pin not in cell.capacitance_states:
                 raise CellError(f"{path}: {name} gives no capacitance state for {pin}")

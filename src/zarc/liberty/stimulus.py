@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from zarc.cells import Arc, Cell
+from zarc.cells import Arc, Cell, SideState
 from zarc.kit import Kit, read_subcircuit_ports
 from zarc.runner import Deck, fill
 from zarc.thresholds import Thresholds
@@ -15,8 +15,13 @@ SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
 LEAD_NS = 0.1
 SETTLE_NS = 1.0
 SETTLE_NS_PER_PF = 25.0
-MAX_STEP_NS = 0.001
-POINTS_PER_DECK = 16
+# the maximum time step grows with the load, whose edges are slower; against a 1 ps
+# step this moved no delay or slew of dlclkp_4 by more than 0.1 ps
+MAX_STEP_NS = 0.002
+MAX_STEP_NS_PER_PF = 0.02
+MAX_STEP_LIMIT_NS = 0.01
+SIDE_RAMP_NS = 0.05
+POINTS_PER_DECK = 48
 
 
 @dataclass(frozen=True)
@@ -29,13 +34,14 @@ class Point:
 
 @dataclass(frozen=True)
 class Schedule:
-    """Edge times of a rise-then-fall input ramp, in ns."""
+    """Edge times of a rise-then-fall input ramp and the maximum time step, in ns."""
 
     rise_start: float
     rise_end: float
     fall_start: float
     fall_end: float
     stop: float
+    max_step: float
 
 
 def full_ramp(slew: float, thresholds: Thresholds, edge: str) -> float:
@@ -48,9 +54,13 @@ def settle(load: float) -> float:
     return SETTLE_NS + SETTLE_NS_PER_PF * load
 
 
-def on_step(time: float) -> float:
+def max_step(load: float) -> float:
+    return min(MAX_STEP_NS + MAX_STEP_NS_PER_PF * load, MAX_STEP_LIMIT_NS)
+
+
+def on_step(time: float, step: float) -> float:
     """A time moved up to the next whole maximum step."""
-    return math.ceil(round(time / MAX_STEP_NS, 6)) * MAX_STEP_NS
+    return math.ceil(round(time / step, 6)) * step
 
 
 def schedule(point: Point, thresholds: Thresholds) -> Schedule:
@@ -60,25 +70,37 @@ def schedule(point: Point, thresholds: Thresholds) -> Schedule:
     maximum step off its grid, so each edge starts on the grid and only its end
     falls between steps.
     """
+    step = max_step(point.load)
     rise = full_ramp(point.slew, thresholds, "rise")
     fall = full_ramp(point.slew, thresholds, "fall")
-    rise_end = LEAD_NS + rise
-    fall_start = on_step(rise_end + settle(point.load))
+    rise_start = on_step(LEAD_NS, step)
+    rise_end = rise_start + rise
+    fall_start = on_step(rise_end + settle(point.load), step)
     fall_end = fall_start + fall
-    return Schedule(LEAD_NS, rise_end, fall_start, fall_end, on_step(fall_end + settle(point.load)))
+    return Schedule(rise_start, rise_end, fall_start, fall_end, on_step(fall_end + settle(point.load), step), step)
 
 
-def pwl(times: Schedule, vdd: float, start_high: bool = False) -> str:
-    low, high = (vdd, 0.0) if start_high else (0.0, vdd)
-    pairs = [
-        (0.0, low),
-        (times.rise_start, low),
-        (times.rise_end, high),
-        (times.fall_start, high),
-        (times.fall_end, low),
-        (times.stop, low),
+def pwl(pairs: list[tuple[float, float]]) -> str:
+    """A pwl list in seconds from (time in ns, level in V) pairs."""
+    return " ".join(f"{time * 1e-9:.12g} {value:.6g}" for time, value in pairs)
+
+
+def input_ramps(times: Schedule, vdd: float) -> list[tuple[float, float]]:
+    """The input's rise then fall."""
+    return [
+        (0.0, 0.0),
+        (times.rise_start, 0.0),
+        (times.rise_end, vdd),
+        (times.fall_start, vdd),
+        (times.fall_end, 0.0),
+        (times.stop, 0.0),
     ]
-    return " ".join(f"{time:.12g}n {level:.6g}" for time, level in pairs)
+
+
+def side_steps(times: Schedule, at_rise: float, at_fall: float) -> list[tuple[float, float]]:
+    """A side pin that moves halfway between the input's two edges, where the output has settled."""
+    middle = on_step((times.rise_end + times.fall_start) / 2, times.max_step)
+    return [(0.0, at_rise), (middle, at_rise), (middle + SIDE_RAMP_NS, at_fall), (times.stop, at_fall)]
 
 
 def node_name(pin: str, prefix: str = "") -> str:
@@ -108,26 +130,39 @@ def level(value: int, vdd: float) -> str:
     return f"{vdd if value else 0.0:g}"
 
 
-def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: dict, points: list[Point], thresholds: Thresholds, tag: str) -> list[Deck]:
+def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: SideState, points: list[Point], thresholds: Thresholds, tag: str) -> list[Deck]:
     """Decks of rise-then-fall ramps on an arc's related pin, POINTS_PER_DECK points each."""
     vdd = kit.corner.vdd
     input_node = node_name(arc.related_pin)
     output_node = node_name(arc.pin)
-    side_sources = "\n".join(f"v{pin.lower()} {node_name(pin)} 0 {level(value, vdd)}" for pin, value in side_state.items())
     initial_conditions = "\n".join(f".ic v(xdut.{cell.storage[name]})={level(value, vdd)}" for name, value in arc.held.items())
+
+    # side pins that keep their level are plain sources, the others move between the edges
+    moving = [pin for pin in side_state.pins() if side_state.rise[pin] != side_state.fall[pin]]
+
+    def side_levels(pin: str) -> tuple[float, float]:
+        return (vdd if side_state.rise[pin] else 0.0, vdd if side_state.fall[pin] else 0.0)
 
     decks = []
     for first in range(0, len(points), POINTS_PER_DECK):
         chunk = points[first : first + POINTS_PER_DECK]
+        first_times = schedule(chunk[0], thresholds)
+        side_sources = []
+        for pin in side_state.pins():
+            if pin in moving:
+                side_sources.append(f"v{pin.lower()} {node_name(pin)} 0 pwl({pwl(side_steps(first_times, *side_levels(pin)))})")
+            else:
+                side_sources.append(f"v{pin.lower()} {node_name(pin)} 0 {level(side_state.rise[pin], vdd)}")
+
         lines = []
         for point in chunk:
             times = schedule(point, thresholds)
-            lines += [
-                f"alter @cload[capacitance] = {point.load * 1e-12:.6g}",
-                f"alter @vstim[pwl] = [ {pwl(times, vdd).replace('n ', 'e-9 ')} ]",
-                f"tran {MAX_STEP_NS}n {times.stop:.12g}n 0 {MAX_STEP_NS}n",
-                f"write ${{raw}} v({input_node}) v({output_node})",
-            ]
+            lines.append(f"alter @cload[capacitance] = {point.load * 1e-12:.6g}")
+            lines.append(f"alter @vstim[pwl] = [ {pwl(input_ramps(times, vdd))} ]")
+            for pin in moving:
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(side_steps(times, *side_levels(pin)))} ]")
+            lines.append(f"tran {times.max_step:.6g}n {times.stop:.12g}n 0 {times.max_step:.6g}n")
+            lines.append(f"write ${{raw}} v({input_node}) v({output_node})")
         text = fill(
             "arc_ramps.sp",
             **common_values(kit, cell),
@@ -137,8 +172,8 @@ def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: dict, points: list[Poi
             output_node=output_node,
             input_node=input_node,
             first_load=f"{chunk[0].load * 1e-12:.6g}",
-            first_ramp=pwl(schedule(chunk[0], thresholds), vdd),
-            side_sources=side_sources or "* none",
+            first_ramp=pwl(input_ramps(first_times, vdd)),
+            side_sources="\n".join(side_sources) or "* none",
             initial_conditions=initial_conditions or "* none",
             points="\n".join(lines),
         )
@@ -155,7 +190,7 @@ def capacitance_deck(kit: Kit, cell: Cell, slew: float, load: float, thresholds:
     for pin in cell.inputs:
         prefix = f"{pin.lower()}_"
         instances.append(f"x{pin.lower()} {instance_ports(kit, cell, prefix)} {cell.name}")
-        instances.append(f"vcap{pin.lower()} {node_name(pin, prefix)} 0 pwl({pwl(times, vdd)})")
+        instances.append(f"vcap{pin.lower()} {node_name(pin, prefix)} 0 pwl({pwl(input_ramps(times, vdd))})")
         for other, value in cell.capacitance_states[pin].items():
             instances.append(f"v{prefix}{other.lower()} {node_name(other, prefix)} 0 {level(value, vdd)}")
         for output in cell.outputs:
@@ -165,9 +200,9 @@ def capacitance_deck(kit: Kit, cell: Cell, slew: float, load: float, thresholds:
         "pin_capacitance.sp",
         **common_values(kit, cell),
         instances="\n".join(instances),
-        step=f"{MAX_STEP_NS}n",
+        step=f"{times.max_step:.6g}n",
         stop=f"{times.stop:.12g}n",
-        max_step=f"{MAX_STEP_NS}n",
+        max_step=f"{times.max_step:.6g}n",
         traces=" ".join(traces),
     )
     return Deck(f"{cell.name}.capacitance", text), times
