@@ -163,7 +163,7 @@ def check_deck(deck: Deck) -> None:
         raise RunError(f"deck {deck.name} writes no raw file")
 
 
-def _execute(name: str, text: str, folder: str, seconds: float) -> tuple[int, str]:
+def _execute(text: str, folder: str, seconds: float) -> tuple[int, str]:
     """Run one ngspice in its own folder; returns its exit code and log."""
     folder_path = Path(folder)
     if folder_path.exists():
@@ -182,7 +182,9 @@ def _execute(name: str, text: str, folder: str, seconds: float) -> tuple[int, st
             env=environment,
         )
     except subprocess.TimeoutExpired as stopped:
-        log = (stopped.stdout or b"").decode(errors="replace") if isinstance(stopped.stdout, bytes) else (stopped.stdout or "")
+        # the output of a stopped run comes as bytes even in text mode
+        output = stopped.stdout or b""
+        log = output.decode(errors="replace") if isinstance(output, bytes) else output
         (folder_path / LOG_NAME).write_text(log + f"\nwatchdog: stopped after {seconds:.0f} s\n")
         return -1, "watchdog"
     (folder_path / LOG_NAME).write_text(done.stdout + done.stderr)
@@ -201,7 +203,7 @@ class Runner:
         self.progress = progress or (lambda message: print(message, file=sys.stderr, flush=True))
         self.ran = 0
 
-    def _validate(self, deck: Deck, key: str, folder: Path, code: int, note: str) -> list[Plot]:
+    def _validate(self, deck: Deck, folder: Path, code: int, note: str) -> list[Plot]:
         log_path = folder / LOG_NAME
         where = f"deck {deck.name} (log {log_path})"
         if note == "watchdog":
@@ -260,7 +262,7 @@ class Runner:
                 deck = decks[position]
                 folder = self.runs / keys[position]
                 seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
-                futures[executor.submit(_execute, deck.name, deck.text, str(folder), seconds)] = position
+                futures[executor.submit(_execute, deck.text, str(folder), seconds)] = position
             failures = []
             for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
                 position = futures[future]
@@ -268,7 +270,7 @@ class Runner:
                 folder = self.runs / key
                 try:
                     code, note = future.result()
-                    plots = self._validate(deck, key, folder, code, note)
+                    plots = self._validate(deck, folder, code, note)
                 except RunError as failure:
                     failures.append(str(failure))
                     continue
