@@ -6,7 +6,7 @@ import numpy as np
 
 from zarc.cells import load_cells
 from zarc.kit import load_kit, read_kit_arc, read_subcircuit_ports
-from zarc.liberty.stimulus import full_ramp, node_name
+from zarc.liberty.stimulus import common_values, full_ramp, node_name
 from zarc.measure import crossing
 from zarc.runner import Deck, Runner, fill
 
@@ -27,17 +27,6 @@ MAX_STEP_PS = 1
 
 # a node counts as at a rail within this share of vdd
 RAIL_SHARE = 0.1
-
-
-def kit_values(kit, cell: str) -> dict:
-    return {
-        "cell": cell,
-        "models": kit.models,
-        "process": kit.corner.process,
-        "netlist": kit.netlist,
-        "temp": f"{kit.corner.temp:g}",
-        "vdd": f"{kit.corner.vdd:g}",
-    }
 
 
 def ramp(start_ps: float, full_ps: float, first: float, second: float) -> str:
@@ -75,7 +64,7 @@ def gate_runt_deck(kit, offsets_ps, tag: str) -> Deck:
         ]
     text = fill(
         "gate_runt.sp",
-        **kit_values(kit, GATE_CELL),
+        **common_values(kit, GATE_CELL),
         ports=" ".join(node_name(port) for port in read_subcircuit_ports(kit, GATE_CELL)),
         load=f"{LOAD_PF * 1e-12:.6g}",
         clock_ramp=ramp(CLOCK_START_PS, clock_full_ps, 0.0, vdd),
@@ -162,7 +151,7 @@ def test_dlxbn_d_to_q_sense(tmp_path):
         instances.append(f"v{prefix}d {node_name('D', prefix)} 0 {vdd * value:g}")
         instances.append(f"v{prefix}gate_n {node_name('GATE_N', prefix)} 0 0")
         traces += [f"v({node_name(pin, prefix)})" for pin in ("D", "Q", "Q_N")]
-    text = fill("latch_sense.sp", **kit_values(kit, LATCH_CELL), instances="\n".join(instances), traces=" ".join(traces))
+    text = fill("latch_sense.sp", **common_values(kit, LATCH_CELL), instances="\n".join(instances), traces=" ".join(traces))
 
     # run the operating point
     started = time.monotonic()

@@ -175,29 +175,16 @@ def off_rail(state: dict, name: str, share: float) -> float:
     return (-share if state[name] else share) * VDD
 
 
-@pytest.mark.parametrize("stored", [0, 1])
+@pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize(("share", "raises"), [(RAIL_SHARE + 0.001, True), (RAIL_SHARE - 0.001, False)], ids=["just_past", "just_inside"])
-def test_leakage_stored_node_off_rail(cell, stored, share, raises):
-    states = [state for state in cell.states() if state["M0"] == stored][:1]
-    node = f"v(xs0.{cell.storage['M0']})"
-    plot = leakage_plot(cell, states, [1e-12], {node: off_rail(states[0], "M0", share)})
+@pytest.mark.parametrize(("name", "message"), [("M0", "stored node M0 sits at"), ("GCLK", "output GCLK sits at")], ids=["stored_node", "output"])
+def test_leakage_node_off_rail(cell, name, message, level, share, raises):
+    states = [state for state in cell.states() if state[name] == level][:1]
+    trace = f"v(xs0.{cell.storage['M0']})" if name == "M0" else "v(s0_gclk)"
+    plot = leakage_plot(cell, states, [1e-12], {trace: off_rail(states[0], name, share)})
 
     if raises:
-        with pytest.raises(MeasureError, match="stored node M0 sits at") as failure:
-            leakage_powers(plot, cell, states, VDD)
-        print(failure.value)
-    else:
-        assert leakage_powers(plot, cell, states, VDD) == pytest.approx([1e-12 * VDD * 1e9])
-
-
-@pytest.mark.parametrize("output", [0, 1])
-@pytest.mark.parametrize(("share", "raises"), [(RAIL_SHARE + 0.001, True), (RAIL_SHARE - 0.001, False)], ids=["just_past", "just_inside"])
-def test_leakage_output_off_rail(cell, output, share, raises):
-    states = [state for state in cell.states() if state["GCLK"] == output][:1]
-    plot = leakage_plot(cell, states, [1e-12], {"v(s0_gclk)": off_rail(states[0], "GCLK", share)})
-
-    if raises:
-        with pytest.raises(MeasureError, match="output GCLK sits at") as failure:
+        with pytest.raises(MeasureError, match=message) as failure:
             leakage_powers(plot, cell, states, VDD)
         print(failure.value)
     else:
@@ -245,7 +232,7 @@ def transient_deck(kit, cell, state: dict) -> Deck:
     traces = ["i(vvpwr)"] + [f"v(xdut.{node})" for node in cell.storage.values()] + [f"v({node_name(output)})" for output in cell.outputs]
     text = Template((CASES / "leakage_transient.sp").read_text()).substitute(
         raw="${raw}",
-        **stimulus.common_values(kit, cell),
+        **stimulus.common_values(kit, cell.name),
         instances="\n".join(instances),
         initial_conditions="\n".join(initial_conditions),
         step=f"{TRANSIENT_STEP_NS:g}n",

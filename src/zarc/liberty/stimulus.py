@@ -115,9 +115,10 @@ def instance_ports(kit: Kit, cell: Cell, prefix: str = "", supply: str = "vpwr")
     return " ".join(nodes)
 
 
-def common_values(kit: Kit, cell: Cell) -> dict:
+def common_values(kit: Kit, cell: str) -> dict:
+    """Template values of every deck: the cell, the kit's files and the corner."""
     return {
-        "cell": cell.name,
+        "cell": cell,
         "models": kit.models,
         "process": kit.corner.process,
         "netlist": kit.netlist,
@@ -165,7 +166,7 @@ def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: SideState, points: lis
             lines.append(f"write ${{raw}} v({input_node}) v({output_node})")
         text = fill(
             "arc_ramps.sp",
-            **common_values(kit, cell),
+            **common_values(kit, cell.name),
             related_pin=arc.related_pin,
             pin=arc.pin,
             ports=instance_ports(kit, cell),
@@ -198,7 +199,7 @@ def capacitance_deck(kit: Kit, cell: Cell, slew: float, load: float, thresholds:
         traces += [f"v({node_name(pin, prefix)})", f"i(vcap{pin.lower()})"]
     text = fill(
         "pin_capacitance.sp",
-        **common_values(kit, cell),
+        **common_values(kit, cell.name),
         instances="\n".join(instances),
         step=f"{times.max_step:.6g}n",
         stop=f"{times.stop:.12g}n",
@@ -226,7 +227,7 @@ def leakage_deck(kit: Kit, cell: Cell, states: list[dict[str, int]]) -> Deck:
         traces += [f"v({node_name(output, prefix)})" for output in cell.outputs]
     text = fill(
         "leakage.sp",
-        **common_values(kit, cell),
+        **common_values(kit, cell.name),
         instances="\n".join(instances),
         nodesets="\n".join(nodesets) or "* none",
         traces=" ".join(traces),
