@@ -5,8 +5,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= tt
 JOBS ?=
+ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run lib test signoff clean
+.PHONY: run ci release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -15,14 +16,26 @@ $(BIN)/zarc: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# every cell that cells.toml describes, at one corner, into build/liberty
 run: $(BIN)/zarc
-	$(BIN)/zarc lib --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
+	$(ZARC_LIB) --config signoff/zarc_full.toml --corner $(CORNER)
+
+# the CI sample, into build/ci/liberty
+ci: $(BIN)/zarc
+	$(ZARC_LIB) --config signoff/zarc.toml
+	$(ZARC_LIB) --config signoff/zarc_corners.toml
+
+# every cell at every corner, signed off with nothing open
+release: $(BIN)/zarc
+	$(ZARC_LIB) --config signoff/zarc_full.toml
+	signoff run signoff/zarc_full.toml --release
 
 test: $(BIN)/zarc
 	$(BIN)/python -m pytest -v
 
-signoff: run
+signoff: ci
 	signoff run signoff/zarc.toml
+	signoff run signoff/zarc_corners.toml
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget.
 
 .. list-table::
    :header-rows: 1
@@ -89,26 +89,51 @@ This table follows each finding of the design reviews to the test or run that co
      - ``tests/test_runner.py::test_measure_line_is_refused``
    * - S1
      - high
-     - The locked specification has no ``[[spec]]`` row and only the tt corner, so ``signoff`` could pass with a CSM, ring period or ss library far off.
-     - The bench and spec rows land in ``signoff/zarc.toml`` with their parts. Until then no SIGNOFF PASS covers those figures, and the list says so.
-     - not built yet: ``spec:bench-rows``, ``corner:ss``, ``corner:ff``
+     - The locked specification had no ``[[spec]]`` row and only the tt corner, so a ring period 30% off or an ss library 20% off could still end in SIGNOFF PASS.
+     - The locked files hold every bench row from the start, ``zarc.limits.toml`` at tt and ``zarc_corners.limits.toml`` at ss and ff. A row whose bench is not built stands in ``signoff/pending`` as ``zarc:spec:ROW`` or ``zarc_corners:spec:ROW``.
+     - ``signoff run`` of both CI configurations. ``tests/test_pending.py::test_committed_rows_parse_and_hold`` and ``test_spec_row_of_a_built_bench_fails``. The faults are not built yet: ``fault:pi_swap``, ``fault:transpose_table``
    * - S2
      - high
      - dlclkp_1 with GATE falling 111 to 115 ps before CLK rises gives a GCLK runt of up to 0.86 V that returns low, so a final-value criterion accepts too short a setup.
      - Constraint bisection passes an offset only where GCLK stays within 10% of its old rail for the whole run. For dlxbn_1, setup bounds the rise in D-to-output delay.
-     - ``tests/test_review_cases.py::test_gate_runt`` shows the runt. The check is not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1/tt``
+     - ``tests/test_review_cases.py::test_gate_runt`` shows the runt. The check is not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1``
    * - S3
-     - medium
-     - The plan allowed a missed accuracy bound to be doubled for a class of arcs.
-     - No bound is widened. An arc or cell that misses is left out of the library and listed with its error. ``signoff/zarc.toml`` sets no ``wider``.
-     - ``signoff/zarc.toml``; ``cli.py`` writes only cells whose tables pass
+     - high
+     - A class of arcs missing by 8% could be given a doubled bound and ship.
+     - No bound is widened. A cell or arc that misses is left out only where ``signoff/pending`` names it with its measured error. Any other miss fails the build, and no library is written.
+     - No configuration in ``signoff/`` sets ``wider``. ``tests/test_pending.py::test_build_fails_on_an_unlisted_miss``, ``test_build_leaves_out_a_listed_arc``, ``test_build_leaves_out_a_listed_cell``
    * - S4
      - medium
-     - The CI budget leaves out the ss and ff builds, which push it past 60 minutes.
-     - The ss and ff corners are not built until their budget is set. Their bisections start from the tt result in a narrow bracket.
-     - not built yet: ``corner:ss``, ``corner:ff``
+     - The budget counted tt only, while CI was also to build ss and ff, and the first build showed the NLDM estimate was 3 times low.
+     - CI builds a fixed sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, and dlclkp_1 at ss and ff. ``make release`` builds every cell at every corner.
+     - the 2-core CI time of every landing, given in its closing note. dlxbn_1 and dfxtp_4 are not built yet: ``zarc:liberty:sky130_fd_sc_hd__dlxbn_1/tt/present``, ``zarc:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present``
    * - S5
      - medium
      - A ring of four dlclkp_1 and one dlxbn_1 with arc D to Q has no net inversion, yet counting dlxbn_1 stages accepts it.
      - D to Q is non-inverting. The predictor counts inversions from each stage's arc and refuses an even count.
      - ``tests/test_review_cases.py::test_dlxbn_d_to_q_sense`` shows Q follows D. The check is not built yet: ``ring:predictor``
+   * - V1
+     - high
+     - The kit's dfxtp_4 setup row (D falling) reaches 615 ps, so a 200 ps bracket around a neighbour ends short. A rule that the output must not change fails every point of a clock gate's GATE-falling hold, whose right answer is a full GCLK pulse.
+     - Each constraint point first runs a reference at a 2 ns offset that fixes what the cell must do. Brackets start 16 ps either side of the committed last result and double up to 2 ns.
+     - not built yet: ``constraints:sky130_fd_sc_hd__dfxtp_4``, ``constraints:sky130_fd_sc_hd__dlclkp_1``
+   * - V2
+     - high
+     - Constraints of every cell and ss and ff with three cells pushed CI past 66 minutes.
+     - The CI sample is dlclkp_1, dlxbn_1 and dfxtp_4 at tt and dlclkp_1 at ss and ff. It is written once, as the cells of ``signoff/zarc.toml`` and ``signoff/zarc_corners.toml``, and ``zarc lib --config`` builds what a configuration names.
+     - ``tests/test_pending.py::test_configurations_build_the_sample``, and the 2-core CI time in every closing note
+   * - V3
+     - medium
+     - The CI sample and ``make run`` wrote the same library path, so one of them always failed signoff's ``present`` or ``listed`` items, and a release file could not include both locked files.
+     - CI writes ``build/ci/liberty/``. ``make run`` and ``make release`` write ``build/liberty/``. The release has its own locked file and configuration, ``signoff/zarc_full.toml``.
+     - ``tests/test_pending.py::test_configurations_build_the_sample``, and ``signoff run`` of each CI configuration
+   * - V4
+     - high
+     - With misses left out automatically, the pi-swap copy drops the 300 um li1 case and passes, so neither the fault nor a real regression could fail.
+     - A cell, arc or case is left out only where ``signoff/pending`` names it. The build and every bench read that list, and any other miss fails with its error.
+     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The faults and benches are not built yet: ``fault:pi_swap``, ``fault:transpose_table``, ``zarc:spec:csm_stage_delay``
+   * - V5
+     - high
+     - The ratio of the worst absolute error to its bound passes a 40 ps stage 10 ps off beside a 600 ps stage 25 ps off. A printed 0 or a negative value also passes a max-only row.
+     - Each ratio is the largest per-point ratio of absolute error to that point's own bound. A bench fails on no points or a point with no value.
+     - not built yet: ``zarc:spec:csm_stage_delay``, ``zarc:spec:csm_stage_slew``

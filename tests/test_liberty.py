@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarc import cli
 from zarc.cells import load_cells
 from zarc.kit import KitArc, load_kit, read_kit_arc, read_thresholds
 from zarc.liberty.characterise import ArcResult, CellResult
@@ -155,16 +154,6 @@ def test_writer_tables_read_back(tmp_path, monkeypatch):
 def test_cell_with_a_miss_is_not_passed():
     assert synthetic_cell_result(passed=True).passed
     assert not synthetic_cell_result(passed=False).passed
-
-
-def test_command_line_refuses_unknown_kit_and_cell(tmp_path, capsys):
-    print("nokit")
-    assert cli.main(["lib", "--kit", "nokit", "--build", str(tmp_path)]) == 1
-    assert "nokit" in capsys.readouterr().err
-
-    print("unknown cell")
-    assert cli.main(["lib", "--cells", "sky130_fd_sc_hd__nocell_1", "--build", str(tmp_path)]) == 1
-    assert "sky130_fd_sc_hd__nocell_1" in capsys.readouterr().err
 
 
 def test_schedule_starts_edges_on_the_step_grid():

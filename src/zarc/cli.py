@@ -3,17 +3,17 @@
 import argparse
 import json
 import sys
-from pathlib import Path
+from dataclasses import replace
 
 from zarc.cells import CellError, load_cells
+from zarc.config import Config, ConfigError, load_config
 from zarc.kit import KitError, load_kit
 from zarc.liberty import refine
 from zarc.liberty.characterise import characterise
-from zarc.liberty.writer import library_name, write_liberty
+from zarc.liberty.writer import write_liberty
 from zarc.measure import MeasureError
+from zarc.pending import PENDING_FILE, LeaveOutError, Pending, PendingError, arc_key, cell_key
 from zarc.runner import Runner, RunError
-
-DEFAULT_CELLS = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4")
 
 
 def progress(message: str) -> None:
@@ -41,64 +41,132 @@ def arc_report(arc) -> dict:
     }
 
 
-def command_lib(arguments) -> int:
-    kit = load_kit(arguments.kit, arguments.corner)
+def describe_misses(arc) -> str:
+    """Each centre check that an arc's tables still miss."""
+    return ", ".join(
+        f"{miss.table} {miss.error_pct:+.2f}% ({miss.error_ps:+.2f} ps) at {arc.slews[miss.row]:g} ns, {arc.loads[miss.column]:g} pF" for miss in arc.misses
+    )
+
+
+def build_corner(config: Config, corner_name: str, names: list[str], pending: Pending, arguments) -> list[str]:
+    """Characterise the configuration's cells at one corner; returns the misses that no row lists."""
+    corner = config.corner(corner_name)
+    kit = load_kit(config.kit, corner.name)
     thresholds = kit.thresholds()
-    all_cells = load_cells()
-    names = arguments.cells or list(DEFAULT_CELLS)
-    unknown = [name for name in names if name not in all_cells]
-    if unknown:
-        raise CellError(f"cells.toml does not describe {', '.join(unknown)}")
-    cells = [all_cells[name] for name in names]
+    described = load_cells()
+
+    # cells that cells.toml does not describe yet stand in the pending list
+    cells = []
+    for name in names:
+        if name in described:
+            cells.append(described[name])
+            continue
+        key = cell_key(config.name, name, corner.name)
+        row = pending.find(key)
+        if row is None:
+            raise CellError(f"cells.toml does not describe {name}, and {pending.source} does not list {key}")
+        print(f"{name}: not built at {corner.name} ({row.key}: {row.reason})")
 
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
-    results, summary = characterise(kit, cells, runner, progress=progress)
+    results, summary = characterise(kit, cells, runner, progress=progress) if cells else ([], {})
 
-    passed = [result for result in results if result.passed]
-    output = Path(arguments.build) / "liberty"
-    output.mkdir(parents=True, exist_ok=True)
-    liberty_path = output / f"{library_name(kit)}.lib"
-    liberty_path.write_text(write_liberty(kit, thresholds, passed, "zarc lib (src/zarc/liberty/writer.py)"))
+    # leave out only what the pending list names
+    unlisted = []
+    written = []
+    for result in results:
+        kept = []
+        cell_left_out = False
+        for arc in result.arcs:
+            if arc.passed:
+                kept.append(arc)
+                continue
+            what = f"{result.cell.name} {arc.arc.name} at {corner.name}"
+            keys = [arc_key(result.cell.name, corner.name, arc.arc.name), cell_key(config.name, result.cell.name, corner.name)]
+            try:
+                row = pending.leave_out(keys, what, describe_misses(arc))
+            except LeaveOutError as failure:
+                unlisted.append(str(failure))
+                continue
+            print(f"{what}: left out, as {row.key} lists ({describe_misses(arc)})")
+            cell_left_out = cell_left_out or row.matches(keys[1])
+        key = cell_key(config.name, result.cell.name, corner.name)
+        if cell_left_out:
+            continue
+        if not kept:
+            unlisted.append(f"{result.cell.name} at {corner.name}: every arc is left out, so {pending.source} must list {key}")
+            continue
+        if len(kept) == len(result.arcs) and pending.find(key):
+            print(f"{result.cell.name}: passes at {corner.name}, yet {pending.source} lists {pending.find(key).key}; remove the row")
+        written.append(replace(result, arcs=kept))
 
+    output = corner.lib
+    output.parent.mkdir(parents=True, exist_ok=True)
     report = {
-        "library": str(liberty_path),
+        "library": str(output),
+        "configuration": config.name,
         "corner": kit.corner.name,
         "summary": summary,
         "cells": {
             result.cell.name: {
-                "written": result.passed,
+                "written": any(cell.cell.name == result.cell.name for cell in written),
                 "arcs": {arc.arc.name: arc_report(arc) for arc in result.arcs},
                 "capacitance_pf": {pin: {"rise": round(rise, 6), "fall": round(fall, 6)} for pin, (rise, fall) in result.capacitance.items()},
                 "leakage_nw": [{"state": state, "value": round(power, 5)} for state, power in result.leakage],
             }
             for result in results
         },
+        "unlisted_misses": unlisted,
     }
-    report_path = output / f"{library_name(kit)}.json"
+    report_path = output.with_suffix(".json")
     report_path.write_text(json.dumps(report, indent=1) + "\n")
 
+    # a library with an unlisted miss is not written, nor is an older one left behind
+    if unlisted:
+        output.unlink(missing_ok=True)
+        for failure in unlisted:
+            print(f"zarc: {failure}", file=sys.stderr)
+        print(f"wrote {report_path}; no library, as {len(unlisted)} misses are not listed")
+        return unlisted
+    output.write_text(write_liberty(kit, thresholds, written, "zarc lib (src/zarc/liberty/writer.py)"))
     for result in results:
-        status = "written" if result.passed else "left out: a table misses its centre check"
-        print(f"{result.cell.name}: {status}")
-    print(f"characterisation: {summary['seconds']} s, {summary['points']} points in {summary['decks']} decks, {summary['points_per_model_load']} points per model load")
-    print(f"wrote {liberty_path} and {report_path}")
-    return 0
+        status = "written" if report["cells"][result.cell.name]["written"] else "left out"
+        print(f"{result.cell.name}: {status} at {corner.name}")
+    if summary:
+        print(f"characterisation at {corner.name}: {summary['seconds']} s, {summary['points']} points in {summary['decks']} decks, {summary['points_per_model_load']} points per model load")
+    print(f"wrote {output} and {report_path}")
+    return []
+
+
+def command_lib(arguments) -> int:
+    config = load_config(arguments.config)
+    pending = Pending.read(arguments.pending)
+    names = arguments.cells or list(config.cells)
+    foreign = [name for name in names if name not in config.cells]
+    if foreign:
+        raise CellError(f"configuration {config.name} does not name {', '.join(foreign)}")
+    corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
+
+    unlisted = []
+    for corner in corners:
+        unlisted += build_corner(config, corner, names, pending, arguments)
+    return 1 if unlisted else 0
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="zarc", description="Cell and wire characterisation from ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
     lib = commands.add_parser("lib", help="characterise cells into an NLDM Liberty file")
-    lib.add_argument("--kit", default="sky130hd")
-    lib.add_argument("--corner", default="tt")
-    lib.add_argument("--cells", nargs="*", help="cells of cells.toml (default: the clock gates)")
+    lib.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells, corners and library paths to build (default: signoff/zarc_full.toml)")
+    lib.add_argument("--corner", help="one corner of the configuration (default: each of them)")
+    lib.add_argument("--cells", nargs="*", help="some of the configuration's cells (default: all of them)")
+    lib.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every part left out (default: signoff/pending)")
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
-    lib.add_argument("--build", default="build", help="build folder, with the cache (default: build)")
+    lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     arguments = parser.parse_args(argv)
 
     try:
         return command_lib(arguments)
-    except (KitError, CellError, RunError, MeasureError, refine.TableError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 
