@@ -1,6 +1,7 @@
 """Liberty figures, writer and command line."""
 
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -196,3 +197,18 @@ def test_arc_decks_move_only_changing_side_pins():
         times = schedule(point, KIT_THRESHOLDS)
         steps = stimulus.side_steps(times, VDD, 0.0)
         assert times.rise_end < steps[1][0] < steps[2][0] < times.fall_start
+
+
+def test_empty_library_reads_in_opensta(tmp_path):
+    """A library whose every cell is left out still reads in OpenSTA with no warning or error."""
+    kit = load_kit("sky130hd", "ss")
+    library = tmp_path / "empty.lib"
+    library.write_text(write_liberty(kit, kit.thresholds(), [], "tests"))
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty "{library}"\nputs "libraries [llength [get_libs *]]"\nexit\n')
+
+    done = subprocess.run(["sta", "-no_init", "-no_splash", str(script)], capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    assert "libraries 1" in done.stdout
+    assert not re.search(r"warning|error", done.stdout + done.stderr, re.IGNORECASE)

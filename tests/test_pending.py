@@ -287,9 +287,10 @@ def test_build_leaves_out_a_listed_arc(tmp_path, monkeypatch):
     assert 'related_pin : "GATE"' in text and 'related_pin : "CLK"' not in text
 
 
-def test_build_leaves_out_a_listed_cell(tmp_path, monkeypatch):
+@pytest.mark.parametrize("passed", [False, True], ids=["tables_miss", "kit_median_misses"])
+def test_build_leaves_out_a_listed_cell(tmp_path, monkeypatch, passed):
     pending = NOT_BUILT + f"test:liberty:{CELL}/tt/present   left out: cell_rise misses by 10% at one centre\n"
-    code, library = build(monkeypatch, project_copy(tmp_path, pending), result_with(passed=False))
+    code, library = build(monkeypatch, project_copy(tmp_path, pending), result_with(passed=passed))
     assert code == 0
     assert f'cell ("{CELL}")' not in library.read_text()
 

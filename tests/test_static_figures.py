@@ -1,5 +1,6 @@
 """Pin capacitance and leakage figures."""
 
+import re
 import time
 from pathlib import Path
 from string import Template
@@ -11,11 +12,11 @@ import pytest
 from zarc.cells import load_cells
 from zarc.kit import load_kit, read_kit_arc
 from zarc.liberty import stimulus
-from zarc.liberty.figures import leakage_powers, pin_capacitances
-from zarc.liberty.stimulus import Schedule, instance_ports, level, node_name
+from zarc.liberty.figures import LEAKAGE_SETTLED_SHARE, leakage_powers, pin_capacitances
+from zarc.liberty.stimulus import LEAKAGE_STOP_NS, Schedule, instance_ports, level, node_name
 from zarc.measure import MeasureError, charge
 from zarc.raw import Plot, RawError
-from zarc.runner import Deck, Runner
+from zarc.runner import LOG_NAME, Deck, Runner
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -47,6 +48,14 @@ TRANSIENT_TOLERANCE = 0.05
 GMIN_OPTION = " gmin=1e-15"
 DEFAULT_GMIN_RISE = 2.0
 
+# at time zero the .ic values hold the stored nodes, and their sources carry part of
+# the current that the supply delivers once they are released
+START_CURRENT_SHARE = 0.5
+
+# the held state whose stored node op lost at ff, compared against op at tt
+OPERATING_POINT_STATE = {"CLK": 1, "GATE": 1, "M0": 0, "GCLK": 0}
+OPERATING_POINT_TOLERANCE = 0.02
+
 
 def make_plot(name: str, data: dict[str, np.ndarray]) -> Plot:
     variables = [(trace, "voltage" if trace.startswith("v(") else "current") for trace in data]
@@ -71,10 +80,14 @@ def ramp_plot(capacitance: dict[str, tuple[float, float]], times: Schedule = RAM
     return make_plot("transient", data)
 
 
-def leakage_plot(cell, states: list[dict], currents: list[float], offsets: dict[str, float] | None = None) -> Plot:
-    """The operating point of a leakage deck: nodes at their rails, supply currents in A."""
+def leakage_plot(cell, states: list[dict], currents: list[float], offsets: dict[str, float] | None = None, middle_share: float = 1.0) -> Plot:
+    """Time zero, half time and the last time point of a leakage deck: nodes at their rails, supply currents in A.
+
+    The offsets move the last two time points. The supply currents at half time are
+    middle_share times their final values.
+    """
     offsets = offsets or {}
-    data = {}
+    data = {"time": np.array([0.0, LEAKAGE_STOP_NS * 0.5e-9, LEAKAGE_STOP_NS * 1e-9])}
     for number, (state, current) in enumerate(zip(states, currents)):
         traces = {f"v(xs{number}.{node})": float(level(state[name], VDD)) for name, node in cell.storage.items()}
         traces |= {f"v(s{number}_{output.lower()})": float(level(state[output], VDD)) for output in cell.outputs}
@@ -82,8 +95,12 @@ def leakage_plot(cell, states: list[dict], currents: list[float], offsets: dict[
         # the supply source delivers the current, so it reads negative
         traces[f"i(vvpwr{number})"] = -current
         for trace, value in traces.items():
-            data[trace] = np.array([value + offsets.get(trace, 0.0)])
-    return make_plot("op", data)
+            final = value + offsets.get(trace, 0.0)
+            if trace.startswith("i("):
+                data[trace] = np.array([value * START_CURRENT_SHARE, final * middle_share, final])
+            else:
+                data[trace] = np.array([value, final, final])
+    return make_plot("transient", data)
 
 
 @pytest.fixture(scope="module")
@@ -145,7 +162,7 @@ def test_pin_capacitance_garbled_current_raises(cell):
         pin_capacitances(plot, cell, RAMP_TIMES, VDD)
 
 
-# leakage_powers on operating points
+# leakage_powers at the last time point
 
 
 def test_leakage_power_reads_back(cell):
@@ -157,6 +174,37 @@ def test_leakage_power_reads_back(cell):
     for state, current, power in zip(states, currents, powers):
         print(f"{state}: {current * 1e12:g} pA gives {power:.4f} nW")
     assert powers == pytest.approx([current * VDD * 1e9 for current in currents], rel=1e-12)
+
+
+def test_leakage_ignores_time_zero(cell):
+    """Nodes at the wrong rails and a reversed current at time zero leave the last time point's figures."""
+    states = cell.states()[:2]
+    plot = leakage_plot(cell, states, [1e-12, 2e-12])
+    for trace, values in plot.data.items():
+        if trace.startswith("v("):
+            values[0] = VDD - values[-1]
+        elif trace.startswith("i("):
+            values[0] = -values[-1]
+
+    powers = leakage_powers(plot, cell, states, VDD)
+
+    print(f"time zero garbled: {powers[0]:.4f} nW, {powers[1]:.4f} nW")
+    assert powers == pytest.approx([1e-12 * VDD * 1e9, 2e-12 * VDD * 1e9], rel=1e-12)
+
+
+@pytest.mark.parametrize("middle_share", [1 - 0.9 * LEAKAGE_SETTLED_SHARE, 1 + 0.9 * LEAKAGE_SETTLED_SHARE], ids=["rising", "falling"])
+def test_leakage_settling_within_limit_passes(cell, middle_share):
+    states = cell.states()[:1]
+    powers = leakage_powers(leakage_plot(cell, states, [1e-12], middle_share=middle_share), cell, states, VDD)
+    assert powers == pytest.approx([1e-12 * VDD * 1e9], rel=1e-12)
+
+
+@pytest.mark.parametrize("middle_share", [1 - 1.1 * LEAKAGE_SETTLED_SHARE, 1 + 1.1 * LEAKAGE_SETTLED_SHARE], ids=["rising", "falling"])
+def test_leakage_still_moving_raises(cell, middle_share):
+    states = cell.states()[:1]
+    with pytest.raises(MeasureError, match="has not settled") as failure:
+        leakage_powers(leakage_plot(cell, states, [1e-12], middle_share=middle_share), cell, states, VDD)
+    print(failure.value)
 
 
 @pytest.mark.parametrize("order", ["first_smaller", "first_larger"])
@@ -213,7 +261,7 @@ def test_leakage_missing_output_raises(cell):
 def test_leakage_garbled_value_raises(cell, trace):
     states = cell.states()[:1]
     plot = leakage_plot(cell, states, [1e-12])
-    plot.data[trace][0] = np.nan
+    plot.data[trace][-1] = np.nan
 
     with pytest.raises(MeasureError) as failure:
         leakage_powers(plot, cell, states, VDD)
@@ -242,10 +290,23 @@ def transient_deck(kit, cell, state: dict) -> Deck:
     return Deck(f"{cell.name}.leakage_transient", text)
 
 
+def operating_point_deck(deck: Deck, storage_nodes: int) -> Deck:
+    """A leakage deck turned back to the former method: stored values by .nodeset, read by op."""
+    text, initial_conditions = re.subn(r"^\.ic ", ".nodeset ", deck.text, flags=re.MULTILINE)
+    assert initial_conditions == storage_nodes, f"the leakage deck sets {initial_conditions} .ic values, not {storage_nodes}"
+    text, transients = re.subn(r"^tran .*$", "op", text, flags=re.MULTILINE)
+    assert transients == 1, f"the leakage deck has {transients} tran lines"
+
+    # retitle the deck
+    text = f"* {deck.name} by .nodeset and op\n" + text.split("\n", 1)[1]
+    return Deck(f"{deck.name}_operating_point", text)
+
+
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory, cell):
-    """The capacitance deck, the leakage deck with and without its gmin, and the transient, in one run."""
+    """The capacitance deck, the leakage deck with and without its gmin and by op, the transient and the leakage deck at ff, in one run."""
     kit = load_kit("sky130hd", "tt")
+    fast_kit = load_kit("sky130hd", "ff")
     thresholds = kit.thresholds()
 
     # build the decks as the characteriser does
@@ -256,22 +317,28 @@ def simulated(tmp_path_factory, cell):
     leakage = stimulus.leakage_deck(kit, cell, states)
     assert leakage.text.count(GMIN_OPTION) == 1, f"the leakage deck does not set{GMIN_OPTION} once"
     default_gmin = Deck(f"{CELL}.leakage_default_gmin", leakage.text.replace(GMIN_OPTION, ""))
+    operating_point = operating_point_deck(stimulus.leakage_deck(kit, cell, [OPERATING_POINT_STATE]), len(cell.storage))
     transient = transient_deck(kit, cell, TRANSIENT_STATE)
+    fast = stimulus.leakage_deck(fast_kit, cell, states)
 
     # run them in parallel
     runner = Runner(build=tmp_path_factory.mktemp("static") / "build", progress=print)
     started = time.monotonic()
-    results = runner.run_many([capacitance, leakage, default_gmin, transient])
+    results = runner.run_many([capacitance, leakage, default_gmin, operating_point, transient, fast])
     print(f"simulations ran in {time.monotonic() - started:.1f} s")
     return SimpleNamespace(
         kit=kit,
         vdd=kit.corner.vdd,
+        fast_vdd=fast_kit.corner.vdd,
         times=times,
         states=states,
         capacitance=results[0].plots[0],
         leakage=results[1].plots[0],
         default_gmin=results[2].plots[0],
-        transient=results[3].plots[0],
+        operating_point=results[3].plots[0],
+        transient=results[4].plots[0],
+        fast=results[5].plots[0],
+        fast_gmin_stepping="gmin stepping" in (results[5].folder / LOG_NAME).read_text(),
     )
 
 
@@ -339,15 +406,53 @@ def transient_power(plot: Plot, cell, state: dict, vdd: float) -> float:
 
 
 def test_leakage_against_transient(simulated, cell):
-    """The .op leakage of one state against the average of a 100 ns transient."""
+    """The leakage of one state at the end of the leakage deck against the average of a 100 ns transient."""
     states = simulated.states
     number = states.index(TRANSIENT_STATE)
 
-    operating_point = leakage_powers(simulated.leakage, cell, states, simulated.vdd)[number]
+    leakage = leakage_powers(simulated.leakage, cell, states, simulated.vdd)[number]
     transient = transient_power(simulated.transient, cell, TRANSIENT_STATE, simulated.vdd)
 
-    print(f"{TRANSIENT_STATE}: .op {operating_point * 1e3:.4f} pW, transient {transient * 1e3:.4f} pW, ratio {transient / operating_point:.4f}")
-    assert transient == pytest.approx(operating_point, rel=TRANSIENT_TOLERANCE)
+    print(f"{TRANSIENT_STATE}: leakage deck {leakage * 1e3:.4f} pW, 100 ns transient {transient * 1e3:.4f} pW, ratio {transient / leakage:.4f}")
+    assert transient == pytest.approx(leakage, rel=TRANSIENT_TOLERANCE)
+
+
+def test_leakage_against_operating_point(simulated, cell):
+    """The leakage of one state at the end of the leakage deck against op with .nodeset, at tt where op converges."""
+    states = simulated.states
+    number = states.index(OPERATING_POINT_STATE)
+
+    leakage = leakage_powers(simulated.leakage, cell, states, simulated.vdd)[number]
+
+    # read the op result directly, as it has no time axis
+    stored = {name: float(simulated.operating_point.trace(f"v(xs0.{node})")[0]) for name, node in cell.storage.items()}
+    assert all(abs(value - float(level(OPERATING_POINT_STATE[name], simulated.vdd))) <= RAIL_SHARE * simulated.vdd for name, value in stored.items()), stored
+    operating_point = -float(simulated.operating_point.trace("i(vvpwr0)")[0]) * simulated.vdd * 1e9
+
+    print(f"{OPERATING_POINT_STATE}: leakage deck {leakage * 1e3:.4f} pW, op {operating_point * 1e3:.4f} pW, ratio {leakage / operating_point:.6f}")
+    assert leakage == pytest.approx(operating_point, rel=OPERATING_POINT_TOLERANCE)
+
+
+def test_leakage_holds_states_at_ff(simulated, cell):
+    """At ff, where op falls back to gmin stepping, every stored node and output sits at its rail and every power is positive."""
+    vdd = simulated.fast_vdd
+    plot = simulated.fast
+    print(f"ff leakage deck: gmin stepping {'in' if simulated.fast_gmin_stepping else 'not in'} its log")
+
+    # check every node at the last time point
+    for number, state in enumerate(simulated.states):
+        nodes = {name: f"v(xs{number}.{node})" for name, node in cell.storage.items()}
+        nodes |= {output: f"v(s{number}_{output.lower()})" for output in cell.outputs}
+        values = {name: float(plot.trace(trace)[-1]) for name, trace in nodes.items()}
+        print(f"{state}: " + ", ".join(f"{name} {value:.4f} V" for name, value in values.items()))
+        for name, value in values.items():
+            assert abs(value - float(level(state[name], vdd))) <= RAIL_SHARE * vdd, f"{state}: {name} sits at {value:.3f} V"
+
+    # check every power
+    powers = leakage_powers(plot, cell, simulated.states, vdd)
+    for state, power in zip(simulated.states, powers):
+        print(f"{state}: {power * 1e3:.4f} pW")
+    assert all(power > 0 for power in powers)
 
 
 def test_leakage_rises_at_default_gmin(simulated, cell):

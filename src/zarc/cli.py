@@ -89,14 +89,18 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
                 continue
             print(f"{what}: left out, as {row.key} lists ({describe_misses(arc)})")
             cell_left_out = cell_left_out or row.matches(keys[1])
-        key = cell_key(config.name, result.cell.name, corner.name)
         if cell_left_out:
+            continue
+
+        # a listed cell stays out even where its tables pass, as signoff's kit median may be what it misses
+        key = cell_key(config.name, result.cell.name, corner.name)
+        row = pending.find(key)
+        if row is not None:
+            print(f"{result.cell.name}: left out at {corner.name}, as {row.key} lists ({row.reason})")
             continue
         if not kept:
             unlisted.append(f"{result.cell.name} at {corner.name}: every arc is left out, so {pending.source} must list {key}")
             continue
-        if len(kept) == len(result.arcs) and pending.find(key):
-            print(f"{result.cell.name}: passes at {corner.name}, yet {pending.source} lists {pending.find(key).key}; remove the row")
         written.append(replace(result, arcs=kept))
 
     output = corner.lib

@@ -1,4 +1,4 @@
-* ${cell} leakage in every state
+* ${cell} leakage in every state, read at the end of a short transient
 * gmin at its default of 1e-12 S adds more current than the devices leak
 .lib "${models}" ${process}
 .include "${netlist}"
@@ -11,12 +11,12 @@ vvgnd vgnd 0 0
 * one instance for each state, with its own supply
 ${instances}
 
-* stored values
-${nodesets}
+* stored values, held through the operating point
+${initial_conditions}
 
 .control
 set num_threads=1
-op
+tran ${step} ${stop} 0 ${step}
 write ${raw} ${traces}
 .endc
 .end

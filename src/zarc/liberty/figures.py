@@ -11,6 +11,10 @@ from zarc.thresholds import Thresholds
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SETTLED_SHARE = 0.1
 
+# a supply current that still moves in the second half of the leakage run is not
+# yet the DC leakage; dlclkp_1 settles within 0.01% by 0.45 ns at every corner
+LEAKAGE_SETTLED_SHARE = 0.001
+
 
 def _settled(time, voltage, at: float, high: bool, vdd: float, what: str) -> None:
     """The output must have reached its rail within 10% at the window's end."""
@@ -55,19 +59,27 @@ def pin_capacitances(plot: Plot, cell: Cell, times: Schedule, vdd: float) -> dic
 
 
 def leakage_powers(plot: Plot, cell: Cell, states: list[dict[str, int]], vdd: float) -> list[float]:
-    """Leakage power of each state in nW; every stored node and output must sit at its rail."""
+    """Leakage power of each state in nW at the last time point; every stored node and output must sit at its rail."""
     powers = []
+    time = plot.trace("time")
+    half = int(np.searchsorted(time, time[-1] / 2))
     for number, state in enumerate(states):
         for name, node in cell.storage.items():
-            value = float(plot.trace(f"v(xs{number}.{node})")[0])
+            value = float(plot.trace(f"v(xs{number}.{node})")[-1])
             if not abs(value - (vdd if state[name] else 0.0)) <= SETTLED_SHARE * vdd:
                 raise MeasureError(f"{cell.name} state {state}: stored node {name} sits at {value:.3f} V")
         for output in cell.outputs:
-            value = float(plot.trace(f"v(s{number}_{output.lower()})")[0])
+            value = float(plot.trace(f"v(s{number}_{output.lower()})")[-1])
             if not abs(value - (vdd if state[output] else 0.0)) <= SETTLED_SHARE * vdd:
                 raise MeasureError(f"{cell.name} state {state}: output {output} sits at {value:.3f} V")
-        current = -float(plot.trace(f"i(vvpwr{number})")[0])
+        currents = -plot.trace(f"i(vvpwr{number})")
+        current = float(currents[-1])
         if not current > 0:
             raise MeasureError(f"{cell.name} state {state}: supply current {current:.3g} A is not positive")
+
+        # check the current has settled
+        middle = float(currents[half])
+        if not abs(middle - current) <= LEAKAGE_SETTLED_SHARE * current:
+            raise MeasureError(f"{cell.name} state {state}: supply current moves from {middle:.4g} A at half time to {current:.4g} A at the end, so it has not settled")
         powers.append(current * vdd * 1e9)
     return powers

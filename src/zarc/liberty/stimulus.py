@@ -23,6 +23,13 @@ MAX_STEP_LIMIT_NS = 0.01
 SIDE_RAMP_NS = 0.05
 POINTS_PER_DECK = 48
 
+# stored values are set by .ic, which gmin stepping keeps where it drops .nodeset values,
+# and leakage is read at the end of a transient. With a 1 ps step the release of the .ic
+# values settled within 0.01% of the DC current by 0.45 ns at tt, ss and ff of dlclkp_1;
+# a 10 ps step still left 0.4% at 1 ns.
+LEAKAGE_STEP_NS = 0.001
+LEAKAGE_STOP_NS = 1.0
+
 
 @dataclass(frozen=True)
 class Point:
@@ -212,7 +219,7 @@ def capacitance_deck(kit: Kit, cell: Cell, slew: float, load: float, thresholds:
 def leakage_deck(kit: Kit, cell: Cell, states: list[dict[str, int]]) -> Deck:
     """One instance for each state, each with its own supply source."""
     vdd = kit.corner.vdd
-    instances, nodesets, traces = [], [], []
+    instances, initial_conditions, traces = [], [], []
     for number, state in enumerate(states):
         prefix = f"s{number}_"
         supply = f"vpwr{number}"
@@ -221,7 +228,7 @@ def leakage_deck(kit: Kit, cell: Cell, states: list[dict[str, int]]) -> Deck:
         for pin in cell.inputs:
             instances.append(f"v{prefix}{pin.lower()} {node_name(pin, prefix)} 0 {level(state[pin], vdd)}")
         for name, node in cell.storage.items():
-            nodesets.append(f".nodeset v(xs{number}.{node})={level(state[name], vdd)}")
+            initial_conditions.append(f".ic v(xs{number}.{node})={level(state[name], vdd)}")
             traces.append(f"v(xs{number}.{node})")
         traces.append(f"i(vvpwr{number})")
         traces += [f"v({node_name(output, prefix)})" for output in cell.outputs]
@@ -229,7 +236,9 @@ def leakage_deck(kit: Kit, cell: Cell, states: list[dict[str, int]]) -> Deck:
         "leakage.sp",
         **common_values(kit, cell.name),
         instances="\n".join(instances),
-        nodesets="\n".join(nodesets) or "* none",
+        initial_conditions="\n".join(initial_conditions) or "* none",
+        step=f"{LEAKAGE_STEP_NS:g}n",
+        stop=f"{LEAKAGE_STOP_NS:g}n",
         traces=" ".join(traces),
     )
     return Deck(f"{cell.name}.leakage", text)

@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc writes an NLDM Liberty library of the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 at the tt corner. The current-source models, the wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. The current-source models, the wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -13,7 +13,7 @@ Data moves in one direction.
 3. The runner (`runner.py`) runs each deck in batch mode in its own folder, one single-threaded ngspice at a time per worker. It hashes the expanded deck with every file the deck reads and the ngspice version, and keeps results in `build/cache/`. A failed run raises an error that names the deck and its log, and is never cached.
 4. `raw.py` reads ngspice's binary raw files. `measure.py` finds crossings, delays, slews and charges on the waveforms.
 5. The Liberty characteriser (`liberty/`) simulates the kit's index, checks the centre of every table cell and refines the index where bilinear interpolation misses ngspice by more than 2.5% or 1 ps.
-6. The writer produces the Liberty file. A cell whose tables still miss after refinement is left out and reported.
+6. The writer produces the Liberty file. A cell or arc whose tables still miss after refinement is left out only where `signoff/pending` names it with its measured error. Any other miss fails the build, and no library is written.
 
 Cell pins, functions, storage nodes and side states are kept in `src/zarc/cells.toml`. The Liberty functions, the statetable and the clock-gating attributes are generated from it.
 
@@ -34,13 +34,23 @@ The Python packages are numpy, scipy, spicelib, matplotlib and pytest. The Makef
 
 ## Use
 
+Each build follows a sign-off configuration in `signoff/`, which names the cells, the corners and the path of each library.
+
+| command | configuration | cells and corners | writes |
+|---|---|---|---|
+| `make run` | `zarc_full.toml` | every cell that cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
+| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff | `build/ci/liberty/` |
+| `make release` | `zarc_full.toml` | every cell at every corner, then `signoff run --release` | `build/liberty/` |
+
 Build the default library at tt:
 
 ```
 make run
 ```
 
-It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/liberty/zarc_tt_025C_1v80.json`, with the index, the worst centre-check error of each table, the pin capacitances and the leakage of every state. The last lines say where it wrote both files.
+It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/liberty/zarc_tt_025C_1v80.json`, with the index, the worst centre-check error of each table, the pin capacitances and the leakage of every state. The last lines say where it wrote both files. A cell of the configuration that cells.toml does not describe yet is skipped only where `signoff/pending` lists it, and the build says so.
+
+The command underneath is `zarc lib --config signoff/NAME.toml`. Add `--corner` to build one corner and `--cells` to build some of the configuration's cells while you work.
 
 Run the tests:
 
@@ -48,26 +58,40 @@ Run the tests:
 make test
 ```
 
-`JOBS=N` sets how many ngspice runs go at once (the default is the core count). A second `make run` takes its results from `build/cache/` and runs only what changed.
+`JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool. It simulates the Liberty file again in ngspice and judges its logic, arcs, capacitance, leakage and its median error against the kit's tables. Run it from the repository root after `make run`:
+`signoff` is the project's sign-off tool. It simulates the Liberty files again in ngspice and judges their logic, arcs, capacitance, leakage and median error against the kit's tables. It also holds the project's own bench figures to the `[[spec]]` rows of the locked specification. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+CI signs off two configurations, each on what `make ci` has just built. `make signoff` does the same for you:
 
 ```
+make ci
 signoff run signoff/zarc.toml
+signoff run signoff/zarc_corners.toml
 ```
 
-Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. `signoff/zarc.limits.toml` is an exact copy of the locked specification and is never edited here.
+| configuration | locked specification | corners | cells |
+|---|---|---|---|
+| `signoff/zarc.toml` | `signoff/zarc.limits.toml` | tt | dlclkp_1, dlxbn_1, dfxtp_4 |
+| `signoff/zarc_corners.toml` | `signoff/zarc_corners.limits.toml` | ss, ff | dlclkp_1 |
+| `signoff/zarc_full.toml` | `signoff/zarc_full.limits.toml` | tt, ss, ff | all six, by `make release` only |
 
-`signoff/pending` holds one row for every cell, arc, corner, figure, case and fault that is not built or not met yet, each with its reason. Keys that begin with `zarc:` are signoff's items. The others are the project's own.
+The `*.limits.toml` files are exact copies of the locked specification and are never edited here. When the lock changes, copy its files again with `cp`.
+
+### The pending list
+
+`signoff/pending` holds one row for every cell, arc, corner, figure, case and fault that is not built or not met yet, each with its reason. Keys that begin with a configuration's name, such as `zarc:spec:ring_period`, are signoff's items. The others are the project's own. A `[[spec]]` row whose bench is not built yet stands as `NAME:spec:ROW`.
+
+The list is also the only place that leaves a part out. A cell that misses is left out where `NAME:liberty:CELL/CORNER/present` stands with its measured error, and a single arc where `liberty:CELL/CORNER/ARC` does. A delay, slew or kit-median item never stands on the list. `tests/test_pending.py` checks every row against the configurations and cells.toml.
 
 ## Layout
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `cli` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `cli` |
 | `tests/` | pytest tests, `cases/` (the project's own decks and cases), `fixtures/` (files from elsewhere), `faults/` |
-| `signoff/` | `zarc.toml`, `zarc.limits.toml`, `pending` |
+| `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
