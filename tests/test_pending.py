@@ -287,6 +287,14 @@ def test_build_leaves_out_a_listed_arc(tmp_path, monkeypatch):
     assert 'related_pin : "GATE"' in text and 'related_pin : "CLK"' not in text
 
 
+def test_build_fails_when_every_arc_is_left_out(tmp_path, monkeypatch, capsys):
+    pending = NOT_BUILT + f"liberty:{CELL}/tt/{ARC}   left out: cell_rise misses by 10% at one centre\n"
+    code, library = build(monkeypatch, project_copy(tmp_path, pending), result_with(passed=False))
+    assert code == 1
+    assert "every arc is left out" in capsys.readouterr().err
+    assert not library.exists()
+
+
 @pytest.mark.parametrize("passed", [False, True], ids=["tables_miss", "kit_median_misses"])
 def test_build_leaves_out_a_listed_cell(tmp_path, monkeypatch, passed):
     pending = NOT_BUILT + f"test:liberty:{CELL}/tt/present   left out: cell_rise misses by 10% at one centre\n"

@@ -74,30 +74,25 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
     unlisted = []
     written = []
     for result in results:
-        kept = []
-        cell_left_out = False
-        for arc in result.arcs:
-            if arc.passed:
-                kept.append(arc)
-                continue
-            what = f"{result.cell.name} {arc.arc.name} at {corner.name}"
-            keys = [arc_key(result.cell.name, corner.name, arc.arc.name), cell_key(config.name, result.cell.name, corner.name)]
-            try:
-                row = pending.leave_out(keys, what, describe_misses(arc))
-            except LeaveOutError as failure:
-                unlisted.append(str(failure))
-                continue
-            print(f"{what}: left out, as {row.key} lists ({describe_misses(arc)})")
-            cell_left_out = cell_left_out or row.matches(keys[1])
-        if cell_left_out:
-            continue
-
         # a listed cell stays out even where its tables pass, as signoff's kit median may be what it misses
         key = cell_key(config.name, result.cell.name, corner.name)
         row = pending.find(key)
         if row is not None:
             print(f"{result.cell.name}: left out at {corner.name}, as {row.key} lists ({row.reason})")
             continue
+
+        kept = []
+        for arc in result.arcs:
+            if arc.passed:
+                kept.append(arc)
+                continue
+            what = f"{result.cell.name} {arc.arc.name} at {corner.name}"
+            try:
+                row = pending.leave_out([arc_key(result.cell.name, corner.name, arc.arc.name), key], what, describe_misses(arc))
+            except LeaveOutError as failure:
+                unlisted.append(str(failure))
+                continue
+            print(f"{what}: left out, as {row.key} lists ({describe_misses(arc)})")
         if not kept:
             unlisted.append(f"{result.cell.name} at {corner.name}: every arc is left out, so {pending.source} must list {key}")
             continue
