@@ -50,6 +50,8 @@ make run
 
 It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/liberty/zarc_tt_025C_1v80.json`, with the index, the worst centre-check error of each table, the pin capacitances and the leakage of every state. The last lines say where it wrote both files. A cell of the configuration that cells.toml does not describe yet is skipped only where `signoff/pending` lists it, and the build says so.
 
+`make release` fails while anything of the product stands in `signoff/pending`, because a release allows no open item but a left-out cell.
+
 The command underneath is `zarc lib --config signoff/NAME.toml`. Add `--corner` to build one corner and `--cells` to build some of the configuration's cells while you work.
 
 Run the tests:
