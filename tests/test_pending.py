@@ -27,15 +27,11 @@ SAMPLE = {
 }
 
 
-def configurations() -> dict:
+@pytest.fixture(scope="module")
+def configs():
     """Every configuration of signoff/, read with its locked limits."""
     paths = sorted(path for path in SIGNOFF.glob("*.toml") if not path.name.endswith(".limits.toml"))
     return {config.name: config for config in (load_config(path.relative_to(ROOT), ROOT) for path in paths)}
-
-
-@pytest.fixture(scope="module")
-def configs():
-    return configurations()
 
 
 @pytest.fixture(scope="module")

@@ -87,12 +87,13 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
                 kept.append(arc)
                 continue
             what = f"{result.cell.name} {arc.arc.name} at {corner.name}"
+            measured = describe_misses(arc)
             try:
-                row = pending.leave_out([arc_key(result.cell.name, corner.name, arc.arc.name), key], what, describe_misses(arc))
+                row = pending.leave_out([arc_key(result.cell.name, corner.name, arc.arc.name), key], what, measured)
             except LeaveOutError as failure:
                 unlisted.append(str(failure))
                 continue
-            print(f"{what}: left out, as {row.key} lists ({describe_misses(arc)})")
+            print(f"{what}: left out, as {row.key} lists ({measured})")
         if not kept:
             unlisted.append(f"{result.cell.name} at {corner.name}: every arc is left out, so {pending.source} must list {key}")
             continue

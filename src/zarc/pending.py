@@ -58,7 +58,7 @@ def parse_pending(text: str, source: str = "signoff/pending") -> list[Row]:
         key, reason = words[0], " ".join(words[1:])
         if not KEY.match(key):
             raise PendingError(f"{where}: '{key}' is not a key")
-        if len(reason.split()) < MIN_REASON_WORDS:
+        if len(words) - 1 < MIN_REASON_WORDS:
             raise PendingError(f"{where}: {key} needs its reason, in {MIN_REASON_WORDS} words or more")
         if key in seen:
             raise PendingError(f"{where}: {key} is listed already on line {seen[key]}")
@@ -130,13 +130,13 @@ def check_rows(rows: list[Row], configs: dict[str, Config], cells: dict) -> list
         for name in names:
             config = configs[name]
             if check == "spec":
-                problems += _check_spec_row(row, where, config, item)
+                problems += _check_spec_row(where, config, item)
             elif check == "liberty" and item.endswith("/present"):
                 problems += _check_present_row(row, where, config, item, cells)
     return problems
 
 
-def _check_spec_row(row: Row, where: str, config: Config, item: str) -> list[str]:
+def _check_spec_row(where: str, config: Config, item: str) -> list[str]:
     spec = config.specs.get(item)
     if spec is None:
         return [f"{where}: configuration {config.name} has no [[spec]] row {item}"]
