@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci release test signoff clean
+.PHONY: run ci stages release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -24,6 +24,10 @@ run: $(BIN)/zarc
 ci: $(BIN)/zarc
 	$(ZARC_LIB) --config signoff/zarc.toml
 	$(ZARC_LIB) --config signoff/zarc_corners.toml
+
+# the stage cases in ngspice against the Req baseline, into build/report/stages
+stages: $(BIN)/zarc
+	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --corner $(CORNER)
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc

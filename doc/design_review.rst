@@ -16,7 +16,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - A DC sweep of dlclkp_1's NAND stage with the latch free lets M0 (a_642_307#) fall, and the table reads the pull-up current where the pull-down is right.
      - Every gate input of the stage under test is forced, storage nodes included. A sweep fails when a held node leaves its rail by more than 10%.
-     - not built yet: ``baseline:req``, ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
+     - ``tests/test_baseline.py::test_guard_fails_when_m0_is_free`` (the NAND of dlclkp_1 swept with the source on M0 removed from the deck fails the guard; M0 left its rail at 1026 of 3249 points), ``test_guard_passes_with_m0_forced``, ``test_guard_limit``. The tables of the Req baseline pass this guard in every run of ``zarc stages``. The current-source model is not built yet: ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
    * - R2
      - medium
      - A middle stage for dlxbn_1 D to Q_N has edge delays 90 ps apart, so one fixed delay is 45 ps off.
@@ -40,8 +40,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - L1
      - high
      - A 5-stage ring started only by an ``.ic`` on stage 0 deadlocks, because a clock gate with CLK high stores M0 = 0.
-     - Every storage node of every stage is set by ``.ic`` from ``cells.toml``. The Liberty characteriser already sets M0 this way in every arc deck.
-     - not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``, ``supply:sweep``
+     - Every storage node of every stage is set by ``.ic`` from ``cells.toml``. The Liberty characteriser sets M0 this way in every arc deck, and the stage cases set it in the upstream cell, the cell under test and the receiver.
+     - ``tests/test_stage_cases.py::test_reference_decks_hold_stored_values_and_step`` for the stage cases. The rings are not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``, ``supply:sweep``
    * - L2
      - medium
      - Forcing dfxtp_4's a_27_47# from the top rail flips the slave while CLK is low.

@@ -4,16 +4,24 @@ import argparse
 import json
 import sys
 from dataclasses import replace
+from pathlib import Path
 
+from zarc.baseline import BaselineError
 from zarc.cells import CellError, load_cells
 from zarc.config import Config, ConfigError, load_config
+from zarc.csm.stages import StageError
+from zarc.csm.tables import TableError
 from zarc.kit import KitError, load_kit
 from zarc.liberty import refine
 from zarc.liberty.characterise import characterise
 from zarc.liberty.writer import write_liberty
 from zarc.measure import MeasureError
 from zarc.pending import PENDING_FILE, LeaveOutError, Pending, PendingError, arc_key, cell_key
+from zarc.report.errors import ReportError
 from zarc.runner import Runner, RunError
+from zarc.stage_bench import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
+from zarc.stage_cases import CaseError, load_cases
+from zarc.wire.ladder import WireError
 
 
 def progress(message: str) -> None:
@@ -152,6 +160,29 @@ def command_lib(arguments) -> int:
     return 1 if unlisted else 0
 
 
+def command_stages(arguments) -> int:
+    config = load_config(arguments.config)
+    corner = config.corner(arguments.corner)
+    kit = load_kit(config.kit, corner.name)
+    cells = load_cells()
+    cases = load_cases(arguments.cases, cells)
+    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
+    folder = Path(arguments.report) / corner.name
+    run = run_stages(kit, cells, cases, runner, folder, progress=progress)
+
+    # print the slew table and the error summary
+    print(f"output slew against input slope at {corner.name}, ngspice and the Req baseline")
+    print(format_slew_table(run.slew_rows))
+    print()
+    print(f"Req baseline against ngspice on {len(cases)} stage cases at {corner.name}")
+    print(summary_text(run))
+    print()
+    ratio = worst_ratio(run.rows, "stage_delay", float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"]))
+    print(f"stages at {corner.name}: {run.seconds:.1f} s, reports in {folder}")
+    print(f"baseline_delay_ratio = {ratio:.4f}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="zarc", description="Cell and wire characterisation from ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -162,11 +193,19 @@ def main(argv=None) -> int:
     lib.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every part left out (default: signoff/pending)")
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
+    stages = commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them")
+    stages.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
+    stages.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
+    stages.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
+    stages.add_argument("--report", default="build/report/stages", help="folder of the reports, one sub-folder a corner (default: build/report/stages)")
+    stages.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    stages.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     arguments = parser.parse_args(argv)
 
+    commands_run = {"lib": command_lib, "stages": command_stages}
     try:
-        return command_lib(arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError) as failure:
+        return commands_run[arguments.command](arguments)
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

@@ -43,6 +43,23 @@ def arc_figures(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, v
     return figures
 
 
+def transitions(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, vdd: float, what: str) -> dict[str, float]:
+    """rise_transition and fall_transition of one point in ns, with no delay taken.
+
+    Under an input ramp of several ns the output can cross its threshold before the
+    input crosses its own, so the delay of such a point is not a table value.
+    """
+    time = plot.trace("time")
+    vout = plot.trace(f"v({arc.pin.lower()})")
+    found = {}
+    for input_edge, start, end in (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop)):
+        output_edge = arc.output_edge(input_edge)
+        start_s, end_s = start * 1e-9, min(end * 1e-9, float(time[-1]))
+        _settled(time, vout, end_s, output_edge == "rise", vdd, f"{what}, input {input_edge}")
+        found[f"{output_edge}_transition"] = 1e9 * slew(time, vout, output_edge, thresholds, vdd, after=start_s, before=end_s)
+    return found
+
+
 def pin_capacitances(plot: Plot, cell: Cell, times: Schedule, vdd: float) -> dict[str, tuple[float, float]]:
     """Rise and fall capacitance of each input pin in pF, as charge over swing."""
     time = plot.trace("time")

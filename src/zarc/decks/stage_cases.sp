@@ -1,0 +1,22 @@
+* stage cases ${names}, transistor level at a ${max_step} maximum step
+.lib "${models}" ${process}
+.include "${netlist}"
+.option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
+.temp ${temp}
+
+* supplies
+vvpwr vpwr 0 ${vdd}
+vvgnd vgnd 0 0
+
+* upstream cell, its wire, the cell under test, its wire and the receiver of each case
+${circuits}
+
+* stored values at time zero
+${initial_conditions}
+
+.control
+set num_threads=1
+tran ${max_step} ${stop} 0 ${max_step}
+write ${raw} ${traces}
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Error reports of timing models."""

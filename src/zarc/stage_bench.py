@@ -1,0 +1,232 @@
+"""Stage cases against the Req baseline."""
+
+import csv
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
+from zarc.cells import Arc, Cell
+from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.tables import read_table, table_deck
+from zarc.kit import Kit, read_kit_arc
+from zarc.liberty import figures, stimulus
+from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
+from zarc.runner import Runner
+from zarc.stage_cases import Reference, StageCase, case_ladders, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.thresholds import Thresholds
+
+BASELINE_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
+
+# the input rise and fall times of the exercise on input slope in Chapter 5 of
+# "Digital Integrated Circuits", as full-swing ramp times in ns
+EXERCISE_RAMPS_NS = (1.0, 2.0, 5.0, 10.0, 20.0)
+
+# the slew table is taken at the fourth load of the kit's index
+SLEW_TABLE_LOAD_POSITION = 3
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class StageRun:
+    references: list[Reference] = field(default_factory=list)
+    rows: list[ErrorRow] = field(default_factory=list)
+    baselines: dict[tuple[str, str], ArcBaseline] = field(default_factory=dict)
+    slew_rows: list[dict] = field(default_factory=list)
+    seconds: float = 0.0
+
+
+def bound_ratio(reference_ps: float, model_ps: float, error_pct: float, error_ps: float) -> float:
+    """A point's absolute error over its own bound, the larger of a share of the reference and a fixed time."""
+    if not (math.isfinite(reference_ps) and math.isfinite(model_ps)):
+        raise BenchError(f"a point with reference {reference_ps} ps and model {model_ps} ps has no value")
+    bound = max(error_pct / 100.0 * abs(reference_ps), error_ps)
+    return abs(model_ps - reference_ps) / bound
+
+
+def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: float) -> float:
+    """The largest bound ratio over the rows of one figure; no rows is an error."""
+    chosen = [row for row in rows if row.figure == figure]
+    if not chosen:
+        raise BenchError(f"no point of {figure} to judge")
+    return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
+
+
+def slew_points(kit_slews: tuple[float, ...], thresholds: Thresholds) -> list[tuple[float, float]]:
+    """Full-swing ramp and table slew (ns) of each exercise ramp and each kit index slew."""
+    lower, upper = thresholds.slew_pct("rise")
+    share = (upper - lower) / 100.0 / thresholds.slew_derate_from_library
+    points = [(ramp, ramp * share) for ramp in EXERCISE_RAMPS_NS]
+    points += [(stimulus.full_ramp(slew, thresholds, "rise"), slew) for slew in kit_slews]
+    return sorted(points, key=lambda point: point[1])
+
+
+def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner: Runner, folder: Path, progress=print) -> StageRun:
+    """References of every case, the baseline of every arc under test, and the slew table."""
+    started = time.monotonic()
+    thresholds = kit.thresholds()
+    vdd = kit.corner.vdd
+    netlists = runner.build / "netlists" / kit.corner.name
+    decks, owners = [], []
+
+    # references of the cases
+    for deck, chunk, times in reference_decks(kit, cases, cells):
+        decks.append(deck)
+        owners.append(("reference", chunk, times))
+
+    # tables and node capacitances of each arc under test
+    arcs: dict[tuple[str, str], tuple[Cell, Arc]] = {}
+    for case in cases:
+        arcs[(case.cell, case.arc)] = (cells[case.cell], find_arc(cells[case.cell], case.arc, case.name))
+    chains = {}
+    for key, (cell, arc) in arcs.items():
+        subcircuit = read_subcircuit(kit.netlist, cell.name)
+        stages = chain(subcircuit, cell, arc)
+        chains[key] = stages
+        for stage in stages:
+            decks.append(table_deck(kit, cell, arc, subcircuit, stages, stage, netlists))
+            owners.append(("table", key, stage))
+        deck, points = capacitance_deck(kit, cell, arc, subcircuit, stages, netlists)
+        decks.append(deck)
+        owners.append(("capacitance", key, points))
+
+    # pin capacitance of each receiver, as the Liberty characteriser takes it
+    for name in sorted({case.receiver_cell for case in cases}):
+        cell = cells[name]
+        kit_arc = read_kit_arc(kit, cell.name, cell.arcs[0].pin, cell.arcs[0].related_pin)
+        slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
+        deck, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], thresholds)
+        decks.append(deck)
+        owners.append(("pin", cell, times))
+
+    # ramps of the slew table at one load
+    slew_plan = {}
+    for key, (cell, arc) in arcs.items():
+        kit_arc = read_kit_arc(kit, cell.name, arc.pin, arc.related_pin)
+        load = kit_arc.loads[SLEW_TABLE_LOAD_POSITION]
+        ramps = slew_points(kit_arc.input_slews, thresholds)
+        points = [stimulus.Point(slew, load) for _, slew in ramps]
+        slew_plan[key] = (load, ramps)
+        for first, deck in zip(range(0, len(points), stimulus.POINTS_PER_DECK), stimulus.arc_decks(kit, cell, arc, arc.side_states[0], points, thresholds, "slew_table")):
+            decks.append(deck)
+            owners.append(("slew", key, points[first : first + stimulus.POINTS_PER_DECK]))
+
+    progress(f"stages: {len(cases)} cases, {len(arcs)} arcs, {len(decks)} decks")
+    results = runner.run_many(decks)
+
+    # read every result
+    run = StageRun()
+    tables: dict[tuple, dict] = {}
+    capacitances = {}
+    pins = {}
+    slew_figures: dict[tuple, dict] = {}
+    references: dict[str, list[Reference]] = {}
+    for owner, result in zip(owners, results):
+        kind = owner[0]
+        plot = result.plots[0]
+        if kind == "reference":
+            chunk, times = owner[1], owner[2]
+            for number, case in enumerate(chunk):
+                arc = arcs[(case.cell, case.arc)][1]
+                references[case.name] = measure_case(plot, number, case, arc, times, kit)
+        elif kind == "table":
+            key, stage = owner[1], owner[2]
+            cell, arc = arcs[key]
+            tables.setdefault(key, {})[stage.output] = read_table(plot, kit, cell, arc, stage)
+        elif kind == "capacitance":
+            key, points = owner[1], owner[2]
+            capacitances[key] = read_capacitances(plot, chains[key], points, f"{key[0]} {key[1]}")
+        elif kind == "pin":
+            cell, times = owner[1], owner[2]
+            pins[cell.name] = figures.pin_capacitances(plot, cell, times, vdd)
+        else:
+            key, points = owner[1], owner[2]
+            cell, arc = arcs[key]
+            for point, point_plot in zip(points, result.plots):
+                what = f"{cell.name} {arc.name} slew table at {point.slew:g} ns"
+                slew_figures.setdefault(key, {})[point.slew] = figures.transitions(point_plot, arc, stimulus.schedule(point, thresholds), thresholds, vdd, what)
+
+    # baselines of each arc
+    for key, (cell, arc) in arcs.items():
+        stages = chains[key]
+        run.baselines[key] = arc_baseline(cell, arc, stages, [tables[key][stage.output] for stage in stages], capacitances[key])
+
+    # baseline against each reference
+    for case in cases:
+        baseline = run.baselines[(case.cell, case.arc)]
+        receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
+        wire_capacitance = case_ladders(kit, case).wire.capacitance
+        for reference in references[case.name]:
+            run.references.append(reference)
+            pin_rise, pin_fall = pins[case.receiver_cell][receiving.related_pin]
+            load = wire_capacitance + (pin_rise if reference.edge == "rise" else pin_fall) * 1e-12
+            prediction = baseline.predict(reference.edge, load, thresholds)
+            model = {"stage_delay": prediction.delay, "cell_delay": prediction.delay, "output_slew": prediction.slew, "far_slew": prediction.slew}
+            for name in BASELINE_FIGURES:
+                run.rows.append(
+                    ErrorRow(case.name, case.cell, case.arc, case.wire.wire_class, "baseline", reference.edge, name, reference.figure(name) * 1e12, model[name] * 1e12)
+                )
+
+    # slew against input ramp
+    for key, (load, ramps) in slew_plan.items():
+        baseline = run.baselines[key]
+        for ramp, slew in ramps:
+            found = slew_figures[key][slew]
+            run.slew_rows.append(
+                {
+                    "cell": key[0],
+                    "arc": key[1],
+                    "load_pf": load,
+                    "input_ramp_ns": ramp,
+                    "input_slew_ns": slew,
+                    "rise_transition_ns": found["rise_transition"],
+                    "fall_transition_ns": found["fall_transition"],
+                    "baseline_rise_ns": baseline.predict("rise", load * 1e-12, thresholds).slew * 1e9,
+                    "baseline_fall_ns": baseline.predict("fall", load * 1e-12, thresholds).slew * 1e9,
+                }
+            )
+    run.seconds = time.monotonic() - started
+    write_reports(run, kit, folder)
+    return run
+
+
+REFERENCE_COLUMNS = ("case", "edge", "input_slew_ps", "cell_delay_ps", "wire_delay_ps", "stage_delay_ps", "output_slew_ps", "far_slew_ps")
+SLEW_COLUMNS = ("cell", "arc", "load_pf", "input_ramp_ns", "input_slew_ns", "rise_transition_ns", "fall_transition_ns", "baseline_rise_ns", "baseline_fall_ns")
+
+
+def write_reports(run: StageRun, kit: Kit, folder: Path) -> None:
+    """The error CSV, the histograms, the references and the slew table of a run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_csv(run.rows, folder / "errors.csv")
+    for figure in ("stage_delay", "far_slew"):
+        histograms(run.rows, folder / "histograms", figure)
+    with open(folder / "references.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(REFERENCE_COLUMNS)
+        for reference in run.references:
+            writer.writerow([reference.case, reference.edge] + [f"{reference.figure(name[:-3]) * 1e12:.3f}" for name in REFERENCE_COLUMNS[2:]])
+    with open(folder / "slew_table.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, SLEW_COLUMNS)
+        writer.writeheader()
+        for row in run.slew_rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def format_slew_table(rows: list[dict]) -> str:
+    lines = [f"{'cell':28} {'ramp ns':>8} {'slew ns':>8} {'rise ns':>8} {'fall ns':>8} {'Req rise':>9} {'Req fall':>9}"]
+    for row in rows:
+        lines.append(
+            f"{row['cell']:28} {row['input_ramp_ns']:8.3f} {row['input_slew_ns']:8.4f} {row['rise_transition_ns']:8.4f} "
+            f"{row['fall_transition_ns']:8.4f} {row['baseline_rise_ns']:9.4f} {row['baseline_fall_ns']:9.4f}"
+        )
+    return "\n".join(lines)
+
+
+def summary_text(run: StageRun) -> str:
+    parts = [format_summary(summarise(run.rows, "baseline", figure, by=("wire_class",))) for figure in ("stage_delay", "far_slew")]
+    return "\n\n".join(parts)

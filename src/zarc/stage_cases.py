@@ -1,0 +1,309 @@
+"""Stage cases and their transistor-level references."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from zarc.cells import Arc, Cell, CellError
+from zarc.csm.stages import side_levels
+from zarc.kit import Kit, read_subcircuit_ports
+from zarc.liberty.stimulus import SUPPLY_NODES, common_values, full_ramp, level, on_step, pwl
+from zarc.measure import MeasureError, delay, slew
+from zarc.raw import Plot
+from zarc.runner import Deck, fill
+from zarc.wire.ladder import DEFAULT_SEGMENTS, MIN_SEGMENTS, WIRE_CLASSES, Ladder, ladder
+
+# references run at the architecture's 2 ps maximum step; each edge gets a fixed
+# settling time and one that grows with the largest wire capacitance of its deck
+MAX_STEP_NS = 0.002
+LEAD_NS = 0.1
+SETTLE_NS = 1.5
+SETTLE_NS_PER_PF = 25.0
+CASES_PER_DECK = 6
+SETTLED_SHARE = 0.1
+
+FIGURES = ("cell_delay", "wire_delay", "stage_delay", "output_slew", "far_slew")
+
+
+class CaseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Wire:
+    wire_class: str
+    length_um: float
+    segments: int
+
+
+@dataclass(frozen=True)
+class StageCase:
+    """A cell under test driven by an upstream cell's wire tail, driving a wire into a receiver pin."""
+
+    name: str
+    upstream_cell: str
+    upstream_arc: str
+    input_slew: float
+    upstream_wire: Wire
+    cell: str
+    arc: str
+    side_pins: dict
+    wire: Wire
+    receiver_cell: str
+    receiver_pin: str
+
+
+@dataclass(frozen=True)
+class Reference:
+    """Transistor-level figures of one case and output edge, in seconds."""
+
+    case: str
+    edge: str
+    input_slew: float
+    cell_delay: float
+    wire_delay: float
+    stage_delay: float
+    output_slew: float
+    far_slew: float
+
+    def figure(self, name: str) -> float:
+        return getattr(self, name)
+
+
+def _wire(data: dict, where: str) -> Wire:
+    """A wire of a case, checked against its class without reading the LEF."""
+    try:
+        wire_class, length, segments = data["class"], float(data["length_um"]), data.get("segments", DEFAULT_SEGMENTS)
+    except KeyError as missing:
+        raise CaseError(f"{where} lacks {missing}") from None
+    except (TypeError, ValueError) as failure:
+        raise CaseError(f"{where}: {failure}") from None
+    if wire_class not in WIRE_CLASSES:
+        raise CaseError(f"{where}: unknown wire class {wire_class!r}")
+    chosen = WIRE_CLASSES[wire_class]
+    if not chosen.shortest_um <= length <= chosen.longest_um:
+        raise CaseError(f"{where}: {length:g} um lies outside the {wire_class} range of {chosen.shortest_um:g} to {chosen.longest_um:g} um")
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < MIN_SEGMENTS:
+        raise CaseError(f"{where}: segments = {segments!r} must be a whole number of at least {MIN_SEGMENTS}")
+    return Wire(wire_class, length, segments)
+
+
+def _number(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CaseError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
+    """One case file; a missing key, an unknown cell, arc or pin, or side pins against the arc are errors."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as failure:
+        raise CaseError(f"{path}: {failure}") from None
+    unknown = set(data) - {"upstream", "cell", "wire", "receiver"}
+    if unknown:
+        raise CaseError(f"{path}: unknown table {sorted(unknown)[0]}")
+    try:
+        upstream, under_test, receiver = data["upstream"], data["cell"], data["receiver"]
+        if not all(isinstance(table, dict) for table in (upstream, under_test, receiver, data["wire"], upstream["wire"], under_test["side_pins"])):
+            raise CaseError(f"{path}: upstream, upstream.wire, cell, cell.side_pins, wire and receiver must be tables")
+        case = StageCase(
+            name=path.stem,
+            upstream_cell=upstream["cell"],
+            upstream_arc=upstream["arc"],
+            input_slew=_number(upstream["input_slew_ns"], f"{path} input_slew_ns"),
+            upstream_wire=_wire(upstream["wire"], f"{path} [upstream.wire]"),
+            cell=under_test["name"],
+            arc=under_test["arc"],
+            side_pins=dict(under_test["side_pins"]),
+            wire=_wire(data["wire"], f"{path} [wire]"),
+            receiver_cell=receiver["cell"],
+            receiver_pin=receiver["pin"],
+        )
+    except KeyError as missing:
+        raise CaseError(f"{path} lacks {missing}") from None
+
+    # check cells, arcs and pins
+    if not (math.isfinite(case.input_slew) and case.input_slew > 0):
+        raise CaseError(f"{path}: input_slew_ns = {case.input_slew} must be positive")
+    for name in (case.upstream_cell, case.cell, case.receiver_cell):
+        if name not in cells:
+            raise CaseError(f"{path}: cells.toml does not describe {name}")
+    find_arc(cells[case.upstream_cell], case.upstream_arc, path)
+    arc = find_arc(cells[case.cell], case.arc, path)
+    if case.side_pins != side_levels(arc):
+        raise CaseError(f"{path}: side pins {case.side_pins} are not the arc's held side state {side_levels(arc)}")
+    receiver_arc(cells[case.receiver_cell], case.receiver_pin, path)
+    return case
+
+
+def find_arc(cell: Cell, name: str, where) -> Arc:
+    for arc in cell.arcs:
+        if arc.name == name:
+            return arc
+    raise CaseError(f"{where}: {cell.name} has no arc {name}")
+
+
+def receiver_arc(cell: Cell, pin: str, where) -> Arc:
+    """The arc whose side state and stored values hold a receiver with its input on this pin."""
+    for arc in cell.arcs:
+        if arc.related_pin == pin:
+            return arc
+    raise CaseError(f"{where}: {cell.name} has no arc from pin {pin} to hold it by")
+
+
+def load_cases(folder: Path | str, cells: dict[str, Cell]) -> list[StageCase]:
+    """Every case file of a folder, by name; an empty folder is an error."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("*.toml"))
+    if not paths:
+        raise CaseError(f"{folder} holds no case file")
+    return [read_case(path, cells) for path in paths]
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Input edge times of a deck's cases and its stop, in ns."""
+
+    rise_start: float
+    fall_start: float
+    stop: float
+
+
+@dataclass(frozen=True)
+class CaseLadders:
+    upstream: Ladder
+    wire: Ladder
+
+
+def case_ladders(kit: Kit, case: StageCase) -> CaseLadders:
+    return CaseLadders(
+        ladder(kit.technology_lef, case.upstream_wire.wire_class, case.upstream_wire.length_um, case.upstream_wire.segments),
+        ladder(kit.technology_lef, case.wire.wire_class, case.wire.length_um, case.wire.segments),
+    )
+
+
+def deck_schedule(kit: Kit, cases: list[StageCase]) -> Schedule:
+    thresholds = kit.thresholds()
+    ladders = [case_ladders(kit, case) for case in cases]
+    largest = max(max(pair.upstream.capacitance, pair.wire.capacitance) for pair in ladders)
+    ramp = max(full_ramp(case.input_slew, thresholds, edge) for case in cases for edge in ("rise", "fall"))
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * largest * 1e12
+    rise_start = on_step(LEAD_NS, MAX_STEP_NS)
+    fall_start = on_step(rise_start + ramp + settle, MAX_STEP_NS)
+    return Schedule(rise_start, fall_start, on_step(fall_start + ramp + settle, MAX_STEP_NS))
+
+
+def instance(kit: Kit, cell: Cell, arc: Arc, name: str, input_node: str, output_node: str) -> list[str]:
+    """An instance line with its side pins tied to the rails, and the .ic lines of its stored values."""
+    levels = side_levels(arc)
+    nodes = []
+    for port in read_subcircuit_ports(kit, cell.name):
+        if port in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[port])
+        elif port == arc.related_pin:
+            nodes.append(input_node)
+        elif port == arc.pin:
+            nodes.append(output_node)
+        elif port in levels:
+            nodes.append("vpwr" if levels[port] else "vgnd")
+        elif port in cell.outputs:
+            nodes.append(f"{name}_{port.lower()}")
+        else:
+            raise CellError(f"{cell.name}: input {port} has no level in the side state of {arc.name}")
+    lines = [f"x{name} {' '.join(nodes)} {cell.name}"]
+    vdd = kit.corner.vdd
+    lines += [f".ic v(x{name}.{cell.storage[stored]})={level(value, vdd)}" for stored, value in arc.held.items()]
+    return lines
+
+
+def nodes(number: int) -> dict[str, str]:
+    """Top-level node names of one case in a deck."""
+    prefix = f"c{number}"
+    return {"source": f"{prefix}_src", "driver": f"{prefix}_drv", "input": f"{prefix}_in", "output": f"{prefix}_out", "far": f"{prefix}_far"}
+
+
+def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) -> list[tuple[Deck, list[StageCase], Schedule]]:
+    """Decks of whole cases at a 2 ps maximum step, CASES_PER_DECK cases each."""
+    vdd = kit.corner.vdd
+    thresholds = kit.thresholds()
+    built = []
+    for first in range(0, len(cases), CASES_PER_DECK):
+        chunk = cases[first : first + CASES_PER_DECK]
+        times = deck_schedule(kit, chunk)
+        circuits, initial_conditions, traces = [], [], []
+        for number, case in enumerate(chunk):
+            node = nodes(number)
+            ladders = case_ladders(kit, case)
+            rise = full_ramp(case.input_slew, thresholds, "rise")
+            fall = full_ramp(case.input_slew, thresholds, "fall")
+            ramp = [(0.0, 0.0), (times.rise_start, 0.0), (times.rise_start + rise, vdd), (times.fall_start, vdd), (times.fall_start + fall, 0.0), (times.stop, 0.0)]
+            upstream = cells[case.upstream_cell]
+            under_test = cells[case.cell]
+            receiver = cells[case.receiver_cell]
+            lines = [f"* case {case.name}", f"vsrc{number} {node['source']} 0 pwl({pwl(ramp)})"]
+            lines += instance(kit, upstream, find_arc(upstream, case.upstream_arc, case.name), f"c{number}up", node["source"], node["driver"])
+            lines.append(ladders.upstream.elements(f"c{number}u", node["driver"], node["input"]).rstrip())
+            lines += instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"])
+            lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
+            receiving = receiver_arc(receiver, case.receiver_pin, case.name)
+            lines += instance(kit, receiver, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}")
+            circuits += [line for line in lines if not line.startswith(".ic")]
+            initial_conditions += [line for line in lines if line.startswith(".ic")]
+            traces += [f"v({node['input']})", f"v({node['output']})", f"v({node['far']})"]
+        text = fill(
+            "stage_cases.sp",
+            **common_values(kit, "stage cases"),
+            names=", ".join(case.name for case in chunk),
+            circuits="\n".join(circuits),
+            initial_conditions="\n".join(initial_conditions) or "* none",
+            max_step=f"{MAX_STEP_NS:g}n",
+            stop=f"{times.stop:.12g}n",
+            traces=" ".join(traces),
+        )
+        built.append((Deck(f"stages.{chunk[0].name}", text, points=len(chunk)), chunk, times))
+    return built
+
+
+def _check_settled(time, voltage, at: float, high: bool, vdd: float, what: str) -> None:
+    value = float(np.interp(at, time, voltage))
+    target = vdd if high else 0.0
+    if not abs(value - target) <= SETTLED_SHARE * vdd:
+        raise MeasureError(f"{what}: far end at {value:.3f} V at {at * 1e9:.3f} ns has not settled to {target:g} V")
+
+
+def case_waveforms(plot: Plot, number: int) -> dict[str, np.ndarray]:
+    """Time and the cell-under-test's input, output and far-end waveforms of one case in a deck."""
+    node = nodes(number)
+    return {"time": plot.trace("time"), **{role: plot.trace(f"v({node[role]})") for role in ("input", "output", "far")}}
+
+
+def measure_case(plot: Plot, number: int, case: StageCase, arc: Arc, times: Schedule, kit: Kit) -> list[Reference]:
+    """Cell, wire and stage delay and the output and far-end slews of both edges."""
+    thresholds = kit.thresholds()
+    vdd = kit.corner.vdd
+    waves = case_waveforms(plot, number)
+    time = waves["time"]
+    found = []
+    for input_edge, start, end in (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop)):
+        edge = arc.output_edge(input_edge)
+        after, before = start * 1e-9, min(end * 1e-9, float(time[-1]))
+        what = f"case {case.name}, input {input_edge}"
+        _check_settled(time, waves["far"], before, edge == "rise", vdd, what)
+        figures = {
+            "input_slew": slew(time, waves["input"], input_edge, thresholds, vdd, after, before),
+            "cell_delay": delay(time, waves["input"], waves["output"], input_edge, edge, thresholds, vdd, after, before),
+            "wire_delay": delay(time, waves["output"], waves["far"], edge, edge, thresholds, vdd, after, before),
+            "stage_delay": delay(time, waves["input"], waves["far"], input_edge, edge, thresholds, vdd, after, before),
+            "output_slew": slew(time, waves["output"], edge, thresholds, vdd, after, before),
+            "far_slew": slew(time, waves["far"], edge, thresholds, vdd, after, before),
+        }
+        for name, value in figures.items():
+            if not value > 0:
+                raise MeasureError(f"{what}: {name} = {value * 1e12:.3f} ps is not positive")
+        found.append(Reference(case.name, edge, **figures))
+    return found

@@ -1,0 +1,1 @@
+"""Wire models of the architecture's wire classes."""

@@ -1,0 +1,24 @@
+# dlclkp_1 CLK to GCLK into 1000 um of met3, driven by dlclkp_1 through 200 um of li1, received by the CLK pin of dlclkp_4
+
+[upstream]
+cell = "sky130_fd_sc_hd__dlclkp_1"
+arc = "CLK_to_GCLK"
+input_slew_ns = 0.01
+
+[upstream.wire]
+class = "resistive"
+length_um = 200
+
+[cell]
+name = "sky130_fd_sc_hd__dlclkp_1"
+arc = "CLK_to_GCLK"
+side_pins = { GATE = 1 }
+
+[wire]
+class = "capacitive"
+length_um = 1000
+segments = 16
+
+[receiver]
+cell = "sky130_fd_sc_hd__dlclkp_4"
+pin = "CLK"

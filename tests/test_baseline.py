@@ -1,0 +1,241 @@
+"""Tests of the Req baseline and its DC tables."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zarc.baseline import (
+    CAPACITANCE_FREQUENCY,
+    ArcBaseline,
+    BaselineError,
+    StageModel,
+    arc_baseline,
+    capacitance_deck,
+    capacitance_points,
+    equivalent_resistance,
+    exponential_share_time,
+    read_capacitances,
+)
+from zarc.cells import load_cells
+from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.tables import HELD_SHARE, StageTable, TableError, check_held, grid, read_table, table_deck
+from zarc.kit import load_kit
+from zarc.raw import Plot, RawError
+from zarc.runner import Deck, Runner
+
+CELL = "sky130_fd_sc_hd__dlclkp_1"
+VDD = 1.8
+
+# the book's hand value of Req is three quarters of vdd over the saturation current
+HAND_SHARE = 0.75
+HAND_TOLERANCE = 0.25
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("sky130hd", "tt")
+
+
+@pytest.fixture(scope="module")
+def thresholds(kit):
+    return kit.thresholds()
+
+
+@pytest.fixture(scope="module")
+def dlclkp_1(kit):
+    cell = load_cells()[CELL]
+    arc = cell.arcs[0]
+    subcircuit = read_subcircuit(kit.netlist, cell.name)
+    return cell, arc, subcircuit, chain(subcircuit, cell, arc)
+
+
+@pytest.fixture(scope="module")
+def swept(kit, dlclkp_1, tmp_path_factory):
+    """Both tables of dlclkp_1, and the NAND's sweep with the force on M0 removed."""
+    cell, arc, subcircuit, stages = dlclkp_1
+    folder = tmp_path_factory.mktemp("baseline")
+    decks = [table_deck(kit, cell, arc, subcircuit, stages, stage, folder / "netlists") for stage in stages]
+
+    # remove the source that holds M0
+    forced = [line for line in decks[0].text.splitlines() if line.startswith("vhold") and " n_a_642_307 " in line]
+    assert len(forced) == 1
+    free = decks[0].text.replace(forced[0] + "\n", "")
+    decks.append(Deck(decks[0].name + ".free", free))
+
+    results = Runner(folder / "build", jobs=3).run_many(decks)
+    return {"receiver": results[0].plots[0], "driver": results[1].plots[0], "free": results[2].plots[0]}
+
+
+def linear_table(pull_up: float, pull_down: float) -> StageTable:
+    """A stage whose networks are plain resistors: the input at 0 pulls up, at vdd pulls down."""
+    axis = grid(VDD)
+    current = np.zeros((axis.size, axis.size))
+    for row, vin in enumerate(axis):
+        current[row] = (VDD - axis) / pull_up if vin < VDD / 2 else -axis / pull_down
+    return StageTable("nocell", "A_to_Y", "driver", "A", "Y", axis, axis.copy(), current, VDD)
+
+
+def synthetic(name: str, data: dict, flags=("real",)) -> Plot:
+    return Plot("synthetic", name, frozenset(flags), [(trace, "voltage") for trace in data], data, Path("synthetic.raw"))
+
+
+def test_guard_passes_with_m0_forced(kit, dlclkp_1, swept):
+    cell, arc, _, stages = dlclkp_1
+    table = read_table(swept["receiver"], kit, cell, arc, stages[0])
+    assert table.current.shape == (grid(VDD).size, grid(VDD).size)
+    assert table.axes == ("vin:CLK", "vout:a_957_369#")
+
+
+def test_guard_fails_when_m0_is_free(kit, dlclkp_1, swept):
+    cell, arc, _, stages = dlclkp_1
+    with pytest.raises(TableError, match="held node a_642_307# left its rail") as failure:
+        read_table(swept["free"], kit, cell, arc, stages[0])
+    print(failure.value)
+
+
+def test_table_axes_are_not_swapped(kit, dlclkp_1, swept):
+    cell, arc, _, stages = dlclkp_1
+    table = read_table(swept["receiver"], kit, cell, arc, stages[0])
+    middle = int(np.argmin(np.abs(table.vout - VDD / 2)))
+
+    # the input high pulls the output down, the input low pulls it up
+    assert table.along_output(vin=VDD)[middle] < -10e-6
+    assert table.along_output(vin=0.0)[middle] > 10e-6
+
+
+def test_off_grid_input_fails(kit, dlclkp_1, swept):
+    cell, arc, _, stages = dlclkp_1
+    table = read_table(swept["receiver"], kit, cell, arc, stages[0])
+    with pytest.raises(TableError, match="not on the table's grid"):
+        table.along_output(vin=0.9 + 0.01)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_inverter_req_against_hand_value(kit, dlclkp_1, swept, edge):
+    cell, arc, _, stages = dlclkp_1
+    table = read_table(swept["driver"], kit, cell, arc, stages[1])
+
+    # read the saturation current at one DC point
+    top = int(np.argmin(np.abs(table.vout - VDD)))
+    bottom = int(np.argmin(np.abs(table.vout)))
+    saturation = -table.along_output(vin=VDD)[top] if edge == "fall" else table.along_output(vin=0.0)[bottom]
+    hand = HAND_SHARE * VDD / saturation
+
+    resistance = equivalent_resistance(table, edge)
+    share = resistance / hand - 1
+    print(f"dlclkp_1 output inverter {edge}: Req {resistance:.1f} ohm, hand {hand:.1f} ohm, {share:+.1%}")
+    assert abs(share) <= HAND_TOLERANCE
+
+
+@pytest.mark.parametrize("offset, passes", [(HELD_SHARE * VDD - 1e-6, True), (HELD_SHARE * VDD + 1e-6, False)])
+@pytest.mark.parametrize("value", [0, 1])
+def test_guard_limit(offset, passes, value):
+    rail = VDD if value else 0.0
+    inward = -offset if value else offset
+    plot = synthetic("dc", {"v(n_a_642_307)": np.array([rail, rail + inward, rail])})
+    if passes:
+        check_held(plot, {"a_642_307#": value}, VDD, "synthetic")
+    else:
+        with pytest.raises(TableError, match="at 1 of 3 points"):
+            check_held(plot, {"a_642_307#": value}, VDD, "synthetic")
+
+
+def test_guard_without_trace_fails():
+    plot = synthetic("dc", {"v(clk)": np.array([0.0, 1.8])})
+    with pytest.raises(RawError):
+        check_held(plot, {"a_642_307#": 1}, VDD, "synthetic")
+
+
+def test_linear_resistors_give_their_own_value():
+    # unequal networks, so a swapped edge shows
+    table = linear_table(pull_up=8000.0, pull_down=3000.0)
+    assert equivalent_resistance(table, "rise") == pytest.approx(8000.0, rel=1e-9)
+    assert equivalent_resistance(table, "fall") == pytest.approx(3000.0, rel=1e-9)
+
+
+def test_wrong_drive_fails():
+    table = linear_table(pull_up=8000.0, pull_down=3000.0)
+    reversed_table = StageTable(table.cell, table.arc, table.kind, table.input, table.output, table.vin, table.vout, -table.current, VDD)
+    with pytest.raises(BaselineError, match="does not drive the output rise"):
+        equivalent_resistance(reversed_table, "rise")
+
+
+def model(kind: str, rise: float, fall: float, rise_capacitance: float, fall_capacitance: float) -> StageModel:
+    return StageModel(kind, "in", "out", {"rise": rise, "fall": fall}, {"rise": rise_capacitance, "fall": fall_capacitance})
+
+
+def test_prediction_against_hand_calculation(thresholds, dlclkp_1):
+    _, arc, _, _ = dlclkp_1
+    receiver = model("receiver", 1000.0, 2000.0, 2e-15, 3e-15)
+    driver = model("driver", 4000.0, 5000.0, 1e-15, 1.5e-15)
+    baseline = ArcBaseline(CELL, arc, (receiver, driver))
+    load = 10e-15
+
+    # a rising output follows a falling NAND output
+    rise = baseline.predict("rise", load, thresholds)
+    assert rise.delay == pytest.approx(math.log(2) * (2000.0 * 3e-15 + 4000.0 * 11e-15), rel=1e-12)
+    assert rise.slew == pytest.approx(math.log(4) * 4000.0 * 11e-15, rel=1e-12)
+    fall = baseline.predict("fall", load, thresholds)
+    assert fall.delay == pytest.approx(math.log(2) * (1000.0 * 2e-15 + 5000.0 * 11.5e-15), rel=1e-12)
+    assert fall.slew == pytest.approx(math.log(4) * 5000.0 * 11.5e-15, rel=1e-12)
+
+
+def test_prediction_refuses_bad_input(thresholds, dlclkp_1):
+    _, arc, _, _ = dlclkp_1
+    baseline = ArcBaseline(CELL, arc, (model("receiver", 1.0, 1.0, 1e-15, 1e-15), model("driver", 1.0, 1.0, 1e-15, 1e-15)))
+    with pytest.raises(BaselineError, match="unknown edge"):
+        baseline.predict("up", 0.0, thresholds)
+    with pytest.raises(BaselineError, match="load"):
+        baseline.predict("rise", float("nan"), thresholds)
+
+
+def test_share_times():
+    assert exponential_share_time(50.0) == pytest.approx(math.log(2))
+    assert exponential_share_time(80.0) - exponential_share_time(20.0) == pytest.approx(math.log(4))
+    with pytest.raises(BaselineError):
+        exponential_share_time(100.0)
+
+
+def test_capacitance_read_from_admittance(dlclkp_1):
+    _, _, _, stages = dlclkp_1
+    points = capacitance_points(stages, VDD)
+    omega = 2 * math.pi * CAPACITANCE_FREQUENCY
+
+    # a node of 2 fF draws -j omega C from its source, 3 fF at the last stage
+    data = {"frequency": np.array([CAPACITANCE_FREQUENCY], dtype=complex)}
+    for number, point in enumerate(points):
+        node = "n_a_957_369" if point.stage == 0 else "gclk"
+        capacitance = 2e-15 if point.stage == 0 else 3e-15
+        data[f"i(vb{number}_{node})"] = np.array([-1j * omega * capacitance + 1e-4])
+    found = read_capacitances(synthetic("ac", data, ("complex",)), stages, points, "synthetic")
+    assert found[0]["rise"] == pytest.approx(2e-15) and found[1]["fall"] == pytest.approx(3e-15)
+
+    # a current of the wrong sign is no capacitance
+    data["i(vb0_n_a_957_369)"] = np.array([1j * omega * 2e-15])
+    with pytest.raises(BaselineError, match="not a capacitance"):
+        read_capacitances(synthetic("ac", data, ("complex",)), stages, points, "synthetic")
+
+
+def test_capacitance_deck_drives_input_in_opposite_phase(kit, dlclkp_1, tmp_path):
+    cell, arc, subcircuit, stages = dlclkp_1
+    deck, points = capacitance_deck(kit, cell, arc, subcircuit, stages, tmp_path)
+    lines = deck.text.splitlines()
+
+    # the first point: the NAND output falling from vdd with CLK high and GCLK held low
+    assert points[0].stage == 0 and points[0].edge == "rise"
+    first = next(number for number, point in enumerate(points) if point.stage == 0 and point.edge == "fall")
+    prefix = f"vb{first}_"
+    assert f"{prefix}clk b{first}_clk 0 dc 1.8 ac 1 180" in lines
+    assert f"{prefix}n_a_957_369 b{first}_n_a_957_369 0 dc 1.8 ac 1" in lines
+    assert f"{prefix}gclk b{first}_gclk 0 dc 0" in lines
+    assert f"{prefix}n_a_642_307 b{first}_n_a_642_307 0 dc 1.8" in lines
+
+
+def test_stage_count_must_match_the_sense(dlclkp_1):
+    cell, arc, _, stages = dlclkp_1
+    linear = linear_table(8000.0, 3000.0)
+    table = StageTable(CELL, arc.name, "receiver", "CLK", "a_957_369#", linear.vin, linear.vout, linear.current, VDD)
+    with pytest.raises(BaselineError, match="1 inverting stages do not give a positive_unate arc"):
+        arc_baseline(cell, arc, stages[:1], [table], [{"rise": 1e-15, "fall": 1e-15}])

@@ -1,0 +1,175 @@
+"""Tests of the stage cases."""
+
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zarc.cells import load_cells
+from zarc.kit import load_kit
+from zarc.measure import MeasureError
+from zarc.raw import Plot
+from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, load_cases, measure_case, read_case, reference_decks
+from zarc.thresholds import Thresholds
+from zarc.wire.ladder import WIRE_CLASSES
+
+STAGES = Path(__file__).parent / "cases" / "stages"
+SAMPLE = STAGES / "dlclkp_1_li1_100.toml"
+CELL = "sky130_fd_sc_hd__dlclkp_1"
+ARC = "CLK_to_GCLK"
+VDD = 1.8
+NS = 1e-9
+PS = 1e-12
+KIT_THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0)
+TIMES = Schedule(rise_start=0.5, fall_start=3.0, stop=6.0)
+
+# 50% crossing and 20-80% slew (ns) of each node at the rise and at the fall,
+# all distinct, so that a swapped node or edge shows
+WAVES = {
+    "v(c0_in)": (1.00, 0.06, 3.60, 0.045),
+    "v(c0_out)": (1.15, 0.09, 3.72, 0.075),
+    "v(c0_far)": (1.40, 0.24, 4.05, 0.33),
+}
+EXPECTED = {
+    "rise": {"input_slew": 0.06, "cell_delay": 0.15, "wire_delay": 0.25, "stage_delay": 0.40, "output_slew": 0.09, "far_slew": 0.24},
+    "fall": {"input_slew": 0.045, "cell_delay": 0.12, "wire_delay": 0.33, "stage_delay": 0.45, "output_slew": 0.075, "far_slew": 0.33},
+}
+
+
+def edge_corners(centre: float, slew: float, rising: bool) -> list[tuple[float, float]]:
+    """Start and end (ns, V) of a straight ramp crossing 50% at centre with a 20-80% slew."""
+    full = slew / 0.6
+    first, last = (0.0, VDD) if rising else (VDD, 0.0)
+    return [(centre - full / 2, first), (centre + full / 2, last)]
+
+
+def stage_plot(waves: dict, stop: float) -> Plot:
+    """A rise then a fall on each trace, sampled every 0.1 ps from 0 to stop (ns)."""
+    time = np.linspace(0.0, stop, round(stop * 1e4) + 1)
+    data = {"time": time * NS}
+    for name, (rise_centre, rise_slew, fall_centre, fall_slew) in waves.items():
+        corners = [(0.0, 0.0), *edge_corners(rise_centre, rise_slew, True), *edge_corners(fall_centre, fall_slew, False), (stop, 0.0)]
+        data[name] = np.interp(time, [corner[0] for corner in corners], [corner[1] for corner in corners])
+    return Plot("test", "transient", frozenset({"real"}), [(name, "voltage") for name in data], data, Path("synthetic.raw"))
+
+
+def synthetic_case() -> StageCase:
+    wire = Wire("resistive", 100.0, 16)
+    return StageCase("synthetic", CELL, ARC, 0.05, wire, CELL, ARC, {"GATE": 1}, wire, CELL, "CLK")
+
+
+def test_committed_cases_load_and_cover_each_class():
+    cases = load_cases(STAGES, load_cells())
+    print(f"{len(cases)} cases")
+    assert len(cases) >= 12
+
+    # check each cell, arc and class
+    covered = {(case.cell, case.arc, case.wire.wire_class) for case in cases}
+    for cell in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4"):
+        for wire_class in ("resistive", "intermediate", "capacitive"):
+            assert (cell, ARC, wire_class) in covered
+
+    # check every wire against its class
+    for case in cases:
+        for wire in (case.upstream_wire, case.wire):
+            chosen = WIRE_CLASSES[wire.wire_class]
+            assert chosen.shortest_um <= wire.length_um <= chosen.longest_um, case.name
+            assert wire.segments >= 8, case.name
+
+
+EDITS = {
+    "no receiver": ('[receiver]\ncell = "sky130_fd_sc_hd__dlclkp_1"\npin = "CLK"\n', "", "lacks 'receiver'"),
+    "no input slew": ("input_slew_ns = 0.05\n", "", "lacks 'input_slew_ns'"),
+    "unknown cell": (f'name = "{CELL}"', 'name = "sky130_fd_sc_hd__nocell"', "does not describe sky130_fd_sc_hd__nocell"),
+    "unknown arc": (f'name = "{CELL}"\narc = "{ARC}"', f'name = "{CELL}"\narc = "noarc"', "has no arc noarc"),
+    "side pins against the arc": ("side_pins = { GATE = 1 }", "side_pins = { GATE = 0 }", "held side state"),
+    "receiver pin with no arc": ('pin = "CLK"', 'pin = "GATE"', "no arc from pin GATE"),
+    "unknown table": ("[receiver]", "[notable]\nname = 1\n\n[receiver]", "unknown table notable"),
+    "garbled file": ("[cell]", "[cell", "Expected"),
+    "zero input slew": ("input_slew_ns = 0.05", "input_slew_ns = 0", "must be positive"),
+    "negative input slew": ("input_slew_ns = 0.05", "input_slew_ns = -0.05", "must be positive"),
+    "input slew not a number": ("input_slew_ns = 0.05", 'input_slew_ns = "fast"', "'fast' is not a number"),
+    "fractional segments": ("segments = 16", "segments = 8.5", "must be a whole number"),
+    "too few segments": ("segments = 16", "segments = 7", "at least 8"),
+    "side pins not a table": ("side_pins = { GATE = 1 }", "side_pins = 1", "must be tables"),
+    "unknown wire class": ('class = "resistive"\nlength_um = 100', 'class = "nowire"\nlength_um = 100', "unknown wire class"),
+    "wire past its class": ("length_um = 100", "length_um = 300.5", "lies outside the resistive range"),
+}
+
+
+@pytest.mark.parametrize("old, new, message", EDITS.values(), ids=EDITS.keys())
+def test_read_case_refuses(tmp_path, old, new, message):
+    text = SAMPLE.read_text()
+    assert old in text
+    path = tmp_path / SAMPLE.name
+    path.write_text(text.replace(old, new, 1))
+
+    # read the edited case
+    with pytest.raises(CaseError, match=message):
+        read_case(path, load_cells())
+
+
+def test_load_cases_refuses_empty_folder(tmp_path):
+    with pytest.raises(CaseError, match="holds no case file"):
+        load_cases(tmp_path, load_cells())
+
+
+def test_reference_decks_hold_stored_values_and_step():
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    cases = load_cases(STAGES, cells)
+    decks = reference_decks(kit, cases, cells)
+    print(f"{len(cases)} cases in {len(decks)} decks")
+    assert len(cases) == 18
+    assert len(decks) == math.ceil(18 / CASES_PER_DECK)
+
+    # check each stored node
+    deck, chunk, _ = decks[0]
+    lines = deck.text.splitlines()
+    assert 0 < len(chunk) <= CASES_PER_DECK
+    for number, case in enumerate(chunk):
+        for role, name in (("up", case.upstream_cell), ("dut", case.cell), ("rx", case.receiver_cell)):
+            assert f".ic v(xc{number}{role}.{cells[name].storage['M0']})=1.8" in lines
+
+    # check the step, no measures
+    tran = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert tran[0][1] == "0.002n" and tran[0][-1] == "0.002n"
+    assert ".meas" not in deck.text.lower()
+
+
+def test_measure_case_takes_each_figure_of_each_edge():
+    kit = load_kit("sky130hd", "tt")
+    assert replace(kit.thresholds(), source="") == KIT_THRESHOLDS
+    arc = load_cells()[CELL].arcs[0]
+    found = measure_case(stage_plot(WAVES, TIMES.stop), 0, synthetic_case(), arc, TIMES, kit)
+    print(found)
+    assert [reference.edge for reference in found] == ["rise", "fall"]
+
+    # compare each hand value
+    for reference in found:
+        for name, value in EXPECTED[reference.edge].items():
+            assert reference.figure(name) == pytest.approx(value * NS, abs=0.01 * PS), f"{reference.edge} {name}"
+
+
+def test_measure_case_refuses_unsettled_far_end():
+    kit = load_kit("sky130hd", "tt")
+    arc = load_cells()[CELL].arcs[0]
+
+    # leave the far end rising
+    waves = {**WAVES, "v(c0_far)": (2.5, 0.9, 4.05, 0.33)}
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure_case(stage_plot(waves, TIMES.stop), 0, synthetic_case(), arc, TIMES, kit)
+
+
+def test_measure_case_refuses_far_end_without_crossing():
+    kit = load_kit("sky130hd", "tt")
+    arc = load_cells()[CELL].arcs[0]
+
+    # hold the far end high throughout
+    plot = stage_plot(WAVES, TIMES.stop)
+    plot.data["v(c0_far)"] = np.full_like(plot.data["time"], VDD)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measure_case(plot, 0, synthetic_case(), arc, TIMES, kit)

@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. The current-source models, the wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also runs the stage cases of both clock gates in ngspice and holds the first-order Req baseline against them. The current-source models, the wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -16,6 +16,12 @@ Data moves in one direction.
 6. The writer produces the Liberty file. A cell or arc whose tables still miss after refinement is left out only where `signoff/pending` names it with its measured error. Any other miss fails the build, and no library is written.
 
 Cell pins, functions, storage nodes and side states are kept in `src/zarc/cells.toml`. The Liberty functions, the statetable and the clock-gating attributes are generated from it.
+
+The stage cases and the baseline use three more parts.
+
+1. `wire/ladder.py` builds a uniform RC ladder for a wire class and length. R and C per um come from the kit's nominal technology LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and the layer's `WIDTH`).
+2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
+3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
 
 ## Requirements
 
@@ -60,6 +66,25 @@ Run the tests:
 make test
 ```
 
+Run the stage cases and the baseline at tt:
+
+```
+make stages
+```
+
+Each case in `tests/cases/stages/` is one TOML file. It names an upstream cell and its input ramp, the upstream wire, the cell under test with its arc and side pins, the wire it drives and the receiver pin at the far end. The upstream wire's tail is the only stimulus of the cell under test. The reference runs the whole case in ngspice at a 2 ps maximum step, with every clock gate's M0 set by `.ic`. The waveforms stay in `build/cache/`, and nothing of them is committed.
+
+The command writes these files to `build/report/stages/tt/`:
+
+| file | content |
+|---|---|
+| `references.csv` | cell, wire and stage delay, output and far-end slew of each case and edge, from ngspice |
+| `errors.csv` | the baseline against each reference: case, edge, figure, reference, model, error in ps and % |
+| `histograms/` | a histogram of the stage-delay and far-end slew errors for each cell, arc and wire class |
+| `slew_table.csv` | output rise and fall times against input ramps of 1 to 20 ns and the kit's index slews, from ngspice, beside the baseline's prediction |
+
+It prints the slew table, the median and worst error of each wire class, and `baseline_delay_ratio`, the largest stage-delay error over its bound (5% or 2 ps, whichever is larger). The baseline's errors are reported and not gated. It ignores the input slope and lumps the wire, which is why it misses.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
@@ -92,8 +117,8 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks and cases), `fixtures/` (files from elsewhere), `faults/` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `report/`, `cli` |
+| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/` |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
