@@ -85,6 +85,16 @@ The command writes these files to `build/report/stages/tt/`:
 
 It prints the slew table, the median and worst error of each wire class, and `baseline_delay_ratio`, the largest stage-delay error over its bound (5% or 2 ps, whichever is larger). The baseline's errors are reported and not gated. It ignores the input slope and lumps the wire, which is why it misses.
 
+This is the baseline's stage-delay error at tt over both clock gates and both edges, 12 points a class, from `make stages` in the CI run of the change that added it:
+
+| wire class | median of the error's size | worst error | worst case |
+|---|---|---|---|
+| resistive (li1) | 63.5% | -75.3% (-324 ps) | dlclkp_4 into 300 um, output rise |
+| intermediate (met1) | 42.0% | -68.6% (-229 ps) | dlclkp_4 into 300 um, output fall |
+| capacitive (met3) | 37.1% | -62.7% (-199 ps) | dlclkp_4 into 500 um, output fall |
+
+The same run's slew table shows why. dlclkp_1's output rise time at 8.7 fF goes from 100 ps with a 0.01 ns input slew to 220 ps with a 20 ns input ramp, while the baseline gives 149 ps for every input.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
