@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci stages release test signoff clean
+.PHONY: run ci csm stages bench-stages release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -20,14 +20,23 @@ $(BIN)/zarc: pyproject.toml
 run: $(BIN)/zarc
 	$(ZARC_LIB) --config signoff/zarc_full.toml --corner $(CORNER)
 
-# the CI sample, into build/ci/liberty
-ci: $(BIN)/zarc
+# the CI sample, into build/ci/liberty, and the current-source models that its benches solve
+ci: $(BIN)/zarc csm
 	$(ZARC_LIB) --config signoff/zarc.toml
 	$(ZARC_LIB) --config signoff/zarc_corners.toml
 
-# the stage cases in ngspice against the Req baseline, into build/report/stages
-stages: $(BIN)/zarc
-	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --corner $(CORNER)
+# the current-source model of every arc of the described cells at every corner, into build/csm
+csm: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml
+
+# the stage cases in ngspice against the current-source models and the Req baseline, into build/report/stages
+stages: $(BIN)/zarc csm
+	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --config $(if $(filter tt,$(CORNER)),signoff/zarc.toml,signoff/zarc_corners.toml) --corner $(CORNER)
+
+# signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
+# from src/ by PYTHONPATH, so that a copy of the project with a fault in it runs its own.
+bench-stages:
+	PYTHONPATH=src $(BIN)/python -m zarc.cli stages --signoff --config $(CONFIG)
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc

@@ -153,11 +153,11 @@ def test_forbidden_row_fails(configs, cells, line):
 
 def test_spec_row_of_a_built_bench_fails(configs, cells):
     rows = rows_of("zarc:spec:csm_stage_delay   not built yet here")
-    assert check_rows(rows, configs, cells) == []
+    unbuilt = dict(configs, zarc=replace(configs["zarc"], benches=()))
+    assert check_rows(rows, unbuilt, cells) == []
 
     # once the stages bench is configured the row may no longer stand
-    built = dict(configs, zarc=replace(configs["zarc"], benches=("stages",)))
-    problems = check_rows(rows, built, cells)
+    problems = check_rows(rows, configs, cells)
     print(problems)
     assert len(problems) == 1 and "bench stages" in problems[0]
 

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -9,6 +10,10 @@ from pathlib import Path
 from zarc.baseline import BaselineError
 from zarc.cells import CellError, load_cells
 from zarc.config import Config, ConfigError, load_config
+from zarc.csm.build import build_models
+from zarc.csm.fit import FitError
+from zarc.csm.model import ModelError
+from zarc.csm.solve import SolveError
 from zarc.csm.stages import StageError
 from zarc.csm.tables import TableError
 from zarc.kit import KitError, load_kit
@@ -160,26 +165,66 @@ def command_lib(arguments) -> int:
     return 1 if unlisted else 0
 
 
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+
+def command_csm(arguments) -> int:
+    config = load_config(arguments.config)
+    described = load_cells()
+    names = arguments.cells or [name for name in config.cells if name in described]
+    unknown = [name for name in names if name not in described]
+    if unknown:
+        raise CellError(f"cells.toml does not describe {', '.join(unknown)}")
+    corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
+    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
+    for corner in corners:
+        kit = load_kit(config.kit, config.corner(corner).name)
+        arcs = [(described[name], arc) for name in names for arc in described[name].arcs]
+        for path in build_models(kit, arcs, runner, Path(arguments.models), progress=progress):
+            print(f"wrote {path}")
+    return 0
+
+
 def command_stages(arguments) -> int:
     config = load_config(arguments.config)
-    corner = config.corner(arguments.corner)
+    corner_name, header, netlist = arguments.corner, None, None
+
+    # under signoff the corner, the models' header and the cells' netlist come from its variables
+    if arguments.signoff:
+        missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+        if missing:
+            raise ConfigError(f"--signoff needs {', '.join(missing)} set, as signoff sets them for a bench command")
+        corner_name = os.environ["SIGNOFF_CORNER"]
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    corner = config.corner(corner_name)
     kit = load_kit(config.kit, corner.name)
     cells = load_cells()
     cases = load_cases(arguments.cases, cells)
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
     folder = Path(arguments.report) / corner.name
-    run = run_stages(kit, cells, cases, runner, folder, progress=progress)
+    pending = Pending.read(arguments.pending)
+    run = run_stages(kit, cells, cases, runner, folder, Path(arguments.models), pending, header, netlist, progress=progress)
 
-    # print the slew table and the error summary
-    print(f"output slew against input slope at {corner.name}, ngspice and the Req baseline")
-    print(format_slew_table(run.slew_rows))
-    print()
-    print(f"Req baseline against ngspice on {len(cases)} stage cases at {corner.name}")
-    print(summary_text(run))
-    print()
-    ratio = worst_ratio(run.rows, "stage_delay", float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"]))
-    print(f"stages at {corner.name}: {run.seconds:.1f} s, reports in {folder}")
-    print(f"baseline_delay_ratio = {ratio:.4f}")
+    # print the slew table, the error summaries and the bench's figures
+    lines = [f"output slew against input slope at {corner.name}, ngspice and the Req baseline", format_slew_table(run.slew_rows), ""]
+    lines += [f"the current-source models and the Req baseline against ngspice on {len(cases)} stage cases at {corner.name}", summary_text(run), ""]
+    lines += [f"left out: {line}" for line in run.left_out]
+    lines += [f"failed point: {line}" for line in run.failures]
+    solves = sorted(run.solve_seconds)
+    if solves:
+        lines.append(f"current-source solves: {len(solves)}, median {solves[len(solves) // 2]:.3f} s, longest {solves[-1]:.3f} s")
+    lines.append(f"stages at {corner.name}: {run.seconds:.1f} s, reports in {folder}")
+
+    # a failed point leaves its figure without a value
+    error_pct, error_ps = float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"])
+    for name, model, figure in (("csm_delay_ratio", "csm", "stage_delay"), ("csm_slew_ratio", "csm", "far_slew"), ("baseline_delay_ratio", "baseline", "stage_delay")):
+        if model == "csm" and run.failures:
+            lines.append(f"{name} = failed ({len(run.failures)} points without a value)")
+        else:
+            lines.append(f"{name} = {worst_ratio(run.rows, figure, error_pct, error_ps, model):.4f}")
+    text = "\n".join(lines) + "\n"
+    (folder / "summary.txt").write_text(text)
+    print(text, end="")
     return 0
 
 
@@ -198,14 +243,24 @@ def main(argv=None) -> int:
     stages.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
     stages.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
     stages.add_argument("--report", default="build/report/stages", help="folder of the reports, one sub-folder a corner (default: build/report/stages)")
+    stages.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
+    stages.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
+    stages.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     stages.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     stages.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
+    csm = commands.add_parser("csm", help="build the current-source model of every arc of the described cells")
+    csm.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to build (default: signoff/zarc_full.toml)")
+    csm.add_argument("--corner", help="one corner of the configuration (default: each of them)")
+    csm.add_argument("--cells", nargs="*", help="some cells (default: every cell of the configuration that cells.toml describes)")
+    csm.add_argument("--models", default="build/csm", help="folder of the models, one sub-folder a corner (default: build/csm)")
+    csm.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    csm.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     arguments = parser.parse_args(argv)
 
-    commands_run = {"lib": command_lib, "stages": command_stages}
+    commands_run = {"lib": command_lib, "stages": command_stages, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, ModelError, SolveError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

@@ -140,14 +140,22 @@ def deck_files(text: str, base: Path) -> list[Path]:
     return sorted(seen)
 
 
-def deck_key(deck: Deck, base: Path | None = None) -> str:
-    """Hash of the expanded deck, every file it reads and the ngspice version."""
+def deck_key(deck: Deck, base: Path | None = None, build: Path | None = None) -> str:
+    """Hash of the expanded deck, every file it reads and the ngspice version.
+
+    Paths inside the build folder are hashed relative to it, so a copy of the project
+    with its build, such as one that signoff plants a fault in, finds its cache.
+    """
     base = base or Path.cwd()
+
+    def portable(text: str) -> str:
+        return text.replace(str(build), "${build}") if build is not None else text
+
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
-    digest.update(deck.text.encode())
+    digest.update(portable(deck.text).encode())
     for path in deck_files(deck.text, base):
-        digest.update(str(path).encode())
+        digest.update(portable(str(path)).encode())
         digest.update(_file_digest(path)[0].encode())
     return digest.hexdigest()[:24]
 
@@ -231,7 +239,7 @@ class Runner:
         keys = []
         for deck in decks:
             check_deck(deck)
-            keys.append(deck_key(deck))
+            keys.append(deck_key(deck, build=self.build))
 
         results: list[Result | None] = [None] * len(decks)
         to_run = []

@@ -8,16 +8,20 @@ from pathlib import Path
 
 from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
 from zarc.cells import Arc, Cell
+from zarc.csm.build import model_path
+from zarc.csm.model import CsmModel, LadderLoad, simplify
+from zarc.csm.solve import Waveform
 from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
 from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
-from zarc.stage_cases import Reference, StageCase, case_ladders, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.pending import Pending
+from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.thresholds import Thresholds
 
-BASELINE_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
+MODEL_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
 
 # the input rise and fall times of the exercise on input slope in Chapter 5 of
 # "Digital Integrated Circuits", as full-swing ramp times in ns
@@ -37,6 +41,9 @@ class StageRun:
     rows: list[ErrorRow] = field(default_factory=list)
     baselines: dict[tuple[str, str], ArcBaseline] = field(default_factory=dict)
     slew_rows: list[dict] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+    left_out: list[str] = field(default_factory=list)
+    solve_seconds: list[float] = field(default_factory=list)
     seconds: float = 0.0
 
 
@@ -48,11 +55,16 @@ def bound_ratio(reference_ps: float, model_ps: float, error_pct: float, error_ps
     return abs(model_ps - reference_ps) / bound
 
 
-def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: float) -> float:
-    """The largest bound ratio over the rows of one figure; no rows is an error."""
-    chosen = [row for row in rows if row.figure == figure]
+def csm_key(cell: str, corner: str, arc: str) -> str:
+    """The pending list's key that leaves an arc's current-source model out of the stages bench."""
+    return f"csm:{cell}/{corner}/{arc}"
+
+
+def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: float, model: str | None = None) -> float:
+    """The largest bound ratio over the rows of one figure, of one model where named; no rows is an error."""
+    chosen = [row for row in rows if row.figure == figure and (model is None or row.model == model)]
     if not chosen:
-        raise BenchError(f"no point of {figure} to judge")
+        raise BenchError(f"no point of {figure}{f' of {model}' if model else ''} to judge")
     return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
 
 
@@ -65,8 +77,19 @@ def slew_points(kit_slews: tuple[float, ...], thresholds: Thresholds) -> list[tu
     return sorted(points, key=lambda point: point[1])
 
 
-def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner: Runner, folder: Path, progress=print) -> StageRun:
-    """References of every case, the baseline of every arc under test, and the slew table."""
+def run_stages(
+    kit: Kit,
+    cells: dict[str, Cell],
+    cases: list[StageCase],
+    runner: Runner,
+    folder: Path,
+    models: Path,
+    pending: Pending,
+    header: Path | None = None,
+    netlist: Path | None = None,
+    progress=print,
+) -> StageRun:
+    """References of every case, the current-source models and the baseline against them, and the slew table."""
     started = time.monotonic()
     thresholds = kit.thresholds()
     vdd = kit.corner.vdd
@@ -74,7 +97,7 @@ def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner:
     decks, owners = [], []
 
     # references of the cases
-    for deck, chunk, times in reference_decks(kit, cases, cells):
+    for deck, chunk, times in reference_decks(kit, cases, cells, header, netlist):
         decks.append(deck)
         owners.append(("reference", chunk, times))
 
@@ -125,6 +148,7 @@ def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner:
     pins = {}
     slew_figures: dict[tuple, dict] = {}
     references: dict[str, list[Reference]] = {}
+    windows: dict[str, tuple] = {}
     for owner, result in zip(owners, results):
         kind = owner[0]
         plot = result.plots[0]
@@ -133,6 +157,7 @@ def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner:
             for number, case in enumerate(chunk):
                 arc = arcs[(case.cell, case.arc)][1]
                 references[case.name] = measure_case(plot, number, case, arc, times, kit)
+                windows[case.name] = (case_waveforms(plot, number), times)
         elif kind == "table":
             key, stage = owner[1], owner[2]
             cell, arc = arcs[key]
@@ -155,21 +180,53 @@ def run_stages(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], runner:
         stages = chains[key]
         run.baselines[key] = arc_baseline(cell, arc, stages, [tables[key][stage.output] for stage in stages], capacitances[key])
 
-    # baseline against each reference
+    # load each model once
+    loaded: dict[tuple[str, str], CsmModel] = {}
+
+    def model_of(cell: Cell, arc: Arc) -> CsmModel:
+        key = (cell.name, arc.name)
+        if key not in loaded:
+            loaded[key] = CsmModel.load(model_path(models, kit.corner.name, cell.name, arc))
+        return loaded[key]
+
+    # leave out only the arcs that the pending list names
+    for key, (cell, arc) in arcs.items():
+        row = pending.find(csm_key(cell.name, kit.corner.name, arc.name))
+        if row is not None:
+            run.left_out.append(f"{cell.name} {arc.name} at {kit.corner.name}, as {row.key} lists ({row.reason})")
+
+    # both models against each reference
     for case in cases:
+        cell, arc = arcs[(case.cell, case.arc)]
         baseline = run.baselines[(case.cell, case.arc)]
         receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
-        wire_capacitance = case_ladders(kit, case).wire.capacitance
-        for reference in references[case.name]:
+        ladder = case_ladders(kit, case).wire
+        listed = pending.find(csm_key(cell.name, kit.corner.name, arc.name)) is not None
+        waves, times = windows[case.name]
+        for reference, (input_edge, start, end) in zip(references[case.name], (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop))):
             run.references.append(reference)
+
+            # the baseline lumps the wire and the receiver's pin at the output
             pin_rise, pin_fall = pins[case.receiver_cell][receiving.related_pin]
-            load = wire_capacitance + (pin_rise if reference.edge == "rise" else pin_fall) * 1e-12
+            load = ladder.capacitance + (pin_rise if reference.edge == "rise" else pin_fall) * 1e-12
             prediction = baseline.predict(reference.edge, load, thresholds)
-            model = {"stage_delay": prediction.delay, "cell_delay": prediction.delay, "output_slew": prediction.slew, "far_slew": prediction.slew}
-            for name in BASELINE_FIGURES:
-                run.rows.append(
-                    ErrorRow(case.name, case.cell, case.arc, case.wire.wire_class, "baseline", reference.edge, name, reference.figure(name) * 1e12, model[name] * 1e12)
-                )
+            predicted = {"stage_delay": prediction.delay, "cell_delay": prediction.delay, "output_slew": prediction.slew, "far_slew": prediction.slew}
+            for name in MODEL_FIGURES:
+                run.rows.append(ErrorRow(case.name, case.cell, case.arc, case.wire.wire_class, "baseline", reference.edge, name, reference.figure(name) * 1e12, predicted[name] * 1e12))
+            if listed:
+                continue
+
+            # the current-source model solves the wire tail into the ladder and the receiver
+            window = (waves["time"] >= start * 1e-9) & (waves["time"] <= end * 1e-9)
+            waveform = Waveform(*simplify(waves["time"][window], waves["input"][window]))
+            solved = model_of(cell, arc).solve_point(input_edge, waveform, float(waves["time"][window][-1]), LadderLoad(ladder, model_of(cells[case.receiver_cell], receiving)), thresholds)
+            run.solve_seconds.append(solved.seconds)
+            if solved.failed:
+                run.failures.append(f"case {case.name}, output {reference.edge}: {solved.failure}")
+                continue
+            found = {"stage_delay": solved.stage_delay, "cell_delay": solved.cell_delay, "output_slew": solved.output_slew, "far_slew": solved.far_slew}
+            for name in MODEL_FIGURES:
+                run.rows.append(ErrorRow(case.name, case.cell, case.arc, case.wire.wire_class, "csm", reference.edge, name, reference.figure(name) * 1e12, found[name] * 1e12))
 
     # slew against input ramp
     for key, (load, ramps) in slew_plan.items():
@@ -228,5 +285,7 @@ def format_slew_table(rows: list[dict]) -> str:
 
 
 def summary_text(run: StageRun) -> str:
-    parts = [format_summary(summarise(run.rows, "baseline", figure, by=("wire_class",))) for figure in ("stage_delay", "far_slew")]
+    """Median and worst errors of each model and figure, by cell and wire class."""
+    models = [model for model in ("csm", "baseline") if any(row.model == model for row in run.rows)]
+    parts = [format_summary(summarise(run.rows, model, figure, by=("cell", "wire_class"))) for figure in ("stage_delay", "far_slew") for model in models]
     return "\n\n".join(parts)

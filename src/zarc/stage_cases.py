@@ -10,7 +10,7 @@ import numpy as np
 from zarc.cells import Arc, Cell, CellError
 from zarc.csm.stages import side_levels
 from zarc.kit import Kit, read_subcircuit_ports
-from zarc.liberty.stimulus import SUPPLY_NODES, common_values, full_ramp, level, on_step, pwl
+from zarc.liberty.stimulus import SUPPLY_NODES, full_ramp, level, on_step, pwl
 from zarc.measure import MeasureError, delay, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
@@ -227,9 +227,26 @@ def nodes(number: int) -> dict[str, str]:
     return {"source": f"{prefix}_src", "driver": f"{prefix}_drv", "input": f"{prefix}_in", "output": f"{prefix}_out", "far": f"{prefix}_far"}
 
 
-def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) -> list[tuple[Deck, list[StageCase], Schedule]]:
+def device_lines(kit: Kit, header: Path | None = None, netlist: Path | None = None) -> str:
+    """The lines that read the device models, the corner's temperature and the cell netlists.
+
+    Under signoff the header and netlist that it hands to a bench stand in for the
+    kit's models and netlist, so the references simulate the circuit it judges.
+    """
+    if (header is None) != (netlist is None):
+        raise CaseError("a reference needs both signoff's header and its netlist, or neither")
+    if header is not None:
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise CaseError(f"{path} does not exist")
+        return f'.include "{Path(header).resolve()}"\n.include "{Path(netlist).resolve()}"'
+    return f'.lib "{kit.models}" {kit.corner.process}\n.include "{kit.netlist}"\n.temp {kit.corner.temp:g}'
+
+
+def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], header: Path | None = None, netlist: Path | None = None) -> list[tuple[Deck, list[StageCase], Schedule]]:
     """Decks of whole cases at a 2 ps maximum step, CASES_PER_DECK cases each."""
     vdd = kit.corner.vdd
+    reads = device_lines(kit, header, netlist)
     thresholds = kit.thresholds()
     built = []
     for first in range(0, len(cases), CASES_PER_DECK):
@@ -257,7 +274,8 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) ->
             traces += [f"v({node['input']})", f"v({node['output']})", f"v({node['far']})"]
         text = fill(
             "stage_cases.sp",
-            **common_values(kit, "stage cases"),
+            device_lines=reads,
+            vdd=f"{vdd:g}",
             names=", ".join(case.name for case in chunk),
             circuits="\n".join(circuits),
             initial_conditions="\n".join(initial_conditions) or "* none",

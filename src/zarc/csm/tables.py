@@ -22,6 +22,9 @@ GRID_POINTS = round((HIGH_SHARE - LOW_SHARE) * STEPS_PER_VDD) + 1
 # a held node counts as held while it stays this share of vdd from its rail
 HELD_SHARE = 0.1
 
+# names of a table's axes, by which every lookup names its point
+AXES = ("vin", "vout")
+
 
 class TableError(Exception):
     pass

@@ -1,8 +1,6 @@
 * stage cases ${names}, transistor level at a ${max_step} maximum step
-.lib "${models}" ${process}
-.include "${netlist}"
+${device_lines}
 .option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
-.temp ${temp}
 
 * supplies
 vvpwr vpwr 0 ${vdd}

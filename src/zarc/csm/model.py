@@ -1,0 +1,264 @@
+"""Current-source model of one arc."""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from zarc.csm.fit import Capacitances
+from zarc.csm.solve import GROUND, INPUT, Bilinear, Event, Network, SolveError, TableSource, Varying, Waveform, solve
+from zarc.csm.tables import AXES
+from zarc.thresholds import Thresholds
+from zarc.wire.ladder import Ladder
+
+EDGES = ("rise", "fall")
+FORMAT = "zarc-csm-1"
+
+# a sampled input keeps only the samples that a straight line between its neighbours
+# would miss by more than this, so the solver meets tens of intervals, not thousands
+SIMPLIFY_VOLTS = 0.5e-3
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class LumpedLoad:
+    capacitance: float
+
+
+@dataclass(frozen=True)
+class LadderLoad:
+    """An RC ladder with the receiver stage of the next cell at its far end."""
+
+    ladder: Ladder
+    receiver: "CsmModel"
+
+
+@dataclass(frozen=True)
+class StageResult:
+    """Figures of one solved point in s, or the reason it failed."""
+
+    cell_delay: float = math.nan
+    stage_delay: float = math.nan
+    output_slew: float = math.nan
+    far_slew: float = math.nan
+    seconds: float = 0.0
+    failure: str = ""
+
+    @property
+    def failed(self) -> bool:
+        return bool(self.failure)
+
+
+def opposite(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+def simplify(time: np.ndarray, voltage: np.ndarray, tolerance: float = SIMPLIFY_VOLTS) -> tuple[np.ndarray, np.ndarray]:
+    """Samples of a waveform that keep every other sample within tolerance of the line through them."""
+    kept = [0]
+    anchor = 0
+    for position in range(2, time.size):
+        span = slice(anchor + 1, position)
+        line = voltage[anchor] + (voltage[position] - voltage[anchor]) * (time[span] - time[anchor]) / (time[position] - time[anchor])
+        if np.max(np.abs(line - voltage[span])) > tolerance:
+            anchor = position - 1
+            kept.append(anchor)
+    kept.append(time.size - 1)
+    return time[kept], voltage[kept]
+
+
+@dataclass
+class CsmModel:
+    """Tables and capacitances of an arc's chain of stages."""
+
+    cell: str
+    arc: str
+    corner: str
+    vdd: float
+    stages: list[dict]
+    tables: list[Bilinear]
+    capacitances: dict[str, Capacitances]
+    inverting: bool
+    fit_report: list[dict] = field(default_factory=list)
+
+    def output_edge(self, input_edge: str) -> str:
+        return opposite(input_edge) if self.inverting else input_edge
+
+    def save(self, path: Path | str) -> Path:
+        """The model as an .npz file with a JSON header."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        header = {
+            "format": FORMAT,
+            "cell": self.cell,
+            "arc": self.arc,
+            "corner": self.corner,
+            "vdd": self.vdd,
+            "inverting": self.inverting,
+            "stages": self.stages,
+            "axes": list(AXES),
+            "capacitances": {edge: {"input": list(value.input), "miller": [list(stage) for stage in value.miller], "node": [list(node) for node in value.node], "output": list(value.output), "breakpoints": list(value.breakpoints)} for edge, value in self.capacitances.items()},
+            "fit_report": self.fit_report,
+        }
+        arrays = {"header": np.array(json.dumps(header))}
+        for number, table in enumerate(self.tables):
+            arrays[f"table{number}_vin"] = table.axes[0]
+            arrays[f"table{number}_vout"] = table.axes[1]
+            arrays[f"table{number}_current"] = table.values
+        with open(path, "wb") as handle:
+            np.savez(handle, **arrays)
+        return path
+
+    @classmethod
+    def load(cls, path: Path | str) -> "CsmModel":
+        """Read a stored model once; a missing file or a foreign format is an error."""
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"current-source model {path} does not exist")
+        try:
+            with np.load(path) as data:
+                header = json.loads(str(data["header"]))
+                if header.get("format") != FORMAT:
+                    raise ModelError(f"{path}: format {header.get('format')!r} is not {FORMAT}")
+                tables = []
+                for number in range(len(header["stages"])):
+                    axes = (np.array(data[f"table{number}_vin"]), np.array(data[f"table{number}_vout"]))
+                    tables.append(Bilinear(tuple(header["axes"]), axes, np.array(data[f"table{number}_current"])))
+        except (OSError, KeyError, ValueError) as failure:
+            raise ModelError(f"{path}: {failure}") from None
+        capacitances = {
+            edge: Capacitances(tuple(value["input"]), tuple(tuple(stage) for stage in value["miller"]), tuple(tuple(node) for node in value["node"]), tuple(value["output"]), tuple(value["breakpoints"]))
+            for edge, value in header["capacitances"].items()
+        }
+        return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["stages"], tables, capacitances, header["inverting"], header["fit_report"])
+
+    def chain_network(self, input_edge: str) -> tuple[list[str], np.ndarray, np.ndarray, list[TableSource], list[Varying]]:
+        """Nodes, constant capacitance and input coupling (none), table sources and voltage-dependent capacitances of the chain."""
+        count = len(self.stages)
+        values = self.capacitances[input_edge]
+        names = [stage["output"] for stage in self.stages]
+        breakpoints = np.array(values.breakpoints)
+
+        # couple each stage's input to its output, ground each output
+        varying = []
+        for position in range(count):
+            before = INPUT if position == 0 else position - 1
+            varying.append(Varying(position, before, position, breakpoints, np.array(values.miller[position])))
+            own = values.node[position] if position < count - 1 else values.output
+            varying.append(Varying(position, GROUND, position, breakpoints, np.array(own)))
+        sources = [TableSource(table, (INPUT if position == 0 else position - 1, position), position) for position, table in enumerate(self.tables)]
+        return names, np.zeros((count, count)), np.zeros(count), sources, varying
+
+    def rails(self, input_level: float) -> list[float]:
+        """Each stage output's level before the edge, every stage inverting."""
+        levels, level = [], input_level
+        for _ in self.stages:
+            level = self.vdd - level
+            levels.append(level)
+        return levels
+
+    def network(self, input_edge: str, load) -> tuple[Network, np.ndarray, int]:
+        """The stage network with its load, a starting guess and the far end's state index."""
+        names, capacitance, coupling, sources, varying = self.chain_network(input_edge)
+        start = 0.0 if input_edge == "rise" else self.vdd
+        guess = self.rails(start)
+        count = len(names)
+        if isinstance(load, LumpedLoad):
+            capacitance[-1, -1] += load.capacitance
+            return Network(names, capacitance, coupling, np.zeros((count, count)), sources, varying), np.array(guess), count - 1
+        if not isinstance(load, LadderLoad):
+            raise ModelError(f"unknown load {load!r}")
+
+        # add the ladder's nodes after the output
+        segments = load.ladder.segments
+        receiver = load.receiver
+        size = count + segments + 1
+        matrix = np.zeros((size, size))
+        matrix[:count, :count] = capacitance
+        conductance = np.zeros((size, size))
+        node_capacitances = load.ladder.node_capacitances()
+        ladder_nodes = [count - 1] + list(range(count, count + segments))
+        for position, node in enumerate(ladder_nodes):
+            matrix[node, node] += node_capacitances[position]
+        conductive = 1.0 / load.ladder.segment_resistance
+        for near, far in zip(ladder_nodes[:-1], ladder_nodes[1:]):
+            conductance[near, near] += conductive
+            conductance[far, far] += conductive
+            conductance[near, far] -= conductive
+            conductance[far, near] -= conductive
+
+        # add the receiver's first stage at the far end
+        far = ladder_nodes[-1]
+        inner = size - 1
+        far_edge = self.output_edge(input_edge)
+        values = receiver.capacitances[far_edge]
+        breakpoints = np.array(values.breakpoints)
+        varying = varying + [
+            Varying(far, GROUND, far, breakpoints, np.array(values.input)),
+            Varying(inner, far, inner, breakpoints, np.array(values.miller[0])),
+            Varying(inner, GROUND, inner, breakpoints, np.array(values.node[0] if values.node else values.output)),
+        ]
+
+        # The receiver's next coupling goes to a node that is not solved here, which
+        # stays near its rail while the far end swings, so it counts to ground.
+        if values.node:
+            varying.append(Varying(inner, GROUND, inner, breakpoints, np.array(values.miller[1])))
+        sources = sources + [TableSource(receiver.tables[0], (far, inner), inner)]
+        output_level = guess[-1]
+        guess = guess + [output_level] * segments + [receiver.vdd - output_level]
+        names = names + [f"ladder{position}" for position in range(1, segments + 1)] + [f"receiver.{receiver.stages[0]['output']}"]
+        return Network(names, matrix, np.concatenate([coupling, np.zeros(segments + 1)]), conductance, sources, varying), np.array(guess), far
+
+    def solve_point(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds) -> StageResult:
+        """Cell and stage delay and the output and far-end slews of one edge; a point with no crossing or a negative delay fails."""
+        network, guess, far = self.network(input_edge, load)
+        output = len(self.stages) - 1
+        edge = self.output_edge(input_edge)
+        sense = 1 if edge == "rise" else -1
+        lower, upper = thresholds.slew_pct(edge)
+        levels = {
+            "input": thresholds.input_pct(input_edge) / 100 * self.vdd,
+            "middle": thresholds.output_pct(edge) / 100 * self.vdd,
+            "lower": lower / 100 * self.vdd,
+            "upper": upper / 100 * self.vdd,
+        }
+        events = [Event(INPUT, levels["input"], 1 if input_edge == "rise" else -1)]
+        for node in (output, far):
+            events += [Event(node, levels[name], sense) for name in ("middle", "lower", "upper")]
+        try:
+            solution = solve(network, waveform, guess, stop, events)
+        except SolveError as failure:
+            return StageResult(failure=f"solve failed: {failure}")
+        found = solution.crossings
+
+        # take the input's crossing, then the output's and far end's after it
+        if not found[0]:
+            return StageResult(seconds=solution.seconds, failure=f"the input does not cross {levels['input']:.3f} V")
+        start = found[0][0]
+        figures = {}
+        for name, first in (("output", 1), ("far", 4)):
+            middle, lows, highs = found[first], found[first + 1], found[first + 2]
+            if not middle:
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node has no {edge} crossing of {levels['middle']:.3f} V")
+            figures[f"{name}_delay"] = middle[0] - start
+            near, far_levels = (lows, highs) if edge == "rise" else (highs, lows)
+            if not far_levels:
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not finish its {edge}")
+            end = far_levels[0]
+            before = [moment for moment in near if moment <= end]
+            if not before:
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not start its {edge} before it ends")
+            figures[f"{name}_slew"] = (end - before[-1]) / thresholds.slew_derate_from_library
+        for name in ("output_delay", "far_delay"):
+            if not figures[name] > 0:
+                return StageResult(seconds=solution.seconds, failure=f"{name.replace('_', ' ')} of {figures[name] * 1e12:.3f} ps is not positive")
+        return StageResult(figures["output_delay"], figures["far_delay"], figures["output_slew"], figures["far_slew"], solution.seconds)
+
+    def solve_many(self, points: list[tuple[str, Waveform, float, object]], thresholds: Thresholds) -> list[StageResult]:
+        """Many (input edge, waveform, stop, load) points on one loaded model."""
+        return [self.solve_point(edge, waveform, stop, load, thresholds) for edge, waveform, stop, load in points]

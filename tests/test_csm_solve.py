@@ -1,0 +1,256 @@
+"""Tests of the stage solver."""
+
+import math
+
+import numpy as np
+import pytest
+
+from zarc.csm.solve import (
+    INPUT,
+    Bilinear,
+    Event,
+    Network,
+    SolveError,
+    TableSource,
+    Waveform,
+    dc_start,
+    solve,
+)
+from zarc.csm.tables import grid
+
+VDD = 1.8
+NAMES = ("vin", "vout")
+
+# a 3 by 4 table on non-uniform axes, every value different
+SMALL_X = np.array([0.0, 0.5, 2.0])
+SMALL_Y = np.array([-1.0, 0.0, 0.25, 1.0])
+SMALL_VALUES = np.array(
+    [
+        [1.0, 2.0, 4.0, 8.0],
+        [3.0, 7.0, 5.0, 11.0],
+        [6.0, 13.0, 17.0, 29.0],
+    ]
+)
+
+
+def inverter(strength: float) -> Bilinear:
+    """Tanh-shaped inverter table on the 57-point grid, current into the output in A."""
+    axis = grid(VDD)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
+    pull_down = 0.5 * (1 + np.tanh((vin - VDD / 2) / 0.15))
+    pull_up = 0.5 * (1 + np.tanh((VDD / 2 - vin) / 0.15))
+    current = strength * (pull_up * np.tanh((VDD - vout) / 0.3) - pull_down * np.tanh(vout / 0.3))
+    return Bilinear(NAMES, (axis, axis.copy()), current)
+
+
+def two_stage(segments: int = 16, resistance: float = 20e3, wire: float = 26e-15, receiver: bool = False) -> Network:
+    """A weak inverter driving a strong one into an RC ladder, with Miller couplings."""
+    names = ["internal"] + [f"wire{index}" for index in range(segments + 1)] + (["receiver"] if receiver else [])
+    size = len(names)
+    capacitance = np.zeros((size, size))
+    conductance = np.zeros((size, size))
+    coupling = np.zeros(size)
+
+    # place the stage capacitances and the Miller couplings
+    capacitance[0, 0] = 2e-15
+    capacitance[1, 1] = 1.5e-15
+    coupling[0] = 0.3e-15
+    capacitance[0, 0] += coupling[0]
+    miller = 0.5e-15
+    capacitance[[0, 1], [0, 1]] += miller
+    capacitance[[0, 1], [1, 0]] -= miller
+
+    # lay the ladder, half of each segment's capacitance at either end
+    for segment in range(segments):
+        near, far = segment + 1, segment + 2
+        conductance[[near, far], [near, far]] += segments / resistance
+        conductance[[near, far], [far, near]] -= segments / resistance
+        capacitance[[near, far], [near, far]] += wire / segments / 2
+
+    # hang the receiver pin on the far end
+    if receiver:
+        far, pin = segments + 1, segments + 2
+        conductance[[far, pin], [far, pin]] += 1 / 100.0
+        conductance[[far, pin], [pin, far]] -= 1 / 100.0
+        capacitance[pin, pin] += 1.5e-15
+
+    sources = [TableSource(inverter(60e-6), (INPUT, 0), 0), TableSource(inverter(400e-6), (0, 1), 1)]
+    return Network(names, capacitance, coupling, conductance, sources)
+
+
+def ramp(start: float, slew: float, rising: bool) -> Waveform:
+    """A linear input edge from one rail to the other, held before and after."""
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return Waveform(np.array([0.0, start, start + slew]), np.array([low, low, high]))
+
+
+def test_bilinear_matches_hand_values():
+    table = Bilinear(NAMES, (SMALL_X, SMALL_Y), SMALL_VALUES)
+
+    # each case weighs its cell's corners (x low y low, x low y high, x high y low,
+    # x high y high) by the shares of the cell widths (x width, y width)
+    cases = {
+        # inner cell: corners 1, 2, 3, 7, shares 0.4 and 0.5, widths 0.5 and 1
+        (0.2, -0.5): (
+            0.6 * 0.5 * 1 + 0.6 * 0.5 * 2 + 0.4 * 0.5 * 3 + 0.4 * 0.5 * 7,
+            (0.5 * (3 - 1) + 0.5 * (7 - 2)) / 0.5,
+            (0.6 * (2 - 1) + 0.4 * (7 - 3)) / 1.0,
+        ),
+        # last interval of both axes: corners 5, 11, 17, 29, shares 0.5 and 0.4, widths 1.5 and 0.75
+        (1.25, 0.55): (
+            0.5 * 0.6 * 5 + 0.5 * 0.4 * 11 + 0.5 * 0.6 * 17 + 0.5 * 0.4 * 29,
+            (0.6 * (17 - 5) + 0.4 * (29 - 11)) / 1.5,
+            (0.5 * (11 - 5) + 0.5 * (29 - 17)) / 0.75,
+        ),
+        # last grid value of both axes: the corner 29 of the last cell, shares 1 and 1
+        (2.0, 1.0): (29.0, (29 - 11) / 1.5, (29 - 17) / 0.75),
+        # outside: the edge cell's corners 3, 7, 6, 13 at shares 5/3 and -0.5, widths 1.5 and 1
+        (3.0, -1.5): (
+            (-2 / 3) * 1.5 * 3 + (-2 / 3) * (-0.5) * 7 + (5 / 3) * 1.5 * 6 + (5 / 3) * (-0.5) * 13,
+            (1.5 * (6 - 3) - 0.5 * (13 - 7)) / 1.5,
+            ((-2 / 3) * (7 - 3) + (5 / 3) * (13 - 6)) / 1.0,
+        ),
+    }
+    for (x, y), expected in cases.items():
+        measured = table.evaluate(x, y)
+        print(f"table at ({x}, {y}): {measured}, by hand {expected}")
+        assert measured == pytest.approx(expected, rel=1e-12, abs=1e-12), f"({x}, {y}): {measured} against {expected}"
+
+    # name the axes by keyword
+    assert table(vout=-0.5, vin=0.2) == pytest.approx(2.9, rel=1e-12)
+
+
+def test_bilinear_refuses_garbled_tables():
+    table = Bilinear(NAMES, (SMALL_X, SMALL_Y), SMALL_VALUES)
+    with pytest.raises(SolveError, match="called with"):
+        table(vin=0.2, nokey=0.1)
+    with pytest.raises(SolveError, match="called with"):
+        table(vin=0.2)
+    with pytest.raises(SolveError, match="not strictly increasing"):
+        Bilinear(NAMES, (np.array([0.0, 0.5, 0.5]), SMALL_Y), SMALL_VALUES)
+    with pytest.raises(SolveError, match="shape"):
+        Bilinear(NAMES, (SMALL_X, SMALL_Y), SMALL_VALUES.T)
+    garbled = SMALL_VALUES.copy()
+    garbled[1, 2] = np.nan
+    with pytest.raises(SolveError, match="NaN"):
+        Bilinear(NAMES, (SMALL_X, SMALL_Y), garbled)
+
+
+def test_jacobian_matches_finite_difference():
+    network = two_stage()
+    network.check()
+
+    # keep every voltage clear of the grid lines so both sides share a cell
+    axis = grid(VDD)
+    voltage = np.random.default_rng(7).uniform(0.0, VDD, len(network.names))
+    assert np.min(np.abs(voltage[:, None] - axis[None, :])) > 1e-5
+    u, step = 0.7, 1e-6
+
+    _, jacobian = network.currents(voltage, u)
+    difference = np.empty_like(jacobian)
+    for column in range(voltage.size):
+        shift = np.zeros_like(voltage)
+        shift[column] = step
+        above, _ = network.currents(voltage + shift, u)
+        below, _ = network.currents(voltage - shift, u)
+        difference[:, column] = (above - below) / (2 * step)
+
+    error = float(np.max(np.abs(jacobian - difference)) / np.max(np.abs(jacobian)))
+    print(f"Jacobian against central difference: largest error {error:.3g} of the largest entry")
+    assert error < 1e-6, f"Jacobian differs from the central difference by {error:.3g} relative"
+
+
+def resistor_stage(resistance: float, capacitance: float) -> Network:
+    """A linear resistor to vdd while the input is high, to ground while it is low, into a capacitor."""
+    axis = grid(VDD)
+    vin, vout = np.meshgrid(axis, axis, indexing="ij")
+    current = np.where(vin >= VDD / 2, (VDD - vout) / resistance, -vout / resistance)
+    table = Bilinear(NAMES, (axis, axis.copy()), current)
+    return Network(["out"], np.array([[capacitance]]), np.zeros(1), np.zeros((1, 1)), [TableSource(table, (INPUT, 0), 0)])
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_resistor_into_capacitor_by_hand(rising):
+    resistance, capacitance = 10e3, 20e-15
+    network = resistor_stage(resistance, capacitance)
+
+    # step the input with a 1 fs ramp; the output follows it
+    direction = 1 if rising else -1
+    tau = resistance * capacitance
+    levels = (0.5 * VDD, 0.2 * VDD, 0.8 * VDD)
+    events = [Event(INPUT, 0.5 * VDD, direction)] + [Event(0, level, direction) for level in levels]
+    result = solve(network, ramp(20e-12, 1e-15, rising), np.array([0.5]), 20e-12 + 10 * tau, events)
+    (edge,), (middle,), (low,), (high,) = result.crossings
+
+    delay = middle - edge
+    transition = abs(high - low)
+    print(
+        f"{'rise' if rising else 'fall'}: delay {delay * 1e12:.4f} ps against ln(2) RC {math.log(2) * tau * 1e12:.4f} ps, "
+        f"20-80% {transition * 1e12:.4f} ps against ln(4) RC {math.log(4) * tau * 1e12:.4f} ps, "
+        f"{result.evaluations} evaluations"
+    )
+    assert delay == pytest.approx(math.log(2) * tau, rel=5e-3), f"delay {delay:.6g} s"
+    assert transition == pytest.approx(math.log(4) * tau, rel=5e-3), f"20-80% {transition:.6g} s"
+
+    # read the dense output one time constant after the edge
+    settled = VDD if rising else 0.0
+    voltage = float(result.solution(edge + tau)[0])
+    expected = settled + (VDD - 2 * settled) * math.exp(-1)
+    print(f"at one RC: {voltage:.5f} V against {expected:.5f} V")
+    assert voltage == pytest.approx(expected, abs=2e-3), f"{voltage:.5f} V one RC after the edge"
+
+
+def test_short_pulse_after_a_long_wait_is_seen():
+    resistance, capacitance = 10e3, 20e-15
+    network = resistor_stage(resistance, capacitance)
+
+    # pulse the input high for 20 ps after 1 ns
+    time = np.array([0.0, 1e-9, 1e-9 + 1e-15, 1.02e-9, 1.02e-9 + 1e-15])
+    waveform = Waveform(time, np.array([0.0, 0.0, VDD, VDD, 0.0]))
+    result = solve(network, waveform, np.array([0.0]), 3e-9, [])
+
+    peak = float(result.solution(1.02e-9)[0])
+    expected = VDD * (1 - math.exp(-20e-12 / (resistance * capacitance)))
+    print(f"peak {peak:.5f} V against {expected:.5f} V by hand")
+    assert peak == pytest.approx(expected, abs=1e-3), f"peak {peak:.5f} V"
+
+
+def test_crossings_hold_at_tighter_tolerance():
+    network = two_stage()
+    far = len(network.names) - 1
+    events = [Event(far, share * VDD, 1) for share in (0.2, 0.5, 0.8)]
+    waveform = ramp(10e-12, 50e-12, True)
+
+    # solve at the default and at a tight tolerance
+    loose = solve(network, waveform, np.full(far + 1, 0.9), 2e-9, events)
+    tight = solve(network, waveform, np.full(far + 1, 0.9), 2e-9, events, rtol=1e-6, atol=1e-8)
+    for share, coarse, fine in zip((20, 50, 80), loose.crossings, tight.crossings):
+        assert len(coarse) == len(fine) == 1, f"{share}%: crossings {coarse} and {fine}"
+        gap = abs(coarse[0] - fine[0])
+        print(f"far end {share}%: {coarse[0] * 1e12:.4f} ps against {fine[0] * 1e12:.4f} ps, gap {gap * 1e15:.3f} fs")
+        assert gap < 0.1e-12, f"far end {share}% moved by {gap * 1e12:.4f} ps"
+    print(f"evaluations {loose.evaluations} and {tight.evaluations}")
+
+
+def test_garbled_input_fails_and_a_missing_event_is_empty():
+    with pytest.raises(SolveError, match="not strictly increasing"):
+        Waveform(np.array([0.0, 1e-12, 1e-12]), np.array([0.0, 0.9, 1.8]))
+    with pytest.raises(SolveError, match="NaN"):
+        Waveform(np.array([0.0, 1e-12]), np.array([0.0, np.nan]))
+
+    # refuse a NaN guess, and a node whose current never balances
+    network = two_stage()
+    with pytest.raises(SolveError, match="NaN"):
+        dc_start(network, 0.0, np.full(len(network.names), np.nan))
+    constant = Bilinear(NAMES, (SMALL_X, SMALL_Y), np.full(SMALL_VALUES.shape, 1e-4))
+    floating = Network(["out"], np.array([[1e-15]]), np.zeros(1), np.zeros((1, 1)), [TableSource(constant, (INPUT, 0), 0)])
+    with pytest.raises(SolveError, match="residual") as failure:
+        dc_start(floating, 0.0, np.array([0.5]))
+    print(failure.value)
+
+    # ask for a level the far end never reaches
+    far = len(network.names) - 1
+    result = solve(network, ramp(10e-12, 50e-12, True), np.full(far + 1, 0.9), 1e-9, [Event(far, 1.5 * VDD, 1), Event(far, 0.5 * VDD, 1)])
+    print(f"crossings {result.crossings}")
+    assert result.crossings[0] == [], f"crossings of an unreachable level: {result.crossings[0]}"
+    assert len(result.crossings[1]) == 1, f"far end 50% crossings: {result.crossings[1]}"
