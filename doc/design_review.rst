@@ -16,7 +16,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - A DC sweep of dlclkp_1's NAND stage with the latch free lets M0 (a_642_307#) fall, and the table reads the pull-up current where the pull-down is right.
      - Every gate input of the stage under test is forced, storage nodes included. A sweep fails when a held node leaves its rail by more than 10%.
-     - ``tests/test_baseline.py::test_guard_fails_when_m0_is_free`` (the NAND of dlclkp_1 swept with the source on M0 removed from the deck fails the guard; M0 left its rail at 1026 of 3249 points), ``test_guard_passes_with_m0_forced``, ``test_guard_limit``. The tables of the Req baseline pass this guard in every run of ``zarc stages``. The current-source model is not built yet: ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
+     - ``tests/test_baseline.py::test_guard_fails_when_m0_is_free`` (the NAND of dlclkp_1 swept with the source on M0 removed from the deck fails the guard; M0 left its rail at 1026 of 3249 points), ``test_guard_passes_with_m0_forced``, ``test_guard_limit``. The tables of the Req baseline and of the current-source models pass this guard in every build.
    * - R2
      - medium
      - A middle stage for dlxbn_1 D to Q_N has edge delays 90 ps apart, so one fixed delay is 45 ps off.
@@ -30,8 +30,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - R4
      - medium
      - A pin capacitance fitted only to ideal-source ramps is unobservable, and 1.1 fF of error behind 300 um of li1 moves the far-end crossing by 5%.
-     - The receiver's Cin and Cm are fitted to the current of the input source.
-     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+     - The receiver's Cin and Cm are fitted to the current of the input source. zarc fits them together with the node currents, so the input source's rows keep Cin observable.
+     - ``tests/test_csm_build.py::test_fitted_pin_against_charge_over_swing`` (dlclkp_1's CLK within 2.6% of ngspice's charge over swing for both edges). The dlxbn_1 receiver is not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
    * - R5
      - medium
      - OpenSTA with GATE_N tied low ends paths at the latch D pin, and later arcs see no slew. ``report_dcalc`` prints nothing for wires.
@@ -56,7 +56,7 @@ This table follows each finding of the design reviews to the test or run that co
      - low
      - A waveform with no crossing gives a NaN error, and a NaN compared with a bound passes.
      - ``measure.py`` raises on a missing crossing and never returns NaN or zero. The centre check of the Liberty refinement raises on a value that is not finite.
-     - ``tests/test_measure.py::test_flat_waveform_raises``, ``test_rise_only_waveform_has_no_fall``, ``test_delay_without_later_output_crossing_raises``. The transposed-table fault is not built yet: ``fault:transpose_table``
+     - ``tests/test_measure.py::test_flat_waveform_raises``, ``test_rise_only_waveform_has_no_fall``, ``test_delay_without_later_output_crossing_raises``; ``tests/test_csm_model.py`` for a solve with no crossing and one with a negative delay. The transposed-table ``[[fault]]`` of ``signoff/zarc.toml`` leaves 18 points without a value, and the stages bench then prints ``csm_delay_ratio`` as failed.
    * - L5
      - low
      - An XSPICE ``table2D`` file is read through a model parameter, so a deck keeps its hash after its table changes.
@@ -71,7 +71,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A stage solve with a general interpolator at tight tolerances took about 1 s.
      - Own bilinear lookup with an exact Jacobian, rtol 1e-4 and atol 1e-5 V.
-     - not built yet: ``csm:sky130_fd_sc_hd__dlclkp_1/CLK-GCLK``
+     - ``tests/test_csm_solve.py::test_jacobian_matches_finite_difference``, ``test_crossings_hold_at_tighter_tolerance``; ``tests/benchmark_solve.py`` and the solve times that the stages bench prints. The solve of a stage case takes longer than the 0.1 s budget: ``budget:csm-solve``
    * - B3
      - medium
      - An ideal middle driving dlxbn_1's output stage gives a slew error past the bound before any fit error.

@@ -4,14 +4,17 @@ import math
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 from zarc.csm.solve import (
+    GROUND,
     INPUT,
     Bilinear,
     Event,
     Network,
     SolveError,
     TableSource,
+    Varying,
     Waveform,
     dc_start,
     solve,
@@ -254,3 +257,178 @@ def test_garbled_input_fails_and_a_missing_event_is_empty():
     print(f"crossings {result.crossings}")
     assert result.crossings[0] == [], f"crossings of an unreachable level: {result.crossings[0]}"
     assert len(result.crossings[1]) == 1, f"far end 50% crossings: {result.crossings[1]}"
+
+
+def test_capacitance_at_matches_hand_assembly():
+    breakpoints = np.array([0.0, 0.9, 1.8])
+    constant = 1e-15 * np.array([[3.0, -0.5, 0.0], [-0.5, 4.0, -1.0], [0.0, -1.0, 5.0]])
+    coupling = 1e-15 * np.array([0.2, 0.0, 0.0])
+    varying = [
+        # node c to ground, controlled by node c
+        Varying(2, GROUND, 2, breakpoints, 1e-15 * np.array([1.0, 2.0, 4.0])),
+        # node a to node b, controlled by node b
+        Varying(0, 1, 1, breakpoints, 1e-15 * np.array([0.5, 1.5, 1.0])),
+        # node b to the input, controlled by node a
+        Varying(1, INPUT, 0, breakpoints, 1e-15 * np.array([3.0, 1.0, 2.0])),
+    ]
+    network = Network(["a", "b", "c"], constant, coupling, np.zeros((3, 3)), [], varying)
+    network.check()
+
+    # interpolate each item by hand in fF
+    cases = {
+        # shares 2/3 of the upper interval, 1/3 of the upper, 1/3 of the lower
+        (0.3, 1.2, 1.5): (2.0 + (2 / 3) * (4.0 - 2.0), 1.5 + (1 / 3) * (1.0 - 1.5), 3.0 + (1 / 3) * (1.0 - 3.0)),
+        # every control on a breakpoint
+        (0.9, 1.8, 0.0): (1.0, 1.0, 1.0),
+    }
+    for voltage, (grounded, between, to_input) in cases.items():
+        expected_matrix = 1e-15 * np.array(
+            [
+                [3.0 + between, -0.5 - between, 0.0],
+                [-0.5 - between, 4.0 + between + to_input, -1.0],
+                [0.0, -1.0, 5.0 + grounded],
+            ]
+        )
+        expected_coupling = 1e-15 * np.array([0.2, to_input, 0.0])
+
+        # assemble at the voltages
+        matrix, measured_coupling = network.capacitance_at(np.array(voltage))
+        print(f"at {voltage} V: matrix {matrix * 1e15} fF, coupling {measured_coupling * 1e15} fF")
+        assert matrix == pytest.approx(expected_matrix, rel=1e-12, abs=1e-30), (
+            f"at {voltage} V: matrix {matrix * 1e15} fF against {expected_matrix * 1e15} fF"
+        )
+        assert measured_coupling == pytest.approx(expected_coupling, rel=1e-12, abs=1e-30), (
+            f"at {voltage} V: coupling {measured_coupling * 1e15} fF against {expected_coupling * 1e15} fF"
+        )
+
+    # check the constant parts stay
+    assert np.array_equal(network.capacitance, constant), f"constant matrix became {network.capacitance * 1e15} fF"
+    assert np.array_equal(network.input_coupling, coupling), f"constant coupling became {network.input_coupling * 1e15} fF"
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_flat_varying_capacitance_matches_the_constant_one(rising):
+    resistance, capacitance = 10e3, 20e-15
+    constant = resistor_stage(resistance, capacitance)
+    flat = resistor_stage(resistance, 0.0)
+    flat.varying = [Varying(0, GROUND, 0, np.array([0.0, 0.9, 1.8]), np.full(3, capacitance))]
+
+    # solve both on one step
+    direction = 1 if rising else -1
+    shares = (20, 50, 80)
+    events = [Event(0, share / 100 * VDD, direction) for share in shares]
+    waveform = ramp(20e-12, 1e-15, rising)
+    stop = 20e-12 + 10 * resistance * capacitance
+    in_matrix = solve(constant, waveform, np.array([0.5]), stop, events)
+    as_varying = solve(flat, waveform, np.array([0.5]), stop, events)
+
+    # compare the crossings
+    for share, matrix_times, varying_times in zip(shares, in_matrix.crossings, as_varying.crossings):
+        assert len(matrix_times) == len(varying_times) == 1, f"{share}%: crossings {matrix_times} and {varying_times}"
+        gap = abs(matrix_times[0] - varying_times[0])
+        print(f"{share}%: {matrix_times[0] * 1e12:.5f} ps in the matrix, {varying_times[0] * 1e12:.5f} ps as varying, gap {gap * 1e15:.4f} fs")
+        assert gap < 0.01e-12, f"{share}%: {matrix_times[0] * 1e12:.5f} ps against {varying_times[0] * 1e12:.5f} ps"
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_voltage_dependent_capacitance_by_charge_balance(rising):
+    resistance = 10e3
+    breakpoints = np.array([0.0, 0.9, 1.8])
+    values = np.array([10e-15, 25e-15, 30e-15])
+    network = resistor_stage(resistance, 0.0)
+    network.varying = [Varying(0, GROUND, 0, breakpoints, values)]
+
+    # integrate R C(x) / (VDD - x) from 0 when rising, R C(x) / x down from VDD when falling
+    def elapsed(level: float) -> float:
+        lower, upper = (0.0, level) if rising else (level, VDD)
+        inner = [float(point) for point in breakpoints if lower < point < upper]
+
+        def integrand(x: float) -> float:
+            drop = VDD - x if rising else x
+            return resistance * float(np.interp(x, breakpoints, values)) / drop
+
+        return quad(integrand, lower, upper, points=inner or None)[0]
+
+    delay_by_hand = elapsed(0.5 * VDD)
+    transition_by_hand = abs(elapsed(0.8 * VDD) - elapsed(0.2 * VDD))
+
+    # step the input with a 1 fs ramp
+    direction = 1 if rising else -1
+    levels = (0.5 * VDD, 0.2 * VDD, 0.8 * VDD)
+    events = [Event(INPUT, 0.5 * VDD, direction)] + [Event(0, level, direction) for level in levels]
+    stop = 20e-12 + 10 * resistance * float(np.max(values))
+    result = solve(network, ramp(20e-12, 1e-15, rising), np.array([0.5]), stop, events)
+    (edge,), (middle,), (low,), (high,) = result.crossings
+
+    delay = middle - edge
+    transition = abs(high - low)
+    print(
+        f"{'rise' if rising else 'fall'}: delay {delay * 1e12:.4f} ps against {delay_by_hand * 1e12:.4f} ps by hand, "
+        f"20-80% {transition * 1e12:.4f} ps against {transition_by_hand * 1e12:.4f} ps by hand, "
+        f"{result.evaluations} evaluations"
+    )
+    assert delay == pytest.approx(delay_by_hand, rel=5e-3), f"delay {delay * 1e12:.4f} ps against {delay_by_hand * 1e12:.4f} ps"
+    assert transition == pytest.approx(transition_by_hand, rel=5e-3), (
+        f"20-80% {transition * 1e12:.4f} ps against {transition_by_hand * 1e12:.4f} ps"
+    )
+
+
+def test_check_refuses_bad_varying_capacitances():
+    breakpoints = np.array([0.0, 0.9, 1.8])
+    values = np.full(3, 1e-15)
+
+    # name nodes out of range
+    for first, second, control in ((3, GROUND, 0), (0, 3, 0), (0, GROUND, 3), (0, GROUND, -3)):
+        item = Varying(first, second, control, breakpoints, values)
+        network = Network(["a", "b", "c"], 1e-15 * np.eye(3), np.zeros(3), np.zeros((3, 3)), [], [item])
+        with pytest.raises(SolveError, match="outside 0 to 2") as failure:
+            network.check()
+        print(f"({first}, {second}, {control}): {failure.value}")
+
+    # leave a node with only a zero capacitance
+    network = resistor_stage(10e3, 0.0)
+    network.varying = [Varying(0, GROUND, 0, breakpoints, np.zeros(3))]
+    network.check()
+    with pytest.raises(SolveError, match="not positive definite") as failure:
+        network.check(at=np.array([0.5]))
+    print(f"check at 0.5 V: {failure.value}")
+
+    # solve from the same network
+    with pytest.raises(SolveError, match="not positive definite") as failure:
+        solve(network, ramp(20e-12, 1e-15, True), np.array([0.5]), 1e-9, [])
+    print(f"solve: {failure.value}")
+
+
+@pytest.mark.parametrize(
+    ("first", "second", "control"),
+    [(GROUND, 0, 0), (INPUT, 0, 0), (0, GROUND, GROUND), (0, GROUND, INPUT)],
+    ids=["ground_first", "input_first", "ground_control", "input_control"],
+)
+def test_check_refuses_ground_or_input_where_a_node_is_needed(first, second, control):
+    item = Varying(first, second, control, np.array([0.0, 0.9, 1.8]), 1e-15 * np.array([1.0, 2.0, 3.0]))
+    network = Network(["a", "b", "c"], 1e-15 * np.eye(3), np.zeros(3), np.zeros((3, 3)), [], [item])
+
+    # assemble at distinct node voltages
+    matrix, coupling = network.capacitance_at(np.array([0.3, 0.6, 1.5]))
+    print(f"({first}, {second}, {control}): matrix {matrix * 1e15} fF, coupling {coupling * 1e15} fF")
+
+    with pytest.raises(SolveError):
+        network.check()
+
+
+@pytest.mark.parametrize(
+    ("voltages", "values"),
+    [
+        ([0.0, 0.9, 1.8], [1e-15, np.nan, 3e-15]),
+        ([1.8, 0.9, 0.0], [1e-15, 2e-15, 3e-15]),
+        ([0.0, 0.9, 1.8], [1e-15, 2e-15]),
+    ],
+    ids=["nan_value", "voltages_not_increasing", "lengths_differ"],
+)
+def test_check_refuses_garbled_varying_arrays(voltages, values):
+    item = Varying(0, GROUND, 0, np.array(voltages), np.array(values))
+    network = Network(["a"], 1e-15 * np.eye(1), np.zeros(1), np.zeros((1, 1)), [], [item])
+
+    with pytest.raises(SolveError) as failure:
+        network.check(at=np.array([0.9]))
+    print(f"voltages {voltages}, values {values}: {failure.value}")

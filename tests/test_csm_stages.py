@@ -116,3 +116,14 @@ def test_exposing_an_unknown_node_fails(kit, tmp_path):
     subcircuit = read_subcircuit(kit.netlist, "sky130_fd_sc_hd__dlclkp_1")
     with pytest.raises(StageError, match="no node a_1_1#"):
         write_exposed(subcircuit, ["a_1_1#"], tmp_path)
+
+
+def test_receiver_model_stops_at_the_first_stage(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dlxbn_1"]
+    arc = cell.arcs[0]
+    assert arc.csm == "receiver"
+
+    # the D inverter alone, with no gate to hold
+    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, arc)
+    assert [(stage.kind, stage.input, stage.output, stage.held) for stage in stages] == [("receiver", "D", "a_299_47#", {})]
+    assert sorted(stages[0].component.transistors) == ["X18", "X8"]

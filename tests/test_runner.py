@@ -336,3 +336,30 @@ def test_runner_accepts_any_executor(tmp_path):
     # check the slower RC ends lower
     final = [result.plots[0].trace("v(out)")[-1] for result in results]
     assert final[0] > final[1]
+
+
+def test_build_folder_copy_keeps_the_key(tmp_path):
+    root = tmp_path.resolve()
+    first_build = root / "first" / "build"
+    first_build.mkdir(parents=True)
+    (first_build / "load.sp").write_text("cextra out 0 1p\n")
+
+    # copy the build folder to another place
+    second_build = root / "second" / "build"
+    shutil.copytree(first_build, second_build)
+    first = Deck("including", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{first_build / "load.sp"}"'))
+    second = Deck("including", rc_deck("c1 out 0 1p", f'c1 out 0 1p\n.include "{second_build / "load.sp"}"'))
+
+    # hash each deck relative to its build folder
+    first_key = deck_key(first, root, build=first_build)
+    second_key = deck_key(second, root, build=second_build)
+    assert first_key == second_key, f"keys {first_key} and {second_key} of the same deck in two build folders"
+
+    # hash without the build folder
+    first_plain, second_plain = deck_key(first, root), deck_key(second, root)
+    assert first_plain != second_plain, f"key {first_plain} for both absolute paths"
+
+    # edit the copied include, keeping its size
+    (second_build / "load.sp").write_text("cextra out 0 2p\n")
+    edited = deck_key(second, root, build=second_build)
+    assert edited != first_key, f"key {edited} after the include changed"

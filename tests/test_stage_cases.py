@@ -71,6 +71,10 @@ def test_committed_cases_load_and_cover_each_class():
         for wire_class in ("resistive", "intermediate", "capacitive"):
             assert (cell, ARC, wire_class) in covered
 
+    # check the cases that end at a latch's D pin
+    for cell in ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4"):
+        assert any(case.cell == cell and case.receiver_cell == "sky130_fd_sc_hd__dlxbn_1" and case.receiver_pin == "D" and case.wire == Wire("resistive", 300, 16) for case in cases)
+
     # check every wire against its class
     for case in cases:
         for wire in (case.upstream_wire, case.wire):
@@ -122,18 +126,23 @@ def test_reference_decks_hold_stored_values_and_step():
     cases = load_cases(STAGES, cells)
     decks = reference_decks(kit, cases, cells)
     print(f"{len(cases)} cases in {len(decks)} decks")
-    assert len(cases) == 18
-    assert len(decks) == math.ceil(18 / CASES_PER_DECK)
+    assert len(decks) == math.ceil(len(cases) / CASES_PER_DECK)
 
-    # check each stored node
-    deck, chunk, _ = decks[0]
-    lines = deck.text.splitlines()
-    assert 0 < len(chunk) <= CASES_PER_DECK
-    for number, case in enumerate(chunk):
-        for role, name in (("up", case.upstream_cell), ("dut", case.cell), ("rx", case.receiver_cell)):
-            assert f".ic v(xc{number}{role}.{cells[name].storage['M0']})=1.8" in lines
+    # check each stored node of each clock gate
+    checked = 0
+    for deck, chunk, _ in decks:
+        lines = deck.text.splitlines()
+        assert 0 < len(chunk) <= CASES_PER_DECK
+        for number, case in enumerate(chunk):
+            for role, name in (("up", case.upstream_cell), ("dut", case.cell), ("rx", case.receiver_cell)):
+                if "M0" in cells[name].storage:
+                    assert f".ic v(xc{number}{role}.{cells[name].storage['M0']})=1.8" in lines
+                    checked += 1
+    assert checked >= 3 * 18
 
     # check the step, no measures
+    deck, _, _ = decks[0]
+    lines = deck.text.splitlines()
     tran = [line.split() for line in lines if line.startswith("tran ")]
     assert len(tran) == 1
     assert tran[0][1] == "0.002n" and tran[0][-1] == "0.002n"

@@ -8,6 +8,10 @@ from pathlib import Path
 
 CELLS_FILE = Path(__file__).parent / "cells.toml"
 
+# what the current-source model of an arc covers: the whole chain, or only its
+# receiver stage, which loads the far end of a wire that ends at the arc's pin
+ARC_MODELS = ("arc", "receiver")
+
 
 class CellError(Exception):
     pass
@@ -32,6 +36,7 @@ class Arc:
     timing_type: str
     side_states: tuple[SideState, ...]
     held: dict
+    csm: str = "arc"
 
     @property
     def name(self) -> str:
@@ -94,6 +99,7 @@ class Cell:
     capacitance_states: dict
     arcs: tuple[Arc, ...]
     clock_gating: dict = field(default_factory=dict)
+    liberty: bool = True
 
     def evaluate(self, pin: str, values: dict[str, int]) -> int:
         return evaluate(self.functions[pin], values)
@@ -220,6 +226,7 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
                     arc["timing_type"],
                     tuple(SideState(dict(side["rise"]), dict(side["fall"])) for side in arc["side_states"]),
                     dict(arc.get("held", {})),
+                    arc.get("csm", "arc"),
                 )
                 for arc in entry["arc"]
             )
@@ -236,12 +243,17 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
                 capacitance_states=dict(entry["capacitance_states"]),
                 arcs=arcs,
                 clock_gating=clock_gating,
+                liberty=entry.get("liberty", True),
             )
         except KeyError as missing:
             raise CellError(f"{path}: cell {name} lacks {missing}") from None
 
         # check pins and storage agree
+        if not isinstance(cell.liberty, bool):
+            raise CellError(f"{path}: {name} liberty = {cell.liberty!r} is not true or false")
         for arc in cell.arcs:
+            if arc.csm not in ARC_MODELS:
+                raise CellError(f"{path}: {name} arc {arc.name} csm = {arc.csm!r} is not one of {', '.join(ARC_MODELS)}")
             if arc.related_pin not in cell.inputs or arc.pin not in cell.outputs:
                 raise CellError(f"{path}: {name} arc {arc.name} names a pin the cell lacks")
             for held in arc.held:

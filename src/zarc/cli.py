@@ -66,9 +66,9 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
     corner = config.corner(corner_name)
     kit = load_kit(config.kit, corner.name)
     thresholds = kit.thresholds()
-    described = load_cells()
+    described = {name: cell for name, cell in load_cells().items() if cell.liberty}
 
-    # cells that cells.toml does not describe yet stand in the pending list
+    # cells whose Liberty view cells.toml does not describe yet stand in the pending list
     cells = []
     for name in names:
         if name in described:
@@ -77,7 +77,7 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
         key = cell_key(config.name, name, corner.name)
         row = pending.find(key)
         if row is None:
-            raise CellError(f"cells.toml does not describe {name}, and {pending.source} does not list {key}")
+            raise CellError(f"cells.toml does not describe the Liberty view of {name}, and {pending.source} does not list {key}")
         print(f"{name}: not built at {corner.name} ({row.key}: {row.reason})")
 
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)

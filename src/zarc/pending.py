@@ -157,7 +157,7 @@ def _check_present_row(row: Row, where: str, config: Config, item: str, cells: d
         return [f"{where}: configuration {config.name} does not name {cell}"]
     if corner != "*" and corner not in [c.name for c in config.corners]:
         return [f"{where}: configuration {config.name} has no corner {corner}"]
-    if cell in cells and not MEASURED_ERROR.search(row.reason):
+    if cell in cells and cells[cell].liberty and not MEASURED_ERROR.search(row.reason):
         return [f"{where}: cells.toml describes {cell}, so the row leaves it out and must give its measured error"]
     return []
 

@@ -135,6 +135,8 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
             raise CaseError(f"{path}: cells.toml does not describe {name}")
     find_arc(cells[case.upstream_cell], case.upstream_arc, path)
     arc = find_arc(cells[case.cell], case.arc, path)
+    if arc.csm != "arc":
+        raise CaseError(f"{path}: the model of {case.cell} {case.arc} covers only its receiver, so the arc cannot be under test")
     if case.side_pins != side_levels(arc):
         raise CaseError(f"{path}: side pins {case.side_pins} are not the arc's held side state {side_levels(arc)}")
     receiver_arc(cells[case.receiver_cell], case.receiver_pin, path)

@@ -19,12 +19,13 @@ def model_path(folder: Path | str, corner: str, cell: str, arc: Arc) -> Path:
     return Path(folder) / corner / f"{cell}.{arc.name}.npz"
 
 
-def confirm(model: CsmModel, points, thresholds) -> list[dict]:
+def confirm(model: CsmModel, points, thresholds, loaded: bool = True) -> list[dict]:
     """One solve of each fitting point against its own ngspice run, with the errors in %."""
     report = []
     for point in points:
         waveform = Waveform(*simplify(point.time, point.input))
-        result = model.solve_point(point.edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds)
+        load = LumpedLoad(point.ramp.load * 1e-12 if loaded else 0.0)
+        result = model.solve_point(point.edge, waveform, float(point.time[-1]), load, thresholds)
         edge = model.output_edge(point.edge)
         entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": point.edge}
         if result.failed:
@@ -74,7 +75,8 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
     for number, (cell, arc, stages, ramps) in enumerate(plans):
         ordered = [tables[number][stage.output] for stage in stages]
         lookups = [Bilinear(AXES, (table.vin, table.vout), table.current) for table in ordered]
-        capacitances = fit_capacitances(points[number], lookups, len(stages))
+        loaded = arc.csm == "arc"
+        capacitances = fit_capacitances(points[number], lookups, len(stages), loaded)
         model = CsmModel(
             cell.name,
             arc.name,
@@ -83,10 +85,10 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
             [{"kind": stage.kind, "input": stage.input, "output": stage.output, "held": stage.held} for stage in stages],
             lookups,
             capacitances,
-            arc.output_edge("rise") == "fall",
+            len(stages) % 2 == 1,
         )
         try:
-            model.fit_report = confirm(model, points[number], thresholds)
+            model.fit_report = confirm(model, points[number], thresholds, loaded)
         except MeasureError as failure:
             raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
         path = model.save(model_path(folder, kit.corner.name, cell.name, arc))

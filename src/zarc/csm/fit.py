@@ -201,18 +201,22 @@ def stage_currents(tables, point: FittingPoint) -> list[np.ndarray]:
     return currents
 
 
-def fit_capacitances(points: list[FittingPoint], tables, stage_count: int) -> dict[str, Capacitances]:
+def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loaded: bool = True) -> dict[str, Capacitances]:
     """Capacitances of each input edge by bounded linear least squares, no ODE solved.
 
     Every stage output node gives a row of Kirchhoff's law at each sample, in which
     the weights of its own capacitance and of the couplings on either side enter
-    linearly. The input pin's capacitance is then fitted to the input source's
-    current, i_in = Cin(Vin) dVin/dt + Cm(V1) (dVin/dt - dV1/dt), with the first
-    coupling known.
+    linearly. The input source's current gives rows of its own,
+    i_in = Cin(Vin) dVin/dt + Cm(V1) (dVin/dt - dV1/dt), so the input pin's capacitance
+    is seen and fitted together with the rest. Where the chain stops at a receiver
+    (loaded false), its last node is inside the cell, and the ramp's load is not on it.
     """
+    if not points:
+        raise FitError("the fit has no fitting point")
     for point in points:
         if not isinstance(point, FittingPoint) or not isinstance(point.ramp, Ramp):
-            raise FitError(f"the fit takes only ramps into lumped loads, not {point!r}")
+            stimulus = type(point.ramp).__name__ if isinstance(point, FittingPoint) else type(point).__name__
+            raise FitError(f"the fit takes only ramps into lumped loads, not a {stimulus}")
         if len(point.nodes) != stage_count:
             raise FitError(f"fitting point {point.ramp} has {len(point.nodes)} path nodes where the chain has {stage_count} stages")
     if len(tables) != stage_count:
@@ -235,7 +239,7 @@ def fit_capacitances(points: list[FittingPoint], tables, stage_count: int) -> di
             rates = [np.gradient(voltage, point.time) for voltage in voltages]
             weights = [hats(voltage, breakpoints) for voltage in voltages]
             currents = stage_currents(tables, point)
-            load = point.ramp.load * 1e-12
+            load = point.ramp.load * 1e-12 if loaded else 0.0
 
             # the input source's current
             row = np.zeros((point.time.size, unknowns))

@@ -2,6 +2,7 @@
 
 import json
 import math
+import zipfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -129,12 +130,12 @@ class CsmModel:
                 for number in range(len(header["stages"])):
                     axes = (np.array(data[f"table{number}_vin"]), np.array(data[f"table{number}_vout"]))
                     tables.append(Bilinear(tuple(header["axes"]), axes, np.array(data[f"table{number}_current"])))
-        except (OSError, KeyError, ValueError) as failure:
-            raise ModelError(f"{path}: {failure}") from None
-        capacitances = {
-            edge: Capacitances(tuple(value["input"]), tuple(tuple(stage) for stage in value["miller"]), tuple(tuple(node) for node in value["node"]), tuple(value["output"]), tuple(value["breakpoints"]))
-            for edge, value in header["capacitances"].items()
-        }
+            capacitances = {
+                edge: Capacitances(tuple(value["input"]), tuple(tuple(stage) for stage in value["miller"]), tuple(tuple(node) for node in value["node"]), tuple(value["output"]), tuple(value["breakpoints"]))
+                for edge, value in header["capacitances"].items()
+            }
+        except (OSError, KeyError, ValueError, TypeError, EOFError, zipfile.BadZipFile) as failure:
+            raise ModelError(f"{path}: {type(failure).__name__}: {failure}") from None
         return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["stages"], tables, capacitances, header["inverting"], header["fit_report"])
 
     def chain_network(self, input_edge: str) -> tuple[list[str], np.ndarray, np.ndarray, list[TableSource], list[Varying]]:

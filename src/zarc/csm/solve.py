@@ -127,18 +127,56 @@ class Network:
         """The capacitance matrix and input coupling with each voltage-dependent capacitance at its control's voltage."""
         if not self.varying:
             return self.capacitance, self.input_coupling
+        plan = self._plan()
+
+        # interpolate every item at once, held flat outside its breakpoints
+        voltages = np.asarray(v, dtype=float)[plan["controls"]]
+        breakpoints = plan["breakpoints"]
+        cell = np.clip(np.searchsorted(breakpoints, voltages, side="right") - 1, 0, breakpoints.size - 2)
+        along = np.clip((voltages - breakpoints[cell]) / (breakpoints[cell + 1] - breakpoints[cell]), 0.0, 1.0)
+        rows = np.arange(voltages.size)
+        values = plan["values"][rows, cell] * (1.0 - along) + plan["values"][rows, cell + 1] * along
+
+        # add each value where its item sits
         matrix = np.array(self.capacitance, dtype=float)
         coupling = np.array(self.input_coupling, dtype=float)
-        for item in self.varying:
-            value = float(np.interp(v[item.control], item.voltages, item.values))
-            matrix[item.first, item.first] += value
-            if item.second == INPUT:
-                coupling[item.first] += value
-            elif item.second != GROUND:
-                matrix[item.second, item.second] += value
-                matrix[item.first, item.second] -= value
-                matrix[item.second, item.first] -= value
+        np.add.at(matrix, (plan["rows"], plan["columns"]), values[plan["items"]] * plan["signs"])
+        np.add.at(coupling, plan["coupled"], values[plan["coupled_items"]])
         return matrix, coupling
+
+    def _plan(self) -> dict:
+        """Index arrays of the voltage-dependent capacitances, made once per network."""
+        if getattr(self, "_cached_plan", None) is not None:
+            return self._cached_plan
+        breakpoints = np.asarray(self.varying[0].voltages, dtype=float)
+        for item in self.varying:
+            if not np.array_equal(np.asarray(item.voltages, dtype=float), breakpoints):
+                raise SolveError("the voltage-dependent capacitances of a network must share their breakpoints")
+        rows, columns, items, signs, coupled, coupled_items = [], [], [], [], [], []
+        for number, item in enumerate(self.varying):
+            entries = [(item.first, item.first, 1.0)]
+            if item.second == INPUT:
+                coupled.append(item.first)
+                coupled_items.append(number)
+            elif item.second != GROUND:
+                entries += [(item.second, item.second, 1.0), (item.first, item.second, -1.0), (item.second, item.first, -1.0)]
+            for row, column, sign in entries:
+                rows.append(row)
+                columns.append(column)
+                items.append(number)
+                signs.append(sign)
+        self._cached_plan = {
+            "breakpoints": breakpoints,
+            "controls": np.array([item.control for item in self.varying]),
+            "values": np.array([np.asarray(item.values, dtype=float) for item in self.varying]),
+            "rows": np.array(rows),
+            "columns": np.array(columns),
+            "items": np.array(items),
+            "signs": np.array(signs),
+            "coupled": np.array(coupled, dtype=int),
+            "coupled_items": np.array(coupled_items, dtype=int),
+        }
+        return self._cached_plan
 
     def currents(self, v: np.ndarray, u: float) -> tuple[np.ndarray, np.ndarray]:
         """The right-hand side -G v + table currents at each node, and its Jacobian in v."""
@@ -183,9 +221,14 @@ class Network:
         # check the capacitance matrix
         capacitance = matrices["capacitance"][0]
         for item in self.varying:
-            for node in (item.first, item.second, item.control):
-                if node not in (INPUT, GROUND) and not 0 <= node < size:
+            for node, allowed in ((item.first, ()), (item.second, (INPUT, GROUND)), (item.control, ())):
+                if node not in allowed and not 0 <= node < size:
                     raise SolveError(f"a voltage-dependent capacitance names node {node}, outside 0 to {size - 1}")
+            voltages, values = np.asarray(item.voltages, dtype=float), np.asarray(item.values, dtype=float)
+            if voltages.ndim != 1 or voltages.shape != values.shape or voltages.size < 2:
+                raise SolveError(f"a voltage-dependent capacitance has {voltages.size} breakpoints and {values.size} values")
+            if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(values)) and np.all(np.diff(voltages) > 0)):
+                raise SolveError("a voltage-dependent capacitance holds a value that is not finite or breakpoints out of order")
         if self.varying and at is not None:
             capacitance = self.capacitance_at(np.asarray(at, dtype=float))[0]
         asymmetry = float(np.max(np.abs(capacitance - capacitance.T), initial=0.0))

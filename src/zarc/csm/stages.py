@@ -174,7 +174,11 @@ def held_levels(cell: Cell, arc: Arc) -> dict[str, int]:
 
 
 def chain(subcircuit: Subcircuit, cell: Cell, arc: Arc) -> list[Stage]:
-    """The shortest chain of components from the arc's input pin to its output pin."""
+    """The shortest chain of components from the arc's input pin to its output pin.
+
+    An arc whose model covers only its receiver gives the first stage alone, so the
+    later stages' gates need no levels.
+    """
     found = components(subcircuit)
     levels = held_levels(cell, arc)
 
@@ -205,7 +209,7 @@ def chain(subcircuit: Subcircuit, cell: Cell, arc: Arc) -> list[Stage]:
     # name each stage's input, output and held gates
     stages = []
     input_node = arc.related_pin
-    for position, number in enumerate(path):
+    for position, number in enumerate(path[:1] if arc.csm == "receiver" else path):
         component = found[number]
         if position + 1 < len(path):
             joins = sorted(component.nodes & found[path[position + 1]].gates)

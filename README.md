@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also runs the stage cases of both clock gates in ngspice and holds the first-order Req baseline against them. The current-source models, the wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of CLK to GCLK of both clock gates at every corner, and holds it and the first-order Req baseline against the stage cases in ngspice. The wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -17,11 +17,12 @@ Data moves in one direction.
 
 Cell pins, functions, storage nodes and side states are kept in `src/zarc/cells.toml`. The Liberty functions, the statetable and the clock-gating attributes are generated from it.
 
-The stage cases and the baseline use three more parts.
+The stage cases and the two stage models use four more parts.
 
 1. `wire/ladder.py` builds a uniform RC ladder for a wire class and length. R and C per um come from the kit's nominal technology LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and the layer's `WIDTH`).
 2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
+4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with scipy's Radau, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
 
 ## Requirements
 
@@ -66,11 +67,19 @@ Run the tests:
 make test
 ```
 
-Run the stage cases and the baseline at tt:
+Build the current-source models of every described cell at every corner into `build/csm/CORNER/`:
+
+```
+make csm
+```
+
+Run the stage cases against them and against the baseline at tt:
 
 ```
 make stages
 ```
+
+`CORNER=ss make stages` runs them at ss, with the limits of `signoff/zarc_corners.toml`.
 
 Each case in `tests/cases/stages/` is one TOML file. It names an upstream cell and its input ramp, the upstream wire, the cell under test with its arc and side pins, the wire it drives and the receiver pin at the far end. The upstream wire's tail is the only stimulus of the cell under test. The reference runs the whole case in ngspice at a 2 ps maximum step, with every clock gate's M0 set by `.ic`. The waveforms stay in `build/cache/`, and nothing of them is committed.
 
@@ -79,11 +88,23 @@ The command writes these files to `build/report/stages/tt/`:
 | file | content |
 |---|---|
 | `references.csv` | cell, wire and stage delay, output and far-end slew of each case and edge, from ngspice |
-| `errors.csv` | the baseline against each reference: case, edge, figure, reference, model, error in ps and % |
-| `histograms/` | a histogram of the stage-delay and far-end slew errors for each cell, arc and wire class |
+| `errors.csv` | both models against each reference: case, edge, figure, reference, model, error in ps and % |
+| `histograms/` | a histogram of the stage-delay and far-end slew errors for each model, cell, arc and wire class |
 | `slew_table.csv` | output rise and fall times against input ramps of 1 to 20 ns and the kit's index slews, from ngspice, beside the baseline's prediction |
 
-It prints the slew table, the median and worst error of each wire class, and `baseline_delay_ratio`, the largest stage-delay error over its bound (5% or 2 ps, whichever is larger). The baseline's errors are reported and not gated. It ignores the input slope and lumps the wire, which is why it misses.
+| `summary.txt` | what the command prints |
+
+It prints the slew table, the median and worst error of each model, cell and wire class, and three figures. Each is the largest, over every point, of the point's error over its own bound (5% or 2 ps, whichever is larger).
+
+| figure | model | judged by |
+|---|---|---|
+| `csm_delay_ratio` | current-source model, stage delay | `spec:csm_stage_delay`, at most 1 |
+| `csm_slew_ratio` | current-source model, far-end slew | `spec:csm_stage_slew`, at most 1 |
+| `baseline_delay_ratio` | Req baseline, stage delay | printed only |
+
+A point whose solve has no crossing, or a negative delay, is a failed point. The command then prints its message and leaves both current-source figures without a value, so their rows fail. An arc under test is left out only where `signoff/pending` lists `csm:CELL/CORNER/ARC` with its measured error.
+
+The baseline ignores the input slope and lumps the wire, which is why it misses.
 
 This is the baseline's stage-delay error at tt over both clock gates and both edges, 12 points a class, from `make stages` in the CI run of the change that added it:
 
@@ -117,6 +138,12 @@ signoff run signoff/zarc_corners.toml
 
 The `*.limits.toml` files are exact copies of the locked specification and are never edited here. When the lock changes, copy its files again with `cp`.
 
+### The stages bench
+
+Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code.
+
+`signoff/zarc.toml` has one `[[fault]]`. `tests/faults/transpose_table.patch` makes the model writer store dlclkp_4's I(vin, vout) tables transposed with their axis names kept. The entry's `build` rewrites dlclkp_4's model at tt in the copy, and `spec:csm_stage_delay` must then fail.
+
 ### The pending list
 
 `signoff/pending` holds one row for every cell, arc, corner, figure, case and fault that is not built or not met yet, each with its reason. Keys that begin with a configuration's name, such as `zarc:spec:ring_period`, are signoff's items. The others are the project's own. A `[[spec]]` row whose bench is not built yet stands as `NAME:spec:ROW`.
@@ -128,7 +155,7 @@ The list is also the only place that leaves a part out. A cell that misses is le
 | path | content |
 |---|---|
 | `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `report/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/` |
+| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver run by hand |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
