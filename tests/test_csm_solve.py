@@ -17,6 +17,8 @@ from zarc.csm.solve import (
     Varying,
     Waveform,
     dc_start,
+    rate_jacobian,
+    rates,
     solve,
 )
 from zarc.csm.tables import grid
@@ -432,3 +434,30 @@ def test_check_refuses_garbled_varying_arrays(voltages, values):
     with pytest.raises(SolveError) as failure:
         network.check(at=np.array([0.9]))
     print(f"voltages {voltages}, values {values}: {failure.value}")
+
+
+def test_jacobian_with_varying_capacitances_matches_finite_difference():
+    network = two_stage(receiver=True)
+    size = len(network.names)
+    breakpoints = np.array([0.0, 0.45, 0.9, 1.35, 1.8])
+
+    # add a varying coupling and a varying ground capacitance of unequal weights
+    network.varying = [
+        Varying(0, INPUT, 0, breakpoints, 1e-15 * np.array([0.4, 0.9, 0.3, 0.7, 0.5])),
+        Varying(1, 0, 1, breakpoints, 1e-15 * np.array([0.8, 0.2, 0.6, 0.1, 0.9])),
+        Varying(size - 1, GROUND, size - 1, breakpoints, 1e-15 * np.array([2.0, 3.5, 1.0, 2.5, 3.0])),
+    ]
+
+    # compare at a point inside the breakpoints with a central difference
+    state = np.linspace(0.2, 1.6, size)
+    slope = 2e10
+    exact = rate_jacobian(network, state, 0.7, slope)
+    step = 1e-7
+    numeric = np.zeros_like(exact)
+    for column in range(size):
+        shift = np.zeros(size)
+        shift[column] = step
+        numeric[:, column] = (rates(network, state + shift, 0.7, slope) - rates(network, state - shift, 0.7, slope)) / (2 * step)
+    worst = np.max(np.abs(exact - numeric)) / np.max(np.abs(numeric))
+    print(f"largest difference {worst:.2e} of the largest entry")
+    assert worst < 1e-5

@@ -128,54 +128,68 @@ class Network:
         if not self.varying:
             return self.capacitance, self.input_coupling
         plan = self._plan()
-
-        # interpolate every item at once, held flat outside its breakpoints
-        voltages = np.asarray(v, dtype=float)[plan["controls"]]
         breakpoints = plan["breakpoints"]
-        cell = np.clip(np.searchsorted(breakpoints, voltages, side="right") - 1, 0, breakpoints.size - 2)
-        along = np.clip((voltages - breakpoints[cell]) / (breakpoints[cell + 1] - breakpoints[cell]), 0.0, 1.0)
-        rows = np.arange(voltages.size)
-        values = plan["values"][rows, cell] * (1.0 - along) + plan["values"][rows, cell + 1] * along
+        last = len(breakpoints) - 2
+        matrix = self.capacitance.copy()
+        coupling = self.input_coupling.copy()
 
-        # add each value where its item sits
-        matrix = np.array(self.capacitance, dtype=float)
-        coupling = np.array(self.input_coupling, dtype=float)
-        np.add.at(matrix, (plan["rows"], plan["columns"]), values[plan["items"]] * plan["signs"])
-        np.add.at(coupling, plan["coupled"], values[plan["coupled_items"]])
+        # On networks of a few tens of nodes and a few tens of items, plain loops over
+        # lists cost less than numpy's calls on arrays this small.
+        voltages = np.asarray(v, dtype=float).tolist()
+        for control, values, entries, coupled in plan["items"]:
+            voltage = voltages[control]
+            cell = min(max(bisect_right(breakpoints, voltage) - 1, 0), last)
+            along = min(max((voltage - breakpoints[cell]) / (breakpoints[cell + 1] - breakpoints[cell]), 0.0), 1.0)
+            value = values[cell] + (values[cell + 1] - values[cell]) * along
+            for row, column, sign in entries:
+                matrix[row, column] += sign * value
+            if coupled is not None:
+                coupling[coupled] += value
         return matrix, coupling
 
+    def capacitance_change(self, v: np.ndarray, rate: np.ndarray, input_slope: float) -> np.ndarray:
+        """The change of (input coupling du/dt - C dv/dt) with v, for the exact Jacobian.
+
+        Each voltage-dependent capacitance moves with the voltage of its control node
+        along the slope of its piecewise-linear segment, and is flat outside its breakpoints.
+        """
+        size = len(self.names)
+        change = np.zeros((size, size))
+        if not self.varying:
+            return change
+        plan = self._plan()
+        breakpoints = plan["breakpoints"]
+        last = len(breakpoints) - 2
+        voltages = np.asarray(v, dtype=float).tolist()
+        rates = np.asarray(rate, dtype=float).tolist()
+        for control, values, entries, coupled in plan["items"]:
+            voltage = voltages[control]
+            if not breakpoints[0] < voltage < breakpoints[-1]:
+                continue
+            cell = min(max(bisect_right(breakpoints, voltage) - 1, 0), last)
+            slope = (values[cell + 1] - values[cell]) / (breakpoints[cell + 1] - breakpoints[cell])
+            for row, column, sign in entries:
+                change[row, control] -= slope * sign * rates[column]
+            if coupled is not None:
+                change[coupled, control] += slope * input_slope
+        return change
+
     def _plan(self) -> dict:
-        """Index arrays of the voltage-dependent capacitances, made once per network."""
+        """Where each voltage-dependent capacitance sits, found once per network."""
         if getattr(self, "_cached_plan", None) is not None:
             return self._cached_plan
         breakpoints = np.asarray(self.varying[0].voltages, dtype=float)
         for item in self.varying:
             if not np.array_equal(np.asarray(item.voltages, dtype=float), breakpoints):
                 raise SolveError("the voltage-dependent capacitances of a network must share their breakpoints")
-        rows, columns, items, signs, coupled, coupled_items = [], [], [], [], [], []
-        for number, item in enumerate(self.varying):
+        items = []
+        for item in self.varying:
             entries = [(item.first, item.first, 1.0)]
-            if item.second == INPUT:
-                coupled.append(item.first)
-                coupled_items.append(number)
-            elif item.second != GROUND:
+            coupled = item.first if item.second == INPUT else None
+            if item.second not in (INPUT, GROUND):
                 entries += [(item.second, item.second, 1.0), (item.first, item.second, -1.0), (item.second, item.first, -1.0)]
-            for row, column, sign in entries:
-                rows.append(row)
-                columns.append(column)
-                items.append(number)
-                signs.append(sign)
-        self._cached_plan = {
-            "breakpoints": breakpoints,
-            "controls": np.array([item.control for item in self.varying]),
-            "values": np.array([np.asarray(item.values, dtype=float) for item in self.varying]),
-            "rows": np.array(rows),
-            "columns": np.array(columns),
-            "items": np.array(items),
-            "signs": np.array(signs),
-            "coupled": np.array(coupled, dtype=int),
-            "coupled_items": np.array(coupled_items, dtype=int),
-        }
+            items.append((item.control, [float(value) for value in item.values], entries, coupled))
+        self._cached_plan = {"breakpoints": [float(value) for value in breakpoints], "items": items}
         return self._cached_plan
 
     def currents(self, v: np.ndarray, u: float) -> tuple[np.ndarray, np.ndarray]:
@@ -298,6 +312,21 @@ class Waveform:
         return float(slopes) if np.ndim(slopes) == 0 else slopes
 
 
+def rates(network: Network, v: np.ndarray, u: float, input_slope: float) -> np.ndarray:
+    """dv/dt of every node at input u rising at input_slope, the capacitances taken at v."""
+    total, _ = network.currents(v, u)
+    matrix, coupling = network.capacitance_at(v)
+    return np.linalg.solve(matrix, coupling * input_slope + total)
+
+
+def rate_jacobian(network: Network, v: np.ndarray, u: float, input_slope: float) -> np.ndarray:
+    """The exact Jacobian of rates in v, the change of each capacitance with its control included."""
+    total, gradient = network.currents(v, u)
+    matrix, coupling = network.capacitance_at(v)
+    rate = np.linalg.solve(matrix, coupling * input_slope + total)
+    return np.linalg.solve(matrix, gradient + network.capacitance_change(v, rate, input_slope))
+
+
 def dc_start(network: Network, u: float, guess: np.ndarray) -> np.ndarray:
     """Node voltages where every node's current sums to zero at the input u."""
     network.check()
@@ -411,19 +440,15 @@ def solve(
         level, slope = float(waveform.value(low)), float(waveform.slope(low))
 
         def derivative(t, v, level=level, slope=slope, low=low):
-            total, _ = network.currents(v, level + slope * (t - low))
             if network.varying:
-                matrix, varying_coupling = network.capacitance_at(v)
-                return np.linalg.solve(matrix, varying_coupling * slope + total)
+                return rates(network, v, level + slope * (t - low), slope)
+            total, _ = network.currents(v, level + slope * (t - low))
             return drive * slope + inverse @ total
 
-        # With voltage-dependent capacitances the Jacobian leaves out the change of the
-        # matrix with v; the tables' part stays exact, and Radau's error control holds
-        # the accuracy, since its Newton iterations need only an approximate Jacobian.
         def jacobian(t, v, level=level, slope=slope, low=low):
-            _, gradient = network.currents(v, level + slope * (t - low))
             if network.varying:
-                return np.linalg.solve(network.capacitance_at(v)[0], gradient)
+                return rate_jacobian(network, v, level + slope * (t - low), slope)
+            _, gradient = network.currents(v, level + slope * (t - low))
             return inverse @ gradient
 
         result = solve_ivp(
