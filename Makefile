@@ -30,7 +30,8 @@ csm: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml
 
 # the stage cases in ngspice against the current-source models and the Req baseline, into build/report/stages
-stages: $(BIN)/zarc csm
+stages: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --config $(if $(filter tt,$(CORNER)),signoff/zarc.toml,signoff/zarc_corners.toml) --corner $(CORNER)
 
 # signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
@@ -39,7 +40,7 @@ bench-stages:
 	PYTHONPATH=src $(BIN)/python -m zarc.cli stages --signoff --config $(CONFIG)
 
 # every cell at every corner, signed off with nothing open
-release: $(BIN)/zarc
+release: $(BIN)/zarc csm
 	$(ZARC_LIB) --config signoff/zarc_full.toml
 	signoff run signoff/zarc_full.toml --release
 

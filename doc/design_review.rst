@@ -31,7 +31,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A pin capacitance fitted only to ideal-source ramps is unobservable, and 1.1 fF of error behind 300 um of li1 moves the far-end crossing by 5%.
      - The receiver's Cin and Cm are fitted to the current of the input source. zarc fits them together with the node currents, so the input source's rows keep Cin observable.
-     - ``tests/test_csm_build.py::test_fitted_pin_against_charge_over_swing`` (dlclkp_1's CLK within 2.6% of ngspice's charge over swing for both edges). The dlxbn_1 receiver is not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+     - ``tests/test_csm_build.py::test_fitted_pin_against_charge_over_swing`` (dlclkp_1's CLK within 2.6% of ngspice's charge over swing for both edges), and the two stage cases that end at a dlxbn_1 D pin behind 300 um of li1 in the stages bench. The whole dlxbn_1 arc is not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
    * - R5
      - medium
      - OpenSTA with GATE_N tied low ends paths at the latch D pin, and later arcs see no slew. ``report_dcalc`` prints nothing for wires.
@@ -56,7 +56,7 @@ This table follows each finding of the design reviews to the test or run that co
      - low
      - A waveform with no crossing gives a NaN error, and a NaN compared with a bound passes.
      - ``measure.py`` raises on a missing crossing and never returns NaN or zero. The centre check of the Liberty refinement raises on a value that is not finite.
-     - ``tests/test_measure.py::test_flat_waveform_raises``, ``test_rise_only_waveform_has_no_fall``, ``test_delay_without_later_output_crossing_raises``; ``tests/test_csm_model.py`` for a solve with no crossing and one with a negative delay. The transposed-table ``[[fault]]`` of ``signoff/zarc.toml`` leaves 18 points without a value, and the stages bench then prints ``csm_delay_ratio`` as failed.
+     - ``tests/test_measure.py::test_flat_waveform_raises``, ``test_rise_only_waveform_has_no_fall``, ``test_delay_without_later_output_crossing_raises``; ``tests/test_csm_model.py::test_solve_point_fails_without_a_crossing_or_a_positive_delay``. The transposed-table ``[[fault]]`` of ``signoff/zarc.toml`` leaves 18 points without a value, and the stages bench then prints ``csm_delay_ratio`` as failed.
    * - L5
      - low
      - An XSPICE ``table2D`` file is read through a model parameter, so a deck keeps its hash after its table changes.
@@ -65,7 +65,7 @@ This table follows each finding of the design reviews to the test or run that co
    * - B1
      - high
      - NLDM and an ODE-based capacitance fit on 2 cores took about 111 minutes against a 60-minute CI.
-     - Many points share one model load. The capacitance fit is linear least squares (not built yet).
+     - Many points share one model load. The capacitance fit is linear least squares on node currents, in ``csm/fit.py``.
      - the CI time of every landing, given in its closing note
    * - B2
      - medium
@@ -91,7 +91,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - The locked specification had no ``[[spec]]`` row and only the tt corner, so a ring period 30% off or an ss library 20% off could still end in SIGNOFF PASS.
      - The locked files hold every bench row from the start, ``zarc.limits.toml`` at tt and ``zarc_corners.limits.toml`` at ss and ff. A row whose bench is not built stands in ``signoff/pending`` as ``zarc:spec:ROW`` or ``zarc_corners:spec:ROW``.
-     - ``signoff run`` of both CI configurations. ``tests/test_pending.py::test_committed_rows_parse_and_hold`` and ``test_spec_row_of_a_built_bench_fails``. The faults are not built yet: ``fault:pi_swap``, ``fault:transpose_table``
+     - ``signoff run`` of both CI configurations. ``tests/test_pending.py::test_committed_rows_parse_and_hold`` and ``test_spec_row_of_a_built_bench_fails``. The transposed-table ``[[fault]]`` names ``spec:csm_stage_delay``. The pi-swap fault is not built yet: ``fault:pi_swap``
    * - S2
      - high
      - dlclkp_1 with GATE falling 111 to 115 ps before CLK rises gives a GCLK runt of up to 0.86 V that returns low, so a final-value criterion accepts too short a setup.
@@ -131,9 +131,9 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - With misses left out automatically, the pi-swap copy drops the 300 um li1 case and passes, so neither the fault nor a real regression could fail.
      - A cell, arc or case is left out only where ``signoff/pending`` names it. The build and every bench read that list, and any other miss fails with its error.
-     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The faults and benches are not built yet: ``fault:pi_swap``, ``fault:transpose_table``, ``zarc:spec:csm_stage_delay``
+     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The stages bench leaves an arc out only where ``signoff/pending`` lists ``csm:CELL/CORNER/ARC``, and the transposed-table ``[[fault]]`` fails ``spec:csm_stage_delay`` in ``signoff run``. The pi-swap fault is not built yet: ``fault:pi_swap``
    * - V5
      - high
      - The ratio of the worst absolute error to its bound passes a 40 ps stage 10 ps off beside a 600 ps stage 25 ps off. A printed 0 or a negative value also passes a max-only row.
      - Each ratio is the largest per-point ratio of absolute error to that point's own bound. A bench fails on no points or a point with no value.
-     - not built yet: ``zarc:spec:csm_stage_delay``, ``zarc:spec:csm_stage_slew``
+     - ``tests/test_stage_bench.py::test_bound_ratio_share_arm``, ``test_bound_ratio_fixed_arm``, ``test_worst_ratio_takes_largest``, ``test_worst_ratio_refuses_missing_figure``, ``test_bound_ratio_refuses_nan``. A failed point leaves the stages bench's figure without a value.

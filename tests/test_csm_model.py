@@ -294,3 +294,20 @@ def test_solve_point_of_resistors_by_hand(edge):
     )
     assert delay == pytest.approx(math.log(2) * tau, rel=0.02), f"{edge} delay {delay * 1e12:.4f} ps"
     assert transition == pytest.approx(math.log(4) * tau, rel=0.02), f"{edge} 20-80% {transition * 1e12:.4f} ps"
+
+
+def test_output_timing_times_a_node_that_leads_its_input():
+    load = LumpedLoad(5e-15)
+    early = chain_model([resistor(10e3, switch=0.1), inverter(0.4e-3)])
+    waveform = ramp(10e-12, 10e-9, True)
+
+    # the input crosses 0.9 V at 5.01 ns, the output earlier
+    timing = early.output_timing("rise", waveform, 12e-9, load, THRESHOLDS)
+    print(f"early switch: {timing}")
+    assert not isinstance(timing, str), timing
+    moment, slew = timing
+    assert 0 < moment < 5.01e-9 and slew > 0
+
+    # a model of no current has no timing, and says why
+    silent = chain_model([table(lambda vin, vout: np.zeros_like(vin))] * 2)
+    assert "does not finish its rise" in silent.output_timing("rise", ramp(10e-12, 50e-12, True), 0.5e-9, load, THRESHOLDS)

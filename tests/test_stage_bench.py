@@ -57,6 +57,17 @@ def test_worst_ratio_takes_largest():
     assert worst_ratio([small, other, large], "stage_delay", ERROR_PCT, ERROR_PS) == pytest.approx(1.5)
 
 
+def test_worst_ratio_of_one_model():
+    baseline = make_row("stage_delay", 100.0, 160.0)
+    model = ErrorRow("synthetic", CELL, "CLK_to_GCLK", "resistive", "csm", "rise", "stage_delay", 100.0, 103.0)
+
+    # the baseline's ratio of 12 stays out of the model's
+    assert worst_ratio([baseline, model], "stage_delay", ERROR_PCT, ERROR_PS, "csm") == pytest.approx(0.6)
+    assert worst_ratio([model, baseline], "stage_delay", ERROR_PCT, ERROR_PS, "baseline") == pytest.approx(12.0)
+    with pytest.raises(BenchError, match="no point of stage_delay of nomodel"):
+        worst_ratio([baseline, model], "stage_delay", ERROR_PCT, ERROR_PS, "nomodel")
+
+
 @pytest.mark.parametrize("rows", [[], [make_row("far_slew", 100.0, 103.0)]], ids=["no rows", "other figure"])
 def test_worst_ratio_refuses_missing_figure(rows):
     with pytest.raises(BenchError, match="no point of stage_delay"):

@@ -11,7 +11,7 @@ from zarc.csm.solve import Bilinear, Waveform
 from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import AXES, read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
-from zarc.measure import MeasureError, delay, slew
+from zarc.measure import MeasureError, crossing, delay, slew
 from zarc.runner import Runner
 
 
@@ -20,21 +20,33 @@ def model_path(folder: Path | str, corner: str, cell: str, arc: Arc) -> Path:
 
 
 def confirm(model: CsmModel, points, thresholds, loaded: bool = True) -> list[dict]:
-    """One solve of each fitting point against its own ngspice run, with the errors in %."""
+    """One solve of each fitting point against its own ngspice run.
+
+    A whole arc's delay and slew errors are given in %. A receiver's inner node can
+    cross before its input does, so its crossing is compared in time (ps).
+    """
     report = []
     for point in points:
         waveform = Waveform(*simplify(point.time, point.input))
-        load = LumpedLoad(point.ramp.load * 1e-12 if loaded else 0.0)
-        result = model.solve_point(point.edge, waveform, float(point.time[-1]), load, thresholds)
         edge = model.output_edge(point.edge)
         entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": point.edge}
-        if result.failed:
-            entry["failure"] = result.failure
+        reference_slew = slew(point.time, point.nodes[-1], edge, thresholds, model.vdd)
+        if loaded:
+            result = model.solve_point(point.edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds)
+            if result.failed:
+                entry["failure"] = result.failure
+            else:
+                reference_delay = delay(point.time, point.input, point.nodes[-1], point.edge, edge, thresholds, model.vdd)
+                entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
+                entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
         else:
-            reference_delay = delay(point.time, point.input, point.nodes[-1], point.edge, edge, thresholds, model.vdd)
-            reference_slew = slew(point.time, point.nodes[-1], edge, thresholds, model.vdd)
-            entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
-            entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
+            timing = model.output_timing(point.edge, waveform, float(point.time[-1]), LumpedLoad(0.0), thresholds)
+            if isinstance(timing, str):
+                entry["failure"] = timing
+            else:
+                reference_time = crossing(point.time, point.nodes[-1], thresholds.output_pct(edge) / 100 * model.vdd, edge)
+                entry["crossing_error_ps"] = round(1e12 * (timing[0] - reference_time), 3)
+                entry["slew_error_pct"] = round(100 * (timing[1] - reference_slew) / reference_slew, 3)
         report.append(entry)
     return report
 
@@ -93,8 +105,15 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
             raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
         path = model.save(model_path(folder, kit.corner.name, cell.name, arc))
         failed = [entry for entry in model.fit_report if "failure" in entry]
-        worst = max((max(abs(entry["delay_error_pct"]), abs(entry["slew_error_pct"])) for entry in model.fit_report if "failure" not in entry), default=float("nan"))
-        progress(f"csm: {cell.name} {arc.name} at {kit.corner.name}: worst confirming error {worst:.2f}% over {len(model.fit_report)} fitting edges, {len(failed)} failed")
+        passed = [entry for entry in model.fit_report if "failure" not in entry]
+        if loaded:
+            worst = max((max(abs(entry["delay_error_pct"]), abs(entry["slew_error_pct"])) for entry in passed), default=float("nan"))
+            found = f"worst confirming error {worst:.2f}%"
+        else:
+            worst_time = max((abs(entry["crossing_error_ps"]) for entry in passed), default=float("nan"))
+            worst_slew = max((abs(entry["slew_error_pct"]) for entry in passed), default=float("nan"))
+            found = f"worst confirming error of its inner node {worst_time:.2f} ps in time and {worst_slew:.2f}% in slew"
+        progress(f"csm: {cell.name} {arc.name} at {kit.corner.name}: {found} over {len(model.fit_report)} fitting edges, {len(failed)} failed")
         written.append(path)
     report = Path(folder) / kit.corner.name / "report.json"
     report.write_text(json.dumps({"corner": kit.corner.name, "seconds": round(time.monotonic() - started, 1), "models": [str(path) for path in written]}, indent=1) + "\n")

@@ -260,6 +260,30 @@ class CsmModel:
                 return StageResult(seconds=solution.seconds, failure=f"{name.replace('_', ' ')} of {figures[name] * 1e12:.3f} ps is not positive")
         return StageResult(figures["output_delay"], figures["far_delay"], figures["output_slew"], figures["far_slew"], solution.seconds)
 
+    def output_timing(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds) -> tuple[float, float] | str:
+        """The time of the last stage's output threshold crossing and its slew (s), or why there is none.
+
+        Unlike solve_point, this times a node against the clock and not against the
+        input, so it serves a receiver's inner node, which can cross before its input.
+        """
+        network, guess, _ = self.network(input_edge, load)
+        output = len(self.stages) - 1
+        edge = self.output_edge(input_edge)
+        sense = 1 if edge == "rise" else -1
+        lower, upper = (share / 100 * self.vdd for share in thresholds.slew_pct(edge))
+        events = [Event(output, thresholds.output_pct(edge) / 100 * self.vdd, sense), Event(output, lower, sense), Event(output, upper, sense)]
+        try:
+            middle, lows, highs = solve(network, waveform, guess, stop, events).crossings
+        except SolveError as failure:
+            return f"solve failed: {failure}"
+        near, far = (lows, highs) if edge == "rise" else (highs, lows)
+        if not (middle and far):
+            return f"the output node does not finish its {edge}"
+        before = [moment for moment in near if moment <= far[0]]
+        if not before:
+            return f"the output node does not start its {edge} before it ends"
+        return middle[0], (far[0] - before[-1]) / thresholds.slew_derate_from_library
+
     def solve_many(self, points: list[tuple[str, Waveform, float, object]], thresholds: Thresholds) -> list[StageResult]:
         """Many (input edge, waveform, stop, load) points on one loaded model."""
         return [self.solve_point(edge, waveform, stop, load, thresholds) for edge, waveform, stop, load in points]

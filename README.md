@@ -45,9 +45,9 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 
 | command | configuration | cells and corners | writes |
 |---|---|---|---|
-| `make run` | `zarc_full.toml` | every cell that cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
-| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff | `build/ci/liberty/` |
-| `make release` | `zarc_full.toml` | every cell at every corner, then `signoff run --release` | `build/liberty/` |
+| `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
+| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff, and the current-source models at every corner | `build/ci/liberty/`, `build/csm/` |
+| `make release` | `zarc_full.toml` | every cell at every corner and the current-source models, then `signoff run --release` | `build/liberty/`, `build/csm/` |
 
 Build the default library at tt:
 
@@ -73,7 +73,7 @@ Build the current-source models of every described cell at every corner into `bu
 make csm
 ```
 
-Run the stage cases against them and against the baseline at tt:
+Run the stage cases against them and against the baseline at tt. `make stages` builds the models of its corner first:
 
 ```
 make stages
