@@ -129,6 +129,8 @@ def test_missing_list_fails(tmp_path):
         f"liberty:{CELL}/tt/{ARC}   left out for now here",
         f"liberty:{CELL}/tt/GATE_to_GCLK   left out with 3.1% error",
         "liberty:sky130_fd_sc_hd__nocell_1/tt/A_to_Y   left out with 3.1% error",
+        f"csm:{CELL}/tt/{ARC}   left out of the stages bench for now",
+        f"csm:{CELL}/tt/GATE_to_GCLK   left out with 3.1% error",
     ],
     ids=[
         "delay_item",
@@ -143,6 +145,8 @@ def test_missing_list_fails(tmp_path):
         "arc_without_error",
         "unknown_arc",
         "unknown_cell",
+        "csm_arc_without_error",
+        "unknown_csm_arc",
     ],
 )
 def test_forbidden_row_fails(configs, cells, line):
@@ -167,6 +171,8 @@ def test_left_out_rows_with_their_errors_pass(configs, cells):
         f"zarc:liberty:{CELL}/tt/present   left out: cell_rise misses by 3.1% at one centre",
         f"liberty:{CELL}/ss/{ARC}   left out: fall_transition misses by 2.4 ps at one centre",
         f"zarc:arcs:{CELL}/tt/capacitance/CLK   charge over swing is not simulated yet",
+        f"csm:{CELL}/tt/{ARC}   left out: far-end slew misses by 6.1% on one case",
+        f"csm:{CELL}/{ARC}   the whole model is not built yet",
     )
     assert check_rows(rows, configs, cells) == []
 

@@ -17,7 +17,7 @@ from zarc.kit import Kit, read_kit_arc
 from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
-from zarc.pending import Pending
+from zarc.pending import MEASURED_ERROR, Pending
 from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.thresholds import Thresholds
 
@@ -189,11 +189,14 @@ def run_stages(
             loaded[key] = CsmModel.load(model_path(models, kit.corner.name, cell.name, arc))
         return loaded[key]
 
-    # leave out only the arcs that the pending list names
+    # leave out only the arcs that the pending list names with their measured error
     for key, (cell, arc) in arcs.items():
         row = pending.find(csm_key(cell.name, kit.corner.name, arc.name))
-        if row is not None:
-            run.left_out.append(f"{cell.name} {arc.name} at {kit.corner.name}, as {row.key} lists ({row.reason})")
+        if row is None:
+            continue
+        if not MEASURED_ERROR.search(row.reason):
+            raise BenchError(f"{row.key} leaves {cell.name} {arc.name} out without its measured error")
+        run.left_out.append(f"{cell.name} {arc.name} at {kit.corner.name}, as {row.key} lists ({row.reason})")
 
     # both models against each reference
     for case in cases:

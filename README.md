@@ -104,17 +104,28 @@ It prints the slew table, the median and worst error of each model, cell and wir
 
 A point whose solve has no crossing, or a negative delay, is a failed point. The command then prints its message and leaves both current-source figures without a value, so their rows fail. An arc under test is left out only where `signoff/pending` lists `csm:CELL/CORNER/ARC` with its measured error.
 
-The baseline ignores the input slope and lumps the wire, which is why it misses.
+The baseline ignores the input slope and lumps the wire, which is why it misses. The slew table shows the first. dlclkp_1's output rise time at 8.7 fF goes from 100 ps with a 0.01 ns input slew to 220 ps with a 20 ns input ramp, while the baseline gives 149 ps for every input.
 
-This is the baseline's stage-delay error at tt over both clock gates and both edges, 12 points a class, from `make stages` in the CI run of the change that added it:
+These are the errors at tt against ngspice, over both edges, from `make stages` on the change that added the current-source models. The baseline runs on the same points.
 
-| wire class | median of the error's size | worst error | worst case |
-|---|---|---|---|
-| resistive (li1) | 63.5% | -75.3% (-324 ps) | dlclkp_4 into 300 um, output rise |
-| intermediate (met1) | 42.0% | -68.6% (-229 ps) | dlclkp_4 into 300 um, output fall |
-| capacitive (met3) | 37.1% | -62.7% (-199 ps) | dlclkp_4 into 500 um, output fall |
+| cell under test | wire class | points | model stage delay, median and worst | baseline stage delay, median and worst | model far-end slew, median and worst |
+|---|---|---|---|---|---|
+| dlclkp_1 | resistive (li1) | 8 | 0.51%, -2.04% | 52.7%, -74.6% | 0.29%, +1.42% |
+| dlclkp_1 | intermediate (met1) | 6 | 0.40%, -1.70% | 25.8%, -46.2% | 0.15%, +0.39% |
+| dlclkp_1 | capacitive (met3) | 6 | 0.21%, -1.15% | 15.8%, -38.0% | 0.19%, +0.28% |
+| dlclkp_4 | resistive (li1) | 8 | 0.53%, -1.78% | 71.1%, -78.4% | 0.30%, +1.06% |
+| dlclkp_4 | intermediate (met1) | 6 | 0.71%, -1.81% | 55.9%, -68.6% | 0.44%, -1.49% |
+| dlclkp_4 | capacitive (met3) | 6 | 0.67%, -1.74% | 53.2%, -62.7% | 0.36%, -1.50% |
 
-The same run's slew table shows why. dlclkp_1's output rise time at 8.7 fF goes from 100 ps with a 0.01 ns input slew to 220 ps with a 20 ns input ramp, while the baseline gives 149 ps for every input.
+The resistive rows hold the two cases that end at a dlxbn_1 D pin. The same runs gave these figures at each corner.
+
+| corner | `csm_delay_ratio` | `csm_slew_ratio` | `baseline_delay_ratio` | median solve |
+|---|---|---|---|---|
+| tt | 0.408 | 0.300 | 15.7 | 0.27 s |
+| ss | 0.468 | 0.358 | 15.2 | 0.23 s |
+| ff | 0.431 | 0.647 | 15.8 | 0.30 s |
+
+A solve takes longer than the 0.1 s budget of one core, as `signoff/pending` lists under `budget:csm-solve`.
 
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
