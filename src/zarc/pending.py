@@ -163,35 +163,28 @@ def _check_present_row(row: Row, where: str, config: Config, item: str, cells: d
 
 
 def _check_own_row(row: Row, where: str, cells: dict) -> list[str]:
-    """Rows of the project's own: an arc left out must be a real arc and give its error."""
+    """Rows of the project's own: an arc left out must be a real arc and give its error.
+
+    A Liberty arc left out is liberty:CELL/CORNER/ARC. A current-source model not built
+    yet is csm:CELL/ARC, and one left out of the stages bench is csm:CELL/CORNER/ARC.
+    """
     parts = row.parts
+    fields = ":".join(parts[1:]).split("/")
     if parts[0] == "csm":
-        return _check_csm_row(row, where, cells)
+        return _check_left_out_arc(row, where, cells, fields, "an arc left out of the stages bench") if len(fields) == 3 else []
     if parts[0] != "liberty":
         return []
-    fields = ":".join(parts[1:]).split("/")
     if len(fields) != 3:
         return [f"{where}: an arc row is liberty:CELL/CORNER/ARC"]
+    return _check_left_out_arc(row, where, cells, fields, "a left-out arc")
+
+
+def _check_left_out_arc(row: Row, where: str, cells: dict, fields: list[str], what: str) -> list[str]:
     cell, _, arc = fields
     if cell not in cells:
         return [f"{where}: cells.toml does not describe {cell}"]
     if arc not in [described.name for described in cells[cell].arcs]:
         return [f"{where}: {cell} has no arc {arc} in cells.toml"]
     if not MEASURED_ERROR.search(row.reason):
-        return [f"{where}: a left-out arc must give its measured error"]
-    return []
-
-
-def _check_csm_row(row: Row, where: str, cells: dict) -> list[str]:
-    """A current-source model not built yet is csm:CELL/ARC; one left out of the stages bench is csm:CELL/CORNER/ARC with its error."""
-    fields = ":".join(row.parts[1:]).split("/")
-    if len(fields) != 3:
-        return []
-    cell, _, arc = fields
-    if cell not in cells:
-        return [f"{where}: cells.toml does not describe {cell}"]
-    if arc not in [described.name for described in cells[cell].arcs]:
-        return [f"{where}: {cell} has no arc {arc} in cells.toml"]
-    if not MEASURED_ERROR.search(row.reason):
-        return [f"{where}: an arc left out of the stages bench must give its measured error"]
+        return [f"{where}: {what} must give its measured error"]
     return []

@@ -1,4 +1,4 @@
-"""Stage cases against the Req baseline."""
+"""Stage cases against the stage models."""
 
 import csv
 import math
@@ -16,8 +16,8 @@ from zarc.csm.tables import read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
 from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
-from zarc.runner import Runner
 from zarc.pending import MEASURED_ERROR, Pending
+from zarc.runner import Runner
 from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.thresholds import Thresholds
 
@@ -250,7 +250,7 @@ def run_stages(
                 }
             )
     run.seconds = time.monotonic() - started
-    write_reports(run, kit, folder)
+    write_reports(run, folder)
     return run
 
 
@@ -258,7 +258,7 @@ REFERENCE_COLUMNS = ("case", "edge", "input_slew_ps", "cell_delay_ps", "wire_del
 SLEW_COLUMNS = ("cell", "arc", "load_pf", "input_ramp_ns", "input_slew_ns", "rise_transition_ns", "fall_transition_ns", "baseline_rise_ns", "baseline_fall_ns")
 
 
-def write_reports(run: StageRun, kit: Kit, folder: Path) -> None:
+def write_reports(run: StageRun, folder: Path) -> None:
     """The error CSV, the histograms, the references and the slew table of a run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

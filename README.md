@@ -166,7 +166,7 @@ The list is also the only place that leaves a part out. A cell that misses is le
 | path | content |
 |---|---|
 | `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `report/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver run by hand |
+| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
