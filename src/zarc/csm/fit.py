@@ -9,7 +9,7 @@ from scipy.optimize import lsq_linear
 from zarc.cells import Arc, Cell
 from zarc.csm.stages import Stage
 from zarc.kit import Kit
-from zarc.liberty.stimulus import common_values, full_ramp, instance_ports, level, node_name, on_step, pwl
+from zarc.liberty.stimulus import Schedule, common_values, full_ramp, input_ramps, instance_ports, level, node_name, on_step, pwl
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
 from zarc.thresholds import Thresholds
@@ -40,15 +40,6 @@ class Ramp:
 
     slew: float
     load: float
-
-
-@dataclass(frozen=True)
-class RampSchedule:
-    rise_start: float
-    rise_end: float
-    fall_start: float
-    fall_end: float
-    stop: float
 
 
 @dataclass(frozen=True)
@@ -93,13 +84,13 @@ class FittingPoint:
     input_current: np.ndarray
 
 
-def ramp_schedule(ramp: Ramp, thresholds: Thresholds) -> RampSchedule:
+def ramp_schedule(ramp: Ramp, thresholds: Thresholds) -> Schedule:
     settle = SETTLE_NS + SETTLE_NS_PER_PF * ramp.load
     rise_start = on_step(LEAD_NS, MAX_STEP_NS)
     rise_end = rise_start + full_ramp(ramp.slew, thresholds, "rise")
     fall_start = on_step(rise_end + settle, MAX_STEP_NS)
     fall_end = fall_start + full_ramp(ramp.slew, thresholds, "fall")
-    return RampSchedule(rise_start, rise_end, fall_start, fall_end, on_step(fall_end + settle, MAX_STEP_NS))
+    return Schedule(rise_start, rise_end, fall_start, fall_end, on_step(fall_end + settle, MAX_STEP_NS), MAX_STEP_NS)
 
 
 def fitting_ramps(slews: tuple[float, ...], loads: tuple[float, ...]) -> list[Ramp]:
@@ -129,7 +120,7 @@ def fitting_deck(kit: Kit, cell: Cell, arc: Arc, stages: list[Stage], ramps: lis
     for ramp in ramps:
         times = ramp_schedule(ramp, thresholds)
         lines.append(f"alter @cload[capacitance] = {ramp.load * 1e-12:.6g}")
-        lines.append(f"alter @vstim[pwl] = [ {pwl(ramp_pairs(times, vdd))} ]")
+        lines.append(f"alter @vstim[pwl] = [ {pwl(input_ramps(times, vdd))} ]")
         lines.append(f"tran {MAX_STEP_NS:g}n {times.stop:.12g}n 0 {MAX_STEP_NS:g}n")
         lines.append(f"write ${{raw}} {' '.join(path_traces(stages))}")
     first = ramp_schedule(ramps[0], thresholds)
@@ -142,16 +133,12 @@ def fitting_deck(kit: Kit, cell: Cell, arc: Arc, stages: list[Stage], ramps: lis
         output_node=node_name(arc.pin),
         input_node=node_name(arc.related_pin),
         first_load=f"{ramps[0].load * 1e-12:.6g}",
-        first_ramp=pwl(ramp_pairs(first, vdd)),
+        first_ramp=pwl(input_ramps(first, vdd)),
         side_sources="\n".join(side_sources) or "* none",
         initial_conditions="\n".join(initial_conditions) or "* none",
         points="\n".join(lines),
     )
     return Deck(f"{cell.name}.{arc.name}.csm_fitting", text, points=len(ramps), writes=len(ramps))
-
-
-def ramp_pairs(times: RampSchedule, vdd: float) -> list[tuple[float, float]]:
-    return [(0.0, 0.0), (times.rise_start, 0.0), (times.rise_end, vdd), (times.fall_start, vdd), (times.fall_end, 0.0), (times.stop, 0.0)]
 
 
 def read_fitting(plot: Plot, ramp: Ramp, stages: list[Stage], thresholds: Thresholds) -> list[FittingPoint]:
