@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci csm stages bench-stages release test signoff clean
+.PHONY: run ci csm stages wires bench-stages bench-wires release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -34,10 +34,19 @@ stages: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --config $(if $(filter tt,$(CORNER)),signoff/zarc.toml,signoff/zarc_corners.toml) --corner $(CORNER)
 
+# the current-source models into the reduced wires of the stage cases, into build/report/wires
+wires: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+	$(BIN)/zarc wires $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+
 # signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
 # from src/ by PYTHONPATH, so that a copy of the project with a fault in it runs its own.
 bench-stages:
 	PYTHONPATH=src $(BIN)/python -m zarc.cli stages --signoff --config $(CONFIG)
+
+# signoff's wires bench, run in the same way
+bench-wires:
+	PYTHONPATH=src $(BIN)/python -m zarc.cli wires --signoff --config $(CONFIG)
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc csm

@@ -50,8 +50,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - L3
      - medium
      - With the CSM solved only on the full ladder, swapping the pi capacitors changes no bounded figure.
-     - The CSM against the pi reduction is a bounded figure on the resistive cases, and the fault names it.
-     - not built yet: ``wire:pi``, ``fault:pi_swap``
+     - The CSM against the pi reduction is a bounded figure on the resistive cases, and the fault names it. The wires bench prints ``pi_delay_ratio`` and ``pi_slew_ratio`` over the resistive stage cases against ngspice on the full ladder.
+     - The pi-swap ``[[fault]]`` of ``signoff/zarc.toml``. With the capacitors swapped, ``pi_delay_ratio`` rose from 0.75 to 4.51 at tt (``zarc wires`` on the committed cases). ``tests/test_wire_reduce.py`` holds the pi of a uniform line to C/6, 12R/25 and 5C/6 within 1%, and the far end of a driven 64-segment ladder to ngspice within 3%.
    * - L4
      - low
      - A waveform with no crossing gives a NaN error, and a NaN compared with a bound passes.
@@ -91,7 +91,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - The locked specification had no ``[[spec]]`` row and only the tt corner, so a ring period 30% off or an ss library 20% off could still end in SIGNOFF PASS.
      - The locked files hold every bench row from the start, ``zarc.limits.toml`` at tt and ``zarc_corners.limits.toml`` at ss and ff. A row whose bench is not built stands in ``signoff/pending`` as ``zarc:spec:ROW`` or ``zarc_corners:spec:ROW``.
-     - ``signoff run`` of both CI configurations. ``tests/test_pending.py::test_committed_rows_parse_and_hold`` and ``test_spec_row_of_a_built_bench_fails``. The transposed-table ``[[fault]]`` names ``spec:csm_stage_delay``. The pi-swap fault is not built yet: ``fault:pi_swap``
+     - ``signoff run`` of both CI configurations. ``tests/test_pending.py::test_committed_rows_parse_and_hold`` and ``test_spec_row_of_a_built_bench_fails``. The transposed-table ``[[fault]]`` names ``spec:csm_stage_delay``, and the pi-swap ``[[fault]]`` names ``spec:pi_stage_delay``.
    * - S2
      - high
      - dlclkp_1 with GATE falling 111 to 115 ps before CLK rises gives a GCLK runt of up to 0.86 V that returns low, so a final-value criterion accepts too short a setup.
@@ -131,7 +131,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - With misses left out automatically, the pi-swap copy drops the 300 um li1 case and passes, so neither the fault nor a real regression could fail.
      - A cell, arc or case is left out only where ``signoff/pending`` names it. The build and every bench read that list, and any other miss fails with its error.
-     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The stages bench leaves an arc out only where ``signoff/pending`` lists ``csm:CELL/CORNER/ARC``, and the transposed-table ``[[fault]]`` fails ``spec:csm_stage_delay`` in ``signoff run``. The pi-swap fault is not built yet: ``fault:pi_swap``
+     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The stages bench leaves an arc out only where ``signoff/pending`` lists ``csm:CELL/CORNER/ARC``, and the transposed-table ``[[fault]]`` fails ``spec:csm_stage_delay`` in ``signoff run``. The wires bench leaves out the same arcs by the same rule, and the pi-swap ``[[fault]]`` fails ``spec:pi_stage_delay``.
    * - V5
      - high
      - The ratio of the worst absolute error to its bound passes a 40 ps stage 10 ps off beside a 600 ps stage 25 ps off. A printed 0 or a negative value also passes a max-only row.

@@ -27,6 +27,8 @@ from zarc.runner import Runner, RunError
 from zarc.stage_bench import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
 from zarc.stage_cases import CaseError, load_cases
 from zarc.wire.ladder import WireError
+from zarc.wire_bench import GATED_CLASS, convergence_text, gated_ratio, run_wires
+from zarc.wire_bench import summary_text as wire_summary_text
 
 
 def progress(message: str) -> None:
@@ -185,7 +187,8 @@ def command_csm(arguments) -> int:
     return 0
 
 
-def command_stages(arguments) -> int:
+def bench_setting(arguments):
+    """The configuration, the kit at the bench's corner, and signoff's header and netlist where it runs the bench."""
     config = load_config(arguments.config)
     corner_name, header, netlist = arguments.corner, None, None
 
@@ -197,7 +200,11 @@ def command_stages(arguments) -> int:
         corner_name = os.environ["SIGNOFF_CORNER"]
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     corner = config.corner(corner_name)
-    kit = load_kit(config.kit, corner.name)
+    return config, corner, load_kit(config.kit, corner.name), header, netlist
+
+
+def command_stages(arguments) -> int:
+    config, corner, kit, header, netlist = bench_setting(arguments)
     cells = load_cells()
     cases = load_cases(arguments.cases, cells)
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
@@ -228,6 +235,34 @@ def command_stages(arguments) -> int:
     return 0
 
 
+def command_wires(arguments) -> int:
+    config, corner, kit, header, netlist = bench_setting(arguments)
+    cells = load_cells()
+    cases = load_cases(arguments.cases, cells)
+    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
+    folder = Path(arguments.report) / corner.name
+    error_pct, error_ps = float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"])
+    run = run_wires(kit, cells, cases, runner, folder, Path(arguments.models), Pending.read(arguments.pending), error_pct, error_ps, header, netlist, progress=progress)
+
+    # print the convergence, the error summaries and the bench's figures
+    lines = [convergence_text(run), ""]
+    lines += [f"the current-source models into the pi and Elmore reductions against ngspice on the full ladders of {len(cases)} stage cases at {corner.name}", wire_summary_text(run), ""]
+    lines += [f"left out: {line}" for line in run.left_out]
+    lines += [f"failed point: {line}" for kind in run.failures for line in run.failures[kind]]
+    lines.append(f"wires at {corner.name}: {run.seconds:.1f} s, reports in {folder}; {GATED_CLASS} wires are held to the bound")
+
+    # a failed point leaves its reduction's figures without a value
+    for name, kind, figure in (("pi_delay_ratio", "pi", "stage_delay"), ("pi_slew_ratio", "pi", "far_slew"), ("elmore_delay_ratio", "elmore", "stage_delay")):
+        if run.failures[kind]:
+            lines.append(f"{name} = failed ({len(run.failures[kind])} points without a value)")
+        else:
+            lines.append(f"{name} = {gated_ratio(run, kind, figure, error_pct, error_ps):.4f}")
+    text = "\n".join(lines) + "\n"
+    (folder / "summary.txt").write_text(text)
+    print(text, end="")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="zarc", description="Cell and wire characterisation from ngspice")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -248,6 +283,16 @@ def main(argv=None) -> int:
     stages.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     stages.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     stages.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
+    wires = commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires")
+    wires.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
+    wires.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
+    wires.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
+    wires.add_argument("--report", default="build/report/wires", help="folder of the reports, one sub-folder a corner (default: build/report/wires)")
+    wires.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
+    wires.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
+    wires.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    wires.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    wires.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     csm = commands.add_parser("csm", help="build the current-source model of every arc of the described cells")
     csm.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to build (default: signoff/zarc_full.toml)")
     csm.add_argument("--corner", help="one corner of the configuration (default: each of them)")
@@ -257,7 +302,7 @@ def main(argv=None) -> int:
     csm.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     arguments = parser.parse_args(argv)
 
-    commands_run = {"lib": command_lib, "stages": command_stages, "csm": command_csm}
+    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
     except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, ModelError, SolveError) as failure:

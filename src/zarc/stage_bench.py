@@ -68,6 +68,37 @@ def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: f
     return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
 
 
+def pin_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) -> list[tuple]:
+    """A deck of each receiver's pin capacitances, as the Liberty characteriser takes them."""
+    built = []
+    for name in sorted({case.receiver_cell for case in cases}):
+        cell = cells[name]
+        kit_arc = read_kit_arc(kit, cell.name, cell.arcs[0].pin, cell.arcs[0].related_pin)
+        slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
+        deck, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], kit.thresholds())
+        built.append((deck, cell, times))
+    return built
+
+
+def left_out_arcs(pending: Pending, arcs: dict[tuple[str, str], tuple[Cell, Arc]], corner: str) -> list[str]:
+    """The arcs that the pending list leaves out, each with its row; a row without a measured error is an error."""
+    found = []
+    for cell, arc in arcs.values():
+        row = pending.find(csm_key(cell.name, corner, arc.name))
+        if row is None:
+            continue
+        if not MEASURED_ERROR.search(row.reason):
+            raise BenchError(f"{row.key} leaves {cell.name} {arc.name} out without its measured error")
+        found.append(f"{cell.name} {arc.name} at {corner}, as {row.key} lists ({row.reason})")
+    return found
+
+
+def case_input(waves: dict, start: float, end: float) -> tuple[Waveform, float]:
+    """The cell-under-test's input between two edge times in ns, thinned, and the time it ends."""
+    window = (waves["time"] >= start * 1e-9) & (waves["time"] <= end * 1e-9)
+    return Waveform(*simplify(waves["time"][window], waves["input"][window])), float(waves["time"][window][-1])
+
+
 def slew_points(kit_slews: tuple[float, ...], thresholds: Thresholds) -> list[tuple[float, float]]:
     """Full-swing ramp and table slew (ns) of each exercise ramp and each kit index slew."""
     lower, upper = thresholds.slew_pct("rise")
@@ -117,12 +148,8 @@ def run_stages(
         decks.append(deck)
         owners.append(("capacitance", key, points))
 
-    # pin capacitance of each receiver, as the Liberty characteriser takes it
-    for name in sorted({case.receiver_cell for case in cases}):
-        cell = cells[name]
-        kit_arc = read_kit_arc(kit, cell.name, cell.arcs[0].pin, cell.arcs[0].related_pin)
-        slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
-        deck, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], thresholds)
+    # pin capacitance of each receiver
+    for deck, cell, times in pin_decks(kit, cases, cells):
         decks.append(deck)
         owners.append(("pin", cell, times))
 
@@ -190,13 +217,7 @@ def run_stages(
         return loaded[key]
 
     # leave out only the arcs that the pending list names with their measured error
-    for key, (cell, arc) in arcs.items():
-        row = pending.find(csm_key(cell.name, kit.corner.name, arc.name))
-        if row is None:
-            continue
-        if not MEASURED_ERROR.search(row.reason):
-            raise BenchError(f"{row.key} leaves {cell.name} {arc.name} out without its measured error")
-        run.left_out.append(f"{cell.name} {arc.name} at {kit.corner.name}, as {row.key} lists ({row.reason})")
+    run.left_out = left_out_arcs(pending, arcs, kit.corner.name)
 
     # both models against each reference
     for case in cases:
@@ -220,9 +241,8 @@ def run_stages(
                 continue
 
             # the current-source model solves the wire tail into the ladder and the receiver
-            window = (waves["time"] >= start * 1e-9) & (waves["time"] <= end * 1e-9)
-            waveform = Waveform(*simplify(waves["time"][window], waves["input"][window]))
-            solved = model_of(cell, arc).solve_point(input_edge, waveform, float(waves["time"][window][-1]), LadderLoad(ladder, model_of(cells[case.receiver_cell], receiving)), thresholds)
+            waveform, stop = case_input(waves, start, end)
+            solved = model_of(cell, arc).solve_point(input_edge, waveform, stop, LadderLoad(ladder, model_of(cells[case.receiver_cell], receiving)), thresholds)
             run.solve_seconds.append(solved.seconds)
             if solved.failed:
                 run.failures.append(f"case {case.name}, output {reference.edge}: {solved.failure}")

@@ -13,6 +13,7 @@ from zarc.csm.solve import GROUND, INPUT, Bilinear, Event, Network, SolveError, 
 from zarc.csm.tables import AXES
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import Ladder
+from zarc.wire.reduce import Reduction
 
 EDGES = ("rise", "fall")
 FORMAT = "zarc-csm-1"
@@ -37,6 +38,13 @@ class LadderLoad:
 
     ladder: Ladder
     receiver: "CsmModel"
+
+
+@dataclass(frozen=True)
+class ReducedLoad:
+    """A wire reduced to a pi or to the Elmore lump, with its far end's transfer."""
+
+    reduction: Reduction
 
 
 @dataclass(frozen=True)
@@ -172,6 +180,8 @@ class CsmModel:
         if isinstance(load, LumpedLoad):
             capacitance[-1, -1] += load.capacitance
             return Network(names, capacitance, coupling, np.zeros((count, count)), sources, varying), np.array(guess), count - 1
+        if isinstance(load, ReducedLoad):
+            return self.reduced_network(names, capacitance, coupling, sources, varying, guess, load.reduction)
         if not isinstance(load, LadderLoad):
             raise ModelError(f"unknown load {load!r}")
 
@@ -214,6 +224,57 @@ class CsmModel:
         guess = guess + [output_level] * segments + [receiver.vdd - output_level]
         names = names + [f"ladder{position}" for position in range(1, segments + 1)] + [f"receiver.{receiver.stages[0]['output']}"]
         return Network(names, matrix, np.concatenate([coupling, np.zeros(segments + 1)]), conductance, sources, varying), np.array(guess), far
+
+    def reduced_network(self, names, capacitance, coupling, sources, varying, guess, reduction: Reduction) -> tuple[Network, np.ndarray, int]:
+        """The chain into a reduced wire, with the far end's transfer as states that do not load it."""
+        values = (reduction.near, reduction.resistance, reduction.far, reduction.first, reduction.second)
+        if not (all(math.isfinite(value) for value in values) and min(values) >= 0 and reduction.first > 0 and reduction.capacitance > 0):
+            raise ModelError(f"{reduction.kind} reduction {reduction} needs finite values of at least zero, a positive a1 and a capacitance")
+        if reduction.resistance > 0 and reduction.far <= 0:
+            raise ModelError(f"{reduction.kind} reduction has a series resistance but no far capacitance")
+        output = len(names) - 1
+        nodes = list(names)
+
+        # add the pi's far node behind its resistor
+        pi_far = None
+        if reduction.resistance > 0:
+            pi_far = len(nodes)
+            nodes.append("pi.far")
+
+        # The far end's transfer 1 / (1 + a1 s + a2 s^2) runs as states y and z = a1 dy/dt,
+        # driven by the output but drawing no current from it. Each row is scaled by the
+        # wire's capacitance over a1, so the states weigh like nodes of the wire.
+        far = len(nodes)
+        nodes.append("far")
+        if reduction.second > 0:
+            nodes.append("far.rate")
+        size = len(nodes)
+        matrix = np.zeros((size, size))
+        matrix[: len(names), : len(names)] = capacitance
+        conductance = np.zeros((size, size))
+        scale = reduction.capacitance / reduction.first
+
+        # place the reduced wire
+        matrix[output, output] += reduction.near
+        if pi_far is not None:
+            matrix[pi_far, pi_far] += reduction.far
+            conductive = 1.0 / reduction.resistance
+            conductance[np.ix_([output, pi_far], [output, pi_far])] += conductive * np.array([[1.0, -1.0], [-1.0, 1.0]])
+
+        # place the transfer states
+        matrix[far, far] = scale * reduction.first
+        if reduction.second > 0:
+            rate = far + 1
+            conductance[far, rate] = -scale
+            matrix[rate, rate] = scale * reduction.second / reduction.first
+            conductance[rate, [rate, far, output]] = [scale, scale, -scale]
+        else:
+            conductance[far, [far, output]] = [scale, -scale]
+
+        # start the wire at the output's level and the rate at zero
+        level = guess[-1]
+        guess = list(guess) + [level] * (far + 1 - len(names)) + [0.0] * (size - far - 1)
+        return Network(nodes, matrix, np.concatenate([coupling, np.zeros(size - len(names))]), conductance, sources, varying), np.array(guess), far
 
     def solve_point(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds) -> StageResult:
         """Cell and stage delay and the output and far-end slews of one edge; a point with no crossing or a negative delay fails."""

@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of CLK to GCLK of both clock gates at every corner, and holds it and the first-order Req baseline against the stage cases in ngspice. The wire reductions, the ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of CLK to GCLK of both clock gates at every corner, and holds it and the first-order Req baseline against the stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. The ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -23,6 +23,7 @@ The stage cases and the two stage models use four more parts.
 2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
 4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with scipy's Radau, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
+5. `wire/reduce.py` reduces a ladder, with the receiver's pin capacitance at its far end, by the moments y1, y2 and y3 of its driving-point admittance and the first two moments of its far end's transfer. The pi (O'Brien and Savarino) has C2 = y2²/y3 at the far end, C1 = y1 - C2 at the near end and R = -y3²/y2³ between them. The Elmore lump puts all of y1 at the driver. For the pi, the far end follows the near end through 1 / (1 + a1 s + a2 s²), with a1 = -m1 and a2 = m1² - m2 matched to the transfer moments. For the Elmore lump it follows through one pole at the Elmore delay. The solver carries this transfer as two extra states that draw no current from the near end.
 
 ## Requirements
 
@@ -127,6 +128,45 @@ The resistive rows hold the two cases that end at a dlxbn_1 D pin. The same runs
 
 A solve takes longer than the 0.1 s budget of one core, as `signoff/pending` lists under `budget:csm-solve`.
 
+### Reduced wires
+
+Solve the current-source models into the pi and the Elmore reduction of every stage case's wire:
+
+```
+make wires
+```
+
+It builds the models of its corner first, runs the same references as `make stages` (from the cache, where those have run), and writes `errors.csv`, `histograms/`, `reductions.csv` (C1, R, C2, a1 and a2 of each case and edge) and `summary.txt` to `build/report/wires/tt/`. The pi is held to the stage bound on the resistive wires. The Elmore lump and the other wire classes are reported only.
+
+The command also runs the longest resistive case on ladders of 16 and 64 segments side by side and prints the stage delays. It fails if the two differ by more than the stage bound, because the references would then not stand for the distributed wire.
+
+| figure | reduction | judged by |
+|---|---|---|
+| `pi_delay_ratio` | pi, stage delay, resistive wires | `spec:pi_stage_delay`, at most 1 |
+| `pi_slew_ratio` | pi, far-end slew, resistive wires | `spec:pi_far_slew`, at most 1 |
+| `elmore_delay_ratio` | Elmore lump, stage delay, resistive wires | printed only |
+
+These are the errors against ngspice on the full ladders, over both edges, from `make wires` at tt on the change that added the reductions. Each cell and class has 8 points on li1 and 6 on met1 and met3.
+
+| cell under test | wire class | pi stage delay, median and worst | pi far-end slew | Elmore stage delay | Elmore far-end slew |
+|---|---|---|---|---|---|
+| dlclkp_1 | resistive (li1) | 1.65%, +2.82% | 1.10%, -3.79% | 14.21%, +19.57% | 3.99%, +7.34% |
+| dlclkp_1 | intermediate (met1) | 0.53%, -1.42% | 0.38%, +0.84% | 2.69%, +8.20% | 1.70%, -2.77% |
+| dlclkp_1 | capacitive (met3) | 0.43%, -0.99% | 0.24%, +0.51% | 0.78%, +2.13% | 0.55%, -0.78% |
+| dlclkp_4 | resistive (li1) | 1.38%, +3.73% | 1.77%, -3.39% | 4.40%, +5.75% | 11.07%, +14.97% |
+| dlclkp_4 | intermediate (met1) | 0.62%, -1.64% | 0.88%, -1.48% | 2.50%, +11.50% | 2.26%, -4.40% |
+| dlclkp_4 | capacitive (met3) | 0.54%, -1.63% | 0.43%, -1.30% | 0.94%, +2.43% | 1.58%, -1.70% |
+
+The same runs gave these figures at each corner, with the kit's device models.
+
+| corner | `pi_delay_ratio` | `pi_slew_ratio` | `elmore_delay_ratio` |
+|---|---|---|---|
+| tt | 0.746 | 0.758 | 3.91 |
+| ss | 0.572 | 0.599 | 4.06 |
+| ff | 0.773 | 0.705 | 3.91 |
+
+On 300 um of li1 at tt the 16-segment ladder gives a stage delay 0.10 ps (rise) and 0.11 ps (fall) above the 64-segment one. The pi's far end runs late on li1 because two poles matched to a uniform line cross 50% at 0.389 RC, where the line itself crosses at 0.379 RC.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
@@ -153,7 +193,14 @@ The `*.limits.toml` files are exact copies of the locked specification and are n
 
 Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code.
 
-`signoff/zarc.toml` has one `[[fault]]`. `tests/faults/transpose_table.patch` makes the model writer store dlclkp_4's I(vin, vout) tables transposed with their axis names kept. The entry's `build` rewrites dlclkp_4's model at tt in the copy, and `spec:csm_stage_delay` must then fail.
+`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`.
+
+`signoff/zarc.toml` has two `[[fault]]` entries.
+
+| patch | what it breaks | must fail |
+|---|---|---|
+| `tests/faults/transpose_table.patch` | the model writer stores dlclkp_4's I(vin, vout) tables transposed with their axis names kept; the entry's `build` rewrites dlclkp_4's model at tt in the copy | `spec:csm_stage_delay` |
+| `tests/faults/pi_swap.patch` | the pi reduction swaps its near and far capacitances; the reduction is made when the bench runs, so the entry builds nothing | `spec:pi_stage_delay` |
 
 ### The pending list
 
@@ -165,7 +212,7 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `report/`, `cli` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `wire_bench`, `report/`, `cli` |
 | `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
