@@ -20,8 +20,13 @@ $(BIN)/zarc: pyproject.toml
 run: $(BIN)/zarc
 	$(ZARC_LIB) --config signoff/zarc_full.toml --corner $(CORNER)
 
+# the cells whose current-source models CI builds at ss and ff as well as at tt
+CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxbn_1
+
 # the CI sample, into build/ci/liberty, and the current-source models that its benches solve
-ci: $(BIN)/zarc csm
+ci: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner tt
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_corners.toml --cells $(CORNER_CELLS)
 	$(ZARC_LIB) --config signoff/zarc.toml
 	$(ZARC_LIB) --config signoff/zarc_corners.toml
 
@@ -32,7 +37,7 @@ csm: $(BIN)/zarc
 # the stage cases in ngspice against the current-source models and the Req baseline, into build/report/stages
 stages: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
-	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --config $(if $(filter tt,$(CORNER)),signoff/zarc.toml,signoff/zarc_corners.toml) --corner $(CORNER)
+	$(BIN)/zarc stages $(if $(JOBS),--jobs $(JOBS)) --config $(if $(filter tt,$(CORNER)),signoff/zarc.toml,signoff/zarc_corners.toml) --corner $(CORNER) $(if $(filter tt,$(CORNER)),,--cells $(CORNER_CELLS))
 
 # the current-source models into the reduced wires of the stage cases, into build/report/wires
 wires: $(BIN)/zarc
@@ -42,11 +47,11 @@ wires: $(BIN)/zarc
 # signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
 # from src/ by PYTHONPATH, so that a copy of the project with a fault in it runs its own.
 bench-stages:
-	PYTHONPATH=src $(BIN)/python -m zarc.cli stages --signoff --config $(CONFIG)
+	PYTHONPATH=src $(BIN)/python -m zarc.cli stages --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
 
 # signoff's wires bench, run in the same way
 bench-wires:
-	PYTHONPATH=src $(BIN)/python -m zarc.cli wires --signoff --config $(CONFIG)
+	PYTHONPATH=src $(BIN)/python -m zarc.cli wires --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc csm

@@ -21,12 +21,12 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A middle stage for dlxbn_1 D to Q_N has edge delays 90 ps apart, so one fixed delay is 45 ps off.
      - The latch path is a chain of single-input stages with no middle. Where a middle remains it has a delay and lag for each edge.
-     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+     - ``tests/test_csm_stages.py::test_dlxbn_1_chains_by_node_name`` (D to Q_N is the D inverter, the clocked inverter with both clock nodes and its feedback held, two inverters and the driver; D to Q ends one inverter earlier) and ``test_feedback_level_leaves_the_latch_table_alone``. Both arcs run in the stages bench on every wire class.
    * - R3
      - medium
      - A DC sweep through dfxtp_4's slave latch flips between the rails at neighbouring points and starts metastable.
      - The flip-flop middle comes from transients only, with every storage node set by ``.ic``.
-     - not built yet: ``csm:sky130_fd_sc_hd__dfxtp_4/CLK-Q``
+     - ``tests/test_csm_middle.py`` (each middle transient of dfxtp_4 and dfrtp_2 starts at its stored levels and crosses vdd/2 once, and the middle's delay at a CLK slew off the grid agrees with a direct run of dfxtp_4 within 2 ps), and ``tests/test_csm_stages.py::test_dfxtp_4_chain_around_its_middle``. Both flip-flops run in the stages bench on every wire class with D at both levels.
    * - R4
      - medium
      - A pin capacitance fitted only to ideal-source ramps is unobservable, and 1.1 fF of error behind 300 um of li1 moves the far-end crossing by 5%.
@@ -45,8 +45,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - L2
      - medium
      - Forcing dfxtp_4's a_27_47# from the top rail flips the slave while CLK is low.
+     - As R3. No DC table crosses a storage node of a flip-flop: the chain stops at the CLK inverter's output and starts again at the slave's node.
      - As R3.
-     - not built yet: ``csm:sky130_fd_sc_hd__dfxtp_4/CLK-Q``
    * - L3
      - medium
      - With the CSM solved only on the full ladder, swapping the pi capacitors changes no bounded figure.
@@ -75,8 +75,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - B3
      - medium
      - An ideal middle driving dlxbn_1's output stage gives a slew error past the bound before any fit error.
-     - The stage that drives the driver's gate is always a channel-connected component.
-     - not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+     - The stage that drives the driver's gate is always a channel-connected component. The chain refuses a middle that would drive it.
+     - ``tests/test_csm_stages.py::test_middle_driving_the_driver_fails``, and the stage cases of dlxbn_1 D to Q_N and of dfxtp_4 at a small far-end load (50 um of li1) and a large one (1500 um of met3), at a 2 ps maximum step.
    * - B4
      - low
      - The ring prediction cannot reach a 20-fold speed-up, and laps of opposite edges never agree within 0.1 ps.

@@ -10,6 +10,7 @@ from zarc.baseline import (
     CAPACITANCE_FREQUENCY,
     ArcBaseline,
     BaselineError,
+    ClockedBaseline,
     StageModel,
     arc_baseline,
     capacitance_deck,
@@ -19,11 +20,13 @@ from zarc.baseline import (
     read_capacitances,
 )
 from zarc.cells import load_cells
+from zarc.csm.middle import Middle, MiddleTable
 from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import HELD_SHARE, StageTable, TableError, check_held, grid, read_table, table_deck
 from zarc.kit import load_kit
 from zarc.raw import Plot, RawError
 from zarc.runner import Deck, Runner
+from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
 VDD = 1.8
@@ -239,3 +242,109 @@ def test_stage_count_must_match_the_sense(dlclkp_1):
     table = StageTable(CELL, arc.name, "receiver", "CLK", "a_957_369#", linear.vin, linear.vout, linear.current, VDD)
     with pytest.raises(BaselineError, match="1 inverting stages do not give a positive_unate arc"):
         arc_baseline(cell, arc, stages[:1], [table], [{"rise": 1e-15, "fall": 1e-15}])
+
+
+FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_4"
+PS = 1e-12
+
+# a library whose measured slews are half its table values
+DERATED = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 0.5)
+
+# the middle's delays and lags by output edge, linear in the input slew between 10 and 100 ps
+MIDDLE_SLEWS = (10 * PS, 100 * PS)
+MIDDLE_DELAYS = {"rise": (30 * PS, 48 * PS), "fall": (40 * PS, 67 * PS)}
+MIDDLE_LAGS = {"rise": (20 * PS, 38 * PS), "fall": (12 * PS, 21 * PS)}
+
+
+def sloped_middle() -> Middle:
+    tables = {}
+    for edge, (start, end) in (("rise", (0.0, VDD)), ("fall", (VDD, 0.0))):
+        tables[edge] = MiddleTable(MIDDLE_SLEWS, MIDDLE_DELAYS[edge], MIDDLE_LAGS[edge], start, end)
+    return Middle("a_27_47#", "a_891_413#", "fall", tables["rise"], tables["fall"])
+
+
+def along_slew(values: tuple[float, float], slew: float) -> float:
+    """A value of the middle's table at an input slew, on the line between its two rows."""
+    return values[0] + (values[1] - values[0]) * (slew - MIDDLE_SLEWS[0]) / (MIDDLE_SLEWS[1] - MIDDLE_SLEWS[0])
+
+
+def clocked_baseline() -> ClockedBaseline:
+    """A receiver before the middle and two stages after it, every Req and C different."""
+    arc = load_cells()[FLIP_FLOP].arcs[0]
+    front = ArcBaseline(FLIP_FLOP, arc, (model("receiver", 7000.0, 4000.0, 3e-15, 5e-15),))
+    back = ArcBaseline(FLIP_FLOP, arc, (model("inner", 9000.0, 6000.0, 4e-15, 3e-15), model("driver", 2000.0, 1500.0, 2e-15, 2.5e-15)))
+    return ClockedBaseline(FLIP_FLOP, arc, front, sloped_middle(), back)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_clocked_prediction_against_hand_calculation(output_edge):
+    baseline = clocked_baseline()
+    load = 10e-15
+
+    # time the receiver's fall
+    front = 4000.0 * 5e-15
+    slew = math.log(4) * front / DERATED.slew_derate_from_library
+
+    # add the middle and the back
+    middle = along_slew(MIDDLE_DELAYS[output_edge], slew) + math.log(2) * along_slew(MIDDLE_LAGS[output_edge], slew)
+    if output_edge == "rise":
+        back = (6000.0 * 3e-15, 2000.0 * (2e-15 + load))
+    else:
+        back = (9000.0 * 4e-15, 1500.0 * (2.5e-15 + load))
+    stages = (math.log(2) * front, middle, math.log(2) * back[0], math.log(2) * back[1])
+
+    prediction = baseline.predict(output_edge, load, DERATED)
+    print(f"{output_edge}: delay {prediction.delay / PS:.3f} ps against {sum(stages) / PS:.3f} ps by hand, middle looked up at {slew / PS:.3f} ps")
+    assert prediction.stage_delays == pytest.approx(stages, rel=1e-12), f"{output_edge} stage delays {prediction.stage_delays}"
+    assert prediction.delay == pytest.approx(sum(stages), rel=1e-12), f"{output_edge} delay {prediction.delay / PS:.3f} ps"
+    assert prediction.slew == pytest.approx(math.log(4) * back[1] / DERATED.slew_derate_from_library, rel=1e-12), f"{output_edge} slew {prediction.slew / PS:.3f} ps"
+
+
+def test_clocked_prediction_times_a_fall_to_the_middles_own_crossing():
+    thresholds = Thresholds(50, 40, 50, 40, 20, 20, 80, 80, 1.0)
+    baseline = clocked_baseline()
+    slew = math.log(4) * 4000.0 * 5e-15
+
+    # find the waveform's 40% crossing
+    time, voltage = baseline.middle.waveform("fall", 0.0, slew, 1e-9)
+    crossing = float(np.interp(-0.4 * VDD, -voltage, time))
+
+    middle = baseline.predict("fall", 10e-15, thresholds).stage_delays[1]
+    print(f"middle fall to 40% of vdd: {middle / PS:.3f} ps predicted, {crossing / PS:.3f} ps on its waveform")
+    assert middle == pytest.approx(crossing, abs=0.1 * PS)
+
+
+def test_clocked_arc_needs_its_middle(kit):
+    cell = load_cells()[FLIP_FLOP]
+    arc = cell.arcs[0]
+    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, arc)
+    linear = linear_table(8000.0, 3000.0)
+    tables = [StageTable(FLIP_FLOP, arc.name, stage.kind, stage.input, stage.output, linear.vin, linear.vout, linear.current, VDD) for stage in stages]
+    capacitances = [{"rise": 1e-15, "fall": 2e-15}] * len(stages)
+
+    # leave out the middle, then the split
+    for middle, split in ((None, 1), (sloped_middle(), None)):
+        with pytest.raises(BaselineError, match="needs its middle") as failure:
+            arc_baseline(cell, arc, stages, tables, capacitances, middle, split)
+        print(failure.value)
+
+    # split after the receiver
+    baseline = arc_baseline(cell, arc, stages, tables, capacitances, sloped_middle(), 1)
+    print(f"{[stage.output for stage in baseline.front.stages]} before the middle, {[stage.output for stage in baseline.back.stages]} after it")
+    assert isinstance(baseline, ClockedBaseline), f"a {type(baseline).__name__}"
+    assert [stage.output for stage in baseline.front.stages + baseline.back.stages] == [stage.output for stage in stages]
+    assert len(baseline.front.stages) == 1, f"{len(baseline.front.stages)} stages before the middle"
+
+
+def test_stage_delay_times_a_fall_to_its_threshold():
+    # a falling edge reaches 40% of vdd after covering 60% of its swing
+    thresholds = Thresholds(40, 40, 40, 40, 20, 20, 80, 80, 1.0)
+    stage = StageModel("driver", "a", "y", {"rise": 2000.0, "fall": 3000.0}, {"rise": 4e-15, "fall": 5e-15})
+    baseline = ArcBaseline("nocell", None, (stage,))
+    for edge, share in (("rise", 0.4), ("fall", 0.6)):
+        resistance, capacitance = stage.resistance[edge], stage.capacitance[edge]
+        expected = -math.log(1 - share) * resistance * capacitance
+        found = baseline.predict(edge, 0.0, thresholds)
+        print(f"{edge}: {found.delay / PS:.3f} ps against {expected / PS:.3f} ps by hand")
+        assert found.delay == pytest.approx(expected, rel=1e-12)
+        assert found.slew == pytest.approx(math.log(4) * resistance * capacitance, rel=1e-12)

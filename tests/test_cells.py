@@ -285,3 +285,78 @@ def test_output_edge(timing_sense, input_edge, output_edge):
 def test_non_unate_output_edge_fails(input_edge):
     with pytest.raises(CellError, match="arc CLK_to_GCLK: timing_sense non_unate has no single output edge"):
         make_arc("non_unate").output_edge(input_edge)
+
+
+TEST_FLOP = """\
+[zarc_test_flop]
+footprint = "zarc_test_flop"
+inputs = ["CLK", "D"]
+outputs = ["Q"]
+clock_pins = ["CLK"]
+functions = { Q = "IQ" }
+storage = { IQ = "a_1_1#", IQ_N = "a_2_2#" }
+capacitance_states = { CLK = { D = 0 }, D = { CLK = 0 } }
+
+[[zarc_test_flop.arc]]
+related_pin = "CLK"
+pin = "Q"
+timing_sense = "non_unate"
+timing_type = "rising_edge"
+side_states = [{ rise = {}, fall = {} }]
+middle = { input = "a_3_3#", output = "a_1_1#" }
+
+[zarc_test_flop.arc.edges.rise]
+pins = { D = 1 }
+held = { IQ = 0, IQ_N = 1 }
+
+[zarc_test_flop.arc.edges.fall]
+pins = { D = 0 }
+held = { IQ = 1, IQ_N = 0 }
+"""
+
+
+def test_flip_flop_arc_reads_its_edges(tmp_path):
+    arc = load_cells(write_cells(tmp_path, TEST_FLOP))["zarc_test_flop"].arcs[0]
+    print(f"{arc.name}: edges {arc.edges}, middle {arc.middle}")
+    assert arc.clocked and arc.clock_edge == "rise"
+    assert arc.edges["rise"].pins == {"D": 1} and arc.edges["fall"].held == {"IQ": 1, "IQ_N": 0}
+    assert arc.middle == {"input": "a_3_3#", "output": "a_1_1#"}
+    assert not load_cells()["sky130_fd_sc_hd__dlclkp_1"].arcs[0].clocked
+
+
+@pytest.mark.parametrize(
+    "old, new, reason",
+    [
+        ('timing_type = "rising_edge"', 'timing_type = "combinational"', "timing_type combinational is not edge-triggered"),
+        ("[zarc_test_flop.arc.edges.fall]\npins = { D = 0 }\nheld = { IQ = 1, IQ_N = 0 }\n", "", r"gives the output edges \['rise'\], not rise and fall"),
+        ('middle = { input = "a_3_3#", output = "a_1_1#" }', 'middle = { input = "a_3_3#" }', "does not name its input and output nodes"),
+        ('middle = { input = "a_3_3#", output = "a_1_1#" }', 'middle = { input = "a_3_3#", output = "" }', "does not name its input and output nodes"),
+        ("pins = { D = 1 }", "pins = { CLK = 1 }", "rise edge sets CLK = 1, which is no other input"),
+        ("pins = { D = 0 }", "pins = { D = 2 }", "fall edge sets D = 2"),
+        ("held = { IQ = 0, IQ_N = 1 }", "held = { IQ = 0 }", r"rise edge sets the stored values of \[.IQ.\], not of every storage node"),
+        ("held = { IQ = 1, IQ_N = 0 }", "held = { IQ = 1, IQ_N = 3 }", "fall edge sets a stored value other than 0 or 1"),
+    ],
+    ids=["combinational", "one_edge", "middle_without_output", "middle_empty_output", "clock_as_side_pin", "side_pin_level", "storage_missing", "stored_level"],
+)
+def test_garbled_flip_flop_arc_fails(tmp_path, old, new, reason):
+    assert old in TEST_FLOP
+    with pytest.raises(CellError, match=f"zarc_test_flop arc CLK_to_Q .*{reason}"):
+        load_cells(write_cells(tmp_path, TEST_FLOP.replace(old, new)))
+
+
+def test_clock_edge_of_a_combinational_arc_fails():
+    with pytest.raises(CellError, match="is not edge-triggered"):
+        make_arc("positive_unate").clock_edge
+
+
+def test_scan_clock_gate_latches_gate_or_scan_enable():
+    cell = load_cells()["sky130_fd_sc_hd__sdlclkp_2"]
+    states = cell.states()
+
+    # with CLK low M0 follows GATE | SCE; with CLK high it holds either value
+    for state in states:
+        if state["CLK"] == 0:
+            assert state["M0"] == state["GATE"] | state["SCE"], state
+        assert state["GCLK"] == state["CLK"] & state["M0"]
+    print(f"{len(states)} stable states")
+    assert len(states) == 4 + 2 * 4

@@ -189,3 +189,47 @@ def test_fit_refuses_no_points(chain):
     model, _ = chain
     with pytest.raises(FitError, match="no fitting point"):
         fit_capacitances([], model.tables, len(model.stages))
+
+
+def test_fit_of_an_undriven_input_leaves_its_capacitance_at_zero(chain):
+    model, points = chain
+
+    # drop the input's current
+    undriven = [replace(point, input_current=np.zeros_like(point.time)) for point in points]
+    found = fit_capacitances(undriven, model.tables, len(model.stages), driven=False)
+
+    # compare every capacitance but the input's
+    for edge in EDGES:
+        fitted, known = found[edge], KNOWN[edge]
+        assert fitted.input == (0.0,) * BREAKPOINTS, f"{edge} input weights {fitted.input}"
+        coupled, expected = np.array(fitted.as_list())[BREAKPOINTS:], np.array(known.as_list())[BREAKPOINTS:]
+        errors = (coupled - expected) / expected
+        for number, name in enumerate(NAMES[1:]):
+            weights = errors[number * BREAKPOINTS : (number + 1) * BREAKPOINTS]
+            print(f"{edge} {name}: weight errors {np.array2string(100 * weights, precision=3)} %")
+        position = int(np.argmax(np.abs(errors)))
+        assert abs(errors[position]) < 0.02, f"{edge} {NAMES[1 + position // BREAKPOINTS]} weight {position % BREAKPOINTS}: error {100 * errors[position]:.3f}%"
+
+
+def test_fit_takes_its_breakpoints_from_vdd_where_given(chain):
+    model, points = chain
+
+    # push each input past its rail
+    overshot = []
+    for point in points:
+        input_voltage = point.input.copy()
+        input_voltage[np.argmin(np.abs(point.time - LEAD - point.ramp.slew * 1e-9)) + 1] += 0.2 if point.edge == "rise" else -0.2
+        overshot.append(replace(point, input=input_voltage))
+    peak = float(np.max(np.abs(overshot[0].input)))
+    print(f"first point's input peaks at {peak:.3f} V")
+    assert peak > VDD
+
+    # fit with and without vdd
+    found = fit_capacitances(overshot, model.tables, len(model.stages), vdd=VDD)
+    expected = tuple(float(volts) for volts in VDD * np.linspace(0.0, 1.0, BREAKPOINTS))
+    for edge in EDGES:
+        print(f"{edge} breakpoints with vdd given: {found[edge].breakpoints}")
+        assert found[edge].breakpoints == expected, f"{edge} breakpoints {found[edge].breakpoints} against {expected}"
+    unset = fit_capacitances(overshot, model.tables, len(model.stages))
+    print(f"breakpoints from the swing: {unset['rise'].breakpoints}")
+    assert unset["rise"].breakpoints[-1] == pytest.approx(peak, abs=1e-12), f"breakpoints {unset['rise'].breakpoints} from a {peak:.3f} V swing"

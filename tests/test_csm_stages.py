@@ -1,10 +1,15 @@
 """Tests of the stage partition."""
 
+from dataclasses import replace
+
+import numpy as np
 import pytest
 
 from zarc.cells import load_cells
-from zarc.csm.stages import StageError, chain, components, read_subcircuit, write_exposed
+from zarc.csm.stages import FEEDBACK_LEVEL, StageError, chain, components, implied_levels, middle_position, read_subcircuit, write_exposed
+from zarc.csm.tables import read_table, table_deck
 from zarc.kit import load_kit
+from zarc.runner import Runner
 
 GATES = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4")
 
@@ -92,7 +97,7 @@ def test_unheld_gate_input_fails(kit, cells):
     arc = cell.arcs[0]
 
     # without M0 in the arc's held values the NAND has a gate of unknown level
-    bare = type(arc)(arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type, arc.side_states, {})
+    bare = replace(arc, held={})
     with pytest.raises(StageError, match="a_642_307#"):
         chain(read_subcircuit(kit.netlist, cell.name), cell, bare)
 
@@ -118,12 +123,110 @@ def test_exposing_an_unknown_node_fails(kit, tmp_path):
         write_exposed(subcircuit, ["a_1_1#"], tmp_path)
 
 
-def test_receiver_model_stops_at_the_first_stage(kit, cells):
+def test_dlxbn_1_chains_by_node_name(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dlxbn_1"]
+    subcircuit = read_subcircuit(kit.netlist, cell.name)
+    arcs = {arc.name: arc for arc in cell.arcs}
+
+    # D inverter, clocked inverter, inverter, inverter, driver
+    stages = chain(subcircuit, cell, arcs["D_to_Q_N"])
+    print([stage.name for stage in stages])
+    assert [(stage.kind, stage.input, stage.output) for stage in stages] == [
+        ("receiver", "D", "a_299_47#"),
+        ("inner", "a_299_47#", "a_560_47#"),
+        ("inner", "a_560_47#", "a_716_21#"),
+        ("inner", "a_716_21#", "a_1124_47#"),
+        ("driver", "a_1124_47#", "Q_N"),
+    ]
+
+    # GATE_N low opens the latch through both clock inverters; the feedback is held
+    assert stages[1].held == {"a_27_47#": 1, "a_193_47#": 0, "a_716_21#": FEEDBACK_LEVEL}
+    assert all(stage.held == {} for position, stage in enumerate(stages) if position != 1)
+    assert sorted(stages[1].component.transistors) == ["X10", "X11", "X16", "X19", "X3", "X4", "X5", "X6"]
+
+    # D to Q leaves the latch through its first inverter
+    stages = chain(subcircuit, cell, arcs["D_to_Q"])
+    assert [(stage.kind, stage.input, stage.output) for stage in stages] == [
+        ("receiver", "D", "a_299_47#"),
+        ("inner", "a_299_47#", "a_560_47#"),
+        ("inner", "a_560_47#", "a_716_21#"),
+        ("driver", "a_716_21#", "Q"),
+    ]
+
+
+def test_dfxtp_4_chain_around_its_middle(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dfxtp_4"]
+    arc = cell.arcs[0]
+    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, arc)
+    print([stage.name for stage in stages])
+
+    # the CLK inverter, then after the slave latch the inverter and the four-finger driver
+    assert [(stage.kind, stage.input, stage.output, stage.held) for stage in stages] == [
+        ("receiver", "CLK", "a_27_47#", {}),
+        ("inner", "a_891_413#", "a_1062_300#", {}),
+        ("driver", "a_1062_300#", "Q", {}),
+    ]
+    assert middle_position(stages, arc) == 1
+    assert len(stages[2].component.transistors) == 8
+
+    # the storage nodes that each output edge sets are the master's and the slave's
+    assert {cell.storage[name] for name in arc.edges["rise"].held} == {"a_475_413#", "a_634_183#", "a_891_413#", "a_1062_300#"}
+    assert cell.storage["IQ"] == arc.middle["output"]
+
+
+def test_dfrtp_2_chain_holds_reset(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dfrtp_2"]
+    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, cell.arcs[0])
+    assert [(stage.input, stage.output, stage.held) for stage in stages] == [
+        ("CLK", "a_27_47#", {}),
+        ("a_1108_47#", "a_1283_21#", {"RESET_B": 1}),
+        ("a_1283_21#", "Q", {}),
+    ]
+
+
+def test_middle_driving_the_driver_fails(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dfxtp_4"]
+    arc = replace(cell.arcs[0], middle={"input": "a_27_47#", "output": "a_1062_300#"})
+    with pytest.raises(StageError, match="the middle would drive the driver's gate"):
+        chain(read_subcircuit(kit.netlist, cell.name), cell, arc)
+
+
+def test_middle_position_needs_a_stage_at_its_input(kit, cells):
+    cell = cells["sky130_fd_sc_hd__dfxtp_4"]
+    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, cell.arcs[0])
+    assert middle_position(stages, cells["sky130_fd_sc_hd__dlclkp_1"].arcs[0]) is None
+    with pytest.raises(StageError, match="no stage ends at the middle's input a_1_1#"):
+        middle_position(stages, replace(cell.arcs[0], middle={"input": "a_1_1#", "output": "a_891_413#"}))
+
+
+def test_implied_levels_follow_inverters_from_held_nodes(kit):
+    found = components(read_subcircuit(kit.netlist, "sky130_fd_sc_hd__dlxbn_1"))
+
+    # GATE_N at either level gives both clock inverters the other levels
+    for level in (0, 1):
+        implied = implied_levels(found, {"GATE_N": level})
+        print(f"GATE_N = {level}: {implied}")
+        assert implied == {"GATE_N": level, "a_27_47#": 1 - level, "a_193_47#": level}
+
+    # a held level is never overwritten by an inverter
+    assert implied_levels(found, {"GATE_N": 0, "a_27_47#": 0})["a_27_47#"] == 0
+
+
+def test_feedback_level_leaves_the_latch_table_alone(kit, cells, tmp_path):
     cell = cells["sky130_fd_sc_hd__dlxbn_1"]
     arc = cell.arcs[0]
-    assert arc.csm == "receiver"
+    subcircuit = read_subcircuit(kit.netlist, cell.name)
+    stages = chain(subcircuit, cell, arc)
+    latch = stages[1]
 
-    # the D inverter alone, with no gate to hold
-    stages = chain(read_subcircuit(kit.netlist, cell.name), cell, arc)
-    assert [(stage.kind, stage.input, stage.output, stage.held) for stage in stages] == [("receiver", "D", "a_299_47#", {})]
-    assert sorted(stages[0].component.transistors) == ["X18", "X8"]
+    # sweep the clocked inverter with its feedback gate at each rail
+    runner = Runner(tmp_path / "build", jobs=2)
+    tables = []
+    for level in (0, 1):
+        stage = replace(latch, held={**latch.held, "a_716_21#": level})
+        deck = table_deck(kit, cell, arc, subcircuit, stages, stage, tmp_path / "netlists")
+        tables.append(read_table(runner.run(replace(deck, name=f"{deck.name}.feedback{level}")).plots[0], kit, cell, arc, stage))
+    difference = np.max(np.abs(tables[0].current - tables[1].current))
+    largest = np.max(np.abs(tables[0].current))
+    print(f"largest current {largest * 1e6:.2f} uA, largest change with the feedback gate {difference * 1e9:.3f} nA")
+    assert difference <= 1e-3 * largest

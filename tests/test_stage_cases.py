@@ -11,7 +11,7 @@ from zarc.cells import load_cells
 from zarc.kit import load_kit
 from zarc.measure import MeasureError
 from zarc.raw import Plot
-from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, load_cases, measure_case, read_case, reference_decks
+from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, reference_decks
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import WIRE_CLASSES
 
@@ -182,3 +182,56 @@ def test_measure_case_refuses_far_end_without_crossing():
     plot.data["v(c0_far)"] = np.full_like(plot.data["time"], VDD)
     with pytest.raises(MeasureError, match="no rise crossing"):
         measure_case(plot, 0, synthetic_case(), arc, TIMES, kit)
+
+
+FLOP = "sky130_fd_sc_hd__dfxtp_4"
+FLOP_SAMPLE = STAGES / "dfxtp_4_q_rise_li1_300.toml"
+
+
+def test_committed_cases_cover_every_arc_and_class():
+    cells = load_cells()
+    cases = load_cases(STAGES, cells)
+    covered = {(case.cell, case.arc, case.wire.wire_class) for case in cases}
+    for name, cell in cells.items():
+        for arc in cell.arcs:
+            for wire_class in WIRE_CLASSES:
+                assert (name, arc.name, wire_class) in covered, f"{name} {arc.name} {wire_class}"
+
+    # both output edges of each flip-flop in each class
+    for name in (FLOP, "sky130_fd_sc_hd__dfrtp_2"):
+        arc = cells[name].arcs[0]
+        edges = {(case.wire.wire_class, output_edge(arc, case.side_pins, case.name)) for case in cases if case.cell == name}
+        assert edges == {(wire_class, edge) for wire_class in WIRE_CLASSES for edge in ("rise", "fall")}, name
+
+
+def test_flip_flop_case_measures_its_clock_edge_only():
+    cells = load_cells()
+    case = read_case(FLOP_SAMPLE, cells)
+    arc = cells[FLOP].arcs[0]
+    assert case_edges(arc, case) == [("rise", "rise")]
+    assert case_edges(arc, replace(case, side_pins={"D": 0})) == [("rise", "fall")]
+    assert case_edges(cells[CELL].arcs[0], synthetic_case()) == [("rise", "rise"), ("fall", "fall")]
+
+
+def test_flip_flop_case_with_side_pins_of_no_edge_fails(tmp_path):
+    text = FLOP_SAMPLE.read_text()
+    assert "side_pins = { D = 1 }" in text
+    path = tmp_path / FLOP_SAMPLE.name
+    path.write_text(text.replace("side_pins = { D = 1 }", "side_pins = { D = 2 }"))
+    with pytest.raises(CaseError, match="give no output edge of CLK_to_Q"):
+        read_case(path, load_cells())
+
+
+def test_flip_flop_reference_sets_the_stored_values_of_its_edge():
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    cell = cells[FLOP]
+    case = read_case(FLOP_SAMPLE, cells)
+    for side_pins, edge in (({"D": 1}, "rise"), ({"D": 0}, "fall")):
+        deck, _, _ = reference_decks(kit, [replace(case, side_pins=side_pins)], cells)[0]
+        lines = deck.text.splitlines()
+        for name, value in cell.arcs[0].edges[edge].held.items():
+            assert f".ic v(xc0dut.{cell.storage[name]})={1.8 if value else 0}" in lines, f"{edge} {name}"
+        tied = [line for line in lines if line.startswith("xc0dut ")][0].split()
+        print(f"Q {edge}: {tied}")
+        assert tied[2] == ("vpwr" if side_pins["D"] else "vgnd")

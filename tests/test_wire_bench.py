@@ -17,41 +17,53 @@ ERROR_PCT = 5.0
 ERROR_PS = 2.0
 
 
+CELLS = load_cells()
+
+
 @pytest.fixture(scope="module")
 def cases():
-    return load_cases(CASES, load_cells())
+    return load_cases(CASES, CELLS)
 
 
-def with_wire(case, name, wire_class, length):
+def with_wire(cases, name, wire_class, length):
+    """A clock gate's case with another name and wire."""
+    case = next(case for case in cases if case.cell == CELL)
     return replace(case, name=name, wire=Wire(wire_class, length, 16))
 
 
 def test_longest_gated_takes_the_longest_resistive_wire(cases):
-    first, second = with_wire(cases[0], "short", "resistive", 120), with_wire(cases[0], "long", "resistive", 250)
-    metal = with_wire(cases[0], "metal", "intermediate", 1500)
+    first, second = with_wire(cases, "short", "resistive", 120), with_wire(cases, "long", "resistive", 250)
+    metal = with_wire(cases, "metal", "intermediate", 1500)
     print("resistive wires of 120 and 250 um, and a longer met1 wire")
-    assert longest_gated([first, second, metal]).name == "long"
-    assert longest_gated([metal, second, first]).name == "long"
+    assert longest_gated([first, second, metal], CELLS).name == "long"
+    assert longest_gated([metal, second, first], CELLS).name == "long"
 
 
 def test_longest_gated_takes_the_first_name_among_equals(cases):
-    one, other = with_wire(cases[0], "b_case", "resistive", 300), with_wire(cases[0], "a_case", "resistive", 300)
-    assert longest_gated([one, other]).name == "a_case"
-    assert longest_gated([other, one]).name == "a_case"
+    one, other = with_wire(cases, "b_case", "resistive", 300), with_wire(cases, "a_case", "resistive", 300)
+    assert longest_gated([one, other], CELLS).name == "a_case"
+    assert longest_gated([other, one], CELLS).name == "a_case"
 
 
 def test_longest_gated_of_the_committed_cases(cases):
-    chosen = longest_gated(cases)
+    chosen = longest_gated(cases, CELLS)
+    print(f"convergence case {chosen.name}")
     assert chosen.wire.wire_class == "resistive" and chosen.wire.length_um == 300
+    assert not CELLS[chosen.cell].arcs[0].clocked
 
 
 def test_longest_gated_without_a_resistive_case_fails(cases):
-    with pytest.raises(BenchError, match="no stage case has a resistive wire"):
-        longest_gated([case for case in cases if case.wire.wire_class != "resistive"])
+    with pytest.raises(BenchError, match="no stage case of an arc that times both edges has a resistive wire"):
+        longest_gated([case for case in cases if case.wire.wire_class != "resistive"], CELLS)
+
+    # a flip-flop's case times one edge only
+    flip_flops = [case for case in cases if case.cell == "sky130_fd_sc_hd__dfxtp_4"]
+    with pytest.raises(BenchError, match="no stage case of an arc that times both edges"):
+        longest_gated(flip_flops, CELLS)
 
 
 def test_convergence_cases_differ_only_in_segments(cases):
-    case = longest_gated(cases)
+    case = longest_gated(cases, CELLS)
     coarse, fine = convergence_cases(case)
     assert (coarse.wire.segments, fine.wire.segments) == (DEFAULT_SEGMENTS, FINE_SEGMENTS)
     assert coarse.name != fine.name != case.name

@@ -75,6 +75,14 @@ def exponential_share_time(percent: float) -> float:
     return -math.log(1.0 - percent / 100.0)
 
 
+def threshold_time(percent: float, edge: str) -> float:
+    """Time, in time constants, for a first-order edge to reach a threshold given in % of vdd.
+
+    A falling edge reaches 40% of vdd after covering 60% of its swing.
+    """
+    return exponential_share_time(percent if edge == "rise" else 100.0 - percent)
+
+
 @dataclass(frozen=True)
 class StageModel:
     """Req and own node capacitance of one stage, each by output edge (ohm and F)."""
@@ -121,11 +129,11 @@ class ArcBaseline:
         edges = self.stage_edges(output_edge)
         for position, (stage, edge) in enumerate(zip(self.stages, edges)):
             capacitance = stage.capacitance[edge] + (load if position == len(self.stages) - 1 else 0.0)
-            delays.append(exponential_share_time(thresholds.output_pct(edge)) * stage.resistance[edge] * capacitance)
+            delays.append(threshold_time(thresholds.output_pct(edge), edge) * stage.resistance[edge] * capacitance)
         lower, upper = thresholds.slew_pct(output_edge)
         last = self.stages[-1]
         time_constant = last.resistance[output_edge] * (last.capacitance[output_edge] + load)
-        spread = exponential_share_time(upper) - exponential_share_time(lower)
+        spread = abs(threshold_time(upper, output_edge) - threshold_time(lower, output_edge))
         return Prediction(sum(delays), spread * time_constant / thresholds.slew_derate_from_library, tuple(delays))
 
 
@@ -149,7 +157,7 @@ def capacitance_deck(kit: Kit, cell: Cell, arc: Arc, subcircuit: Subcircuit, sta
     before the edge, so its gates load the node without their own gain.
     """
     vdd = kit.corner.vdd
-    nodes = exposed_nodes(cell, stages)
+    nodes = exposed_nodes(subcircuit)
     exposed = write_exposed(subcircuit, nodes, folder)
     points = capacitance_points(stages, vdd)
     ports = list(subcircuit.ports) + sorted(set(nodes) - set(subcircuit.ports))
@@ -205,8 +213,31 @@ def read_capacitances(plot: Plot, stages: list[Stage], points: list[CapacitanceP
     return found
 
 
-def arc_baseline(cell: Cell, arc: Arc, stages: list[Stage], tables: list[StageTable], capacitances: list[dict]) -> ArcBaseline:
-    """The stage models of one arc from its tables and node capacitances."""
+@dataclass(frozen=True)
+class ClockedBaseline:
+    """The baseline of an edge-triggered arc: the stages before its middle, the middle, and the stages after it.
+
+    The middle has no DC table by design, so the baseline takes its delay from the
+    same transients as the current-source model, at the input slew that the
+    baseline gives the stage before it.
+    """
+
+    cell: str
+    arc: Arc
+    front: ArcBaseline
+    middle: object
+    back: ArcBaseline
+
+    def predict(self, output_edge: str, load: float, thresholds: Thresholds) -> Prediction:
+        middle_edge = opposite(self.arc.clock_edge) if len(self.front.stages) % 2 else self.arc.clock_edge
+        before = self.front.predict(middle_edge, 0.0, thresholds)
+        middle = self.middle.delay(output_edge, before.slew) + self.middle.lag(output_edge, before.slew) * threshold_time(thresholds.output_pct(output_edge), output_edge)
+        after = self.back.predict(output_edge, load, thresholds)
+        return Prediction(before.delay + middle + after.delay, after.slew, before.stage_delays + (middle,) + after.stage_delays)
+
+
+def arc_baseline(cell: Cell, arc: Arc, stages: list[Stage], tables: list[StageTable], capacitances: list[dict], middle=None, split: int | None = None):
+    """The stage models of one arc from its tables and node capacitances, with its middle where it has one."""
     if len(tables) != len(stages) or len(capacitances) != len(stages):
         raise BaselineError(f"{cell.name} {arc.name}: {len(stages)} stages, {len(tables)} tables and {len(capacitances)} capacitance sets")
     models = []
@@ -215,6 +246,10 @@ def arc_baseline(cell: Cell, arc: Arc, stages: list[Stage], tables: list[StageTa
             raise TableError(f"{cell.name}: the table of {table.input} to {table.output} does not belong to the stage {stage.name}")
         resistance = {edge: equivalent_resistance(table, edge) for edge in EDGES}
         models.append(StageModel(stage.kind, stage.input, stage.output, resistance, dict(capacitance)))
+    if arc.clocked:
+        if middle is None or split is None:
+            raise BaselineError(f"{cell.name} {arc.name}: an edge-triggered arc's baseline needs its middle")
+        return ClockedBaseline(cell.name, arc, ArcBaseline(cell.name, arc, tuple(models[:split])), middle, ArcBaseline(cell.name, arc, tuple(models[split:])))
 
     # check the stages invert as often as the arc's sense says
     inverting = arc.output_edge("rise") == "fall"

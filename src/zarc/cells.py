@@ -8,9 +8,12 @@ from pathlib import Path
 
 CELLS_FILE = Path(__file__).parent / "cells.toml"
 
-# what the current-source model of an arc covers: the whole chain, or only its
-# receiver stage, which loads the far end of a wire that ends at the arc's pin
-ARC_MODELS = ("arc", "receiver")
+
+# the input edge of each edge-triggered timing type
+CLOCK_EDGES = {"rising_edge": "rise", "falling_edge": "fall"}
+
+# nodes that bound a flip-flop's middle, which the current-source model takes from transients
+MIDDLE_NODES = ("input", "output")
 
 
 class CellError(Exception):
@@ -29,6 +32,14 @@ class SideState:
 
 
 @dataclass(frozen=True)
+class EdgeState:
+    """Side pin levels and stored values before a clock edge that give one output edge."""
+
+    pins: dict
+    held: dict
+
+
+@dataclass(frozen=True)
 class Arc:
     related_pin: str
     pin: str
@@ -36,11 +47,24 @@ class Arc:
     timing_type: str
     side_states: tuple[SideState, ...]
     held: dict
-    csm: str = "arc"
+    edges: dict = field(default_factory=dict)
+    middle: dict = field(default_factory=dict)
 
     @property
     def name(self) -> str:
         return f"{self.related_pin}_to_{self.pin}"
+
+    @property
+    def clocked(self) -> bool:
+        """An edge-triggered arc, whose output edge follows its side pins and not its input edge."""
+        return bool(self.edges)
+
+    @property
+    def clock_edge(self) -> str:
+        """The input edge of an edge-triggered arc."""
+        if self.timing_type not in CLOCK_EDGES:
+            raise CellError(f"arc {self.name}: timing_type {self.timing_type} is not edge-triggered")
+        return CLOCK_EDGES[self.timing_type]
 
     def output_edge(self, input_edge: str) -> str:
         """Output edge that an input edge gives on this arc."""
@@ -207,6 +231,27 @@ def _read_statetable(name: str, data: dict | None) -> Statetable | None:
     return Statetable(tuple(data["inputs"]), tuple(data["states"]), tuple(rows))
 
 
+def check_clocked(path: Path, cell: Cell, arc: Arc) -> None:
+    """An edge-triggered arc needs both output edges, each with side pins and stored values, and its middle's two nodes."""
+    if not (arc.edges or arc.middle):
+        return
+    where = f"{path}: {cell.name} arc {arc.name}"
+    if arc.timing_type not in CLOCK_EDGES:
+        raise CellError(f"{where} has edges or a middle, but timing_type {arc.timing_type} is not edge-triggered")
+    if set(arc.edges) != {"rise", "fall"}:
+        raise CellError(f"{where} gives the output edges {sorted(arc.edges)}, not rise and fall")
+    if set(arc.middle) != set(MIDDLE_NODES) or not all(isinstance(node, str) and node for node in arc.middle.values()):
+        raise CellError(f"{where} middle = {arc.middle} does not name its {' and '.join(MIDDLE_NODES)} nodes")
+    for edge, state in arc.edges.items():
+        for pin, value in state.pins.items():
+            if pin not in cell.inputs or pin == arc.related_pin or value not in (0, 1):
+                raise CellError(f"{where} {edge} edge sets {pin} = {value}, which is no other input at 0 or 1")
+        if set(state.held) != set(cell.storage):
+            raise CellError(f"{where} {edge} edge sets the stored values of {sorted(state.held)}, not of every storage node {sorted(cell.storage)}")
+        if any(value not in (0, 1) for value in state.held.values()):
+            raise CellError(f"{where} {edge} edge sets a stored value other than 0 or 1")
+
+
 def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
     """Read cells.toml; a missing key or an inconsistent entry is an error."""
     path = Path(path)
@@ -226,7 +271,8 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
                     arc["timing_type"],
                     tuple(SideState(dict(side["rise"]), dict(side["fall"])) for side in arc["side_states"]),
                     dict(arc.get("held", {})),
-                    arc.get("csm", "arc"),
+                    {edge: EdgeState(dict(state["pins"]), dict(state["held"])) for edge, state in arc.get("edges", {}).items()},
+                    dict(arc.get("middle", {})),
                 )
                 for arc in entry["arc"]
             )
@@ -252,13 +298,12 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
         if not isinstance(cell.liberty, bool):
             raise CellError(f"{path}: {name} liberty = {cell.liberty!r} is not true or false")
         for arc in cell.arcs:
-            if arc.csm not in ARC_MODELS:
-                raise CellError(f"{path}: {name} arc {arc.name} csm = {arc.csm!r} is not one of {', '.join(ARC_MODELS)}")
             if arc.related_pin not in cell.inputs or arc.pin not in cell.outputs:
                 raise CellError(f"{path}: {name} arc {arc.name} names a pin the cell lacks")
             for held in arc.held:
                 if held not in cell.storage:
                     raise CellError(f"{path}: {name} arc {arc.name} holds {held}, which is no storage node")
+            check_clocked(path, cell, arc)
             for side in arc.side_states:
                 if set(side.rise) != set(side.fall):
                     raise CellError(f"{path}: {name} arc {arc.name} side state names other pins at the rise than at the fall")

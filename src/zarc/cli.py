@@ -12,6 +12,7 @@ from zarc.cells import CellError, load_cells
 from zarc.config import Config, ConfigError, load_config
 from zarc.csm.build import build_models
 from zarc.csm.fit import FitError
+from zarc.csm.middle import MiddleError
 from zarc.csm.model import ModelError
 from zarc.csm.solve import SolveError
 from zarc.csm.stages import StageError
@@ -203,10 +204,22 @@ def bench_setting(arguments):
     return config, corner, load_kit(config.kit, corner.name), header, netlist
 
 
+def cases_under_test(cases: list, names: list[str] | None) -> list:
+    """The cases whose cell under test is named, or every case; a named cell without a case is an error."""
+    if not names:
+        return cases
+    missing = [name for name in names if not any(case.cell == name for case in cases)]
+    if missing:
+        raise CaseError(f"no stage case has {', '.join(missing)} under test")
+    chosen = [case for case in cases if case.cell in names]
+    print(f"cases under test: {len(chosen)} of {len(cases)}, those of {', '.join(names)}")
+    return chosen
+
+
 def command_stages(arguments) -> int:
     config, corner, kit, header, netlist = bench_setting(arguments)
     cells = load_cells()
-    cases = load_cases(arguments.cases, cells)
+    cases = cases_under_test(load_cases(arguments.cases, cells), arguments.cells)
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
     folder = Path(arguments.report) / corner.name
     pending = Pending.read(arguments.pending)
@@ -238,7 +251,7 @@ def command_stages(arguments) -> int:
 def command_wires(arguments) -> int:
     config, corner, kit, header, netlist = bench_setting(arguments)
     cells = load_cells()
-    cases = load_cases(arguments.cases, cells)
+    cases = cases_under_test(load_cases(arguments.cases, cells), arguments.cells)
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
     folder = Path(arguments.report) / corner.name
     error_pct, error_ps = float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"])
@@ -280,6 +293,7 @@ def main(argv=None) -> int:
     stages.add_argument("--report", default="build/report/stages", help="folder of the reports, one sub-folder a corner (default: build/report/stages)")
     stages.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
     stages.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
+    stages.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
     stages.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     stages.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     stages.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
@@ -290,6 +304,7 @@ def main(argv=None) -> int:
     wires.add_argument("--report", default="build/report/wires", help="folder of the reports, one sub-folder a corner (default: build/report/wires)")
     wires.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
     wires.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
+    wires.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
     wires.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     wires.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     wires.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
@@ -305,7 +320,7 @@ def main(argv=None) -> int:
     commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, ModelError, SolveError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

@@ -9,16 +9,17 @@ from pathlib import Path
 from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
 from zarc.cells import Arc, Cell
 from zarc.csm.build import model_path
+from zarc.csm.clocked import load_model
 from zarc.csm.model import CsmModel, LadderLoad, simplify
 from zarc.csm.solve import Waveform
-from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.stages import chain, middle_position, read_subcircuit
 from zarc.csm.tables import read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
 from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.runner import Runner
-from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.thresholds import Thresholds
 
 MODEL_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
@@ -153,9 +154,11 @@ def run_stages(
         decks.append(deck)
         owners.append(("pin", cell, times))
 
-    # ramps of the slew table at one load
+    # ramps of the slew table at one load, for the arcs whose output follows the input's edge
     slew_plan = {}
     for key, (cell, arc) in arcs.items():
+        if arc.clocked:
+            continue
         kit_arc = read_kit_arc(kit, cell.name, arc.pin, arc.related_pin)
         load = kit_arc.loads[SLEW_TABLE_LOAD_POSITION]
         ramps = slew_points(kit_arc.input_slews, thresholds)
@@ -202,19 +205,20 @@ def run_stages(
                 what = f"{cell.name} {arc.name} slew table at {point.slew:g} ns"
                 slew_figures.setdefault(key, {})[point.slew] = figures.transitions(point_plot, arc, stimulus.schedule(point, thresholds), thresholds, vdd, what)
 
-    # baselines of each arc
-    for key, (cell, arc) in arcs.items():
-        stages = chains[key]
-        run.baselines[key] = arc_baseline(cell, arc, stages, [tables[key][stage.output] for stage in stages], capacitances[key])
-
     # load each model once
-    loaded: dict[tuple[str, str], CsmModel] = {}
+    loaded: dict[tuple[str, str], object] = {}
 
-    def model_of(cell: Cell, arc: Arc) -> CsmModel:
+    def model_of(cell: Cell, arc: Arc):
         key = (cell.name, arc.name)
         if key not in loaded:
-            loaded[key] = CsmModel.load(model_path(models, kit.corner.name, cell.name, arc))
+            loaded[key] = load_model(model_path(models, kit.corner.name, cell.name, arc))
         return loaded[key]
+
+    # baselines of each arc, an edge-triggered one with its model's middle
+    for key, (cell, arc) in arcs.items():
+        stages = chains[key]
+        middle = model_of(cell, arc).middle if arc.clocked else None
+        run.baselines[key] = arc_baseline(cell, arc, stages, [tables[key][stage.output] for stage in stages], capacitances[key], middle, middle_position(stages, arc))
 
     # leave out only the arcs that the pending list names with their measured error
     run.left_out = left_out_arcs(pending, arcs, kit.corner.name)
@@ -227,7 +231,9 @@ def run_stages(
         ladder = case_ladders(kit, case).wire
         listed = pending.find(csm_key(cell.name, kit.corner.name, arc.name)) is not None
         waves, times = windows[case.name]
-        for reference, (input_edge, start, end) in zip(references[case.name], (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop))):
+        for reference in references[case.name]:
+            input_edge = reference.input_edge
+            start, end = edge_window(times, input_edge)
             run.references.append(reference)
 
             # the baseline lumps the wire and the receiver's pin at the output
@@ -242,7 +248,10 @@ def run_stages(
 
             # the current-source model solves the wire tail into the ladder and the receiver
             waveform, stop = case_input(waves, start, end)
-            solved = model_of(cell, arc).solve_point(input_edge, waveform, stop, LadderLoad(ladder, model_of(cells[case.receiver_cell], receiving)), thresholds)
+            receiver = model_of(cells[case.receiver_cell], receiving)
+            if not isinstance(receiver, CsmModel):
+                raise BenchError(f"case {case.name}: the model of {case.receiver_cell} {receiving.name} is not a chain whose first stage can receive")
+            solved = model_of(cell, arc).solve_point(input_edge, waveform, stop, LadderLoad(ladder, receiver), thresholds, reference.edge)
             run.solve_seconds.append(solved.seconds)
             if solved.failed:
                 run.failures.append(f"case {case.name}, output {reference.edge}: {solved.failure}")
@@ -308,7 +317,7 @@ def format_slew_table(rows: list[dict]) -> str:
 
 
 def summary_text(run: StageRun) -> str:
-    """Median and worst errors of each model and figure, by cell and wire class."""
+    """Median and worst errors of each model and figure, by cell, arc and wire class."""
     models = [model for model in ("csm", "baseline") if any(row.model == model for row in run.rows)]
-    parts = [format_summary(summarise(run.rows, model, figure, by=("cell", "wire_class"))) for figure in ("stage_delay", "far_slew") for model in models]
+    parts = [format_summary(summarise(run.rows, model, figure, by=("cell", "arc", "wire_class"))) for figure in ("stage_delay", "far_slew") for model in models]
     return "\n\n".join(parts)

@@ -62,6 +62,7 @@ class Reference:
 
     case: str
     edge: str
+    input_edge: str
     input_slew: float
     cell_delay: float
     wire_delay: float
@@ -135,12 +136,27 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
             raise CaseError(f"{path}: cells.toml does not describe {name}")
     find_arc(cells[case.upstream_cell], case.upstream_arc, path)
     arc = find_arc(cells[case.cell], case.arc, path)
-    if arc.csm != "arc":
-        raise CaseError(f"{path}: the model of {case.cell} {case.arc} covers only its receiver, so the arc cannot be under test")
-    if case.side_pins != side_levels(arc):
+    if arc.clocked:
+        output_edge(arc, case.side_pins, path)
+    elif case.side_pins != side_levels(arc):
         raise CaseError(f"{path}: side pins {case.side_pins} are not the arc's held side state {side_levels(arc)}")
     receiver_arc(cells[case.receiver_cell], case.receiver_pin, path)
     return case
+
+
+def output_edge(arc: Arc, side_pins: dict, where) -> str:
+    """The output edge that an edge-triggered arc's side pins give at its clock edge."""
+    for edge, state in arc.edges.items():
+        if state.pins == side_pins:
+            return edge
+    raise CaseError(f"{where}: side pins {side_pins} give no output edge of {arc.name}, whose edges set {', '.join(str(state.pins) for state in arc.edges.values())}")
+
+
+def case_edges(arc: Arc, case: "StageCase") -> list[tuple[str, str]]:
+    """Input and output edge of each edge that a case measures: both of an arc, or the clock edge of an edge-triggered one."""
+    if arc.clocked:
+        return [(arc.clock_edge, output_edge(arc, case.side_pins, case.name))]
+    return [(edge, arc.output_edge(edge)) for edge in ("rise", "fall")]
 
 
 def find_arc(cell: Cell, name: str, where) -> Arc:
@@ -200,9 +216,14 @@ def deck_schedule(kit: Kit, cases: list[StageCase]) -> Schedule:
     return Schedule(rise_start, fall_start, on_step(fall_start + ramp + settle, MAX_STEP_NS))
 
 
-def instance(kit: Kit, cell: Cell, arc: Arc, name: str, input_node: str, output_node: str) -> list[str]:
-    """An instance line with its side pins tied to the rails, and the .ic lines of its stored values."""
-    levels = side_levels(arc)
+def instance(kit: Kit, cell: Cell, arc: Arc, name: str, input_node: str, output_node: str, side_pins: dict | None = None) -> list[str]:
+    """An instance line with its side pins tied to the rails, and the .ic lines of its stored values.
+
+    An edge-triggered arc takes the side pins of its case, and the stored values of
+    the output edge that they give.
+    """
+    levels = side_levels(arc) if side_pins is None else dict(side_pins)
+    held = arc.edges[output_edge(arc, levels, name)].held if arc.clocked else arc.held
     nodes = []
     for port in read_subcircuit_ports(kit, cell.name):
         if port in SUPPLY_NODES:
@@ -219,7 +240,7 @@ def instance(kit: Kit, cell: Cell, arc: Arc, name: str, input_node: str, output_
             raise CellError(f"{cell.name}: input {port} has no level in the side state of {arc.name}")
     lines = [f"x{name} {' '.join(nodes)} {cell.name}"]
     vdd = kit.corner.vdd
-    lines += [f".ic v(x{name}.{cell.storage[stored]})={level(value, vdd)}" for stored, value in arc.held.items()]
+    lines += [f".ic v(x{name}.{cell.storage[stored]})={level(value, vdd)}" for stored, value in held.items()]
     return lines
 
 
@@ -267,7 +288,7 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], he
             lines = [f"* case {case.name}", f"vsrc{number} {node['source']} 0 pwl({pwl(ramp)})"]
             lines += instance(kit, upstream, find_arc(upstream, case.upstream_arc, case.name), f"c{number}up", node["source"], node["driver"])
             lines.append(ladders.upstream.elements(f"c{number}u", node["driver"], node["input"]).rstrip())
-            lines += instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"])
+            lines += instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
             lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
             receiving = receiver_arc(receiver, case.receiver_pin, case.name)
             lines += instance(kit, receiver, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}")
@@ -302,15 +323,20 @@ def case_waveforms(plot: Plot, number: int) -> dict[str, np.ndarray]:
     return {"time": plot.trace("time"), **{role: plot.trace(f"v({node[role]})") for role in ("input", "output", "far")}}
 
 
+def edge_window(times: Schedule, input_edge: str) -> tuple[float, float]:
+    """Start and end of an input edge's window in a reference deck, in ns."""
+    return (times.rise_start, times.fall_start) if input_edge == "rise" else (times.fall_start, times.stop)
+
+
 def measure_case(plot: Plot, number: int, case: StageCase, arc: Arc, times: Schedule, kit: Kit) -> list[Reference]:
-    """Cell, wire and stage delay and the output and far-end slews of both edges."""
+    """Cell, wire and stage delay and the output and far-end slews of each edge that the case measures."""
     thresholds = kit.thresholds()
     vdd = kit.corner.vdd
     waves = case_waveforms(plot, number)
     time = waves["time"]
     found = []
-    for input_edge, start, end in (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop)):
-        edge = arc.output_edge(input_edge)
+    for input_edge, edge in case_edges(arc, case):
+        start, end = edge_window(times, input_edge)
         after, before = start * 1e-9, min(end * 1e-9, float(time[-1]))
         what = f"case {case.name}, input {input_edge}"
         _check_settled(time, waves["far"], before, edge == "rise", vdd, what)
@@ -325,5 +351,5 @@ def measure_case(plot: Plot, number: int, case: StageCase, arc: Arc, times: Sche
         for name, value in figures.items():
             if not value > 0:
                 raise MeasureError(f"{what}: {name} = {value * 1e12:.3f} ps is not positive")
-        found.append(Reference(case.name, edge, **figures))
+        found.append(Reference(case.name, edge, input_edge, **figures))
     return found

@@ -7,14 +7,15 @@ from pathlib import Path
 
 from zarc.cells import Arc, Cell
 from zarc.csm.build import model_path
-from zarc.csm.model import CsmModel, ReducedLoad
+from zarc.csm.clocked import load_model
+from zarc.csm.model import ReducedLoad
 from zarc.kit import Kit
 from zarc.liberty import figures
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
 from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, pin_decks
-from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 from zarc.wire.reduce import KINDS, Reduction, reduce
 
@@ -50,11 +51,11 @@ class WireRun:
     seconds: float = 0.0
 
 
-def longest_gated(cases: list[StageCase]) -> StageCase:
-    """The case with the longest wire of the gated class, the first by name among equals."""
-    gated = [case for case in cases if case.wire.wire_class == GATED_CLASS]
+def longest_gated(cases: list[StageCase], cells: dict[str, Cell]) -> StageCase:
+    """The case with the longest wire of the gated class, whose arc times both input edges, the first by name among equals."""
+    gated = [case for case in cases if case.wire.wire_class == GATED_CLASS and not find_arc(cells[case.cell], case.arc, case.name).clocked]
     if not gated:
-        raise BenchError(f"no stage case has a {GATED_CLASS} wire")
+        raise BenchError(f"no stage case of an arc that times both edges has a {GATED_CLASS} wire")
     longest = max(case.wire.length_um for case in gated)
     return min((case for case in gated if case.wire.length_um == longest), key=lambda case: case.name)
 
@@ -119,7 +120,7 @@ def run_wires(
         owners.append(("reference", chunk, times))
 
     # the longest gated wire on the default and the fine ladder
-    longest = longest_gated(cases)
+    longest = longest_gated(cases, cells)
     for deck, chunk, times in reference_decks(kit, convergence_cases(longest), cells, header, netlist):
         decks.append(deck)
         owners.append(("convergence", chunk, times))
@@ -161,7 +162,7 @@ def run_wires(
 
     # leave out only the arcs that the pending list names with their measured error
     run.left_out = left_out_arcs(pending, arcs, kit.corner.name)
-    loaded: dict[tuple[str, str], CsmModel] = {}
+    loaded: dict[tuple[str, str], object] = {}
 
     # both reductions against each reference
     for case in cases:
@@ -169,20 +170,21 @@ def run_wires(
         if pending.find(csm_key(cell.name, kit.corner.name, arc.name)) is not None:
             continue
         if (cell.name, arc.name) not in loaded:
-            loaded[(cell.name, arc.name)] = CsmModel.load(model_path(models, kit.corner.name, cell.name, arc))
+            loaded[(cell.name, arc.name)] = load_model(model_path(models, kit.corner.name, cell.name, arc))
         model = loaded[(cell.name, arc.name)]
         receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
         ladder = case_ladders(kit, case).wire
         waves, times = windows[case.name]
-        edges = (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop))
-        for reference, (input_edge, start, end) in zip(references[case.name], edges):
+        for reference in references[case.name]:
+            input_edge = reference.input_edge
+            start, end = edge_window(times, input_edge)
             pin_rise, pin_fall = pins[case.receiver_cell][receiving.related_pin]
             receiver_pf = pin_rise if reference.edge == "rise" else pin_fall
             waveform, stop = case_input(waves, start, end)
             for kind in KINDS:
                 reduction = reduce(ladder, receiver_pf * 1e-12, kind)
                 run.reductions.append(reduction_row(case, reference.edge, receiver_pf, reduction))
-                solved = model.solve_point(input_edge, waveform, stop, ReducedLoad(reduction), thresholds)
+                solved = model.solve_point(input_edge, waveform, stop, ReducedLoad(reduction), thresholds, reference.edge)
                 if solved.failed:
                     run.failures[kind].append(f"case {case.name}, output {reference.edge}, {kind}: {solved.failure}")
                     continue
@@ -230,5 +232,5 @@ def convergence_text(run: WireRun) -> str:
 
 
 def summary_text(run: WireRun) -> str:
-    """Median and worst errors of each reduction and figure, by cell and wire class."""
-    return "\n\n".join(format_summary(summarise(run.rows, kind, figure, by=("cell", "wire_class"))) for figure in ("stage_delay", "far_slew") for kind in KINDS if any(row.model == kind for row in run.rows))
+    """Median and worst errors of each reduction and figure, by cell, arc and wire class."""
+    return "\n\n".join(format_summary(summarise(run.rows, kind, figure, by=("cell", "arc", "wire_class"))) for figure in ("stage_delay", "far_slew") for kind in KINDS if any(row.model == kind for row in run.rows))

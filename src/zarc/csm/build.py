@@ -5,13 +5,15 @@ import time
 from pathlib import Path
 
 from zarc.cells import Arc, Cell
+from zarc.csm.clocked import ClockedModel, confirm_clocked, fit_clocked
 from zarc.csm.fit import fit_capacitances, fitting_deck, fitting_ramps, read_fitting
+from zarc.csm.middle import flip_flop_middle, measure_deck, middle_decks, middle_model
 from zarc.csm.model import CsmModel, LumpedLoad, simplify
 from zarc.csm.solve import Bilinear, Waveform
-from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.stages import chain, middle_position, read_subcircuit
 from zarc.csm.tables import AXES, read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
-from zarc.measure import MeasureError, crossing, delay, slew
+from zarc.measure import MeasureError, delay, slew
 from zarc.runner import Runner
 
 
@@ -19,36 +21,50 @@ def model_path(folder: Path | str, corner: str, cell: str, arc: Arc) -> Path:
     return Path(folder) / corner / f"{cell}.{arc.name}.npz"
 
 
-def confirm(model: CsmModel, points, thresholds, loaded: bool = True) -> list[dict]:
-    """One solve of each fitting point against its own ngspice run.
-
-    A whole arc's delay and slew errors are given in %. A receiver's inner node can
-    cross before its input does, so its crossing is compared in time (ps).
-    """
+def confirm(model: CsmModel, points, thresholds) -> list[dict]:
+    """One solve of each fitting point against its own ngspice run, delay and slew errors in %."""
     report = []
     for point in points:
         waveform = Waveform(*simplify(point.time, point.input))
         edge = model.output_edge(point.edge)
         entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": point.edge}
-        reference_slew = slew(point.time, point.nodes[-1], edge, thresholds, model.vdd)
-        if loaded:
-            result = model.solve_point(point.edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds)
-            if result.failed:
-                entry["failure"] = result.failure
-            else:
-                reference_delay = delay(point.time, point.input, point.nodes[-1], point.edge, edge, thresholds, model.vdd)
-                entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
-                entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
+        result = model.solve_point(point.edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds)
+        if result.failed:
+            entry["failure"] = result.failure
         else:
-            timing = model.output_timing(point.edge, waveform, float(point.time[-1]), LumpedLoad(0.0), thresholds)
-            if isinstance(timing, str):
-                entry["failure"] = timing
-            else:
-                reference_time = crossing(point.time, point.nodes[-1], thresholds.output_pct(edge) / 100 * model.vdd, edge)
-                entry["crossing_error_ps"] = round(1e12 * (timing[0] - reference_time), 3)
-                entry["slew_error_pct"] = round(100 * (timing[1] - reference_slew) / reference_slew, 3)
+            reference_delay = delay(point.time, point.input, point.nodes[-1], point.edge, edge, thresholds, model.vdd)
+            reference_slew = slew(point.time, point.nodes[-1], edge, thresholds, model.vdd)
+            entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
+            entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
         report.append(entry)
     return report
+
+
+def report_fit(kit: Kit, model, progress) -> None:
+    """The worst confirming error of a model and its failed fitting edges."""
+    failed = [entry for entry in model.fit_report if "failure" in entry]
+    passed = [entry for entry in model.fit_report if "failure" not in entry]
+    worst = max((max(abs(entry["delay_error_pct"]), abs(entry["slew_error_pct"])) for entry in passed), default=float("nan"))
+    progress(f"csm: {model.cell} {model.arc} at {kit.corner.name}: worst confirming error {worst:.2f}% over {len(model.fit_report)} fitting edges, {len(failed)} failed")
+
+
+def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path, progress) -> Path:
+    """Fit, confirm and store the model of an edge-triggered arc: the receiver, the middle and the chain after it."""
+    thresholds = kit.thresholds()
+    split = middle_position(stages, arc)
+    front_capacitances, back_capacitances = fit_clocked(points, lookups, arc.clock_edge, kit.corner.vdd)
+    described = [{"kind": stage.kind, "input": stage.input, "output": stage.output, "held": stage.held} for stage in stages]
+    front = CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described[:split], lookups[:split], front_capacitances, split % 2 == 1)
+    back = CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described[split:], lookups[split:], back_capacitances, (len(stages) - split) % 2 == 1)
+    middle = middle_model(flip_flop_middle(cell, arc), measurements)
+    model = ClockedModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, arc.clock_edge, front, middle, back)
+    try:
+        model.fit_report = confirm_clocked(model, points, thresholds)
+    except MeasureError as failure:
+        raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
+    path = model.save(model_path(folder, kit.corner.name, cell.name, arc))
+    report_fit(kit, model, progress)
+    return path
 
 
 def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder: Path, progress=print) -> list[Path]:
@@ -64,31 +80,49 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
         kit_arc = read_kit_arc(kit, cell.name, arc.pin, arc.related_pin)
         ramps = fitting_ramps(kit_arc.input_slews, kit_arc.loads)
         plans.append((cell, arc, stages, ramps))
+        number = len(plans) - 1
         for stage in stages:
             decks.append(table_deck(kit, cell, arc, subcircuit, stages, stage, netlists))
-            owners.append((len(plans) - 1, "table", stage))
-        decks.append(fitting_deck(kit, cell, arc, stages, ramps))
-        owners.append((len(plans) - 1, "fitting", None))
+            owners.append((number, "table", stage))
+
+        # An edge-triggered arc runs its fitting ramps once for each output edge, with
+        # that edge's side pins and stored values, and the middle's own ramps.
+        if arc.clocked:
+            for edge, state in arc.edges.items():
+                decks.append(fitting_deck(kit, cell, arc, stages, ramps, state.pins, state.held, f".{edge}"))
+                owners.append((number, "fitting", edge))
+            for built in middle_decks(kit, flip_flop_middle(cell, arc)):
+                decks.append(built.deck)
+                owners.append((number, "middle", built))
+        else:
+            decks.append(fitting_deck(kit, cell, arc, stages, ramps))
+            owners.append((number, "fitting", None))
     progress(f"csm: {len(arcs)} arcs at {kit.corner.name}, {len(decks)} decks")
     results = runner.run_many(decks)
 
-    # gather each arc's tables and fitting points
+    # gather each arc's tables, fitting points and middle measurements
     tables: dict[int, dict] = {}
-    points: dict[int, list] = {}
-    for (number, kind, stage), result in zip(owners, results):
+    points: dict[int, dict] = {}
+    measurements: dict[int, list] = {}
+    for (number, kind, detail), result in zip(owners, results):
         cell, arc, stages, ramps = plans[number]
         if kind == "table":
-            tables.setdefault(number, {})[stage.output] = read_table(result.plots[0], kit, cell, arc, stage)
+            tables.setdefault(number, {})[detail.output] = read_table(result.plots[0], kit, cell, arc, detail)
+        elif kind == "fitting":
+            points.setdefault(number, {})[detail] = [point for ramp, plot in zip(ramps, result.plots) for point in read_fitting(plot, ramp, stages, thresholds)]
         else:
-            points[number] = [point for ramp, plot in zip(ramps, result.plots) for point in read_fitting(plot, ramp, stages, thresholds)]
+            measurements.setdefault(number, []).extend(measure_deck(detail, result.plots[0], kit))
 
     # fit, confirm and store each model
     written = []
     for number, (cell, arc, stages, ramps) in enumerate(plans):
         ordered = [tables[number][stage.output] for stage in stages]
         lookups = [Bilinear(AXES, (table.vin, table.vout), table.current) for table in ordered]
-        loaded = arc.csm == "arc"
-        capacitances = fit_capacitances(points[number], lookups, len(stages), loaded)
+        if arc.clocked:
+            written.append(build_clocked(kit, cell, arc, stages, lookups, points[number], measurements[number], folder, progress))
+            continue
+        points[number] = points[number][None]
+        capacitances = fit_capacitances(points[number], lookups, len(stages))
         model = CsmModel(
             cell.name,
             arc.name,
@@ -100,21 +134,11 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
             len(stages) % 2 == 1,
         )
         try:
-            model.fit_report = confirm(model, points[number], thresholds, loaded)
+            model.fit_report = confirm(model, points[number], thresholds)
         except MeasureError as failure:
             raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
-        path = model.save(model_path(folder, kit.corner.name, cell.name, arc))
-        failed = [entry for entry in model.fit_report if "failure" in entry]
-        passed = [entry for entry in model.fit_report if "failure" not in entry]
-        if loaded:
-            worst = max((max(abs(entry["delay_error_pct"]), abs(entry["slew_error_pct"])) for entry in passed), default=float("nan"))
-            found = f"worst confirming error {worst:.2f}%"
-        else:
-            worst_time = max((abs(entry["crossing_error_ps"]) for entry in passed), default=float("nan"))
-            worst_slew = max((abs(entry["slew_error_pct"]) for entry in passed), default=float("nan"))
-            found = f"worst confirming error of its inner node {worst_time:.2f} ps in time and {worst_slew:.2f}% in slew"
-        progress(f"csm: {cell.name} {arc.name} at {kit.corner.name}: {found} over {len(model.fit_report)} fitting edges, {len(failed)} failed")
-        written.append(path)
+        written.append(model.save(model_path(folder, kit.corner.name, cell.name, arc)))
+        report_fit(kit, model, progress)
     report = Path(folder) / kit.corner.name / "report.json"
     report.write_text(json.dumps({"corner": kit.corner.name, "seconds": round(time.monotonic() - started, 1), "models": [str(path) for path in written]}, indent=1) + "\n")
     return written

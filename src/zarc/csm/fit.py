@@ -98,23 +98,35 @@ def fitting_ramps(slews: tuple[float, ...], loads: tuple[float, ...]) -> list[Ra
     return [Ramp(slews[row], loads[column]) for row in FIT_SLEW_POSITIONS for column in FIT_LOAD_POSITIONS]
 
 
+def trace(node: str) -> str:
+    """The trace of a cell node in a fitting deck: a pin at the top level, an internal node inside the instance."""
+    return f"v(xdut.{node})" if node.startswith("a_") else f"v({node_name(node)})"
+
+
 def path_traces(stages: list[Stage]) -> list[str]:
-    """Trace names of the input, each stage output and the input source's current."""
-    traces = [f"v({node_name(stages[0].input)})"]
-    for stage in stages:
-        traces.append(f"v(xdut.{stage.output})" if stage.output.startswith("a_") else f"v({node_name(stage.output)})")
+    """Trace names of the input, each stage's input where it is not the stage before's output, each stage output and the input source's current.
+
+    A stage whose input no stage before drives follows a middle, whose output is probed too.
+    """
+    traces = [trace(stages[0].input)]
+    for position, stage in enumerate(stages):
+        if position and stage.input != stages[position - 1].output:
+            traces.append(trace(stage.input))
+        traces.append(trace(stage.output))
     return traces + ["i(vstim)"]
 
 
-def fitting_deck(kit: Kit, cell: Cell, arc: Arc, stages: list[Stage], ramps: list[Ramp]) -> Deck:
-    """One deck of rise-then-fall ramps, with the arc's first side state and its stored values set."""
+def fitting_deck(kit: Kit, cell: Cell, arc: Arc, stages: list[Stage], ramps: list[Ramp], pins: dict | None = None, held: dict | None = None, label: str = "") -> Deck:
+    """One deck of rise-then-fall ramps, with the arc's first side state and its stored values set, or the side pins and stored values given."""
     vdd = kit.corner.vdd
     thresholds = kit.thresholds()
-    side_state = arc.side_states[0]
-    if side_state.rise != side_state.fall:
-        raise FitError(f"{cell.name} {arc.name}: the first side state moves a side pin, so the fit cannot hold it")
-    side_sources = [f"v{pin.lower()} {node_name(pin)} 0 {level(value, vdd)}" for pin, value in side_state.rise.items()]
-    initial_conditions = [f".ic v(xdut.{cell.storage[name]})={level(value, vdd)}" for name, value in arc.held.items()]
+    if pins is None:
+        side_state = arc.side_states[0]
+        if side_state.rise != side_state.fall:
+            raise FitError(f"{cell.name} {arc.name}: the first side state moves a side pin, so the fit cannot hold it")
+        pins = side_state.rise
+    side_sources = [f"v{pin.lower()} {node_name(pin)} 0 {level(value, vdd)}" for pin, value in pins.items()]
+    initial_conditions = [f".ic v(xdut.{cell.storage[name]})={level(value, vdd)}" for name, value in (arc.held if held is None else held).items()]
 
     lines = []
     for ramp in ramps:
@@ -138,16 +150,18 @@ def fitting_deck(kit: Kit, cell: Cell, arc: Arc, stages: list[Stage], ramps: lis
         initial_conditions="\n".join(initial_conditions) or "* none",
         points="\n".join(lines),
     )
-    return Deck(f"{cell.name}.{arc.name}.csm_fitting", text, points=len(ramps), writes=len(ramps))
+    return Deck(f"{cell.name}.{arc.name}.csm_fitting{label}", text, points=len(ramps), writes=len(ramps))
 
 
-def read_fitting(plot: Plot, ramp: Ramp, stages: list[Stage], thresholds: Thresholds) -> list[FittingPoint]:
-    """Both edges of one fitting ramp, each in its own window."""
+def read_fitting(plot: Plot, ramp: Ramp, stages: list[Stage], thresholds: Thresholds, edges: tuple[str, ...] = EDGES) -> list[FittingPoint]:
+    """Edges of one fitting ramp, each in its own window, with the input and each stage output of the chain."""
     times = ramp_schedule(ramp, thresholds)
     traces = path_traces(stages)
     time = plot.trace("time")
     found = []
-    for edge, start, end in (("rise", times.rise_start, times.fall_start), ("fall", times.fall_start, times.stop)):
+    windows = {"rise": (times.rise_start, times.fall_start), "fall": (times.fall_start, times.stop)}
+    for edge in edges:
+        start, end = windows[edge]
         window = (time >= start * 1e-9) & (time <= end * 1e-9)
         if np.count_nonzero(window) < 10:
             raise FitError(f"fitting ramp {ramp}: the {edge} window holds too few samples")
@@ -188,7 +202,7 @@ def stage_currents(tables, point: FittingPoint) -> list[np.ndarray]:
     return currents
 
 
-def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loaded: bool = True) -> dict[str, Capacitances]:
+def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loaded: bool = True, driven: bool = True, vdd: float | None = None) -> dict[str, Capacitances]:
     """Capacitances of each input edge by bounded linear least squares, no ODE solved.
 
     Every stage output node gives a row of Kirchhoff's law at each sample, in which
@@ -197,6 +211,10 @@ def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loade
     i_in = Cin(Vin) dVin/dt + Cm(V1) (dVin/dt - dV1/dt), so the input pin's capacitance
     is seen and fitted together with the rest. Where the chain stops at a receiver
     (loaded false), its last node is inside the cell, and the ramp's load is not on it.
+    Where the chain's input is an inner node that no source drives (driven false),
+    its current is not known, and the input's own capacitance is left at zero. The
+    breakpoints span 0 to vdd, which a source-driven input's swing gives where vdd
+    is not given.
     """
     if not points:
         raise FitError("the fit has no fitting point")
@@ -210,7 +228,8 @@ def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loade
         raise FitError(f"{len(tables)} tables for {stage_count} stages")
 
     found = {}
-    vdd = float(np.max(np.abs(points[0].input)))
+    if vdd is None:
+        vdd = float(np.max(np.abs(points[0].input)))
     breakpoints = vdd * np.linspace(0.0, 1.0, BREAKPOINTS)
     for edge in EDGES:
         chosen = [point for point in points if point.edge == edge]
@@ -229,13 +248,14 @@ def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loade
             load = point.ramp.load * 1e-12 if loaded else 0.0
 
             # the input source's current
-            row = np.zeros((point.time.size, unknowns))
-            row[:, :BREAKPOINTS] += weights[0] * rates[0][:, None]
-            row[:, BREAKPOINTS : 2 * BREAKPOINTS] += weights[1] * (rates[0] - rates[1])[:, None]
-            active = np.abs(rates[0]) > 0.01 * np.max(np.abs(rates[0]))
-            scale = np.max(np.abs(point.input_current)) * math.sqrt(max(np.count_nonzero(active), 1))
-            rows.append(row[active] / scale)
-            targets.append(point.input_current[active] / scale)
+            if driven:
+                row = np.zeros((point.time.size, unknowns))
+                row[:, :BREAKPOINTS] += weights[0] * rates[0][:, None]
+                row[:, BREAKPOINTS : 2 * BREAKPOINTS] += weights[1] * (rates[0] - rates[1])[:, None]
+                active = np.abs(rates[0]) > 0.01 * np.max(np.abs(rates[0]))
+                scale = np.max(np.abs(point.input_current)) * math.sqrt(max(np.count_nonzero(active), 1))
+                rows.append(row[active] / scale)
+                targets.append(point.input_current[active] / scale)
 
             for node in range(1, stage_count + 1):
                 row = np.zeros((point.time.size, unknowns))
@@ -258,10 +278,14 @@ def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loade
                 rows.append(row[active] / scale)
                 targets.append(target[active] / scale)
         matrix = np.vstack(rows)
-        rank = np.linalg.matrix_rank(matrix)
-        if rank < unknowns:
-            raise FitError(f"the {edge} fit has rank {rank} for {unknowns} unknowns")
-        fitted = bounded_fit(matrix, np.concatenate(targets), f"the {edge} fit").reshape(2 * stage_count + 1, BREAKPOINTS)
+
+        # an input that no source drives has no rows for its own capacitance
+        first = 0 if driven else BREAKPOINTS
+        rank = np.linalg.matrix_rank(matrix[:, first:])
+        if rank < unknowns - first:
+            raise FitError(f"the {edge} fit has rank {rank} for {unknowns - first} unknowns")
+        fitted = np.concatenate([np.zeros(first), bounded_fit(matrix[:, first:], np.concatenate(targets), f"the {edge} fit")])
+        fitted = fitted.reshape(2 * stage_count + 1, BREAKPOINTS)
         input_capacitance, solution = fitted[0], fitted[1:]
 
         found[edge] = Capacitances(

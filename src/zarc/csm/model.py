@@ -63,6 +63,26 @@ class StageResult:
         return bool(self.failure)
 
 
+def save_arrays(path: Path | str, arrays: dict[str, np.ndarray]) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "wb") as handle:
+        np.savez(handle, **arrays)
+    return path
+
+
+def read_arrays(path: Path | str, build):
+    """What build makes of a stored file's arrays; a missing, truncated or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"current-source model {path} does not exist")
+    try:
+        with np.load(path) as data:
+            return build(data)
+    except (OSError, KeyError, ValueError, TypeError, EOFError, zipfile.BadZipFile) as failure:
+        raise ModelError(f"{path}: {type(failure).__name__}: {failure}") from None
+
+
 def opposite(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
@@ -98,10 +118,8 @@ class CsmModel:
     def output_edge(self, input_edge: str) -> str:
         return opposite(input_edge) if self.inverting else input_edge
 
-    def save(self, path: Path | str) -> Path:
-        """The model as an .npz file with a JSON header."""
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
+    def arrays(self, prefix: str = "") -> dict[str, np.ndarray]:
+        """The model as named arrays: a JSON header and each stage's table, every name after a prefix."""
         header = {
             "format": FORMAT,
             "cell": self.cell,
@@ -114,36 +132,36 @@ class CsmModel:
             "capacitances": {edge: {"input": list(value.input), "miller": [list(stage) for stage in value.miller], "node": [list(node) for node in value.node], "output": list(value.output), "breakpoints": list(value.breakpoints)} for edge, value in self.capacitances.items()},
             "fit_report": self.fit_report,
         }
-        arrays = {"header": np.array(json.dumps(header))}
+        arrays = {f"{prefix}header": np.array(json.dumps(header))}
         for number, table in enumerate(self.tables):
-            arrays[f"table{number}_vin"] = table.axes[0]
-            arrays[f"table{number}_vout"] = table.axes[1]
-            arrays[f"table{number}_current"] = table.values
-        with open(path, "wb") as handle:
-            np.savez(handle, **arrays)
-        return path
+            arrays[f"{prefix}table{number}_vin"] = table.axes[0]
+            arrays[f"{prefix}table{number}_vout"] = table.axes[1]
+            arrays[f"{prefix}table{number}_current"] = table.values
+        return arrays
+
+    def save(self, path: Path | str) -> Path:
+        """The model as an .npz file with a JSON header."""
+        return save_arrays(path, self.arrays())
 
     @classmethod
     def load(cls, path: Path | str) -> "CsmModel":
         """Read a stored model once; a missing file or a foreign format is an error."""
-        path = Path(path)
-        if not path.is_file():
-            raise ModelError(f"current-source model {path} does not exist")
-        try:
-            with np.load(path) as data:
-                header = json.loads(str(data["header"]))
-                if header.get("format") != FORMAT:
-                    raise ModelError(f"{path}: format {header.get('format')!r} is not {FORMAT}")
-                tables = []
-                for number in range(len(header["stages"])):
-                    axes = (np.array(data[f"table{number}_vin"]), np.array(data[f"table{number}_vout"]))
-                    tables.append(Bilinear(tuple(header["axes"]), axes, np.array(data[f"table{number}_current"])))
-            capacitances = {
-                edge: Capacitances(tuple(value["input"]), tuple(tuple(stage) for stage in value["miller"]), tuple(tuple(node) for node in value["node"]), tuple(value["output"]), tuple(value["breakpoints"]))
-                for edge, value in header["capacitances"].items()
-            }
-        except (OSError, KeyError, ValueError, TypeError, EOFError, zipfile.BadZipFile) as failure:
-            raise ModelError(f"{path}: {type(failure).__name__}: {failure}") from None
+        return read_arrays(path, lambda data: cls.from_arrays(data, path))
+
+    @classmethod
+    def from_arrays(cls, data, path: Path | str, prefix: str = "") -> "CsmModel":
+        """A model from named arrays as arrays() writes them; a foreign format or a missing name is an error."""
+        header = json.loads(str(data[f"{prefix}header"]))
+        if header.get("format") != FORMAT:
+            raise ModelError(f"{path}: format {header.get('format')!r} is not {FORMAT}")
+        tables = []
+        for number in range(len(header["stages"])):
+            axes = (np.array(data[f"{prefix}table{number}_vin"]), np.array(data[f"{prefix}table{number}_vout"]))
+            tables.append(Bilinear(tuple(header["axes"]), axes, np.array(data[f"{prefix}table{number}_current"])))
+        capacitances = {
+            edge: Capacitances(tuple(value["input"]), tuple(tuple(stage) for stage in value["miller"]), tuple(tuple(node) for node in value["node"]), tuple(value["output"]), tuple(value["breakpoints"]))
+            for edge, value in header["capacitances"].items()
+        }
         return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["stages"], tables, capacitances, header["inverting"], header["fit_report"])
 
     def chain_network(self, input_edge: str) -> tuple[list[str], np.ndarray, np.ndarray, list[TableSource], list[Varying]]:
@@ -276,11 +294,16 @@ class CsmModel:
         guess = list(guess) + [level] * (far + 1 - len(names)) + [0.0] * (size - far - 1)
         return Network(nodes, matrix, np.concatenate([coupling, np.zeros(size - len(names))]), conductance, sources, varying), np.array(guess), far
 
-    def solve_point(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds) -> StageResult:
-        """Cell and stage delay and the output and far-end slews of one edge; a point with no crossing or a negative delay fails."""
+    def solve_point(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds, output_edge: str | None = None) -> StageResult:
+        """Cell and stage delay and the output and far-end slews of one edge; a point with no crossing or a negative delay fails.
+
+        An output edge, where given, must be the one that the input edge gives.
+        """
+        edge = self.output_edge(input_edge)
+        if output_edge is not None and output_edge != edge:
+            raise ModelError(f"{self.cell} {self.arc}: an input {input_edge} gives an output {edge}, not {output_edge}")
         network, guess, far = self.network(input_edge, load)
         output = len(self.stages) - 1
-        edge = self.output_edge(input_edge)
         sense = 1 if edge == "rise" else -1
         lower, upper = thresholds.slew_pct(edge)
         levels = {

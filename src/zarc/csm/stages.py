@@ -11,6 +11,11 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SIZE = re.compile(r"^([wl])=([0-9.eE+-]+)(u?)$", re.IGNORECASE)
 
 
+# The feedback inverter of an open latch sits in series with a clock device that
+# is off, so its gate's level does not move the stage's table; it is held low.
+FEEDBACK_LEVEL = 0
+
+
 class StageError(Exception):
     pass
 
@@ -173,18 +178,31 @@ def held_levels(cell: Cell, arc: Arc) -> dict[str, int]:
     return levels
 
 
-def chain(subcircuit: Subcircuit, cell: Cell, arc: Arc) -> list[Stage]:
-    """The shortest chain of components from the arc's input pin to its output pin.
+def is_inverter(component: Component) -> bool:
+    """A component of one gate input and one node: an inverter, however many fingers it has."""
+    return len(component.gates) == 1 and len(component.nodes) == 1
 
-    An arc whose model covers only its receiver gives the first stage alone, so the
-    later stages' gates need no levels.
-    """
-    found = components(subcircuit)
-    levels = held_levels(cell, arc)
 
-    # search forward from the components that the input pin gates
-    starts = [number for number, component in enumerate(found) if arc.related_pin in component.gates]
-    goal = {number for number, component in enumerate(found) if arc.pin in component.nodes}
+def implied_levels(found: list[Component], levels: dict[str, int]) -> dict[str, int]:
+    """The levels of held nodes, and of every node an inverter drives from a node with a level."""
+    implied = dict(levels)
+    changed = True
+    while changed:
+        changed = False
+        for component in found:
+            if not is_inverter(component):
+                continue
+            (gate,), (node,) = component.gates, component.nodes
+            if gate in implied and node not in implied:
+                implied[node] = 1 - implied[gate]
+                changed = True
+    return implied
+
+
+def shortest_path(found: list[Component], source: str, target: str, where: str) -> tuple[list[int], list[str]]:
+    """The shortest run of components from those that node source gates to the one that holds node target, with each one's output."""
+    starts = [number for number, component in enumerate(found) if source in component.gates]
+    goal = {number for number, component in enumerate(found) if target in component.nodes}
     previous: dict[int, int | None] = {number: None for number in starts}
     queue = deque(starts)
     end = None
@@ -198,35 +216,79 @@ def chain(subcircuit: Subcircuit, cell: Cell, arc: Arc) -> list[Stage]:
                 previous[following] = number
                 queue.append(following)
     if end is None:
-        raise StageError(f"{cell.name}: no chain of components leads from {arc.related_pin} to {arc.pin}")
+        raise StageError(f"{where}: no chain of components leads from {source} to {target}")
     path = [end]
     while previous[path[-1]] is not None:
         path.append(previous[path[-1]])
     path.reverse()
-    if len(path) < 2:
-        raise StageError(f"{cell.name} {arc.name}: a single-stage chain has no receiver apart from its driver")
 
-    # name each stage's input, output and held gates
+    # name each component's output
+    outputs = []
+    for position, number in enumerate(path[:-1]):
+        joins = sorted(found[number].nodes & found[path[position + 1]].gates)
+        if len(joins) != 1:
+            raise StageError(f"{where}: stage {position} after {source} meets the next one at {joins or 'no node'}, not at one node")
+        outputs.append(joins[0])
+    return path, outputs + [target]
+
+
+def chain(subcircuit: Subcircuit, cell: Cell, arc: Arc) -> list[Stage]:
+    """The shortest chain of components from the arc's input pin to its output pin.
+
+    A gate of a stage that is neither the stage's input nor held by the arc takes
+    its level from an inverter that a held node drives, such as a latch's internal
+    clock. A gate that a later stage of the chain drives is the feedback of a latch
+    that the side state has opened, and is held at FEEDBACK_LEVEL.
+
+    Where the arc has a middle, the chain runs to the middle's input and on from
+    its output, and the middle itself is no stage. The stage that drives the
+    driver's gate must be a component, since the driver's Miller current loads it.
+
+    """
+    found = components(subcircuit)
+    levels = implied_levels(found, held_levels(cell, arc))
+    where = f"{cell.name} {arc.name}"
+
+    # find the components, before and after the middle
+    if arc.middle:
+        front, front_outputs = shortest_path(found, arc.related_pin, arc.middle["input"], where)
+        back, back_outputs = shortest_path(found, arc.middle["output"], arc.pin, where)
+        if len(back) < 2:
+            raise StageError(f"{where}: the middle would drive the driver's gate, which must be a component's output")
+        path, outputs = front + back, front_outputs + back_outputs
+        inputs = [arc.related_pin] + front_outputs[:-1] + [arc.middle["output"]] + back_outputs[:-1]
+    else:
+        path, outputs = shortest_path(found, arc.related_pin, arc.pin, where)
+        inputs = [arc.related_pin] + outputs[:-1]
+    if len(path) < 2:
+        raise StageError(f"{where}: a single-stage chain has no receiver apart from its driver")
+
+    # name each stage's held gates
     stages = []
-    input_node = arc.related_pin
-    for position, number in enumerate(path[:1] if arc.csm == "receiver" else path):
+    for position, number in enumerate(path):
         component = found[number]
-        if position + 1 < len(path):
-            joins = sorted(component.nodes & found[path[position + 1]].gates)
-            if len(joins) != 1:
-                raise StageError(f"{cell.name} {arc.name}: stage {position} meets the next one at {joins or 'no node'}, not at one node")
-            output = joins[0]
-        else:
-            output = arc.pin
+        input_node, output = inputs[position], outputs[position]
         held = {}
         for gate in sorted(component.gates - {input_node}):
-            if gate not in levels:
-                raise StageError(f"{cell.name} {arc.name}: gate input {gate} of the stage {input_node} to {output} is neither a side pin nor a held storage node")
-            held[gate] = levels[gate]
+            if gate in levels:
+                held[gate] = levels[gate]
+            elif gate in outputs[position + 1 :]:
+                held[gate] = FEEDBACK_LEVEL
+            else:
+                raise StageError(f"{where}: gate input {gate} of the stage {input_node} to {output} is neither a side pin, a held storage node, a node an inverter drives from them, nor a later stage's output")
         kind = "receiver" if position == 0 else "driver" if position == len(path) - 1 else "inner"
         stages.append(Stage(kind, component, input_node, output, held))
-        input_node = output
     return stages
+
+
+def middle_position(stages: list[Stage], arc: Arc) -> int | None:
+    """The number of stages before an arc's middle, or None where it has none."""
+    if not arc.middle:
+        return None
+    for position, stage in enumerate(stages):
+        if stage.output == arc.middle["input"]:
+            return position + 1
+    raise StageError(f"arc {arc.name}: no stage ends at the middle's input {arc.middle['input']}")
 
 
 def exposed_name(cell: str) -> str:

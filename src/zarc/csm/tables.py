@@ -39,13 +39,13 @@ def node_name(node: str) -> str:
     return node.lower()
 
 
-def exposed_nodes(cell: Cell, stages: list[Stage]) -> list[str]:
-    """Internal nodes a chain needs as ports: stage inputs and outputs, held gates and storage."""
-    nodes = {stage.input for stage in stages} | {stage.output for stage in stages}
-    for stage in stages:
-        nodes.update(stage.held)
-    nodes.update(cell.storage.values())
-    return sorted(node for node in nodes if node.startswith("a_"))
+def exposed_nodes(subcircuit: Subcircuit) -> list[str]:
+    """Every internal node of a cell, so that one exposed copy serves each of its arcs and stages.
+
+    Arcs of one cell run side by side, and copies that brought out different nodes
+    under one name would overwrite each other.
+    """
+    return sorted(node for node in subcircuit.nodes() if node.startswith("a_"))
 
 
 def instance_ports(subcircuit: Subcircuit, nodes: list[str], prefix: str = "") -> str:
@@ -55,13 +55,14 @@ def instance_ports(subcircuit: Subcircuit, nodes: list[str], prefix: str = "") -
 
 
 def forced_levels(cell: Cell, arc: Arc, stage: Stage) -> dict[str, int]:
-    """Levels of every held node and cell input that the stage does not sweep.
+    """Levels of every held node, every gate the stage holds, and each cell input that the stage does not sweep.
 
     The arc's input pin, where it is not the swept input, sits at its level after
     the rising edge. It gates no device of a later stage, so the level only keeps
     the rest of the cell in the arc's state.
     """
     levels = held_levels(cell, arc)
+    levels.update(stage.held)
     for pin in cell.inputs:
         levels.setdefault(pin, 1 if pin == arc.related_pin else 0)
     for node in (stage.input, stage.output):
@@ -102,7 +103,7 @@ def grid(vdd: float) -> np.ndarray:
 def table_deck(kit: Kit, cell: Cell, arc: Arc, subcircuit: Subcircuit, stages: list[Stage], stage: Stage, folder: Path) -> Deck:
     """Nested DC sweep of one stage's input and output, every other gate and input forced."""
     vdd = kit.corner.vdd
-    nodes = exposed_nodes(cell, stages)
+    nodes = exposed_nodes(subcircuit)
     exposed = write_exposed(subcircuit, nodes, folder)
     levels = forced_levels(cell, arc, stage)
 

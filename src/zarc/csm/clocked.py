@@ -1,0 +1,175 @@
+"""Current-source model of an edge-triggered arc."""
+
+import json
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from zarc.csm.fit import FittingPoint, fit_capacitances
+from zarc.csm.middle import Middle, MiddleError
+from zarc.csm.model import EDGES, CsmModel, LumpedLoad, ModelError, StageResult, read_arrays, save_arrays, simplify
+from zarc.csm.solve import INPUT, Bilinear, Event, Waveform, waveform_crossings
+from zarc.measure import delay, slew
+from zarc.thresholds import Thresholds
+
+FORMAT = "zarc-csm-clocked-1"
+
+
+@dataclass
+class ClockedModel:
+    """The receiver up to the middle's input, the middle, and the chain from its output to the pin.
+
+    The middle is an ideal waveform that nothing loads, so the receiver is solved
+    first, and the chain after the middle is driven by the middle's waveform.
+    """
+
+    cell: str
+    arc: str
+    corner: str
+    vdd: float
+    clock_edge: str
+    front: CsmModel
+    middle: Middle
+    back: CsmModel
+    fit_report: list[dict] = field(default_factory=list)
+
+    @property
+    def stages(self) -> list[dict]:
+        return self.front.stages + self.back.stages
+
+    def save(self, path: Path | str) -> Path:
+        """The model as one .npz file: both chains' arrays and a header with the middle."""
+        header = {
+            "format": FORMAT,
+            "cell": self.cell,
+            "arc": self.arc,
+            "corner": self.corner,
+            "vdd": self.vdd,
+            "clock_edge": self.clock_edge,
+            "middle": self.middle.to_json(),
+            "fit_report": self.fit_report,
+        }
+        return save_arrays(path, {"clocked": np.array(json.dumps(header)), **self.front.arrays("front."), **self.back.arrays("back.")})
+
+    @classmethod
+    def load(cls, path: Path | str) -> "ClockedModel":
+        """Read a stored model once; a missing file, a foreign format or a garbled middle is an error."""
+
+        def build(data):
+            header = json.loads(str(data["clocked"]))
+            if header.get("format") != FORMAT:
+                raise ModelError(f"{path}: format {header.get('format')!r} is not {FORMAT}")
+            try:
+                middle = Middle.from_json(header["middle"])
+            except MiddleError as failure:
+                raise ModelError(f"{path}: {failure}") from None
+            front, back = CsmModel.from_arrays(data, path, "front."), CsmModel.from_arrays(data, path, "back.")
+            return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["clock_edge"], front, middle, back, header["fit_report"])
+
+        return read_arrays(path, build)
+
+    def output_edge(self, input_edge: str) -> str:
+        raise ModelError(f"{self.cell} {self.arc}: the output edge follows the side pins, not the {input_edge} of the clock")
+
+    def solve_point(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds, output_edge: str | None = None) -> StageResult:
+        """Cell and stage delay and the output and far-end slews of one output edge at the clock edge."""
+        if input_edge != self.clock_edge:
+            raise ModelError(f"{self.cell} {self.arc} switches at the clock's {self.clock_edge}, not its {input_edge}")
+        if output_edge not in EDGES:
+            raise ModelError(f"{self.cell} {self.arc}: output edge {output_edge!r} is not one of {', '.join(EDGES)}")
+        middle_edge = self.front.output_edge(input_edge)
+        if thresholds.output_pct(middle_edge) != thresholds.input_pct(middle_edge):
+            raise ModelError("the middle is timed from its input's input threshold, which the library sets apart from its output threshold")
+        began = clock.perf_counter()
+
+        # time the middle's input, loaded by the middle as the fit saw it
+        timing = self.front.output_timing(input_edge, waveform, stop, LumpedLoad(0.0), thresholds)
+        if isinstance(timing, str):
+            return StageResult(seconds=clock.perf_counter() - began, failure=f"before the middle: {timing}")
+        crossing, input_slew = timing
+        sense = 1 if input_edge == "rise" else -1
+        clock_crossings = waveform_crossings(waveform, Event(INPUT, thresholds.input_pct(input_edge) / 100 * self.vdd, sense), float(waveform.time[0]), stop)
+        if not clock_crossings:
+            return StageResult(seconds=clock.perf_counter() - began, failure="the clock does not cross its input threshold")
+
+        # drive the chain after the middle with its waveform
+        try:
+            time, voltage = self.middle.waveform(output_edge, crossing, input_slew, stop)
+        except MiddleError as failure:
+            return StageResult(seconds=clock.perf_counter() - began, failure=f"middle: {failure}")
+        start = float(waveform.time[0])
+        if time[0] > start:
+            time, voltage = np.concatenate(([start], time)), np.concatenate(([voltage[0]], voltage))
+        driven = Waveform(time, voltage)
+        result = self.back.solve_point(output_edge, driven, stop, load, thresholds)
+        seconds = clock.perf_counter() - began
+        if result.failed:
+            return StageResult(seconds=seconds, failure=f"after the middle: {result.failure}")
+
+        # add the time from the clock's crossing to the middle output's
+        sense = 1 if output_edge == "rise" else -1
+        middle_crossings = waveform_crossings(driven, Event(INPUT, thresholds.input_pct(output_edge) / 100 * self.vdd, sense), start, stop)
+        if not middle_crossings:
+            return StageResult(seconds=seconds, failure="the middle's output does not cross its threshold")
+        lead = middle_crossings[0] - clock_crossings[0]
+        return StageResult(lead + result.cell_delay, lead + result.stage_delay, result.output_slew, result.far_slew, seconds)
+
+
+def split_points(points: list[FittingPoint], output_edge: str, clock_edge: str) -> tuple[list[FittingPoint], list[FittingPoint]]:
+    """The receiver's points of both clock edges, and the chain after the middle's points of the clock edge.
+
+    A point's nodes are the receiver's output, the middle's output, then each later stage's output.
+    """
+    front, back = [], []
+    for point in points:
+        if len(point.nodes) < 3:
+            raise ModelError(f"fitting point {point.ramp} has {len(point.nodes)} nodes, fewer than a receiver, a middle and a stage after it")
+        front.append(FittingPoint(point.ramp, point.edge, point.time, point.input, point.nodes[:1], point.input_current))
+        if point.edge == clock_edge:
+            back.append(FittingPoint(point.ramp, output_edge, point.time, point.nodes[1], point.nodes[2:], np.zeros_like(point.time)))
+    return front, back
+
+
+def fit_clocked(points: dict[str, list[FittingPoint]], lookups: list[Bilinear], clock_edge: str, vdd: float) -> tuple[dict, dict]:
+    """Capacitances of the receiver, fitted to the input source's current, and of the chain after the middle, whose input no source drives."""
+    front_points, back_points = [], []
+    for output_edge, found in points.items():
+        front, back = split_points(found, output_edge, clock_edge)
+        front_points += front
+        back_points += back
+    front = fit_capacitances(front_points, lookups[:1], 1, loaded=False, vdd=vdd)
+    back = fit_capacitances(back_points, lookups[1:], len(lookups) - 1, loaded=True, driven=False, vdd=vdd)
+    return front, back
+
+
+def confirm_clocked(model: ClockedModel, points: dict[str, list[FittingPoint]], thresholds: Thresholds) -> list[dict]:
+    """One solve of each fitting point's clock edge against its own ngspice run, errors in %."""
+    report = []
+    for output_edge, found in points.items():
+        for point in found:
+            if point.edge != model.clock_edge:
+                continue
+            entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": output_edge}
+            waveform = Waveform(*simplify(point.time, point.input))
+            result = model.solve_point(model.clock_edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds, output_edge)
+            if result.failed:
+                entry["failure"] = result.failure
+            else:
+                reference_delay = delay(point.time, point.input, point.nodes[-1], model.clock_edge, output_edge, thresholds, model.vdd)
+                reference_slew = slew(point.time, point.nodes[-1], output_edge, thresholds, model.vdd)
+                entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
+                entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
+            report.append(entry)
+    return report
+
+
+def load_model(path: Path | str):
+    """A stored model of either kind, by the format its file holds."""
+
+    def kind(data):
+        return "clocked" if "clocked" in data.files else "chain"
+
+    found = read_arrays(path, kind)
+    return ClockedModel.load(path) if found == "clocked" else CsmModel.load(path)

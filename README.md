@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of CLK to GCLK of both clock gates at every corner, and holds it and the first-order Req baseline against the stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. The ring predictor and the other four cells are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. The Liberty views of the other four cells and the ring predictor are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -20,9 +20,10 @@ Cell pins, functions, storage nodes and side states are kept in `src/zarc/cells.
 The stage cases and the two stage models use four more parts.
 
 1. `wire/ladder.py` builds a uniform RC ladder for a wire class and length. R and C per um come from the kit's nominal technology LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and the layer's `WIDTH`).
-2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
+2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. For dlxbn_1 D to Q_N it is the D inverter, the clocked inverter, two inverters and the driver, with no middle. D to Q leaves one inverter earlier. A gate that the side state sets through an inverter, such as a latch's internal clock, is held at the level that inverter gives. The feedback gate of the open latch is held low, because it sits in series with a clock device that is off. For the flip-flops the chain is the CLK inverter, then a middle, then the inverter that drives the output stage's gate, and the driver. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
 4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with scipy's Radau, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
+   A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The capacitances after the middle are fitted without an input current, since no source drives the slave's node.
 5. `wire/reduce.py` reduces a ladder, with the receiver's pin capacitance at its far end, by the moments y1, y2 and y3 of its driving-point admittance and the first two moments of its far end's transfer. The pi (O'Brien and Savarino) has C2 = y2²/y3 at the far end, C1 = y1 - C2 at the near end and R = -y3²/y2³ between them. The Elmore lump puts all of y1 at the driver. For the pi, the far end follows the near end through 1 / (1 + a1 s + a2 s²), with a1 = -m1 and a2 = m1² - m2 matched to the transfer moments. For the Elmore lump it follows through one pole at the Elmore delay. The solver carries this transfer as two extra states that draw no current from the near end.
 
 ## Requirements
@@ -47,7 +48,7 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 | command | configuration | cells and corners | writes |
 |---|---|---|---|
 | `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
-| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff, and the current-source models at every corner | `build/ci/liberty/`, `build/csm/` |
+| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff; the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff | `build/ci/liberty/`, `build/csm/` |
 | `make release` | `zarc_full.toml` | every cell at every corner and the current-source models, then `signoff run --release` | `build/liberty/`, `build/csm/` |
 
 Build the default library at tt:
@@ -80,9 +81,9 @@ Run the stage cases against them and against the baseline at tt. `make stages` b
 make stages
 ```
 
-`CORNER=ss make stages` runs them at ss, with the limits of `signoff/zarc_corners.toml`.
+`CORNER=ss make stages` runs them at ss, with the limits of `signoff/zarc_corners.toml`. At ss and ff it runs only the cases of dlclkp_1, dlclkp_4 and dlxbn_1, whose models CI builds at every corner.
 
-Each case in `tests/cases/stages/` is one TOML file. It names an upstream cell and its input ramp, the upstream wire, the cell under test with its arc and side pins, the wire it drives and the receiver pin at the far end. The upstream wire's tail is the only stimulus of the cell under test. The reference runs the whole case in ngspice at a 2 ps maximum step, with every clock gate's M0 set by `.ic`. The waveforms stay in `build/cache/`, and nothing of them is committed.
+Each case in `tests/cases/stages/` is one TOML file. It names an upstream cell and its input ramp, the upstream wire, the cell under test with its arc and side pins, the wire it drives and the receiver pin at the far end. The upstream wire's tail is the only stimulus of the cell under test. The reference runs the whole case in ngspice at a 2 ps maximum step, with every clock gate's M0 set by `.ic`. A flip-flop's case ties D to one level and sets both latches by `.ic`, so Q takes that level at the rising CLK edge, and only that edge is measured. Each flip-flop has a case for each D level in each wire class. The waveforms stay in `build/cache/`, and nothing of them is committed.
 
 The command writes these files to `build/report/stages/tt/`:
 
@@ -91,11 +92,10 @@ The command writes these files to `build/report/stages/tt/`:
 | `references.csv` | cell, wire and stage delay, output and far-end slew of each case and edge, from ngspice |
 | `errors.csv` | both models against each reference: case, edge, figure, reference, model, error in ps and % |
 | `histograms/` | a histogram of the stage-delay and far-end slew errors for each model, cell, arc and wire class |
-| `slew_table.csv` | output rise and fall times against input ramps of 1 to 20 ns and the kit's index slews, from ngspice, beside the baseline's prediction |
-
+| `slew_table.csv` | output rise and fall times against input ramps of 1 to 20 ns and the kit's index slews, from ngspice, beside the baseline's prediction, for the arcs whose output edge follows the input edge |
 | `summary.txt` | what the command prints |
 
-It prints the slew table, the median and worst error of each model, cell and wire class, and three figures. Each is the largest, over every point, of the point's error over its own bound (5% or 2 ps, whichever is larger).
+It prints the slew table, the median and worst error of each model, arc and wire class, and three figures. Each is the largest, over every point, of the point's error over its own bound (5% or 2 ps, whichever is larger).
 
 | figure | model | judged by |
 |---|---|---|
@@ -105,18 +105,33 @@ It prints the slew table, the median and worst error of each model, cell and wir
 
 A point whose solve has no crossing, or a negative delay, is a failed point. The command then prints its message and leaves both current-source figures without a value, so their rows fail. An arc under test is left out only where `signoff/pending` lists `csm:CELL/CORNER/ARC` with its measured error.
 
-The baseline ignores the input slope and lumps the wire, which is why it misses. The slew table shows the first. dlclkp_1's output rise time at 8.7 fF goes from 100 ps with a 0.01 ns input slew to 220 ps with a 20 ns input ramp, while the baseline gives 149 ps for every input.
+The baseline ignores the input slope and lumps the wire, which is why it misses. A flip-flop's middle has no DC table, so the baseline takes the middle's delay from the current-source model at the slew that the baseline gives the CLK inverter. The slew table shows the first. dlclkp_1's output rise time at 8.7 fF goes from 100 ps with a 0.01 ns input slew to 220 ps with a 20 ns input ramp, while the baseline gives 149 ps for every input.
 
-These are the errors at tt against ngspice, over both edges, from `make stages` on the change that added the current-source models. The baseline runs on the same points.
+These are the errors at tt against ngspice, from `make stages` on the change that added the latch and flip-flop models. Each point is one case and one measured edge. The baseline runs on the same points.
 
-| cell under test | wire class | points | model stage delay, median and worst | baseline stage delay, median and worst | model far-end slew, median and worst |
+| arc | wire class | points | model stage delay, median and worst | baseline stage delay, median and worst | model far-end slew, median and worst |
 |---|---|---|---|---|---|
-| dlclkp_1 | resistive (li1) | 8 | 0.51%, -2.04% | 52.7%, -74.6% | 0.29%, +1.42% |
-| dlclkp_1 | intermediate (met1) | 6 | 0.40%, -1.70% | 25.8%, -46.2% | 0.15%, +0.39% |
-| dlclkp_1 | capacitive (met3) | 6 | 0.21%, -1.15% | 15.8%, -38.0% | 0.19%, +0.28% |
-| dlclkp_4 | resistive (li1) | 8 | 0.53%, -1.78% | 71.1%, -78.4% | 0.30%, +1.06% |
-| dlclkp_4 | intermediate (met1) | 6 | 0.71%, -1.81% | 55.9%, -68.6% | 0.44%, -1.49% |
-| dlclkp_4 | capacitive (met3) | 6 | 0.67%, -1.74% | 53.2%, -62.7% | 0.36%, -1.50% |
+| dlclkp_1 CLK to GCLK | resistive (li1) | 8 | 0.48%, -2.04% | 52.71%, -74.58% | 0.29%, +1.42% |
+| dlclkp_1 CLK to GCLK | intermediate (met1) | 6 | 0.40%, -1.70% | 25.85%, -46.23% | 0.15%, +0.39% |
+| dlclkp_1 CLK to GCLK | capacitive (met3) | 6 | 0.21%, -1.15% | 15.81%, -38.00% | 0.19%, +0.28% |
+| dlclkp_4 CLK to GCLK | resistive (li1) | 8 | 0.48%, -1.77% | 71.12%, -78.36% | 0.29%, +1.06% |
+| dlclkp_4 CLK to GCLK | intermediate (met1) | 6 | 0.73%, -1.83% | 55.85%, -68.60% | 0.44%, -1.52% |
+| dlclkp_4 CLK to GCLK | capacitive (met3) | 6 | 0.67%, -1.75% | 53.20%, -62.66% | 0.36%, -1.50% |
+| sdlclkp_2 CLK to GCLK | resistive (li1) | 4 | 0.50%, -1.53% | 58.53%, -75.17% | 0.18%, +0.59% |
+| sdlclkp_2 CLK to GCLK | intermediate (met1) | 2 | 0.32%, -0.61% | 24.20%, -28.20% | 0.15%, +0.21% |
+| sdlclkp_2 CLK to GCLK | capacitive (met3) | 2 | 0.36%, -0.67% | 27.26%, -33.54% | 0.12%, +0.14% |
+| dlxbn_1 D to Q_N | resistive (li1) | 4 | 1.78%, -3.53% | 46.57%, -57.57% | 0.73%, +1.55% |
+| dlxbn_1 D to Q_N | intermediate (met1) | 2 | 1.30%, -2.16% | 19.39%, -24.73% | 0.18%, +0.30% |
+| dlxbn_1 D to Q_N | capacitive (met3) | 2 | 0.86%, -1.43% | 11.17%, -15.75% | 0.10%, +0.17% |
+| dlxbn_1 D to Q | resistive (li1) | 4 | 2.00%, -3.33% | 45.96%, -67.97% | 0.13%, +0.50% |
+| dlxbn_1 D to Q | intermediate (met1) | 2 | 2.39%, -3.82% | 38.34%, -50.30% | 0.26%, +0.39% |
+| dlxbn_1 D to Q | capacitive (met3) | 2 | 1.58%, -2.35% | 24.57%, -30.57% | 0.25%, +0.38% |
+| dfxtp_4 CLK to Q | resistive (li1) | 4 | 0.60%, -1.28% | 54.90%, -67.35% | 0.43%, +0.82% |
+| dfxtp_4 CLK to Q | intermediate (met1) | 2 | 0.54%, -0.95% | 34.02%, -34.76% | 0.76%, -1.36% |
+| dfxtp_4 CLK to Q | capacitive (met3) | 2 | 0.34%, -0.62% | 24.82%, -27.12% | 0.22%, -0.26% |
+| dfrtp_2 CLK to Q | resistive (li1) | 2 | 0.77%, -1.49% | 58.74%, -58.97% | 0.19%, +0.26% |
+| dfrtp_2 CLK to Q | intermediate (met1) | 2 | 1.77%, -2.89% | 44.10%, -44.97% | 0.57%, -0.99% |
+| dfrtp_2 CLK to Q | capacitive (met3) | 2 | 0.66%, -0.89% | 23.60%, -27.14% | 0.16%, +0.19% |
 
 The resistive rows hold the two cases that end at a dlxbn_1 D pin. The same runs gave these figures at each corner.
 
@@ -146,16 +161,31 @@ The command also runs the longest resistive case on ladders of 16 and 64 segment
 | `pi_slew_ratio` | pi, far-end slew, resistive wires | `spec:pi_far_slew`, at most 1 |
 | `elmore_delay_ratio` | Elmore lump, stage delay, resistive wires | printed only |
 
-These are the errors against ngspice on the full ladders, over both edges, from `make wires` at tt on the change that added the reductions. Each cell and class has 8 points on li1 and 6 on met1 and met3.
+These are the errors against ngspice on the full ladders, from `make wires` at tt on the change that added the latch and flip-flop models.
 
-| cell under test | wire class | pi stage delay, median and worst | pi far-end slew | Elmore stage delay | Elmore far-end slew |
-|---|---|---|---|---|---|
-| dlclkp_1 | resistive (li1) | 1.65%, +2.82% | 1.10%, -3.79% | 14.21%, +19.57% | 3.99%, +7.34% |
-| dlclkp_1 | intermediate (met1) | 0.53%, -1.42% | 0.38%, +0.84% | 2.69%, +8.20% | 1.70%, -2.77% |
-| dlclkp_1 | capacitive (met3) | 0.43%, -0.99% | 0.24%, +0.51% | 0.78%, +2.13% | 0.55%, -0.78% |
-| dlclkp_4 | resistive (li1) | 1.38%, +3.73% | 1.77%, -3.39% | 4.40%, +5.75% | 11.07%, +14.97% |
-| dlclkp_4 | intermediate (met1) | 0.62%, -1.64% | 0.88%, -1.48% | 2.50%, +11.50% | 2.26%, -4.40% |
-| dlclkp_4 | capacitive (met3) | 0.54%, -1.63% | 0.43%, -1.30% | 0.94%, +2.43% | 1.58%, -1.70% |
+| arc | wire class | points | pi stage delay, median and worst | pi far-end slew | Elmore stage delay | Elmore far-end slew |
+|---|---|---|---|---|---|---|
+| dlclkp_1 CLK to GCLK | resistive (li1) | 8 | 1.65%, +2.82% | 1.10%, -3.79% | 14.21%, +19.57% | 3.99%, +7.34% |
+| dlclkp_1 CLK to GCLK | intermediate (met1) | 6 | 0.53%, -1.42% | 0.38%, +0.84% | 2.69%, +8.12% | 1.70%, -2.78% |
+| dlclkp_1 CLK to GCLK | capacitive (met3) | 6 | 0.43%, -0.99% | 0.24%, +0.51% | 0.78%, +2.13% | 0.55%, -0.78% |
+| dlclkp_4 CLK to GCLK | resistive (li1) | 8 | 1.38%, +3.73% | 1.77%, -3.39% | 4.41%, +5.75% | 11.07%, +14.97% |
+| dlclkp_4 CLK to GCLK | intermediate (met1) | 6 | 0.64%, -1.67% | 0.89%, -1.48% | 2.49%, +11.51% | 2.27%, -4.40% |
+| dlclkp_4 CLK to GCLK | capacitive (met3) | 6 | 0.54%, -1.64% | 0.43%, -1.28% | 0.95%, +2.43% | 1.59%, -1.67% |
+| sdlclkp_2 CLK to GCLK | resistive (li1) | 4 | 1.28%, +2.38% | 1.08%, -4.98% | 9.46%, +10.57% | 5.92%, +11.86% |
+| sdlclkp_2 CLK to GCLK | intermediate (met1) | 2 | 0.47%, -0.50% | 0.17%, -0.33% | 4.87%, +6.48% | 2.33%, -2.79% |
+| sdlclkp_2 CLK to GCLK | capacitive (met3) | 2 | 0.44%, -0.64% | 0.06%, +0.06% | 1.51%, +2.41% | 1.02%, -1.10% |
+| dlxbn_1 D to Q_N | resistive (li1) | 4 | 0.57%, -2.81% | 2.19%, -2.37% | 4.95%, +14.22% | 3.59%, -7.43% |
+| dlxbn_1 D to Q_N | intermediate (met1) | 2 | 1.12%, -1.84% | 0.20%, -0.30% | 1.29%, +1.50% | 1.68%, -1.68% |
+| dlxbn_1 D to Q_N | capacitive (met3) | 2 | 0.70%, -1.13% | 0.10%, -0.19% | 0.31%, +0.45% | 0.66%, -0.68% |
+| dlxbn_1 D to Q | resistive (li1) | 4 | 2.06%, -2.93% | 1.99%, -3.78% | 8.95%, +12.43% | 3.89%, -6.39% |
+| dlxbn_1 D to Q | intermediate (met1) | 2 | 2.06%, -3.61% | 0.95%, +0.95% | 1.64%, -3.14% | 0.86%, -1.49% |
+| dlxbn_1 D to Q | capacitive (met3) | 2 | 1.20%, -2.19% | 0.71%, +0.77% | 1.07%, -2.01% | 0.68%, -0.81% |
+| dfxtp_4 CLK to Q | resistive (li1) | 4 | 0.85%, +2.37% | 1.08%, -1.71% | 1.92%, +2.59% | 7.38%, +14.99% |
+| dfxtp_4 CLK to Q | intermediate (met1) | 2 | 0.46%, -0.90% | 0.86%, -1.32% | 3.49%, +4.19% | 3.13%, -4.11% |
+| dfxtp_4 CLK to Q | capacitive (met3) | 2 | 0.34%, -0.57% | 0.13%, -0.16% | 1.94%, +2.66% | 1.71%, -1.80% |
+| dfrtp_2 CLK to Q | resistive (li1) | 2 | 1.56%, +2.84% | 1.99%, -3.57% | 7.04%, +8.05% | 7.00%, +8.92% |
+| dfrtp_2 CLK to Q | intermediate (met1) | 2 | 1.81%, -2.84% | 0.69%, -0.95% | 1.82%, -2.33% | 1.42%, -1.55% |
+| dfrtp_2 CLK to Q | capacitive (met3) | 2 | 0.74%, -0.81% | 0.23%, +0.25% | 0.87%, +1.62% | 0.61%, -0.80% |
 
 The same runs gave these figures at each corner, with the kit's device models.
 
