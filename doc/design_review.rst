@@ -31,7 +31,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A pin capacitance fitted only to ideal-source ramps is unobservable, and 1.1 fF of error behind 300 um of li1 moves the far-end crossing by 5%.
      - The receiver's Cin and Cm are fitted to the current of the input source. zarc fits them together with the node currents, so the input source's rows keep Cin observable.
-     - ``tests/test_csm_build.py::test_fitted_pin_against_charge_over_swing`` (dlclkp_1's CLK within 2.6% of ngspice's charge over swing for both edges), and the two stage cases that end at a dlxbn_1 D pin behind 300 um of li1 in the stages bench. The whole dlxbn_1 arc is not built yet: ``csm:sky130_fd_sc_hd__dlxbn_1/D-Q_N``
+     - ``tests/test_csm_build.py::test_fitted_pin_against_charge_over_swing`` (dlclkp_1's CLK within 2.6% of ngspice's charge over swing for both edges), and the stage cases that end at a dlxbn_1 D pin behind 300 um of li1 in the stages bench.
    * - R5
      - medium
      - OpenSTA with GATE_N tied low ends paths at the latch D pin, and later arcs see no slew. ``report_dcalc`` prints nothing for wires.
@@ -131,7 +131,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - With misses left out automatically, the pi-swap copy drops the 300 um li1 case and passes, so neither the fault nor a real regression could fail.
      - A cell, arc or case is left out only where ``signoff/pending`` names it. The build and every bench read that list, and any other miss fails with its error.
-     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The stages bench leaves an arc out only where ``signoff/pending`` lists ``csm:CELL/CORNER/ARC``, and the transposed-table ``[[fault]]`` fails ``spec:csm_stage_delay`` in ``signoff run``. The wires bench leaves out the same arcs by the same rule, and the pi-swap ``[[fault]]`` fails ``spec:pi_stage_delay``.
+     - ``tests/test_pending.py::test_left_out_arc_missing_from_the_list_fails``, ``test_build_fails_on_an_unlisted_miss``. The stages bench leaves an arc out only where ``signoff/pending`` lists ``csm:CELL/CORNER/ARC``, and the transposed-table ``[[fault]]`` fails ``spec:csm_stage_delay`` in ``signoff run``. The wires bench leaves out the same arcs, and an arc that ``signoff/pending`` lists as ``wires:CELL/CORNER/ARC`` with its measured error, and the pi-swap ``[[fault]]`` fails ``spec:pi_stage_delay``. ``tests/test_wire_bench.py::test_wires_bench_leaves_out_an_arc_by_either_key`` and ``test_wires_row_without_its_error_fails_the_bench``.
    * - V5
      - high
      - The ratio of the worst absolute error to its bound passes a 40 ps stage 10 ps off beside a 600 ps stage 25 ps off. A printed 0 or a negative value also passes a max-only row.

@@ -131,6 +131,8 @@ def test_missing_list_fails(tmp_path):
         "liberty:sky130_fd_sc_hd__nocell_1/tt/A_to_Y   left out with 3.1% error",
         f"csm:{CELL}/tt/{ARC}   left out of the stages bench for now",
         f"csm:{CELL}/tt/GATE_to_GCLK   left out with 3.1% error",
+        f"wires:{CELL}/ff/{ARC}   left out of the wires bench for now",
+        f"wires:{CELL}/ff/GATE_to_GCLK   left out with 5.1% error",
     ],
     ids=[
         "delay_item",
@@ -147,6 +149,8 @@ def test_missing_list_fails(tmp_path):
         "unknown_cell",
         "csm_arc_without_error",
         "unknown_csm_arc",
+        "wires_arc_without_error",
+        "unknown_wires_arc",
     ],
 )
 def test_forbidden_row_fails(configs, cells, line):
@@ -173,6 +177,7 @@ def test_left_out_rows_with_their_errors_pass(configs, cells):
         f"zarc:arcs:{CELL}/tt/capacitance/CLK   charge over swing is not simulated yet",
         f"csm:{CELL}/tt/{ARC}   left out: far-end slew misses by 6.1% on one case",
         f"csm:{CELL}/{ARC}   the whole model is not built yet",
+        f"wires:{CELL}/ff/{ARC}   left out: far-end slew through the pi misses by 5.1% on one case",
     )
     assert check_rows(rows, configs, cells) == []
 

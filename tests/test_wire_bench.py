@@ -6,9 +6,10 @@ import pytest
 
 from zarc.cells import load_cells
 from zarc.report.errors import ErrorRow
-from zarc.stage_bench import BenchError
+from zarc.pending import Pending, Row
+from zarc.stage_bench import BenchError, csm_key, left_out_arcs
 from zarc.stage_cases import Wire, load_cases
-from zarc.wire_bench import FINE_SEGMENTS, Convergence, WireRun, check_convergence, convergence_cases, gated_ratio, longest_gated, write_reports
+from zarc.wire_bench import FINE_SEGMENTS, Convergence, WireRun, check_convergence, convergence_cases, gated_ratio, longest_gated, wire_key, write_reports
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 
 CASES = "tests/cases/stages"
@@ -119,3 +120,25 @@ def test_gated_ratio_without_a_resistive_point_fails():
 def test_reports_of_no_solved_point_fail(tmp_path):
     with pytest.raises(BenchError, match="no reduced wire was solved"):
         write_reports(WireRun(), tmp_path)
+
+
+def test_wires_bench_leaves_out_an_arc_by_either_key():
+    cell = CELLS[CELL]
+    arcs = {(CELL, cell.arcs[0].name): (cell, cell.arcs[0])}
+    for key in (csm_key, wire_key):
+        listed = Pending([Row(key(CELL, "ff", cell.arcs[0].name), "left out: far-end slew misses by 5.1% on one case", 1)])
+        found = left_out_arcs(listed, arcs, "ff", (csm_key, wire_key))
+        print(found)
+        assert len(found) == 1 and "5.1%" in found[0]
+
+        # the stages bench reads the csm key alone, and another corner is not left out
+        assert len(left_out_arcs(listed, arcs, "ff")) == (1 if key is csm_key else 0)
+        assert left_out_arcs(listed, arcs, "tt", (csm_key, wire_key)) == []
+
+
+def test_wires_row_without_its_error_fails_the_bench():
+    cell = CELLS[CELL]
+    arcs = {(CELL, cell.arcs[0].name): (cell, cell.arcs[0])}
+    listed = Pending([Row(wire_key(CELL, "ff", cell.arcs[0].name), "left out for now", 1)])
+    with pytest.raises(BenchError, match="without its measured error"):
+        left_out_arcs(listed, arcs, "ff", (csm_key, wire_key))

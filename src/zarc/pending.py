@@ -166,12 +166,15 @@ def _check_own_row(row: Row, where: str, cells: dict) -> list[str]:
     """Rows of the project's own: an arc left out must be a real arc and give its error.
 
     A Liberty arc left out is liberty:CELL/CORNER/ARC. A current-source model not built
-    yet is csm:CELL/ARC, and one left out of the stages bench is csm:CELL/CORNER/ARC.
+    yet is csm:CELL/ARC, and one left out of the stages and wires benches is
+    csm:CELL/CORNER/ARC. An arc left out of the wires bench alone is wires:CELL/CORNER/ARC.
     """
     parts = row.parts
     fields = ":".join(parts[1:]).split("/")
     if parts[0] == "csm":
         return _check_left_out_arc(row, where, cells, fields, "an arc left out of the stages bench") if len(fields) == 3 else []
+    if parts[0] == "wires" and len(fields) == 3:
+        return _check_left_out_arc(row, where, cells, fields, "an arc left out of the wires bench")
     if parts[0] != "liberty":
         return []
     if len(fields) != 3:

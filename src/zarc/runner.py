@@ -263,6 +263,10 @@ class Runner:
         if decks:
             self.progress(f"runner: {len(decks)} decks, {len(decks) - len(to_run)} from the cache, {len(to_run)} to run")
 
+        # Decks of the most points start first, so a long deck does not start last
+        # and keep one worker busy while the others wait.
+        to_run.sort(key=lambda position: -decks[position].points)
+
         executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs)
         try:
             futures = {}

@@ -81,11 +81,11 @@ def pin_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) -> list[
     return built
 
 
-def left_out_arcs(pending: Pending, arcs: dict[tuple[str, str], tuple[Cell, Arc]], corner: str) -> list[str]:
-    """The arcs that the pending list leaves out, each with its row; a row without a measured error is an error."""
+def left_out_arcs(pending: Pending, arcs: dict[tuple[str, str], tuple[Cell, Arc]], corner: str, keys=(csm_key,)) -> list[str]:
+    """The arcs that the pending list leaves out under any of the keys, each with its row; a row without a measured error is an error."""
     found = []
     for cell, arc in arcs.values():
-        row = pending.find(csm_key(cell.name, corner, arc.name))
+        row = next((row for key in keys if (row := pending.find(key(cell.name, corner, arc.name))) is not None), None)
         if row is None:
             continue
         if not MEASURED_ERROR.search(row.reason):

@@ -26,6 +26,11 @@ GATED_CLASS = "resistive"
 FINE_SEGMENTS = 64
 
 
+def wire_key(cell: str, corner: str, arc: str) -> str:
+    """The pending list's key that leaves an arc out of the wires bench alone."""
+    return f"wires:{cell}/{corner}/{arc}"
+
+
 @dataclass(frozen=True)
 class Convergence:
     """Stage delay of one case and edge on the default ladder and on a finer one, in s."""
@@ -161,13 +166,13 @@ def run_wires(
     check_convergence(run.convergence, error_pct, error_ps)
 
     # leave out only the arcs that the pending list names with their measured error
-    run.left_out = left_out_arcs(pending, arcs, kit.corner.name)
+    run.left_out = left_out_arcs(pending, arcs, kit.corner.name, (csm_key, wire_key))
     loaded: dict[tuple[str, str], object] = {}
 
     # both reductions against each reference
     for case in cases:
         cell, arc = arcs[(case.cell, case.arc)]
-        if pending.find(csm_key(cell.name, kit.corner.name, arc.name)) is not None:
+        if any(pending.find(key(cell.name, kit.corner.name, arc.name)) is not None for key in (csm_key, wire_key)):
             continue
         if (cell.name, arc.name) not in loaded:
             loaded[(cell.name, arc.name)] = load_model(model_path(models, kit.corner.name, cell.name, arc))

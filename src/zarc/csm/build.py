@@ -1,5 +1,6 @@
 """Current-source model build of a corner."""
 
+import concurrent.futures
 import json
 import time
 from pathlib import Path
@@ -40,15 +41,31 @@ def confirm(model: CsmModel, points, thresholds) -> list[dict]:
     return report
 
 
-def report_fit(kit: Kit, model, progress) -> None:
+def fit_line(kit: Kit, model) -> str:
     """The worst confirming error of a model and its failed fitting edges."""
     failed = [entry for entry in model.fit_report if "failure" in entry]
     passed = [entry for entry in model.fit_report if "failure" not in entry]
     worst = max((max(abs(entry["delay_error_pct"]), abs(entry["slew_error_pct"])) for entry in passed), default=float("nan"))
-    progress(f"csm: {model.cell} {model.arc} at {kit.corner.name}: worst confirming error {worst:.2f}% over {len(model.fit_report)} fitting edges, {len(failed)} failed")
+    return f"csm: {model.cell} {model.arc} at {kit.corner.name}: worst confirming error {worst:.2f}% over {len(model.fit_report)} fitting edges, {len(failed)} failed"
 
 
-def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path, progress) -> Path:
+def finish_model(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path) -> tuple[Path, str]:
+    """Fit, confirm and store one arc's model; returns its file and a line on its fit."""
+    if arc.clocked:
+        return build_clocked(kit, cell, arc, stages, lookups, points, measurements, folder)
+    thresholds = kit.thresholds()
+    chosen = points[None]
+    capacitances = fit_capacitances(chosen, lookups, len(stages))
+    described = [{"kind": stage.kind, "input": stage.input, "output": stage.output, "held": stage.held} for stage in stages]
+    model = CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described, lookups, capacitances, len(stages) % 2 == 1)
+    try:
+        model.fit_report = confirm(model, chosen, thresholds)
+    except MeasureError as failure:
+        raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
+    return model.save(model_path(folder, kit.corner.name, cell.name, arc)), fit_line(kit, model)
+
+
+def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path) -> tuple[Path, str]:
     """Fit, confirm and store the model of an edge-triggered arc: the receiver, the middle and the chain after it."""
     thresholds = kit.thresholds()
     split = middle_position(stages, arc)
@@ -62,9 +79,7 @@ def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict,
         model.fit_report = confirm_clocked(model, points, thresholds)
     except MeasureError as failure:
         raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
-    path = model.save(model_path(folder, kit.corner.name, cell.name, arc))
-    report_fit(kit, model, progress)
-    return path
+    return model.save(model_path(folder, kit.corner.name, cell.name, arc)), fit_line(kit, model)
 
 
 def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder: Path, progress=print) -> list[Path]:
@@ -113,32 +128,17 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
         else:
             measurements.setdefault(number, []).extend(measure_deck(detail, result.plots[0], kit))
 
-    # fit, confirm and store each model
-    written = []
+    # fit, confirm and store each model, the arcs side by side
+    jobs = []
     for number, (cell, arc, stages, ramps) in enumerate(plans):
         ordered = [tables[number][stage.output] for stage in stages]
         lookups = [Bilinear(AXES, (table.vin, table.vout), table.current) for table in ordered]
-        if arc.clocked:
-            written.append(build_clocked(kit, cell, arc, stages, lookups, points[number], measurements[number], folder, progress))
-            continue
-        points[number] = points[number][None]
-        capacitances = fit_capacitances(points[number], lookups, len(stages))
-        model = CsmModel(
-            cell.name,
-            arc.name,
-            kit.corner.name,
-            kit.corner.vdd,
-            [{"kind": stage.kind, "input": stage.input, "output": stage.output, "held": stage.held} for stage in stages],
-            lookups,
-            capacitances,
-            len(stages) % 2 == 1,
-        )
-        try:
-            model.fit_report = confirm(model, points[number], thresholds)
-        except MeasureError as failure:
-            raise MeasureError(f"{cell.name} {arc.name}: a fitting point's own ngspice run cannot be measured: {failure}") from None
-        written.append(model.save(model_path(folder, kit.corner.name, cell.name, arc)))
-        report_fit(kit, model, progress)
+        jobs.append((kit, cell, arc, stages, lookups, points[number], measurements.get(number, []), Path(folder)))
+    written = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=runner.jobs) as pool:
+        for path, message in pool.map(finish_model, *zip(*jobs)):
+            progress(message)
+            written.append(path)
     report = Path(folder) / kit.corner.name / "report.json"
     report.write_text(json.dumps({"corner": kit.corner.name, "seconds": round(time.monotonic() - started, 1), "models": [str(path) for path in written]}, indent=1) + "\n")
     return written

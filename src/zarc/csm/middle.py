@@ -20,7 +20,8 @@ from zarc.thresholds import Thresholds
 MAX_STEP_NS = 0.002
 LEAD_NS = 0.2
 SETTLE_NS = 1.0
-CIRCUITS_PER_DECK = 7
+# both output edges at the seven slews of the index load the models once
+CIRCUITS_PER_DECK = 14
 
 # Q is loaded by this load of the arc's index, the middle one of seven
 LOAD_POSITION = 3

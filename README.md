@@ -133,13 +133,13 @@ These are the errors at tt against ngspice, from `make stages` on the change tha
 | dfrtp_2 CLK to Q | intermediate (met1) | 2 | 1.77%, -2.89% | 44.10%, -44.97% | 0.57%, -0.99% |
 | dfrtp_2 CLK to Q | capacitive (met3) | 2 | 0.66%, -0.89% | 23.60%, -27.14% | 0.16%, +0.19% |
 
-The resistive rows hold the two cases that end at a dlxbn_1 D pin. The same runs gave these figures at each corner.
+The same command gave these figures at each corner, with the kit's device models. At ss and ff it ran the cases of dlclkp_1, dlclkp_4 and dlxbn_1 only, as CI does.
 
-| corner | `csm_delay_ratio` | `csm_slew_ratio` | `baseline_delay_ratio` | median solve |
-|---|---|---|---|---|
-| tt | 0.408 | 0.300 | 15.7 | 0.27 s |
-| ss | 0.468 | 0.358 | 15.2 | 0.23 s |
-| ff | 0.431 | 0.647 | 15.8 | 0.30 s |
+| corner | cases | `csm_delay_ratio` | `csm_slew_ratio` | `baseline_delay_ratio` | median solve |
+|---|---|---|---|---|---|
+| tt | 46 | 0.763 | 0.310 | 15.7 | 0.27 s |
+| ss | 36 | 0.769 | 0.365 | 15.2 | 0.26 s |
+| ff | 36 | 0.633 | 0.647 | 15.8 | 0.25 s |
 
 A solve takes longer than the 0.1 s budget of one core, as `signoff/pending` lists under `budget:csm-solve`.
 
@@ -187,13 +187,15 @@ These are the errors against ngspice on the full ladders, from `make wires` at t
 | dfrtp_2 CLK to Q | intermediate (met1) | 2 | 1.81%, -2.84% | 0.69%, -0.95% | 1.82%, -2.33% | 1.42%, -1.55% |
 | dfrtp_2 CLK to Q | capacitive (met3) | 2 | 0.74%, -0.81% | 0.23%, +0.25% | 0.87%, +1.62% | 0.61%, -0.80% |
 
-The same runs gave these figures at each corner, with the kit's device models.
+`make wires` gave these figures at each corner, with the kit's device models, on every case.
 
 | corner | `pi_delay_ratio` | `pi_slew_ratio` | `elmore_delay_ratio` |
 |---|---|---|---|
-| tt | 0.746 | 0.758 | 3.91 |
-| ss | 0.572 | 0.599 | 4.06 |
-| ff | 0.773 | 0.705 | 3.91 |
+| tt | 0.746 | 0.996 | 3.91 |
+| ss | 0.631 | 0.599 | 4.06 |
+| ff | 0.773 | 0.927 | 3.91 |
+
+At ff the far-end rise of sdlclkp_2 into 100 um of li1 through the pi is 5.08% fast, 1.016 of the bound, so sdlclkp_2 CLK to GCLK is left out of the wires bench at ff and `signoff/pending` lists it under `wires:`. The ff row above is without it. A row `wires:CELL/CORNER/ARC` with its measured error leaves an arc out of the wires bench alone, and `csm:CELL/CORNER/ARC` out of both benches. At tt the same edge sets `pi_slew_ratio`. Most of this error arises beyond the near end: the ngspice near-end waveform of dlclkp_1 into 100 um of li1, passed through the two poles with the receiver's pin capacitance lumped into the moments, already gives a far-end rise 3.7% fast.
 
 On 300 um of li1 at tt the 16-segment ladder gives a stage delay 0.10 ps (rise) and 0.11 ps (fall) above the 64-segment one. The pi's far end runs late on li1 because two poles matched to a uniform line cross 50% at 0.389 RC, where the line itself crosses at 0.379 RC.
 
