@@ -1,6 +1,7 @@
 """ngspice runner tests."""
 
 import concurrent.futures
+import fcntl
 import os
 import shutil
 import time
@@ -363,3 +364,49 @@ def test_build_folder_copy_keeps_the_key(tmp_path):
     (second_build / "load.sp").write_text("cextra out 0 2p\n")
     edited = deck_key(second, root, build=second_build)
     assert edited != first_key, f"key {edited} after the include changed"
+
+
+def test_deck_that_another_runner_holds_runs_once(tmp_path):
+    build = tmp_path / "build"
+    deck = Deck("rc", rc_deck())
+    key = deck_key(deck, build=build.resolve())
+    locks = build / "locks"
+    locks.mkdir(parents=True)
+
+    # hold the deck's lock as a runner in another process would
+    holder = open(locks / f"{key}.lock", "w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    waiting = Runner(build=build, jobs=1)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        future = pool.submit(waiting.run, deck)
+        time.sleep(1.0)
+        print("the second runner waits while the lock is held")
+        assert not future.done()
+
+        # leave the holder's result in the cache, then let go
+        elsewhere = Runner(build=tmp_path / "elsewhere", jobs=1).run(deck)
+        assert elsewhere.key == key
+        shutil.copytree(elsewhere.folder, build / "cache" / key)
+        holder.close()
+        second = future.result()
+    print(f"second runner ran {waiting.ran} decks")
+    assert waiting.ran == 0 and second.cached
+    assert same_plots(elsewhere.plots, second.plots)
+
+
+def test_deck_that_another_runner_left_unrun_runs_here(tmp_path):
+    build = tmp_path / "build"
+    deck = Deck("rc", rc_deck())
+    locks = build / "locks"
+    locks.mkdir(parents=True)
+
+    # let go of the lock without a result, as a process that stopped would
+    holder = open(locks / f"{deck_key(deck, build=build.resolve())}.lock", "w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    runner = Runner(build=build, jobs=1)
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        future = pool.submit(runner.run, deck)
+        time.sleep(1.0)
+        holder.close()
+        result = future.result()
+    assert runner.ran == 1 and not result.cached

@@ -1,6 +1,7 @@
 """ngspice runner and result cache."""
 
 import concurrent.futures
+import fcntl
 import hashlib
 import os
 import re
@@ -206,6 +207,7 @@ class Runner:
         self.build = Path(build).resolve()
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
+        self.locks = self.build / "locks"
         self.jobs = jobs or len(os.sched_getaffinity(0))
         self.executor = executor
         self.progress = progress or (lambda message: print(message, file=sys.stderr, flush=True))
@@ -263,19 +265,67 @@ class Runner:
         if decks:
             self.progress(f"runner: {len(decks)} decks, {len(decks) - len(to_run)} from the cache, {len(to_run)} to run")
 
-        # Decks of the most points start first, so a long deck does not start last
-        # and keep one worker busy while the others wait.
-        to_run.sort(key=lambda position: -decks[position].points)
+
+        # Another process that runs the same deck holds its lock, as signoff's benches
+        # do when they start together; its decks are taken from the cache once it ends.
+        self.locks.mkdir(parents=True, exist_ok=True)
+        held, waiting = {}, []
+        for position in to_run:
+            handle = open(self.locks / f"{keys[position]}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                waiting.append((position, handle))
+                continue
+            held[position] = handle
 
         executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs)
         try:
-            futures = {}
-            for position in to_run:
-                deck = decks[position]
-                folder = self.runs / keys[position]
-                seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
-                futures[executor.submit(_execute, deck.text, str(folder), seconds)] = position
-            failures = []
+            failures = self._run_held(decks, keys, results, held, executor)
+
+            # wait for the other process, then run what it left
+            later = {}
+            for position, handle in waiting:
+                fcntl.flock(handle, fcntl.LOCK_EX)
+                done = self.cache / keys[position] / "done"
+                if done.is_file():
+                    try:
+                        plots = read_raw(done.parent / RAW_NAME)
+                    except (RawError, OSError) as failure:
+                        raise RunError(f"deck {decks[position].name}: another process's result {done.parent} cannot be read ({failure}); remove that folder to run it again") from None
+                    results[position] = Result(decks[position], keys[position], done.parent, plots, cached=True)
+                    handle.close()
+                else:
+                    later[position] = handle
+            if waiting:
+                self.progress(f"runner: {len(waiting) - len(later)} decks from another process's runs, {len(later)} left to run")
+            failures += self._run_held(decks, keys, results, later, executor)
+            if failures:
+                raise RunError("; ".join(failures))
+            for position in repeats:
+                first = results[first_position[keys[position]]]
+                results[position] = Result(decks[position], first.key, first.folder, first.plots, cached=True)
+        finally:
+            for _, handle in waiting:
+                handle.close()
+            if self.executor is None:
+                executor.shutdown()
+        return results  # type: ignore[return-value]
+
+    def _run_held(self, decks: list[Deck], keys: list[str], results: list, held: dict, executor) -> list[str]:
+        """Run the decks whose locks this process holds, releasing each lock once its result is cached; returns the failures.
+
+        Decks of the most points start first, so that a long deck does not start
+        last and keep one worker busy while the others wait.
+        """
+        futures = {}
+        for position in sorted(held, key=lambda position: -decks[position].points):
+            deck = decks[position]
+            folder = self.runs / keys[position]
+            seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
+            futures[executor.submit(_execute, deck.text, str(folder), seconds)] = position
+        failures = []
+        try:
             for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
                 position = futures[future]
                 deck, key = decks[position], keys[position]
@@ -285,24 +335,21 @@ class Runner:
                     plots = self._validate(deck, folder, code, note)
                 except RunError as failure:
                     failures.append(str(failure))
+                    held[position].close()
                     continue
                 cached = self.cache / key
                 if cached.exists():
                     shutil.rmtree(cached)
                 shutil.move(str(folder), str(cached))
                 (cached / "done").write_text(deck.name + "\n")
+                held[position].close()
                 results[position] = Result(deck, key, cached, plots)
                 self.ran += 1
-                self.progress(f"runner: {done_count}/{len(to_run)} done ({deck.name})")
-            if failures:
-                raise RunError("; ".join(failures))
-            for position in repeats:
-                first = results[first_position[keys[position]]]
-                results[position] = Result(decks[position], first.key, first.folder, first.plots, cached=True)
+                self.progress(f"runner: {done_count}/{len(futures)} done ({deck.name})")
         finally:
-            if self.executor is None:
-                executor.shutdown()
-        return results  # type: ignore[return-value]
+            for handle in held.values():
+                handle.close()
+        return failures
 
     def run(self, deck: Deck) -> Result:
         return self.run_many([deck])[0]
