@@ -366,16 +366,19 @@ def test_build_folder_copy_keeps_the_key(tmp_path):
     assert edited != first_key, f"key {edited} after the include changed"
 
 
+def hold_lock(build: Path, deck: Deck):
+    """The deck's lock, held as a runner in another process would hold it."""
+    locks = build / "locks"
+    locks.mkdir(parents=True)
+    holder = open(locks / f"{deck_key(deck, build=build.resolve())}.lock", "w")
+    fcntl.flock(holder, fcntl.LOCK_EX)
+    return holder
+
+
 def test_deck_that_another_runner_holds_runs_once(tmp_path):
     build = tmp_path / "build"
     deck = Deck("rc", rc_deck())
-    key = deck_key(deck, build=build.resolve())
-    locks = build / "locks"
-    locks.mkdir(parents=True)
-
-    # hold the deck's lock as a runner in another process would
-    holder = open(locks / f"{key}.lock", "w")
-    fcntl.flock(holder, fcntl.LOCK_EX)
+    holder = hold_lock(build, deck)
     waiting = Runner(build=build, jobs=1)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         future = pool.submit(waiting.run, deck)
@@ -385,24 +388,20 @@ def test_deck_that_another_runner_holds_runs_once(tmp_path):
 
         # leave the holder's result in the cache, then let go
         elsewhere = Runner(build=tmp_path / "elsewhere", jobs=1).run(deck)
-        assert elsewhere.key == key
-        shutil.copytree(elsewhere.folder, build / "cache" / key)
+        shutil.copytree(elsewhere.folder, build / "cache" / elsewhere.key)
         holder.close()
         second = future.result()
     print(f"second runner ran {waiting.ran} decks")
-    assert waiting.ran == 0 and second.cached
+    assert waiting.ran == 0 and second.cached and second.key == elsewhere.key
     assert same_plots(elsewhere.plots, second.plots)
 
 
 def test_deck_that_another_runner_left_unrun_runs_here(tmp_path):
     build = tmp_path / "build"
     deck = Deck("rc", rc_deck())
-    locks = build / "locks"
-    locks.mkdir(parents=True)
 
     # let go of the lock without a result, as a process that stopped would
-    holder = open(locks / f"{deck_key(deck, build=build.resolve())}.lock", "w")
-    fcntl.flock(holder, fcntl.LOCK_EX)
+    holder = hold_lock(build, deck)
     runner = Runner(build=build, jobs=1)
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         future = pool.submit(runner.run, deck)

@@ -4,7 +4,7 @@ import argparse
 import json
 import os
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zarc.baseline import BaselineError
@@ -17,7 +17,7 @@ from zarc.csm.model import ModelError
 from zarc.csm.solve import SolveError
 from zarc.csm.stages import StageError
 from zarc.csm.tables import TableError
-from zarc.kit import KitError, load_kit
+from zarc.kit import Kit, KitError, load_kit
 from zarc.liberty import refine
 from zarc.liberty.characterise import characterise
 from zarc.liberty.writer import write_liberty
@@ -188,12 +188,27 @@ def command_csm(arguments) -> int:
     return 0
 
 
-def bench_setting(arguments):
-    """The configuration, the kit at the bench's corner, and signoff's header and netlist where it runs the bench."""
+@dataclass
+class BenchSetting:
+    """What a bench command reads before it runs: the configuration, the kit at its corner, signoff's header and netlist, the cases and the limits."""
+
+    config: Config
+    kit: Kit
+    header: Path | None
+    netlist: Path | None
+    cells: dict
+    cases: list
+    runner: Runner
+    folder: Path
+    pending: Pending
+    error_pct: float
+    error_ps: float
+
+
+def bench_setting(arguments) -> BenchSetting:
+    """The setting of a bench command; under signoff the corner, the models' header and the cells' netlist come from its variables."""
     config = load_config(arguments.config)
     corner_name, header, netlist = arguments.corner, None, None
-
-    # under signoff the corner, the models' header and the cells' netlist come from its variables
     if arguments.signoff:
         missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
         if missing:
@@ -201,7 +216,27 @@ def bench_setting(arguments):
         corner_name = os.environ["SIGNOFF_CORNER"]
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     corner = config.corner(corner_name)
-    return config, corner, load_kit(config.kit, corner.name), header, netlist
+    cells = load_cells()
+    return BenchSetting(
+        config,
+        load_kit(config.kit, corner.name),
+        header,
+        netlist,
+        cells,
+        cases_under_test(load_cases(arguments.cases, cells), arguments.cells),
+        Runner(arguments.build, jobs=arguments.jobs, progress=progress),
+        Path(arguments.report) / corner.name,
+        Pending.read(arguments.pending),
+        float(config.limits["arc_error_pct"]),
+        float(config.limits["arc_error_ps"]),
+    )
+
+
+def write_summary(lines: list[str], folder: Path) -> None:
+    """Print a bench's summary and keep it as summary.txt in its report folder."""
+    text = "\n".join(lines) + "\n"
+    (folder / "summary.txt").write_text(text)
+    print(text, end="")
 
 
 def cases_under_test(cases: list, names: list[str] | None) -> list:
@@ -217,63 +252,64 @@ def cases_under_test(cases: list, names: list[str] | None) -> list:
 
 
 def command_stages(arguments) -> int:
-    config, corner, kit, header, netlist = bench_setting(arguments)
-    cells = load_cells()
-    cases = cases_under_test(load_cases(arguments.cases, cells), arguments.cells)
-    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
-    folder = Path(arguments.report) / corner.name
-    pending = Pending.read(arguments.pending)
-    run = run_stages(kit, cells, cases, runner, folder, Path(arguments.models), pending, header, netlist, progress=progress)
+    bench = bench_setting(arguments)
+    corner = bench.kit.corner.name
+    run = run_stages(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
 
     # print the slew table, the error summaries and the bench's figures
-    lines = [f"output slew against input slope at {corner.name}, ngspice and the Req baseline", format_slew_table(run.slew_rows), ""]
-    lines += [f"the current-source models and the Req baseline against ngspice on {len(cases)} stage cases at {corner.name}", summary_text(run), ""]
+    lines = [f"output slew against input slope at {corner}, ngspice and the Req baseline", format_slew_table(run.slew_rows), ""]
+    lines += [f"the current-source models and the Req baseline against ngspice on {len(bench.cases)} stage cases at {corner}", summary_text(run), ""]
     lines += [f"left out: {line}" for line in run.left_out]
     lines += [f"failed point: {line}" for line in run.failures]
     solves = sorted(run.solve_seconds)
     if solves:
         lines.append(f"current-source solves: {len(solves)}, median {solves[len(solves) // 2]:.3f} s, longest {solves[-1]:.3f} s")
-    lines.append(f"stages at {corner.name}: {run.seconds:.1f} s, reports in {folder}")
+    lines.append(f"stages at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
 
     # a failed point leaves its figure without a value
-    error_pct, error_ps = float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"])
     for name, model, figure in (("csm_delay_ratio", "csm", "stage_delay"), ("csm_slew_ratio", "csm", "far_slew"), ("baseline_delay_ratio", "baseline", "stage_delay")):
         if model == "csm" and run.failures:
             lines.append(f"{name} = failed ({len(run.failures)} points without a value)")
         else:
-            lines.append(f"{name} = {worst_ratio(run.rows, figure, error_pct, error_ps, model):.4f}")
-    text = "\n".join(lines) + "\n"
-    (folder / "summary.txt").write_text(text)
-    print(text, end="")
+            lines.append(f"{name} = {worst_ratio(run.rows, figure, bench.error_pct, bench.error_ps, model):.4f}")
+    write_summary(lines, bench.folder)
     return 0
 
 
 def command_wires(arguments) -> int:
-    config, corner, kit, header, netlist = bench_setting(arguments)
-    cells = load_cells()
-    cases = cases_under_test(load_cases(arguments.cases, cells), arguments.cells)
-    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
-    folder = Path(arguments.report) / corner.name
-    error_pct, error_ps = float(config.limits["arc_error_pct"]), float(config.limits["arc_error_ps"])
-    run = run_wires(kit, cells, cases, runner, folder, Path(arguments.models), Pending.read(arguments.pending), error_pct, error_ps, header, netlist, progress=progress)
+    bench = bench_setting(arguments)
+    corner = bench.kit.corner.name
+    run = run_wires(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.error_pct, bench.error_ps, bench.header, bench.netlist, progress=progress)
 
     # print the convergence, the error summaries and the bench's figures
     lines = [convergence_text(run), ""]
-    lines += [f"the current-source models into the pi and Elmore reductions against ngspice on the full ladders of {len(cases)} stage cases at {corner.name}", wire_summary_text(run), ""]
+    lines += [f"the current-source models into the pi and Elmore reductions against ngspice on the full ladders of {len(bench.cases)} stage cases at {corner}", wire_summary_text(run), ""]
     lines += [f"left out: {line}" for line in run.left_out]
     lines += [f"failed point: {line}" for kind in run.failures for line in run.failures[kind]]
-    lines.append(f"wires at {corner.name}: {run.seconds:.1f} s, reports in {folder}; {GATED_CLASS} wires are held to the bound")
+    lines.append(f"wires at {corner}: {run.seconds:.1f} s, reports in {bench.folder}; {GATED_CLASS} wires are held to the bound")
 
     # a failed point leaves its reduction's figures without a value
     for name, kind, figure in (("pi_delay_ratio", "pi", "stage_delay"), ("pi_slew_ratio", "pi", "far_slew"), ("elmore_delay_ratio", "elmore", "stage_delay")):
         if run.failures[kind]:
             lines.append(f"{name} = failed ({len(run.failures[kind])} points without a value)")
         else:
-            lines.append(f"{name} = {gated_ratio(run, kind, figure, error_pct, error_ps):.4f}")
-    text = "\n".join(lines) + "\n"
-    (folder / "summary.txt").write_text(text)
-    print(text, end="")
+            lines.append(f"{name} = {gated_ratio(run, kind, figure, bench.error_pct, bench.error_ps):.4f}")
+    write_summary(lines, bench.folder)
     return 0
+
+
+def add_bench_arguments(parser, name: str) -> None:
+    """The options that the stages and wires benches share; name is the bench's report folder."""
+    parser.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
+    parser.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
+    parser.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
+    parser.add_argument("--report", default=f"build/report/{name}", help=f"folder of the reports, one sub-folder a corner (default: build/report/{name})")
+    parser.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
+    parser.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
+    parser.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
+    parser.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    parser.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
 
 
 def main(argv=None) -> int:
@@ -286,28 +322,8 @@ def main(argv=None) -> int:
     lib.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every part left out (default: signoff/pending)")
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
-    stages = commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them")
-    stages.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
-    stages.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
-    stages.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
-    stages.add_argument("--report", default="build/report/stages", help="folder of the reports, one sub-folder a corner (default: build/report/stages)")
-    stages.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
-    stages.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
-    stages.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
-    stages.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    stages.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
-    stages.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
-    wires = commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires")
-    wires.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
-    wires.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
-    wires.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
-    wires.add_argument("--report", default="build/report/wires", help="folder of the reports, one sub-folder a corner (default: build/report/wires)")
-    wires.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
-    wires.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
-    wires.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
-    wires.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
-    wires.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
-    wires.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
+    add_bench_arguments(commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them"), "stages")
+    add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
     csm = commands.add_parser("csm", help="build the current-source model of every arc of the described cells")
     csm.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to build (default: signoff/zarc_full.toml)")
     csm.add_argument("--corner", help="one corner of the configuration (default: each of them)")

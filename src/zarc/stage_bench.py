@@ -94,6 +94,19 @@ def left_out_arcs(pending: Pending, arcs: dict[tuple[str, str], tuple[Cell, Arc]
     return found
 
 
+def model_loader(models: Path, corner: str):
+    """A lookup of each arc's stored model at a corner, which reads each file once."""
+    loaded: dict[tuple[str, str], object] = {}
+
+    def model_of(cell: Cell, arc: Arc):
+        key = (cell.name, arc.name)
+        if key not in loaded:
+            loaded[key] = load_model(model_path(models, corner, cell.name, arc))
+        return loaded[key]
+
+    return model_of
+
+
 def case_input(waves: dict, start: float, end: float) -> tuple[Waveform, float]:
     """The cell-under-test's input between two edge times in ns, thinned, and the time it ends."""
     window = (waves["time"] >= start * 1e-9) & (waves["time"] <= end * 1e-9)
@@ -206,13 +219,7 @@ def run_stages(
                 slew_figures.setdefault(key, {})[point.slew] = figures.transitions(point_plot, arc, stimulus.schedule(point, thresholds), thresholds, vdd, what)
 
     # load each model once
-    loaded: dict[tuple[str, str], object] = {}
-
-    def model_of(cell: Cell, arc: Arc):
-        key = (cell.name, arc.name)
-        if key not in loaded:
-            loaded[key] = load_model(model_path(models, kit.corner.name, cell.name, arc))
-        return loaded[key]
+    model_of = model_loader(models, kit.corner.name)
 
     # baselines of each arc, an edge-triggered one with its model's middle
     for key, (cell, arc) in arcs.items():

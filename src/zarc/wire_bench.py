@@ -6,15 +6,13 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from zarc.cells import Arc, Cell
-from zarc.csm.build import model_path
-from zarc.csm.clocked import load_model
 from zarc.csm.model import ReducedLoad
 from zarc.kit import Kit
 from zarc.liberty import figures
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
-from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, pin_decks
+from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader, pin_decks
 from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_arc, reference_decks
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 from zarc.wire.reduce import KINDS, Reduction, reduce
@@ -167,16 +165,14 @@ def run_wires(
 
     # leave out only the arcs that the pending list names with their measured error
     run.left_out = left_out_arcs(pending, arcs, kit.corner.name, (csm_key, wire_key))
-    loaded: dict[tuple[str, str], object] = {}
+    model_of = model_loader(models, kit.corner.name)
 
     # both reductions against each reference
     for case in cases:
         cell, arc = arcs[(case.cell, case.arc)]
         if any(pending.find(key(cell.name, kit.corner.name, arc.name)) is not None for key in (csm_key, wire_key)):
             continue
-        if (cell.name, arc.name) not in loaded:
-            loaded[(cell.name, arc.name)] = load_model(model_path(models, kit.corner.name, cell.name, arc))
-        model = loaded[(cell.name, arc.name)]
+        model = model_of(cell, arc)
         receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
         ladder = case_ladders(kit, case).wire
         waves, times = windows[case.name]

@@ -9,12 +9,12 @@ from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel, confirm_clocked, fit_clocked
 from zarc.csm.fit import fit_capacitances, fitting_deck, fitting_ramps, read_fitting
 from zarc.csm.middle import flip_flop_middle, measure_deck, middle_decks, middle_model
-from zarc.csm.model import CsmModel, LumpedLoad, simplify
-from zarc.csm.solve import Bilinear, Waveform
+from zarc.csm.model import CsmModel, confirm_point
+from zarc.csm.solve import Bilinear
 from zarc.csm.stages import chain, middle_position, read_subcircuit
 from zarc.csm.tables import AXES, read_table, table_deck
 from zarc.kit import Kit, read_kit_arc
-from zarc.measure import MeasureError, delay, slew
+from zarc.measure import MeasureError
 from zarc.runner import Runner
 
 
@@ -24,21 +24,7 @@ def model_path(folder: Path | str, corner: str, cell: str, arc: Arc) -> Path:
 
 def confirm(model: CsmModel, points, thresholds) -> list[dict]:
     """One solve of each fitting point against its own ngspice run, delay and slew errors in %."""
-    report = []
-    for point in points:
-        waveform = Waveform(*simplify(point.time, point.input))
-        edge = model.output_edge(point.edge)
-        entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": point.edge}
-        result = model.solve_point(point.edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds)
-        if result.failed:
-            entry["failure"] = result.failure
-        else:
-            reference_delay = delay(point.time, point.input, point.nodes[-1], point.edge, edge, thresholds, model.vdd)
-            reference_slew = slew(point.time, point.nodes[-1], edge, thresholds, model.vdd)
-            entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
-            entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
-        report.append(entry)
-    return report
+    return [confirm_point(model, point, point.edge, model.output_edge(point.edge), thresholds) for point in points]
 
 
 def fit_line(kit: Kit, model) -> str:

@@ -9,9 +9,8 @@ import numpy as np
 
 from zarc.csm.fit import FittingPoint, fit_capacitances
 from zarc.csm.middle import Middle, MiddleError
-from zarc.csm.model import EDGES, CsmModel, LumpedLoad, ModelError, StageResult, read_arrays, save_arrays, simplify
+from zarc.csm.model import EDGES, CsmModel, LumpedLoad, ModelError, StageResult, confirm_point, read_arrays, save_arrays
 from zarc.csm.solve import INPUT, Bilinear, Event, Waveform, waveform_crossings
-from zarc.measure import delay, slew
 from zarc.thresholds import Thresholds
 
 FORMAT = "zarc-csm-clocked-1"
@@ -146,23 +145,7 @@ def fit_clocked(points: dict[str, list[FittingPoint]], lookups: list[Bilinear], 
 
 def confirm_clocked(model: ClockedModel, points: dict[str, list[FittingPoint]], thresholds: Thresholds) -> list[dict]:
     """One solve of each fitting point's clock edge against its own ngspice run, errors in %."""
-    report = []
-    for output_edge, found in points.items():
-        for point in found:
-            if point.edge != model.clock_edge:
-                continue
-            entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "edge": output_edge}
-            waveform = Waveform(*simplify(point.time, point.input))
-            result = model.solve_point(model.clock_edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds, output_edge)
-            if result.failed:
-                entry["failure"] = result.failure
-            else:
-                reference_delay = delay(point.time, point.input, point.nodes[-1], model.clock_edge, output_edge, thresholds, model.vdd)
-                reference_slew = slew(point.time, point.nodes[-1], output_edge, thresholds, model.vdd)
-                entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
-                entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
-            report.append(entry)
-    return report
+    return [confirm_point(model, point, model.clock_edge, output_edge, thresholds) for output_edge, found in points.items() for point in found if point.edge == model.clock_edge]
 
 
 def load_model(path: Path | str):

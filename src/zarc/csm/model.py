@@ -11,6 +11,7 @@ import numpy as np
 from zarc.csm.fit import Capacitances
 from zarc.csm.solve import GROUND, INPUT, Bilinear, Event, Network, SolveError, TableSource, Varying, Waveform, solve
 from zarc.csm.tables import AXES
+from zarc.measure import delay, slew
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import Ladder
 from zarc.wire.reduce import Reduction
@@ -371,3 +372,18 @@ class CsmModel:
     def solve_many(self, points: list[tuple[str, Waveform, float, object]], thresholds: Thresholds) -> list[StageResult]:
         """Many (input edge, waveform, stop, load) points on one loaded model."""
         return [self.solve_point(edge, waveform, stop, load, thresholds) for edge, waveform, stop, load in points]
+
+
+def confirm_point(model, point, input_edge: str, output_edge: str, thresholds: Thresholds) -> dict:
+    """One fitting point solved into its lumped load against its own ngspice run, delay and slew errors in %."""
+    entry = {"slew_ns": point.ramp.slew, "load_pf": point.ramp.load, "input_edge": input_edge, "output_edge": output_edge}
+    waveform = Waveform(*simplify(point.time, point.input))
+    result = model.solve_point(input_edge, waveform, float(point.time[-1]), LumpedLoad(point.ramp.load * 1e-12), thresholds, output_edge)
+    if result.failed:
+        entry["failure"] = result.failure
+        return entry
+    reference_delay = delay(point.time, point.input, point.nodes[-1], input_edge, output_edge, thresholds, model.vdd)
+    reference_slew = slew(point.time, point.nodes[-1], output_edge, thresholds, model.vdd)
+    entry["delay_error_pct"] = round(100 * (result.cell_delay - reference_delay) / reference_delay, 3)
+    entry["slew_error_pct"] = round(100 * (result.output_slew - reference_slew) / reference_slew, 3)
+    return entry
