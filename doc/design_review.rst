@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ This table follows each finding of the design reviews to the test or run that co
      - The ratio of the worst absolute error to its bound passes a 40 ps stage 10 ps off beside a 600 ps stage 25 ps off. A printed 0 or a negative value also passes a max-only row.
      - Each ratio is the largest per-point ratio of absolute error to that point's own bound. A bench fails on no points or a point with no value.
      - ``tests/test_stage_bench.py::test_bound_ratio_share_arm``, ``test_bound_ratio_fixed_arm``, ``test_worst_ratio_takes_largest``, ``test_worst_ratio_refuses_missing_figure``, ``test_bound_ratio_refuses_nan``. A failed point leaves the stages bench's figure without a value.
+   * - W1
+     - high
+     - OpenSTA on the opened 3-stage ring (dlclkp_1, dlclkp_4, dlxbn_1 through Q_N) with an SDF whose rise and fall differ annotated 6 of 11 arcs and paired a rising D with a rising Q_N, so the arrival at the output was 1.380 ns against the sum of 1.420 ns over the right edges. A check that every arc is annotated and that the arrival equals the sum could never pass.
+     - The round trip checks that exactly the arcs that the SDF writes are annotated, that arrivals up to the latch's D pin equal the SDF's sums, and that D to Q_N and the wire after it carry their own annotated value for each edge. Arrivals are read after ``report_checks``.
+     - not built yet: ``ring:sdf``, ``sta:opensta``. The SDF tests of the OpenSTA work will run on the 3-stage ring and on a synthetic ring whose rise and fall differ.
+   * - W2
+     - high
+     - A ring reference of 12 periods gives the last stage its 24th crossing only shortly before the end of the run, so a prediction 1% fast sets a run that ends at 23 crossings, and the deck fails.
+     - The reference runs 15 predicted periods plus one lap, keeps the rule of 24 crossings, and reports a run that is too short under its own message.
+     - not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``. A ring reference test with the run set just short will cover it.
+   * - W3
+     - medium
+     - A stage case ending at dlxbn_1's GATE_N cannot be modelled, because no arc starts at GATE_N, and the bench needs the receiver stage of a modelled arc. The same holds for GATE, SCE, RESET_B and the flip-flops' D. A case ending at a flip-flop's CLK was refused, because its arc needs D.
+     - A receiver is any input pin that starts a modelled arc: CLK of the five clocked cells and D of dlxbn_1. A case's ``[receiver]`` gives ``side_pins`` where the arc has more than one side state. The receiver's instance in the reference holds them with the stored values that go with them, and its first stage in the model is the flip-flop's front fitted in that state.
+     - ``tests/test_stage_cases.py::test_read_case_refuses_receiver_side_states`` (GATE_N, a missing, an unknown and a wrong side pin), ``test_receiver_reference_ties_and_sets_its_side_state``, ``test_receiver_pin_against_a_plain_charge_measurement``, ``tests/test_stage_bench.py::test_receiver_model_takes_the_front_of_the_case_state``, and the eight stage cases that end at the CLK pins of dfxtp_4 and dfrtp_2 in the stages and wires benches at tt.
+   * - W4
+     - medium
+     - With only dlclkp_1, dlxbn_1 and dfxtp_4 in the library, Yosys prints "Latch inferred" for any latch written in Verilog, ``check`` warns of undriven cells unless the library is read with ``-lib``, and a reset register leaves ``$_DFF_PN0_`` unmapped. A mapping of the planned design with no warning always fails.
+     - The latch is instantiated as ``$_DLATCH_N_`` under ``read_verilog -icells``, the library is read with ``read_liberty -lib``, and the CI design has no reset register, because dfrtp_2 is not in the CI library.
+     - not built yet: ``yosys:mapping``. The Yosys step in CI and its tests will cover it.
+   * - W5
+     - low
+     - A constraint point takes 7 runs, so 108 points cost about 6.2 minutes on 2 cores against 5, and the projected CI time came to about 54 minutes before the ring and playback benches.
+     - The budget enters constraints at 6.5 minutes and sign-off at its measured figure plus the new benches, and the drop rule is applied to that projection before constraints land.
+     - the 2-core CI time in every closing note. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from zarc.csm.clocked import FORMAT, ClockedModel, load_model, split_points
+from zarc.csm.clocked import FORMAT, ClockedModel, fit_clocked, load_model, split_points
 from zarc.csm.fit import BREAKPOINTS, Capacitances, FittingPoint, Ramp
 from zarc.csm.middle import Middle, MiddleTable
 from zarc.csm.model import CsmModel, LumpedLoad, ModelError
@@ -37,8 +37,9 @@ BACK_STAGES = [
 FRONT_RESISTANCE = {"pull_up": 7e3, "pull_down": 4e3}
 BACK_RESISTANCES = ({"pull_up": 9e3, "pull_down": 6e3}, {"pull_up": 2e3, "pull_down": 1.5e3})
 
-# the front's output capacitance by clock edge, the back's inner node and output by output edge, in F
-FRONT_OUTPUT = {"rise": 5e-15, "fall": 3e-15}
+# the front's output capacitance by the side state's output edge and by clock edge,
+# the back's inner node and output by output edge, in F
+FRONT_OUTPUT = {"rise": {"rise": 5e-15, "fall": 3e-15}, "fall": {"rise": 7e-15, "fall": 4e-15}}
 BACK_NODE = {"rise": 3e-15, "fall": 4e-15}
 BACK_OUTPUT = {"rise": 2e-15, "fall": 2.5e-15}
 
@@ -65,9 +66,9 @@ def resistor(pull_up: float, pull_down: float) -> Bilinear:
     return Bilinear(AXES, (axis, axis.copy()), (1 - share) * (VDD - vout) / pull_up - share * vout / pull_down)
 
 
-def front_model() -> CsmModel:
-    """One inverting stage into its output capacitance."""
-    capacitances = {edge: Capacitances(flat(1e-15), (flat(0.0),), (), flat(FRONT_OUTPUT[edge]), BREAKPOINT_VOLTS) for edge in EDGES}
+def front_model(output_edge: str) -> CsmModel:
+    """One inverting stage into its output capacitance in the side state of an output edge."""
+    capacitances = {edge: Capacitances(flat(1e-15), (flat(0.0),), (), flat(FRONT_OUTPUT[output_edge][edge]), BREAKPOINT_VOLTS) for edge in EDGES}
     return CsmModel("nocell", "noarc", "tt", VDD, FRONT_STAGES, [resistor(**FRONT_RESISTANCE)], capacitances, True)
 
 
@@ -86,7 +87,7 @@ def flat_middle(slews: tuple[float, float] = MIDDLE_SLEWS) -> Middle:
 
 
 def clocked_model(middle: Middle | None = None) -> ClockedModel:
-    return ClockedModel("nocell", "noarc", "tt", VDD, CLOCK_EDGE, front_model(), middle or flat_middle(), back_model())
+    return ClockedModel("nocell", "noarc", "tt", VDD, CLOCK_EDGE, {edge: front_model(edge) for edge in EDGES}, middle or flat_middle(), back_model())
 
 
 def clock() -> Waveform:
@@ -101,7 +102,7 @@ def hand_delay(output_edge: str) -> dict[str, float]:
     else:
         back = first["pull_up"] * BACK_NODE["fall"] + second["pull_down"] * (BACK_OUTPUT["fall"] + LOAD)
     return {
-        "front": math.log(2) * FRONT_RESISTANCE["pull_down"] * FRONT_OUTPUT[CLOCK_EDGE],
+        "front": math.log(2) * FRONT_RESISTANCE["pull_down"] * FRONT_OUTPUT[output_edge][CLOCK_EDGE],
         "middle": MIDDLE_DELAY[output_edge] + math.log(2) * MIDDLE_LAG[output_edge],
         "back": math.log(2) * back,
     }
@@ -164,9 +165,9 @@ def test_save_then_load_keeps_the_model(tmp_path):
     for name in ("cell", "arc", "corner", "vdd", "clock_edge", "fit_report", "middle"):
         assert getattr(loaded, name) == getattr(model, name), f"{name}: {getattr(loaded, name)!r} against {getattr(model, name)!r}"
 
-    # compare both chains
-    for part in ("front", "back"):
-        found, stored = getattr(loaded, part), getattr(model, part)
+    # compare every chain
+    for part in ("rise", "fall", "back"):
+        found, stored = (loaded.back, model.back) if part == "back" else (loaded.receiver(part), model.receiver(part))
         print(f"{part}: {len(found.stages)} stages, {len(found.tables)} tables loaded")
         for name in ("stages", "inverting", "capacitances"):
             assert getattr(found, name) == getattr(stored, name), f"{part} {name}: {getattr(found, name)!r}"
@@ -177,7 +178,7 @@ def test_save_then_load_keeps_the_model(tmp_path):
             assert np.array_equal(table.values, original.values), f"{part} table {number} values differ"
 
     # load either kind by its file
-    chain_path = model.front.save(tmp_path / "tt" / "nocell.chain.npz")
+    chain_path = model.back.save(tmp_path / "tt" / "nocell.chain.npz")
     assert type(load_model(path)) is ClockedModel
     assert type(load_model(chain_path)) is CsmModel
 
@@ -246,4 +247,11 @@ def test_split_points_refuses_fewer_than_three_nodes():
     points = [point(Ramp(0.1, 0.006), "rise", 3), point(Ramp(0.2, 0.006), "fall", 2)]
     with pytest.raises(ModelError, match="has 2 nodes") as failure:
         split_points(points, "rise", CLOCK_EDGE)
+    print(failure.value)
+
+
+def test_fit_clocked_needs_the_runs_of_both_side_states():
+    points = [point(Ramp(0.1 * (number + 1), 0.006), edge, 3) for number, edge in enumerate(("rise", "fall", "rise", "fall"))]
+    with pytest.raises(ModelError, match="side state of the output fall") as failure:
+        fit_clocked({"rise": points}, [], CLOCK_EDGE, VDD)
     print(failure.value)

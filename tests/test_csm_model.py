@@ -2,6 +2,7 @@
 
 import json
 import math
+import time
 import zipfile
 
 import numpy as np
@@ -9,7 +10,7 @@ import pytest
 
 from zarc.csm.fit import BREAKPOINTS, Capacitances
 from zarc.csm.model import SIMPLIFY_VOLTS, CsmModel, LadderLoad, LumpedLoad, ModelError, simplify
-from zarc.csm.solve import Bilinear, Network, Waveform
+from zarc.csm.solve import EVALUATION_LIMIT, Bilinear, Network, Waveform
 from zarc.csm.tables import AXES, grid
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import Ladder
@@ -272,6 +273,31 @@ def test_solve_point_fails_without_a_crossing_or_a_positive_delay():
     figures = (result.cell_delay, result.stage_delay, result.output_slew, result.far_slew)
     assert not result.failed, f"ordinary point failed: {result.failure}"
     assert all(math.isfinite(figure) and figure > 0 for figure in figures), f"figures of a passing point: {figures}"
+
+
+class ChatteringTable(Bilinear):
+    """A first stage that, once its input passes vdd/2, pushes 1 mA towards vdd/2 from either side, with no slope."""
+
+    def evaluate(self, x: float, y: float) -> tuple[float, float, float]:
+        if x < VDD / 2:
+            return super().evaluate(x, y)
+        return (1e-3 if y < VDD / 2 else -1e-3), 0.0, 0.0
+
+
+def test_solve_point_fails_past_the_evaluation_limit_with_the_stage_named():
+    # hold the first stage's output on the step of its table
+    normal = inverter(0.1e-4)
+    model = chain_model([ChatteringTable(normal.names, normal.axes, normal.values), inverter(0.1e-4)])
+    began = time.perf_counter()
+    result = model.solve_point("rise", ramp(10e-12, 20e-12, True), 2e-9, LumpedLoad(5e-15), THRESHOLDS)
+    seconds = time.perf_counter() - began
+    print(f"{result.failure}, after {seconds:.2f} s")
+
+    # name the stage, the point and the limit
+    assert result.failed, "a chattering table solved"
+    assert result.failure.startswith("solve of nocell noarc, input rise into a lumped 5.000 fF, failed:"), result.failure
+    assert f"passed {EVALUATION_LIMIT} right-hand side evaluations" in result.failure, result.failure
+    assert seconds < 30, f"{seconds:.1f} s to reach the limit"
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

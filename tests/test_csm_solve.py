@@ -1,12 +1,15 @@
 """Tests of the stage solver."""
 
 import math
+import re
+import time as clock
 
 import numpy as np
 import pytest
 from scipy.integrate import quad
 
 from zarc.csm.solve import (
+    EVALUATION_LIMIT,
     GROUND,
     INPUT,
     Bilinear,
@@ -20,6 +23,8 @@ from zarc.csm.solve import (
     rate_jacobian,
     rates,
     solve,
+    state_crossings,
+    waveform_crossings,
 )
 from zarc.csm.tables import grid
 
@@ -461,3 +466,51 @@ def test_jacobian_with_varying_capacitances_matches_finite_difference():
     worst = np.max(np.abs(exact - numeric)) / np.max(np.abs(numeric))
     print(f"largest difference {worst:.2e} of the largest entry")
     assert worst < 1e-5
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_input_sample_on_the_level_crosses_once(rising):
+    # ramp the input from its rail onto the level at a sample at 30 ps, then on to the other rail
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    waveform = Waveform(np.array([0.0, 10e-12, 30e-12, 40e-12]), np.array([low, low, 0.5 * VDD, high]))
+    event = Event(INPUT, 0.5 * VDD, 1 if rising else -1)
+
+    crossings = waveform_crossings(waveform, event, 0.0, 40e-12)
+    print(f"{'rise' if rising else 'fall'}: crossings {crossings}")
+    assert len(crossings) == 1, f"crossings {crossings} where one at 30 ps was expected"
+    assert crossings[0] == pytest.approx(30e-12, rel=1e-12), f"crossing at {crossings[0]:.6g} s"
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_step_end_on_the_level_crosses_once(rising):
+    # end a step on the level at 30 ps, each step's dense output straight between its ends
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    steps = np.array([0.0, 10e-12, 30e-12, 40e-12])
+    states = np.array([[low, low, 0.5 * VDD, high]])
+
+    def straight(t):
+        return np.array([np.interp(t, steps, states[0])])
+
+    crossings = state_crossings(steps, states, [straight] * (steps.size - 1), Event(0, 0.5 * VDD, 1 if rising else -1))
+    print(f"{'rise' if rising else 'fall'}: crossings {crossings}")
+    assert len(crossings) == 1, f"crossings {crossings} where one at 30 ps was expected"
+    assert crossings[0] == pytest.approx(30e-12, rel=1e-12), f"crossing at {crossings[0]:.6g} s"
+
+
+def test_solve_stops_at_its_evaluation_limit():
+    # A gyrator between two capacitors rings without loss, so Radau keeps its steps
+    # short for as long as it runs, and a microsecond of it needs many times the limit.
+    capacitance = 1e-15 * np.diag([1.5, 1.0])
+    conductance = 1e-4 * np.array([[0.0, 1.0], [-1.0, 0.0]])
+    network = Network(["first", "second"], capacitance, np.array([0.5e-15, 0.0]), conductance, [])
+
+    # kick the ring with one input edge
+    began = clock.perf_counter()
+    with pytest.raises(SolveError, match=f"passed {EVALUATION_LIMIT} right-hand side evaluations") as failure:
+        solve(network, ramp(10e-12, 10e-12, True), np.zeros(2), 1e-6, [])
+    print(f"{failure.value}, after {clock.perf_counter() - began:.2f} s")
+
+    # name the time reached inside the last interval
+    reached = re.search(r"at (\S+) s, in the interval from 2e-11 s to 1e-06 s$", str(failure.value))
+    assert reached, f"no time in the last interval in: {failure.value}"
+    assert 20e-12 < float(reached.group(1)) < 1e-6, f"time reached {reached.group(1)} s"

@@ -106,6 +106,19 @@ def test_repeated_key_fails():
         rows_of("baseline:req   not built yet", "baseline:req   not built yet either")
 
 
+def test_rows_count_lines_from_one_with_blank_lines():
+    rows = rows_of("baseline:req   not built yet", "", "   ", "zarc:spec:csm_stage_delay   not built yet")
+    print([(row.key, row.line) for row in rows])
+    assert [row.line for row in rows] == [1, 4]
+
+
+def test_repeated_key_names_both_lines():
+    with pytest.raises(PendingError) as failure:
+        rows_of("", "baseline:req   not built yet", "zarc:spec:csm_stage_delay   not built yet", "baseline:req   not built yet either")
+    print(failure.value)
+    assert str(failure.value) == "test:4: baseline:req is listed already on line 2"
+
+
 def test_missing_list_fails(tmp_path):
     with pytest.raises(PendingError, match="does not exist"):
         Pending.read(tmp_path / "pending")

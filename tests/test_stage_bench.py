@@ -1,15 +1,25 @@
 """Tests of the stage bench."""
 
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
+from test_csm_clocked import clocked_model
 
+from zarc.cells import load_cells
+from zarc.cli import cases_under_test
 from zarc.kit import load_kit, read_kit_arc
+from zarc.liberty.stimulus import Schedule
+from zarc.measure import MeasureError
+from zarc.raw import Plot, RawError
 from zarc.report.errors import ErrorRow
-from zarc.stage_bench import BenchError, bound_ratio, slew_points, worst_ratio
+from zarc.stage_bench import BenchError, bound_ratio, receiver_model, slew_points, worst_ratio
+from zarc.stage_cases import CaseError, load_cases, receiver_pins
 from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
+STAGES = Path(__file__).parent / "cases" / "stages"
 ERROR_PCT = 5.0
 ERROR_PS = 2.0
 
@@ -98,3 +108,76 @@ def test_slew_points_with_kit_thresholds():
 def test_slew_points_with_odd_thresholds():
     found = dict(slew_points((), ODD_THRESHOLDS))
     assert found[1.0] == pytest.approx(0.8 / 0.5)
+
+
+def receiving_cases() -> tuple[dict, list]:
+    cells = load_cells()
+    cases = load_cases(STAGES, cells)
+    return cells, cases
+
+
+def test_receiver_model_takes_the_front_of_the_case_state():
+    cells, cases = receiving_cases()
+    model = clocked_model()
+    loads = []
+
+    def model_of(cell, arc):
+        loads.append((cell.name, arc.name))
+        return model
+
+    # pick the receiver that each D level holds
+    received = [case for case in cases if case.receiver_cell == "sky130_fd_sc_hd__dfxtp_4"]
+    for case in received:
+        chosen = receiver_model(model_of, cells, case)
+        edge = "rise" if case.receiver_side_pins["D"] else "fall"
+        print(f"{case.name}: D = {case.receiver_side_pins['D']}, the front of the output {edge}")
+        assert chosen is model.receiver(edge), case.name
+        assert chosen is not model.receiver("fall" if edge == "rise" else "rise"), case.name
+    assert set(loads) == {("sky130_fd_sc_hd__dfxtp_4", "CLK_to_Q")}
+
+
+def test_receiver_model_refuses_a_model_that_cannot_receive():
+    cells, cases = receiving_cases()
+    with pytest.raises(BenchError, match="not a chain whose first stage can receive") as failure:
+        receiver_model(lambda cell, arc: object(), cells, cases[0])
+    print(failure.value)
+
+
+def test_cases_under_test_need_a_modelled_receiver(capsys):
+    cells, cases = receiving_cases()
+    named = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__dlxbn_1"]
+    chosen = cases_under_test(cases, named)
+    print(capsys.readouterr().out)
+
+    # keep each case whose cell and receiver are both named
+    expected = [case.name for case in cases if case.cell in named and case.receiver_cell in named]
+    assert [case.name for case in chosen] == expected
+    assert "dlclkp_1_li1_300" in expected and "dlclkp_1_li1_300_dfxtp_4_d1" not in expected
+    assert cases_under_test(cases, None) == cases
+
+    # a named cell with no case under test
+    with pytest.raises(CaseError, match="no stage case has sky130_fd_sc_hd__nocell under test"):
+        cases_under_test(cases, ["sky130_fd_sc_hd__nocell"])
+
+
+def test_receiver_pins_refuse_a_missing_trace_and_a_charge_of_the_wrong_sign():
+    keys = [("sky130_fd_sc_hd__dfxtp_4", "CLK", (("D", 1),))]
+    times = Schedule(0.1, 0.2, 1.1, 1.2, 2.0, 0.001)
+    time = np.linspace(0.0, 2e-9, 2001)
+
+    # draw 1 fF's charge on each edge, the source's current being the pin's negative
+    rate = np.gradient(np.interp(time, [0.2e-9, 0.3e-9, 1.2e-9, 1.3e-9], [0.0, 1.8, 1.8, 0.0]), time)
+    plot = Plot("test", "transient", frozenset({"real"}), [("time", "time"), ("i(vrx0)", "current")], {"time": time, "i(vrx0)": -1e-15 * rate}, Path("synthetic.raw"))
+    found = receiver_pins(plot, keys, times, 1.8)[keys[0]]
+    print(f"rise {found[0] * 1e3:.4f} fF, fall {found[1] * 1e3:.4f} fF")
+    assert found == pytest.approx((1e-3, 1e-3), rel=1e-6)
+
+    # turn the current round
+    plot.data["i(vrx0)"] = 1e-15 * rate
+    with pytest.raises(MeasureError, match="both must be positive"):
+        receiver_pins(plot, keys, times, 1.8)
+
+    # ask for a second receiver that the deck does not hold
+    plot.data["i(vrx0)"] = -1e-15 * rate
+    with pytest.raises(RawError, match="vrx1"):
+        receiver_pins(plot, keys + [("sky130_fd_sc_hd__dfxtp_4", "CLK", (("D", 0),))], times, 1.8)

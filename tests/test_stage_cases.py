@@ -1,6 +1,8 @@
 """Tests of the stage cases."""
 
 import math
+import re
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,10 +10,11 @@ import numpy as np
 import pytest
 
 from zarc.cells import load_cells
-from zarc.kit import load_kit
+from zarc.kit import load_kit, read_subcircuit_ports
 from zarc.measure import MeasureError
 from zarc.raw import Plot
-from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, reference_decks
+from zarc.runner import Runner
+from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, receiver_levels, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import WIRE_CLASSES
 
@@ -235,3 +238,142 @@ def test_flip_flop_reference_sets_the_stored_values_of_its_edge():
         tied = [line for line in lines if line.startswith("xc0dut ")][0].split()
         print(f"Q {edge}: {tied}")
         assert tied[2] == ("vpwr" if side_pins["D"] else "vgnd")
+
+
+FLOP_RECEIVER = STAGES / "dlclkp_1_li1_300_dfxtp_4_d1.toml"
+RESET_RECEIVER = STAGES / "dlclkp_4_li1_200_dfrtp_2_d1.toml"
+RECEIVER_EDITS = {
+    "missing side pin": (RESET_RECEIVER, "side_pins = { D = 1, RESET_B = 1 }", "side_pins = { D = 1 }", "side_pins lack RESET_B"),
+    "no side pins where two states hold": (FLOP_RECEIVER, "side_pins = { D = 1 }\n", "", "give side_pins with D in"),
+    "unknown pin": (RESET_RECEIVER, "side_pins = { D = 1, RESET_B = 1 }", "side_pins = { D = 1, RESET_B = 1, SET_B = 1 }", "has no side pin SET_B"),
+    "its own input as a side pin": (FLOP_RECEIVER, "side_pins = { D = 1 }", "side_pins = { D = 1, CLK = 0 }", "has no side pin CLK"),
+    "pin that starts no modelled arc": (SAMPLE, 'cell = "sky130_fd_sc_hd__dlclkp_1"\npin = "CLK"', 'cell = "sky130_fd_sc_hd__dlxbn_1"\npin = "GATE_N"', "no arc from pin GATE_N"),
+    "reset held active": (RESET_RECEIVER, "side_pins = { D = 1, RESET_B = 1 }", "side_pins = { D = 1, RESET_B = 0 }", "no defined stored level"),
+    "clock gate held off": (SAMPLE, 'pin = "CLK"', 'pin = "CLK"\nside_pins = { GATE = 0 }', "no defined stored level"),
+    "level of no rail": (FLOP_RECEIVER, "side_pins = { D = 1 }", "side_pins = { D = 2 }", "D = 2 is not 0 or 1"),
+    "side pins not a table": (FLOP_RECEIVER, "side_pins = { D = 1 }", "side_pins = 1", "receiver.side_pins must be tables"),
+}
+
+
+def test_read_case_refuses_an_inverting_upstream_and_a_receiver_clock_that_starts_high(tmp_path):
+    text = FLOP_RECEIVER.read_text()
+
+    # drive the cell under test through dlxbn_1 D to Q_N
+    path = tmp_path / "inverting_upstream.toml"
+    path.write_text(text.replace('cell = "sky130_fd_sc_hd__sdlclkp_2"\narc = "CLK_to_GCLK"', 'cell = "sky130_fd_sc_hd__dlxbn_1"\narc = "D_to_Q_N"', 1))
+    with pytest.raises(CaseError, match="does not follow its input's edge") as failure:
+        read_case(path, load_cells())
+    print(failure.value)
+
+    # put dlxbn_1 D to Q_N under test, whose output falls first
+    path = tmp_path / "falling_first.toml"
+    path.write_text(text.replace('name = "sky130_fd_sc_hd__dlclkp_1"\narc = "CLK_to_GCLK"\nside_pins = { GATE = 1 }', 'name = "sky130_fd_sc_hd__dlxbn_1"\narc = "D_to_Q_N"\nside_pins = { GATE_N = 0 }', 1))
+    with pytest.raises(CaseError, match="would start past its rise edge") as failure:
+        read_case(path, load_cells())
+    print(failure.value)
+
+
+@pytest.mark.parametrize("sample, old, new, message", RECEIVER_EDITS.values(), ids=RECEIVER_EDITS.keys())
+def test_read_case_refuses_receiver_side_states(tmp_path, sample, old, new, message):
+    text = sample.read_text()
+    receiver = text.index("[receiver]")
+    assert old in text[receiver:], f"{old!r} not in the receiver of {sample.name}"
+    path = tmp_path / sample.name
+    path.write_text(text[:receiver] + text[receiver:].replace(old, new, 1))
+
+    # read the edited case
+    with pytest.raises(CaseError, match=message) as failure:
+        read_case(path, load_cells())
+    print(failure.value)
+
+
+def test_committed_cases_hold_flip_flop_clocks_in_every_class_at_both_levels():
+    cases = load_cases(STAGES, load_cells())
+    for name in (FLOP, "sky130_fd_sc_hd__dfrtp_2"):
+        received = [case for case in cases if case.receiver_cell == name and case.receiver_pin == "CLK"]
+        print(f"{name} CLK receives {[case.name for case in received]}")
+        assert {case.wire.wire_class for case in received} == set(WIRE_CLASSES), name
+        assert {case.receiver_side_pins["D"] for case in received} == {0, 1}, name
+
+
+def test_receiver_reference_ties_and_sets_its_side_state():
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    cell = cells[FLOP]
+    case = read_case(FLOP_RECEIVER, cells)
+    for level, edge in ((1, "rise"), (0, "fall")):
+        deck, _, _ = reference_decks(kit, [replace(case, receiver_side_pins={"D": level})], cells)[0]
+        lines = deck.text.splitlines()
+
+        # set the stored values of the edge that D gives
+        for name, value in cell.arcs[0].edges[edge].held.items():
+            assert f".ic v(xc0rx.{cell.storage[name]})={1.8 if value else 0}" in lines, f"D = {level}: {name}"
+
+        # tie D, and take CLK from the far end
+        tied = [line for line in lines if line.startswith("xc0rx ")][0].split()
+        print(f"D = {level}: {tied}")
+        assert tied[1:3] == ["c0_far", "vpwr" if level else "vgnd"], f"D = {level}: {tied}"
+
+
+def test_receiver_levels_default_only_where_one_state_holds():
+    cells = load_cells()
+    gate = cells[CELL]
+    assert receiver_levels(gate, gate.arcs[0], {}, "test") == {"GATE": 1}
+    flop = cells[FLOP]
+    for pins in ({"D": 0}, {"D": 1}):
+        assert receiver_levels(flop, flop.arcs[0], pins, "test") == pins
+    with pytest.raises(CaseError, match="give side_pins with D"):
+        receiver_levels(flop, flop.arcs[0], {}, "test")
+
+
+def plain_charge_deck(kit, cell, level: int, edge: str) -> str:
+    """dfxtp_4 with CLK on its own 100 ps ramps, D tied, both latches set, and the charge measured by ngspice."""
+    storage = cell.storage
+    held = cell.arcs[0].edges[edge].held
+    initial = "\n".join(f".ic v(xflop.{storage[name]})={1.8 if value else 0}" for name, value in held.items())
+    return f"""* dfxtp_4 CLK charge over swing, D = {level}
+.lib "{kit.models}" {kit.corner.process}
+.include "{kit.netlist}"
+.temp {kit.corner.temp:g}
+vpwr vpwr 0 1.8
+vd d 0 {1.8 if level else 0}
+vclk clk 0 pwl(0 0 0.2n 0 0.3n 1.8 1.5n 1.8 1.6n 0 3n 0)
+xflop clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_4
+{initial}
+.tran 1p 3n 0 1p
+.measure tran charge_rise integ i(vclk) from=0.1n to=1.5n
+.measure tran charge_fall integ i(vclk) from=1.5n to=3n
+.end
+"""
+
+
+def test_receiver_pin_against_a_plain_charge_measurement(tmp_path):
+    # The CLK pin's capacitance moves by 0.002% between the D levels, so this
+    # checks the figure's size and edges at one level; the state itself is
+    # checked on the deck's text.
+    level, edge = 1, "rise"
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    cell = cells[FLOP]
+    case = replace(read_case(FLOP_RECEIVER, cells), receiver_side_pins={"D": level})
+
+    # take the pin as the benches do
+    deck, keys, times = receiver_pin_deck(kit, [case], cells)
+    found = receiver_pins(Runner(tmp_path / "build", jobs=1).run(deck).plots[0], keys, times, kit.corner.vdd)[keys[0]]
+
+    # measure the same pin with ngspice's own integral in a deck of its own
+    assert read_subcircuit_ports(kit, FLOP) == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    (tmp_path / "plain.sp").write_text(plain_charge_deck(kit, cell, level, edge))
+    done = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    measured = {}
+    for name in ("charge_rise", "charge_fall"):
+        value = re.search(rf"^{name}\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+        assert value, f"ngspice printed no {name}:\n{done.stdout}"
+        measured[name] = float(value.group(1))
+
+    # the source's current flows into its plus node, so the pin's charge is its negative
+    plain = (-measured["charge_rise"] / 1.8 * 1e12, measured["charge_fall"] / 1.8 * 1e12)
+    print(f"D = {level}: bench {found[0] * 1e3:.4f} / {found[1] * 1e3:.4f} fF, plain deck {plain[0] * 1e3:.4f} / {plain[1] * 1e3:.4f} fF (rise / fall)")
+    for bench_value, plain_value, name in zip(found, plain, ("rise", "fall")):
+        assert bench_value == pytest.approx(plain_value, rel=0.01), f"D = {level} {name}"

@@ -240,14 +240,18 @@ def write_summary(lines: list[str], folder: Path) -> None:
 
 
 def cases_under_test(cases: list, names: list[str] | None) -> list:
-    """The cases whose cell under test is named, or every case; a named cell without a case is an error."""
+    """The cases whose cell under test and receiver are both named, or every case; a named cell under test without a case is an error.
+
+    A receiver's first stage comes from its own model, so a case runs only where
+    its receiver is modelled too.
+    """
     if not names:
         return cases
     missing = [name for name in names if not any(case.cell == name for case in cases)]
     if missing:
         raise CaseError(f"no stage case has {', '.join(missing)} under test")
-    chosen = [case for case in cases if case.cell in names]
-    print(f"cases under test: {len(chosen)} of {len(cases)}, those of {', '.join(names)}")
+    chosen = [case for case in cases if case.cell in names and case.receiver_cell in names]
+    print(f"cases under test: {len(chosen)} of {len(cases)}, those of {', '.join(names)} into receivers among them")
     return chosen
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
 from zarc.cells import Arc, Cell
 from zarc.csm.build import model_path
-from zarc.csm.clocked import load_model
+from zarc.csm.clocked import ClockedModel, load_model
 from zarc.csm.model import CsmModel, LadderLoad, simplify
 from zarc.csm.solve import Waveform
 from zarc.csm.stages import chain, middle_position, read_subcircuit
@@ -19,7 +19,22 @@ from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.runner import Runner
-from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.stage_cases import (
+    Reference,
+    StageCase,
+    case_ladders,
+    case_waveforms,
+    edge_window,
+    find_arc,
+    measure_case,
+    output_edge,
+    receiver_arc,
+    receiver_key,
+    receiver_levels,
+    receiver_pin_deck,
+    receiver_pins,
+    reference_decks,
+)
 from zarc.thresholds import Thresholds
 
 MODEL_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
@@ -69,16 +84,16 @@ def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: f
     return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
 
 
-def pin_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell]) -> list[tuple]:
-    """A deck of each receiver's pin capacitances, as the Liberty characteriser takes them."""
-    built = []
-    for name in sorted({case.receiver_cell for case in cases}):
-        cell = cells[name]
-        kit_arc = read_kit_arc(kit, cell.name, cell.arcs[0].pin, cell.arcs[0].related_pin)
-        slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
-        deck, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], kit.thresholds())
-        built.append((deck, cell, times))
-    return built
+def receiver_model(model_of, cells: dict[str, Cell], case: StageCase) -> CsmModel:
+    """The chain whose first stage receives a case's far end, held in the case's side state."""
+    cell = cells[case.receiver_cell]
+    arc = receiver_arc(cell, case.receiver_pin, case.name)
+    model = model_of(cell, arc)
+    if isinstance(model, ClockedModel):
+        return model.receiver(output_edge(arc, receiver_levels(cell, arc, case.receiver_side_pins, case.name), case.name))
+    if not isinstance(model, CsmModel):
+        raise BenchError(f"case {case.name}: the model of {cell.name} {arc.name} is not a chain whose first stage can receive")
+    return model
 
 
 def left_out_arcs(pending: Pending, arcs: dict[tuple[str, str], tuple[Cell, Arc]], corner: str, keys=(csm_key,)) -> list[str]:
@@ -162,10 +177,10 @@ def run_stages(
         decks.append(deck)
         owners.append(("capacitance", key, points))
 
-    # pin capacitance of each receiver
-    for deck, cell, times in pin_decks(kit, cases, cells):
-        decks.append(deck)
-        owners.append(("pin", cell, times))
+    # pin capacitance of each receiver in its side state
+    deck, keys, pin_times = receiver_pin_deck(kit, cases, cells, header, netlist)
+    decks.append(deck)
+    owners.append(("pin", keys, pin_times))
 
     # ramps of the slew table at one load, for the arcs whose output follows the input's edge
     slew_plan = {}
@@ -209,8 +224,7 @@ def run_stages(
             key, points = owner[1], owner[2]
             capacitances[key] = read_capacitances(plot, chains[key], points, f"{key[0]} {key[1]}")
         elif kind == "pin":
-            cell, times = owner[1], owner[2]
-            pins[cell.name] = figures.pin_capacitances(plot, cell, times, vdd)
+            pins = receiver_pins(plot, owner[1], owner[2], vdd)
         else:
             key, points = owner[1], owner[2]
             cell, arc = arcs[key]
@@ -234,7 +248,7 @@ def run_stages(
     for case in cases:
         cell, arc = arcs[(case.cell, case.arc)]
         baseline = run.baselines[(case.cell, case.arc)]
-        receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
+        pin_rise, pin_fall = pins[receiver_key(case, cells)]
         ladder = case_ladders(kit, case).wire
         listed = pending.find(csm_key(cell.name, kit.corner.name, arc.name)) is not None
         waves, times = windows[case.name]
@@ -244,7 +258,6 @@ def run_stages(
             run.references.append(reference)
 
             # the baseline lumps the wire and the receiver's pin at the output
-            pin_rise, pin_fall = pins[case.receiver_cell][receiving.related_pin]
             load = ladder.capacitance + (pin_rise if reference.edge == "rise" else pin_fall) * 1e-12
             prediction = baseline.predict(reference.edge, load, thresholds)
             predicted = {"stage_delay": prediction.delay, "cell_delay": prediction.delay, "output_slew": prediction.slew, "far_slew": prediction.slew}
@@ -255,9 +268,7 @@ def run_stages(
 
             # the current-source model solves the wire tail into the ladder and the receiver
             waveform, stop = case_input(waves, start, end)
-            receiver = model_of(cells[case.receiver_cell], receiving)
-            if not isinstance(receiver, CsmModel):
-                raise BenchError(f"case {case.name}: the model of {case.receiver_cell} {receiving.name} is not a chain whose first stage can receive")
+            receiver = receiver_model(model_of, cells, case)
             solved = model_of(cell, arc).solve_point(input_edge, waveform, stop, LadderLoad(ladder, receiver), thresholds, reference.edge)
             run.solve_seconds.append(solved.seconds)
             if solved.failed:

@@ -2,15 +2,16 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from zarc.cells import Arc, Cell, CellError
 from zarc.csm.stages import side_levels
-from zarc.kit import Kit, read_subcircuit_ports
-from zarc.liberty.stimulus import SUPPLY_NODES, full_ramp, level, on_step, pwl
+from zarc.kit import Kit, read_kit_arc, read_subcircuit_ports
+from zarc.liberty.stimulus import SUPPLY_NODES, Point, Schedule as RampSchedule, full_ramp, input_ramps, level, on_step, pwl, schedule
+from zarc.liberty.figures import charge_over_swing
 from zarc.measure import MeasureError, delay, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
@@ -54,6 +55,7 @@ class StageCase:
     wire: Wire
     receiver_cell: str
     receiver_pin: str
+    receiver_side_pins: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -110,8 +112,8 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
         raise CaseError(f"{path}: unknown table {sorted(unknown)[0]}")
     try:
         upstream, under_test, receiver = data["upstream"], data["cell"], data["receiver"]
-        if not all(isinstance(table, dict) for table in (upstream, under_test, receiver, data["wire"], upstream["wire"], under_test["side_pins"])):
-            raise CaseError(f"{path}: upstream, upstream.wire, cell, cell.side_pins, wire and receiver must be tables")
+        if not all(isinstance(table, dict) for table in (upstream, under_test, receiver, data["wire"], upstream["wire"], under_test["side_pins"], receiver.get("side_pins", {}))):
+            raise CaseError(f"{path}: upstream, upstream.wire, cell, cell.side_pins, wire, receiver and receiver.side_pins must be tables")
         case = StageCase(
             name=path.stem,
             upstream_cell=upstream["cell"],
@@ -124,6 +126,7 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
             wire=_wire(data["wire"], f"{path} [wire]"),
             receiver_cell=receiver["cell"],
             receiver_pin=receiver["pin"],
+            receiver_side_pins=dict(receiver.get("side_pins", {})),
         )
     except KeyError as missing:
         raise CaseError(f"{path} lacks {missing}") from None
@@ -134,13 +137,25 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
     for name in (case.upstream_cell, case.cell, case.receiver_cell):
         if name not in cells:
             raise CaseError(f"{path}: cells.toml does not describe {name}")
-    find_arc(cells[case.upstream_cell], case.upstream_arc, path)
+    # The reference's windows take the source's rise as the input's rise, so the
+    # upstream arc must follow its input's edge.
+    upstream_arc = find_arc(cells[case.upstream_cell], case.upstream_arc, path)
+    if upstream_arc.clocked or upstream_arc.output_edge("rise") != "rise":
+        raise CaseError(f"{path}: the upstream arc {case.upstream_cell} {case.upstream_arc} does not follow its input's edge")
     arc = find_arc(cells[case.cell], case.arc, path)
     if arc.clocked:
-        output_edge(arc, case.side_pins, path)
+        first_edge = output_edge(arc, case.side_pins, path)
     elif case.side_pins != side_levels(arc):
         raise CaseError(f"{path}: side pins {case.side_pins} are not the arc's held side state {side_levels(arc)}")
-    receiver_arc(cells[case.receiver_cell], case.receiver_pin, path)
+    else:
+        first_edge = arc.output_edge("rise")
+
+    # check the receiver's side state, and that an edge-triggered receiver sees its clock edge first
+    receiver = cells[case.receiver_cell]
+    receiving = receiver_arc(receiver, case.receiver_pin, path)
+    receiver_levels(receiver, receiving, case.receiver_side_pins, path)
+    if receiving.clocked and first_edge != receiving.clock_edge:
+        raise CaseError(f"{path}: the far end's first edge is a {first_edge}, so {case.receiver_pin} of {case.receiver_cell} would start past its {receiving.clock_edge} edge, where the stored values of its side state do not hold")
     return case
 
 
@@ -172,6 +187,34 @@ def receiver_arc(cell: Cell, pin: str, where) -> Arc:
         if arc.related_pin == pin:
             return arc
     raise CaseError(f"{where}: {cell.name} has no arc from pin {pin} to hold it by")
+
+
+def receiver_states(arc: Arc) -> list[dict]:
+    """The side states that define a receiver's stored values: one for each output edge of an edge-triggered arc."""
+    if arc.clocked:
+        return [dict(state.pins) for state in arc.edges.values()]
+    return [side_levels(arc)]
+
+
+def receiver_levels(cell: Cell, arc: Arc, side_pins: dict, where) -> dict:
+    """The side pins that hold a receiver: the case's own, or the arc's only side state where the case gives none."""
+    states = receiver_states(arc)
+    needed = sorted({pin for state in states for pin in state})
+    for pin, value in side_pins.items():
+        if pin not in cell.inputs or pin == arc.related_pin:
+            raise CaseError(f"{where}: the receiver {cell.name} {arc.related_pin} has no side pin {pin}; its side pins are {', '.join(needed) or 'none'}")
+        if isinstance(value, bool) or value not in (0, 1):
+            raise CaseError(f"{where}: receiver side pin {pin} = {value!r} is not 0 or 1")
+    if not side_pins:
+        if len(states) > 1:
+            raise CaseError(f"{where}: the receiver {cell.name} {arc.related_pin} holds a state that its side pins set; give side_pins with {', '.join(needed)} in [receiver]")
+        return states[0]
+    missing = [pin for pin in needed if pin not in side_pins]
+    if missing:
+        raise CaseError(f"{where}: the receiver's side_pins lack {', '.join(missing)}")
+    if side_pins not in states:
+        raise CaseError(f"{where}: receiver side pins {side_pins} give {cell.name} no defined stored level; its arc {arc.name} defines {' or '.join(str(state) for state in states)}")
+    return dict(side_pins)
 
 
 def load_cases(folder: Path | str, cells: dict[str, Cell]) -> list[StageCase]:
@@ -291,7 +334,8 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], he
             lines += instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
             lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
             receiving = receiver_arc(receiver, case.receiver_pin, case.name)
-            lines += instance(kit, receiver, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}")
+            levels = receiver_levels(receiver, receiving, case.receiver_side_pins, case.name)
+            lines += instance(kit, receiver, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}", levels)
             circuits += [line for line in lines if not line.startswith(".ic")]
             initial_conditions += [line for line in lines if line.startswith(".ic")]
             traces += [f"v({node['input']})", f"v({node['output']})", f"v({node['far']})"]
@@ -308,6 +352,56 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], he
         )
         built.append((Deck(f"stages.{chunk[0].name}", text, points=len(chunk)), chunk, times))
     return built
+
+
+def receiver_key(case: StageCase, cells: dict[str, Cell]) -> tuple:
+    """A receiver pin and the side state that holds it, as the pin deck and its figures name them."""
+    cell = cells[case.receiver_cell]
+    arc = receiver_arc(cell, case.receiver_pin, case.name)
+    return (cell.name, arc.related_pin, tuple(sorted(receiver_levels(cell, arc, case.receiver_side_pins, case.name).items())))
+
+
+def receiver_pin_deck(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], header: Path | None = None, netlist: Path | None = None) -> tuple[Deck, list[tuple], RampSchedule]:
+    """One deck that ramps each receiver pin of the cases up and down, held as its cases hold it.
+
+    Each instance is tied and initialised as in the references, with its outputs
+    open, at the kit's middle input slew of the receiver's arc.
+    """
+    vdd = kit.corner.vdd
+    keys = sorted({receiver_key(case, cells) for case in cases})
+    if not keys:
+        raise CaseError("no stage case to take a receiver pin from")
+    slews, loads = [], []
+    for name, pin, _ in keys:
+        arc = receiver_arc(cells[name], pin, name)
+        kit_arc = read_kit_arc(kit, name, arc.pin, arc.related_pin)
+        slews.append(kit_arc.input_slews[len(kit_arc.input_slews) // 2])
+        loads.append(kit_arc.loads[0])
+    times = schedule(Point(max(slews), max(loads)), kit.thresholds())
+    instances, initial_conditions, traces = [], [], []
+    for number, (name, pin, levels) in enumerate(keys):
+        arc = receiver_arc(cells[name], pin, name)
+        instances.append(f"vrx{number} rx{number}_in 0 pwl({pwl(input_ramps(times, vdd))})")
+        lines = instance(kit, cells[name], arc, f"rx{number}", f"rx{number}_in", f"rx{number}_{arc.pin.lower()}", dict(levels))
+        instances += [line for line in lines if not line.startswith(".ic")]
+        initial_conditions += [line for line in lines if line.startswith(".ic")]
+        traces.append(f"i(vrx{number})")
+    text = fill(
+        "receiver_pins.sp",
+        device_lines=device_lines(kit, header, netlist),
+        vdd=f"{vdd:g}",
+        instances="\n".join(instances),
+        initial_conditions="\n".join(initial_conditions) or "* none",
+        max_step=f"{times.max_step:.6g}n",
+        stop=f"{times.stop:.12g}n",
+        traces=" ".join(traces),
+    )
+    return Deck("stages.receiver_pins", text), keys, times
+
+
+def receiver_pins(plot: Plot, keys: list[tuple], times: RampSchedule, vdd: float) -> dict[tuple, tuple[float, float]]:
+    """Rise and fall capacitance in pF of each receiver pin of the deck, as charge over swing."""
+    return {key: charge_over_swing(plot, f"vrx{number}", times, vdd, f"receiver {key[0]} {key[1]} held at {dict(key[2])}") for number, key in enumerate(keys)}
 
 
 def _check_settled(time, voltage, at: float, high: bool, vdd: float, what: str) -> None:

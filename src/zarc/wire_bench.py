@@ -8,12 +8,11 @@ from pathlib import Path
 from zarc.cells import Arc, Cell
 from zarc.csm.model import ReducedLoad
 from zarc.kit import Kit
-from zarc.liberty import figures
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
-from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader, pin_decks
-from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_arc, reference_decks
+from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader
+from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_key, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 from zarc.wire.reduce import KINDS, Reduction, reduce
 
@@ -128,10 +127,10 @@ def run_wires(
         decks.append(deck)
         owners.append(("convergence", chunk, times))
 
-    # pin capacitance of each receiver
-    for deck, cell, times in pin_decks(kit, cases, cells):
-        decks.append(deck)
-        owners.append(("pin", cell, times))
+    # pin capacitance of each receiver in its side state
+    deck, keys, pin_times = receiver_pin_deck(kit, cases, cells, header, netlist)
+    decks.append(deck)
+    owners.append(("pin", keys, pin_times))
 
     progress(f"wires: {len(cases)} cases, {len(decks)} decks")
     results = runner.run_many(decks)
@@ -145,7 +144,7 @@ def run_wires(
     for owner, result in zip(owners, results):
         kind, plot = owner[0], result.plots[0]
         if kind == "pin":
-            pins[owner[1].name] = figures.pin_capacitances(plot, owner[1], owner[2], kit.corner.vdd)
+            pins = receiver_pins(plot, owner[1], owner[2], kit.corner.vdd)
             continue
         chunk, times = owner[1], owner[2]
         for number, case in enumerate(chunk):
@@ -173,13 +172,12 @@ def run_wires(
         if any(pending.find(key(cell.name, kit.corner.name, arc.name)) is not None for key in (csm_key, wire_key)):
             continue
         model = model_of(cell, arc)
-        receiving = receiver_arc(cells[case.receiver_cell], case.receiver_pin, case.name)
+        pin_rise, pin_fall = pins[receiver_key(case, cells)]
         ladder = case_ladders(kit, case).wire
         waves, times = windows[case.name]
         for reference in references[case.name]:
             input_edge = reference.input_edge
             start, end = edge_window(times, input_edge)
-            pin_rise, pin_fall = pins[case.receiver_cell][receiving.related_pin]
             receiver_pf = pin_rise if reference.edge == "rise" else pin_fall
             waveform, stop = case_input(waves, start, end)
             for kind in KINDS:

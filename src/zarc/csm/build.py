@@ -57,10 +57,10 @@ def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict,
     split = middle_position(stages, arc)
     front_capacitances, back_capacitances = fit_clocked(points, lookups, arc.clock_edge, kit.corner.vdd)
     described = [{"kind": stage.kind, "input": stage.input, "output": stage.output, "held": stage.held} for stage in stages]
-    front = CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described[:split], lookups[:split], front_capacitances, split % 2 == 1)
+    fronts = {edge: CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described[:split], lookups[:split], values, split % 2 == 1) for edge, values in front_capacitances.items()}
     back = CsmModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, described[split:], lookups[split:], back_capacitances, (len(stages) - split) % 2 == 1)
     middle = middle_model(flip_flop_middle(cell, arc), measurements)
-    model = ClockedModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, arc.clock_edge, front, middle, back)
+    model = ClockedModel(cell.name, arc.name, kit.corner.name, kit.corner.vdd, arc.clock_edge, fronts, middle, back)
     try:
         model.fit_report = confirm_clocked(model, points, thresholds)
     except MeasureError as failure:

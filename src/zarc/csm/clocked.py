@@ -13,7 +13,7 @@ from zarc.csm.model import EDGES, CsmModel, LumpedLoad, ModelError, StageResult,
 from zarc.csm.solve import INPUT, Bilinear, Event, Waveform, waveform_crossings
 from zarc.thresholds import Thresholds
 
-FORMAT = "zarc-csm-clocked-1"
+FORMAT = "zarc-csm-clocked-2"
 
 
 @dataclass
@@ -21,7 +21,9 @@ class ClockedModel:
     """The receiver up to the middle's input, the middle, and the chain from its output to the pin.
 
     The middle is an ideal waveform that nothing loads, so the receiver is solved
-    first, and the chain after the middle is driven by the middle's waveform.
+    first, and the chain after the middle is driven by the middle's waveform. The
+    receiver's capacitances follow the side pins and stored values, so it has a
+    chain of its own for the side state of each output edge.
     """
 
     cell: str
@@ -29,14 +31,20 @@ class ClockedModel:
     corner: str
     vdd: float
     clock_edge: str
-    front: CsmModel
+    fronts: dict[str, CsmModel]
     middle: Middle
     back: CsmModel
     fit_report: list[dict] = field(default_factory=list)
 
     @property
     def stages(self) -> list[dict]:
-        return self.front.stages + self.back.stages
+        return self.receiver("rise").stages + self.back.stages
+
+    def receiver(self, output_edge: str) -> CsmModel:
+        """The chain up to the middle's input, held in the side state that gives an output edge."""
+        if output_edge not in self.fronts:
+            raise ModelError(f"{self.cell} {self.arc}: output edge {output_edge!r} is not one of {', '.join(EDGES)}")
+        return self.fronts[output_edge]
 
     def save(self, path: Path | str) -> Path:
         """The model as one .npz file: both chains' arrays and a header with the middle."""
@@ -50,7 +58,8 @@ class ClockedModel:
             "middle": self.middle.to_json(),
             "fit_report": self.fit_report,
         }
-        return save_arrays(path, {"clocked": np.array(json.dumps(header)), **self.front.arrays("front."), **self.back.arrays("back.")})
+        fronts = {name: value for edge in EDGES for name, value in self.receiver(edge).arrays(f"front.{edge}.").items()}
+        return save_arrays(path, {"clocked": np.array(json.dumps(header)), **fronts, **self.back.arrays("back.")})
 
     @classmethod
     def load(cls, path: Path | str) -> "ClockedModel":
@@ -64,8 +73,9 @@ class ClockedModel:
                 middle = Middle.from_json(header["middle"])
             except MiddleError as failure:
                 raise ModelError(f"{path}: {failure}") from None
-            front, back = CsmModel.from_arrays(data, path, "front."), CsmModel.from_arrays(data, path, "back.")
-            return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["clock_edge"], front, middle, back, header["fit_report"])
+            fronts = {edge: CsmModel.from_arrays(data, path, f"front.{edge}.") for edge in EDGES}
+            back = CsmModel.from_arrays(data, path, "back.")
+            return cls(header["cell"], header["arc"], header["corner"], header["vdd"], header["clock_edge"], fronts, middle, back, header["fit_report"])
 
         return read_arrays(path, build)
 
@@ -76,15 +86,14 @@ class ClockedModel:
         """Cell and stage delay and the output and far-end slews of one output edge at the clock edge."""
         if input_edge != self.clock_edge:
             raise ModelError(f"{self.cell} {self.arc} switches at the clock's {self.clock_edge}, not its {input_edge}")
-        if output_edge not in EDGES:
-            raise ModelError(f"{self.cell} {self.arc}: output edge {output_edge!r} is not one of {', '.join(EDGES)}")
-        middle_edge = self.front.output_edge(input_edge)
+        front = self.receiver(output_edge)
+        middle_edge = front.output_edge(input_edge)
         if thresholds.output_pct(middle_edge) != thresholds.input_pct(middle_edge):
             raise ModelError("the middle is timed from its input's input threshold, which the library sets apart from its output threshold")
         began = clock.perf_counter()
 
         # time the middle's input, loaded by the middle as the fit saw it
-        timing = self.front.output_timing(input_edge, waveform, stop, LumpedLoad(0.0), thresholds)
+        timing = front.output_timing(input_edge, waveform, stop, LumpedLoad(0.0), thresholds)
         if isinstance(timing, str):
             return StageResult(seconds=clock.perf_counter() - began, failure=f"before the middle: {timing}")
         crossing, input_slew = timing
@@ -131,16 +140,23 @@ def split_points(points: list[FittingPoint], output_edge: str, clock_edge: str) 
     return front, back
 
 
-def fit_clocked(points: dict[str, list[FittingPoint]], lookups: list[Bilinear], clock_edge: str, vdd: float) -> tuple[dict, dict]:
-    """Capacitances of the receiver, fitted to the input source's current, and of the chain after the middle, whose input no source drives."""
-    front_points, back_points = [], []
-    for output_edge, found in points.items():
-        front, back = split_points(found, output_edge, clock_edge)
-        front_points += front
+def fit_clocked(points: dict[str, list[FittingPoint]], lookups: list[Bilinear], clock_edge: str, vdd: float) -> tuple[dict[str, dict], dict]:
+    """Capacitances of the receiver in each output edge's side state, and of the chain after the middle.
+
+    The receiver is fitted to the input source's current on the runs of its own side
+    state. The chain after the middle, whose input no source drives, is fitted on
+    the runs of both.
+    """
+    missing = [edge for edge in EDGES if edge not in points]
+    if missing:
+        raise ModelError(f"no fitting run holds the side state of the output {' and '.join(missing)}")
+    fronts, back_points = {}, []
+    for output_edge in EDGES:
+        front, back = split_points(points[output_edge], output_edge, clock_edge)
+        fronts[output_edge] = fit_capacitances(front, lookups[:1], 1, loaded=False, vdd=vdd)
         back_points += back
-    front = fit_capacitances(front_points, lookups[:1], 1, loaded=False, vdd=vdd)
     back = fit_capacitances(back_points, lookups[1:], len(lookups) - 1, loaded=True, driven=False, vdd=vdd)
-    return front, back
+    return fronts, back
 
 
 def confirm_clocked(model: ClockedModel, points: dict[str, list[FittingPoint]], thresholds: Thresholds) -> list[dict]:

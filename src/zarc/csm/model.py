@@ -48,6 +48,17 @@ class ReducedLoad:
     reduction: Reduction
 
 
+def load_name(load) -> str:
+    """A load as a failure message names it."""
+    if isinstance(load, LumpedLoad):
+        return f"a lumped {load.capacitance * 1e15:.3f} fF"
+    if isinstance(load, LadderLoad):
+        return f"a {load.ladder.segments}-segment ladder into {load.receiver.cell}"
+    if isinstance(load, ReducedLoad):
+        return f"the {load.reduction.kind} reduction"
+    return repr(load)
+
+
 @dataclass(frozen=True)
 class StageResult:
     """Figures of one solved point in s, or the reason it failed."""
@@ -319,7 +330,7 @@ class CsmModel:
         try:
             solution = solve(network, waveform, guess, stop, events)
         except SolveError as failure:
-            return StageResult(failure=f"solve failed: {failure}")
+            return StageResult(failure=f"solve of {self.cell} {self.arc}, input {input_edge} into {load_name(load)}, failed: {failure}")
         found = solution.crossings
 
         # take the input's crossing, then the output's and far end's after it
@@ -360,7 +371,7 @@ class CsmModel:
         try:
             middle, lows, highs = solve(network, waveform, guess, stop, events).crossings
         except SolveError as failure:
-            return f"solve failed: {failure}"
+            return f"solve of {self.cell} {self.arc}, input {input_edge} into {load_name(load)}, failed: {failure}"
         near, far = (lows, highs) if edge == "rise" else (highs, lows)
         if not (middle and far):
             return f"the output node does not finish its {edge}"

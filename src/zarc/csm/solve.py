@@ -15,6 +15,11 @@ ATOL = 1e-5  # V
 # a DC start counts as solved while no node's current sum exceeds this, in A
 DC_RESIDUAL = 1e-9
 
+# A garbled table can hold Radau at tiny steps for ever, and solve_ivp takes no
+# limit of its own, so a solve fails once its right-hand side has been evaluated
+# this many times. A stage case into a ladder takes about 130 steps of 8.
+EVALUATION_LIMIT = 20_000
+
 # a control index that stands for the driving input u(t), and a node index for ground
 INPUT = -1
 GROUND = -2
@@ -439,7 +444,17 @@ def solve(
     for low, high in zip(edges[:-1], edges[1:]):
         level, slope = float(waveform.value(low)), float(waveform.slope(low))
 
-        def derivative(t, v, level=level, slope=slope, low=low):
+        def derivative(t, v, level=level, slope=slope, low=low, high=high):
+            nonlocal evaluations
+
+            # count the evaluations
+            evaluations += 1
+            if evaluations > EVALUATION_LIMIT:
+                raise SolveError(
+                    f"integration passed {EVALUATION_LIMIT} right-hand side evaluations at {t:.6g} s, "
+                    f"in the interval from {low:.6g} s to {high:.6g} s"
+                )
+
             if network.varying:
                 return rates(network, v, level + slope * (t - low), slope)
             total, _ = network.currents(v, level + slope * (t - low))
@@ -470,7 +485,6 @@ def solve(
         steps.append(result.t[1:])
         states.append(result.y[:, 1:])
         interpolants.extend(result.sol.interpolants)
-        evaluations += result.nfev
         state = result.y[:, -1]
         last = float(result.t[-1] - result.t[-2])
 

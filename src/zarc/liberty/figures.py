@@ -60,19 +60,22 @@ def transitions(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, v
     return found
 
 
+def charge_over_swing(plot: Plot, source: str, times: Schedule, vdd: float, what: str) -> tuple[float, float]:
+    """Rise and fall capacitance in pF of a pin that a source ramps up and then down."""
+    time = plot.trace("time")
+
+    # the source's current is positive into its plus node, so the pin draws its negative
+    current = -plot.trace(f"i({source})")
+    rise = charge(time, current, times.rise_start * 1e-9, times.fall_start * 1e-9)
+    fall = -charge(time, current, times.fall_start * 1e-9, float(time[-1]))
+    if not (rise > 0 and fall > 0):
+        raise MeasureError(f"{what}: charge {rise:.3g} C on the rise and {fall:.3g} C on the fall, both must be positive")
+    return rise / vdd * 1e12, fall / vdd * 1e12
+
+
 def pin_capacitances(plot: Plot, cell: Cell, times: Schedule, vdd: float) -> dict[str, tuple[float, float]]:
     """Rise and fall capacitance of each input pin in pF, as charge over swing."""
-    time = plot.trace("time")
-    found = {}
-    for pin in cell.inputs:
-        # the source's current is positive into its plus node, so the pin draws its negative
-        current = -plot.trace(f"i(vcap{pin.lower()})")
-        rise = charge(time, current, times.rise_start * 1e-9, times.fall_start * 1e-9)
-        fall = -charge(time, current, times.fall_start * 1e-9, float(time[-1]))
-        if not (rise > 0 and fall > 0):
-            raise MeasureError(f"{cell.name} pin {pin}: charge {rise:.3g} C on the rise and {fall:.3g} C on the fall, both must be positive")
-        found[pin] = (rise / vdd * 1e12, fall / vdd * 1e12)
-    return found
+    return {pin: charge_over_swing(plot, f"vcap{pin.lower()}", times, vdd, f"{cell.name} pin {pin}") for pin in cell.inputs}
 
 
 def leakage_powers(plot: Plot, cell: Cell, states: list[dict[str, int]], vdd: float) -> list[float]:

@@ -23,7 +23,7 @@ The stage cases and the two stage models use four more parts.
 2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. For dlxbn_1 D to Q_N it is the D inverter, the clocked inverter, two inverters and the driver, with no middle. D to Q leaves one inverter earlier. A gate that the side state sets through an inverter, such as a latch's internal clock, is held at the level that inverter gives. The feedback gate of the open latch is held low, because it sits in series with a clock device that is off. For the flip-flops the chain is the CLK inverter, then a middle, then the inverter that drives the output stage's gate, and the driver. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
 4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with scipy's Radau, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
-   A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The capacitances after the middle are fitted without an input current, since no source drives the slave's node.
+   A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The CLK inverter's capacitances are fitted once for each D level, on the fitting runs of that level, and the level of the output edge picks them. The capacitances after the middle are fitted on the runs of both levels, without an input current, since no source drives the slave's node.
 5. `wire/reduce.py` reduces a ladder, with the receiver's pin capacitance at its far end, by the moments y1, y2 and y3 of its driving-point admittance and the first two moments of its far end's transfer. The pi (O'Brien and Savarino) has C2 = y2²/y3 at the far end, C1 = y1 - C2 at the near end and R = -y3²/y2³ between them. The Elmore lump puts all of y1 at the driver. For the pi, the far end follows the near end through 1 / (1 + a1 s + a2 s²), with a1 = -m1 and a2 = m1² - m2 matched to the transfer moments. For the Elmore lump it follows through one pole at the Elmore delay. The solver carries this transfer as two extra states that draw no current from the near end.
 
 ## Requirements
@@ -81,9 +81,20 @@ Run the stage cases against them and against the baseline at tt. `make stages` b
 make stages
 ```
 
-`CORNER=ss make stages` runs them at ss, with the limits of `signoff/zarc_corners.toml`. At ss and ff it runs only the cases of dlclkp_1, dlclkp_4 and dlxbn_1, whose models CI builds at every corner.
+`CORNER=ss make stages` runs them at ss, with the limits of `signoff/zarc_corners.toml`. At ss and ff it runs only the cases whose cell under test and receiver are both among dlclkp_1, dlclkp_4 and dlxbn_1, whose models CI builds at every corner.
 
 Each case in `tests/cases/stages/` is one TOML file. It names an upstream cell and its input ramp, the upstream wire, the cell under test with its arc and side pins, the wire it drives and the receiver pin at the far end. The upstream wire's tail is the only stimulus of the cell under test. The reference runs the whole case in ngspice at a 2 ps maximum step, with every clock gate's M0 set by `.ic`. A flip-flop's case ties D to one level and sets both latches by `.ic`, so Q takes that level at the rising CLK edge, and only that edge is measured. Each flip-flop has a case for each D level in each wire class. The waveforms stay in `build/cache/`, and nothing of them is committed.
+
+The receiver can be any input pin that starts a modelled arc: CLK of the five clocked cells, or D of dlxbn_1. In the current-source model it is the first stage of that arc's model. Where the arc has more than one side state, as a flip-flop's CLK has, the case's `[receiver]` gives `side_pins`:
+
+```toml
+[receiver]
+cell = "sky130_fd_sc_hd__dfrtp_2"
+pin = "CLK"
+side_pins = { D = 1, RESET_B = 1 }
+```
+
+The reference ties these pins and sets the stored values that go with them by `.ic`. A flip-flop's model holds a first stage fitted in the state of each D level, and the receiver takes the one of its case. The baseline and the wire reductions lump the receiver's pin capacitance, which one deck takes as charge over swing, with each receiver held as its cases hold it. A case is refused with a message where the receiver needs side pins and has none, names an unknown side pin, ends at a pin that starts no modelled arc (such as dlxbn_1 GATE_N), or holds a state that the arc does not define (such as RESET_B low). A flip-flop receiver must see its rising CLK edge first, since its stored values are those before that edge. The upstream arc must follow its input's edge, because the reference takes the source's rise as the input's rise.
 
 The command writes these files to `build/report/stages/tt/`:
 
@@ -137,11 +148,27 @@ The same command gave these figures at each corner, with the kit's device models
 
 | corner | cases | `csm_delay_ratio` | `csm_slew_ratio` | `baseline_delay_ratio` | median solve |
 |---|---|---|---|---|---|
-| tt | 46 | 0.763 | 0.310 | 15.7 | 0.27 s |
+| tt | 54 | 0.765 | 0.310 | 15.7 | 0.32 s |
 | ss | 36 | 0.769 | 0.365 | 15.2 | 0.26 s |
 | ff | 36 | 0.633 | 0.647 | 15.8 | 0.25 s |
 
 A solve takes longer than the 0.1 s budget of one core, as `signoff/pending` lists under `budget:csm-solve`.
+
+Eight of the cases at tt end at the CLK pin of a flip-flop, each wire class with both D levels among them. A clock gate or dlxbn_1 D to Q drives the wire. These are their errors from `zarc stages` and `zarc wires` at tt on the change that added them. Each point is one case and one edge.
+
+| receiver | points | model stage delay, median and worst | model far-end slew | pi stage delay | pi far-end slew | baseline stage delay |
+|---|---|---|---|---|---|---|
+| dfxtp_4 CLK | 8 | 0.39%, -1.28% | 0.23%, -1.19% | 0.34%, +2.80% | 0.32%, -1.69% | 49.16%, -66.20% |
+| dfrtp_2 CLK | 8 | 0.77%, -1.64% | 0.28%, -1.07% | 0.65%, +1.81% | 0.35%, -1.31% | 40.70%, -69.26% |
+
+The D level of a flip-flop receiver changes little. dlclkp_1 into 300 um of li1 and the CLK of dfxtp_4 gives these stage delays, from the same run.
+
+| edge | ngspice, D = 0 | ngspice, D = 1 | model, D = 0 | model, D = 1 |
+|---|---|---|---|---|
+| rise | 482.22 ps | 481.95 ps | 479.36 ps | 478.98 ps |
+| fall | 406.07 ps | 406.07 ps | 405.27 ps | 405.29 ps |
+
+The CLK pin's capacitance is 1.331 fF at both levels, within 0.002%.
 
 ### Reduced wires
 
