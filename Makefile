@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci csm stages wires bench-stages bench-wires release test signoff clean
+.PHONY: run ci csm stages wires rings bench-stages bench-wires bench-rings release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -44,6 +44,11 @@ wires: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(BIN)/zarc wires $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 
+# the rings from the current-source models against the whole rings in ngspice, into build/report/rings
+rings: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+	$(BIN)/zarc rings $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+
 # signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
 # from src/ by PYTHONPATH, so that a copy of the project with a fault in it runs its own.
 bench-stages:
@@ -52,6 +57,10 @@ bench-stages:
 # signoff's wires bench, run in the same way
 bench-wires:
 	PYTHONPATH=src $(BIN)/python -m zarc.cli wires --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
+
+# signoff's rings bench, run in the same way
+bench-rings:
+	PYTHONPATH=src $(BIN)/python -m zarc.cli rings --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc csm

@@ -41,7 +41,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - A 5-stage ring started only by an ``.ic`` on stage 0 deadlocks, because a clock gate with CLK high stores M0 = 0.
      - Every storage node of every stage is set by ``.ic`` from ``cells.toml``. The Liberty characteriser sets M0 this way in every arc deck, and the stage cases set it in the upstream cell, the cell under test and the receiver.
-     - ``tests/test_stage_cases.py::test_reference_decks_hold_stored_values_and_step`` for the stage cases. The rings are not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``, ``supply:sweep``
+     - ``tests/test_stage_cases.py::test_reference_decks_hold_stored_values_and_step`` for the stage cases. For the rings, ``tests/test_ring_reference.py::test_ring_deck_holds_every_stage_wire_and_initial_condition`` and ``test_ring_without_initial_conditions_fails_on_start_up`` (the 3-stage ring with the template's ``.ic`` line removed fails the start-up check), the same patch as a ``[[fault]]`` of ``signoff/zarc.toml`` that must fail ``spec:ring_period``, and the rings bench, whose three rings start at tt. The supply sweep is not built yet: ``supply:sweep``
    * - L2
      - medium
      - Forcing dfxtp_4's a_27_47# from the top rail flips the slave while CLK is low.
@@ -81,7 +81,7 @@ This table follows each finding of the design reviews to the test or run that co
      - low
      - The ring prediction cannot reach a 20-fold speed-up, and laps of opposite edges never agree within 0.1 ps.
      - The speed ratio is reported, not gated. Convergence compares laps n and n+2.
-     - not built yet: ``ring:predictor``
+     - ``tests/test_ring.py::test_a_lap_time_that_keeps_moving_fails`` and ``test_a_lap_time_that_settles_just_under_the_limit_passes``. The rings bench prints each ring's predictor time, ngspice's analysis time and their ratio.
    * - B5
      - low
      - ngspice 45 skips every ``.meas`` under ``-b`` with a raw file and still exits 0.
@@ -111,7 +111,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A ring of four dlclkp_1 and one dlxbn_1 with arc D to Q has no net inversion, yet counting dlxbn_1 stages accepts it.
      - D to Q is non-inverting. The predictor counts inversions from each stage's arc and refuses an even count.
-     - ``tests/test_review_cases.py::test_dlxbn_d_to_q_sense`` shows Q follows D. The check is not built yet: ``ring:predictor``
+     - ``tests/test_review_cases.py::test_dlxbn_d_to_q_sense`` shows Q follows D. ``tests/test_ring.py::test_read_ring_refuses`` (the 3-stage ring with D to Q in place of D to Q_N has no inversion and is refused) and ``test_read_ring_names_the_ring_of_an_even_count``
    * - V1
      - high
      - The kit's dfxtp_4 setup row (D falling) reaches 615 ps, so a 200 ps bracket around a neighbour ends short. A rule that the output must not change fails every point of a clock gate's GATE-falling hold, whose right answer is a full GCLK pulse.
@@ -146,7 +146,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - A ring reference of 12 periods gives the last stage its 24th crossing only shortly before the end of the run, so a prediction 1% fast sets a run that ends at 23 crossings, and the deck fails.
      - The reference runs 15 predicted periods plus one lap, keeps the rule of 24 crossings, and reports a run that is too short under its own message.
-     - not built yet: ``ring:3-stage``, ``ring:5-stage``, ``ring:7-stage``. A ring reference test with the run set just short will cover it.
+     - ``tests/test_ring_reference.py::test_ring3_li1_run_set_short_fails_as_too_short`` (the 3-stage ring set to stop on the whole ns before its last 24th crossing fails with the short-run message), and the rings bench at every corner of CI
    * - W3
      - medium
      - A stage case ending at dlxbn_1's GATE_N cannot be modelled, because no arc starts at GATE_N, and the bench needs the receiver stage of a modelled arc. The same holds for GATE, SCE, RESET_B and the flip-flops' D. A case ending at a flip-flop's CLK was refused, because its arc needs D.

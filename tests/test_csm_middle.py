@@ -31,7 +31,7 @@ from zarc.liberty.stimulus import full_ramp, pwl
 from zarc.measure import crossing, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, Runner
-from zarc.stage_cases import device_lines
+from zarc.bench.stage_cases import device_lines
 from zarc.thresholds import Thresholds
 
 VDD = 1.8

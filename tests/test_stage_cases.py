@@ -14,7 +14,7 @@ from zarc.kit import load_kit, read_subcircuit_ports
 from zarc.measure import MeasureError
 from zarc.raw import Plot
 from zarc.runner import Runner
-from zarc.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, receiver_levels, receiver_pin_deck, receiver_pins, reference_decks
+from zarc.bench.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, receiver_key, receiver_levels, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import WIRE_CLASSES
 
@@ -358,7 +358,7 @@ def test_receiver_pin_against_a_plain_charge_measurement(tmp_path):
     case = replace(read_case(FLOP_RECEIVER, cells), receiver_side_pins={"D": level})
 
     # take the pin as the benches do
-    deck, keys, times = receiver_pin_deck(kit, [case], cells)
+    deck, keys, times = receiver_pin_deck(kit, [receiver_key(case, cells)], cells)
     found = receiver_pins(Runner(tmp_path / "build", jobs=1).run(deck).plots[0], keys, times, kit.corner.vdd)[keys[0]]
 
     # measure the same pin with ngspice's own integral in a deck of its own

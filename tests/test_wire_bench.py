@@ -7,9 +7,9 @@ import pytest
 from zarc.cells import load_cells
 from zarc.report.errors import ErrorRow
 from zarc.pending import Pending, Row
-from zarc.stage_bench import BenchError, csm_key, left_out_arcs
-from zarc.stage_cases import Wire, load_cases
-from zarc.wire_bench import FINE_SEGMENTS, Convergence, WireRun, check_convergence, convergence_cases, gated_ratio, longest_gated, wire_key, write_reports
+from zarc.bench.stages import BenchError, csm_key, left_out_arcs
+from zarc.bench.stage_cases import Wire, load_cases
+from zarc.bench.wires import FINE_SEGMENTS, Convergence, WireRun, check_convergence, convergence_cases, gated_ratio, longest_gated, wire_key, write_reports
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 
 CASES = "tests/cases/stages"

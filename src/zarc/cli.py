@@ -1,6 +1,7 @@
 """zarc command line."""
 
 import argparse
+import hashlib
 import json
 import os
 import sys
@@ -25,11 +26,15 @@ from zarc.measure import MeasureError
 from zarc.pending import PENDING_FILE, LeaveOutError, Pending, PendingError, arc_key, cell_key
 from zarc.report.errors import ReportError
 from zarc.runner import Runner, RunError
-from zarc.stage_bench import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
-from zarc.stage_cases import CaseError, load_cases
+from zarc.bench.stages import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
+from zarc.bench.stage_cases import CaseError, load_cases
 from zarc.wire.ladder import WireError
-from zarc.wire_bench import GATED_CLASS, convergence_text, gated_ratio, run_wires
-from zarc.wire_bench import summary_text as wire_summary_text
+from zarc.bench.wires import GATED_CLASS, convergence_text, gated_ratio, run_wires
+from zarc.bench.wires import summary_text as wire_summary_text
+from zarc.bench.ring_cases import load_rings
+from zarc.bench.rings import period_error, ring_text, run_rings, stage_ratio
+from zarc.bench.rings import summary_text as ring_summary_text
+from zarc.ring.predictor import PredictionError
 
 
 def progress(message: str) -> None:
@@ -205,16 +210,44 @@ class BenchSetting:
     error_ps: float
 
 
-def bench_setting(arguments) -> BenchSetting:
+def stage_cases_of(arguments, cells: dict) -> list:
+    return cases_under_test(load_cases(arguments.cases, cells), arguments.cells)
+
+
+def ring_cases_of(arguments, cells: dict) -> list:
+    return rings_under_test(load_rings(arguments.cases, cells), arguments.cells)
+
+
+def staged(path: Path, build: Path) -> Path:
+    """A copy of a file in the build folder, named by a hash of its contents.
+
+    signoff hands each bench, and each copy of the project with a fault in it, the
+    same header and netlist in folders of their own. Decks that read the staged copy
+    have the same text wherever signoff put the file, so they share one cache.
+    """
+    if not path.is_file():
+        raise ConfigError(f"{path} does not exist")
+    data = path.read_bytes()
+    target = build / "staged" / hashlib.sha256(data).hexdigest()[:24] / path.name
+    if not target.is_file():
+        target.parent.mkdir(parents=True, exist_ok=True)
+        written = target.with_name(f"{target.name}.{os.getpid()}")
+        written.write_bytes(data)
+        written.replace(target)
+    return target
+
+
+def bench_setting(arguments, cases_of=stage_cases_of) -> BenchSetting:
     """The setting of a bench command; under signoff the corner, the models' header and the cells' netlist come from its variables."""
     config = load_config(arguments.config)
+    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
     corner_name, header, netlist = arguments.corner, None, None
     if arguments.signoff:
         missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
         if missing:
             raise ConfigError(f"--signoff needs {', '.join(missing)} set, as signoff sets them for a bench command")
         corner_name = os.environ["SIGNOFF_CORNER"]
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        header, netlist = (staged(Path(os.environ[name]), runner.build) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     corner = config.corner(corner_name)
     cells = load_cells()
     return BenchSetting(
@@ -223,8 +256,8 @@ def bench_setting(arguments) -> BenchSetting:
         header,
         netlist,
         cells,
-        cases_under_test(load_cases(arguments.cases, cells), arguments.cells),
-        Runner(arguments.build, jobs=arguments.jobs, progress=progress),
+        cases_of(arguments, cells),
+        runner,
         Path(arguments.report) / corner.name,
         Pending.read(arguments.pending),
         float(config.limits["arc_error_pct"]),
@@ -252,6 +285,17 @@ def cases_under_test(cases: list, names: list[str] | None) -> list:
         raise CaseError(f"no stage case has {', '.join(missing)} under test")
     chosen = [case for case in cases if case.cell in names and case.receiver_cell in names]
     print(f"cases under test: {len(chosen)} of {len(cases)}, those of {', '.join(names)} into receivers among them")
+    return chosen
+
+
+def rings_under_test(rings: list, names: list[str] | None) -> list:
+    """The rings whose every stage is a named cell, or every ring; no such ring is an error."""
+    if not names:
+        return rings
+    chosen = [ring for ring in rings if all(stage.cell in names for stage in ring.stages)]
+    if not chosen:
+        raise CaseError(f"no ring is made of {', '.join(names)} alone")
+    print(f"rings under test: {len(chosen)} of {len(rings)}, those made of {', '.join(names)}")
     return chosen
 
 
@@ -302,15 +346,39 @@ def command_wires(arguments) -> int:
     return 0
 
 
-def add_bench_arguments(parser, name: str) -> None:
-    """The options that the stages and wires benches share; name is the bench's report folder."""
+def command_rings(arguments) -> int:
+    bench = bench_setting(arguments, ring_cases_of)
+    corner = bench.kit.corner.name
+    run = run_rings(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
+
+    # print each ring, the error summaries and the bench's figures
+    lines = [f"the rings from the current-source models against the whole rings in ngspice at {corner}"]
+    lines += [ring_text(result, bench.error_pct, bench.error_ps) for result in run.results]
+    if run.rows:
+        lines += ["", ring_summary_text(run), ""]
+    lines += [f"left out: {line}" for line in run.left_out]
+    lines += [f"failed ring: {line}" for line in run.failures]
+    lines.append(f"rings at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
+
+    # a failed ring leaves both figures without a value
+    if run.failures:
+        lines += [f"{name} = failed ({len(run.failures)} rings without a value)" for name in ("period_error_pct", "stage_delay_ratio")]
+    else:
+        lines.append(f"period_error_pct = {period_error(run):.4f}")
+        lines.append(f"stage_delay_ratio = {stage_ratio(run, bench.error_pct, bench.error_ps):.4f}")
+    write_summary(lines, bench.folder)
+    return 0
+
+
+def add_bench_arguments(parser, name: str, cases: str = "tests/cases/stages") -> None:
+    """The options that the benches share; name is the bench's report folder, cases its default case folder."""
     parser.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
     parser.add_argument("--corner", default="tt", help="corner of the configuration (default: tt)")
-    parser.add_argument("--cases", default="tests/cases/stages", help="folder of stage case files (default: tests/cases/stages)")
+    parser.add_argument("--cases", default=cases, help=f"folder of case files (default: {cases})")
     parser.add_argument("--report", default=f"build/report/{name}", help=f"folder of the reports, one sub-folder a corner (default: build/report/{name})")
     parser.add_argument("--models", default="build/csm", help="folder of the current-source models, one sub-folder a corner (default: build/csm)")
     parser.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every arc left out (default: signoff/pending)")
-    parser.add_argument("--cells", nargs="*", help="run only the cases of these cells under test (default: every case)")
+    parser.add_argument("--cells", nargs="*", help="run only the cases of these cells (default: every case)")
     parser.add_argument("--signoff", action="store_true", help="run as signoff's bench: take the corner, header and netlist from SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     parser.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
@@ -328,6 +396,7 @@ def main(argv=None) -> int:
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     add_bench_arguments(commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them"), "stages")
     add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
+    add_bench_arguments(commands.add_parser("rings", help="predict the rings from the current-source models and run the whole rings in ngspice"), "rings", "tests/cases/rings")
     csm = commands.add_parser("csm", help="build the current-source model of every arc of the described cells")
     csm.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to build (default: signoff/zarc_full.toml)")
     csm.add_argument("--corner", help="one corner of the configuration (default: each of them)")
@@ -337,10 +406,10 @@ def main(argv=None) -> int:
     csm.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     arguments = parser.parse_args(argv)
 
-    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "csm": command_csm}
+    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

@@ -12,7 +12,7 @@ from zarc.liberty.stimulus import SUPPLY_NODES, full_ramp, level, on_step, pwl
 from zarc.measure import EDGES, MeasureError, crossing, slew
 from zarc.raw import Plot, RawError
 from zarc.runner import Deck, Runner, fill
-from zarc.stage_cases import device_lines
+from zarc.bench.stage_cases import device_lines
 from zarc.thresholds import Thresholds
 
 # middle ramps run at the 2 ps maximum step of the references; CLK stays low for

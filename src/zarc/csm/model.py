@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from zarc.csm.fit import Capacitances
-from zarc.csm.solve import GROUND, INPUT, Bilinear, Event, Network, SolveError, TableSource, Varying, Waveform, solve
+from zarc.csm.solve import GROUND, INPUT, Bilinear, Event, Network, Solution, SolveError, TableSource, Varying, Waveform, solve
 from zarc.csm.tables import AXES
 from zarc.measure import delay, slew
 from zarc.thresholds import Thresholds
@@ -57,6 +57,14 @@ def load_name(load) -> str:
     if isinstance(load, ReducedLoad):
         return f"the {load.reduction.kind} reduction"
     return repr(load)
+
+
+def far_waveform(solution, node: int) -> Waveform:
+    """A node of a solution at each step end and at the middle of each step, thinned."""
+    steps = np.asarray(solution.ts, dtype=float)
+    time = np.sort(np.concatenate([steps, (steps[:-1] + steps[1:]) / 2]))
+    voltage = np.asarray(solution(time), dtype=float)[node]
+    return Waveform(*simplify(time, voltage))
 
 
 @dataclass(frozen=True)
@@ -311,6 +319,15 @@ class CsmModel:
 
         An output edge, where given, must be the one that the input edge gives.
         """
+        return self.solved(input_edge, waveform, stop, load, thresholds, output_edge)[0]
+
+    def solve_stage(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds, output_edge: str | None = None) -> tuple[StageResult, Waveform | None]:
+        """The figures of solve_point and the far end's solved waveform, thinned; a failed point has no waveform."""
+        result, solution, far = self.solved(input_edge, waveform, stop, load, thresholds, output_edge)
+        return result, None if result.failed else far_waveform(solution.solution, far)
+
+    def solved(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds, output_edge: str | None) -> tuple[StageResult, Solution | None, int]:
+        """A point's figures, its solution where it has one, and the far end's state index."""
         edge = self.output_edge(input_edge)
         if output_edge is not None and output_edge != edge:
             raise ModelError(f"{self.cell} {self.arc}: an input {input_edge} gives an output {edge}, not {output_edge}")
@@ -330,31 +347,31 @@ class CsmModel:
         try:
             solution = solve(network, waveform, guess, stop, events)
         except SolveError as failure:
-            return StageResult(failure=f"solve of {self.cell} {self.arc}, input {input_edge} into {load_name(load)}, failed: {failure}")
+            return StageResult(failure=f"solve of {self.cell} {self.arc}, input {input_edge} into {load_name(load)}, failed: {failure}"), None, far
         found = solution.crossings
 
         # take the input's crossing, then the output's and far end's after it
         if not found[0]:
-            return StageResult(seconds=solution.seconds, failure=f"the input does not cross {levels['input']:.3f} V")
+            return StageResult(seconds=solution.seconds, failure=f"the input does not cross {levels['input']:.3f} V"), None, far
         start = found[0][0]
         figures = {}
         for name, first in (("output", 1), ("far", 4)):
             middle, lows, highs = found[first], found[first + 1], found[first + 2]
             if not middle:
-                return StageResult(seconds=solution.seconds, failure=f"the {name} node has no {edge} crossing of {levels['middle']:.3f} V")
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node has no {edge} crossing of {levels['middle']:.3f} V"), None, far
             figures[f"{name}_delay"] = middle[0] - start
             near, far_levels = (lows, highs) if edge == "rise" else (highs, lows)
             if not far_levels:
-                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not finish its {edge}")
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not finish its {edge}"), None, far
             end = far_levels[0]
             before = [moment for moment in near if moment <= end]
             if not before:
-                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not start its {edge} before it ends")
+                return StageResult(seconds=solution.seconds, failure=f"the {name} node does not start its {edge} before it ends"), None, far
             figures[f"{name}_slew"] = (end - before[-1]) / thresholds.slew_derate_from_library
         for name in ("output_delay", "far_delay"):
             if not figures[name] > 0:
-                return StageResult(seconds=solution.seconds, failure=f"{name.replace('_', ' ')} of {figures[name] * 1e12:.3f} ps is not positive")
-        return StageResult(figures["output_delay"], figures["far_delay"], figures["output_slew"], figures["far_slew"], solution.seconds)
+                return StageResult(seconds=solution.seconds, failure=f"{name.replace('_', ' ')} of {figures[name] * 1e12:.3f} ps is not positive"), None, far
+        return StageResult(figures["output_delay"], figures["far_delay"], figures["output_slew"], figures["far_slew"], solution.seconds), solution, far
 
     def output_timing(self, input_edge: str, waveform: Waveform, stop: float, load, thresholds: Thresholds) -> tuple[float, float] | str:
         """The time of the last stage's output threshold crossing and its slew (s), or why there is none.

@@ -76,7 +76,7 @@ class Reference:
         return getattr(self, name)
 
 
-def _wire(data: dict, where: str) -> Wire:
+def read_wire(data: dict, where: str) -> Wire:
     """A wire of a case, checked against its class without reading the LEF."""
     try:
         wire_class, length, segments = data["class"], float(data["length_um"]), data.get("segments", DEFAULT_SEGMENTS)
@@ -119,11 +119,11 @@ def read_case(path: Path | str, cells: dict[str, Cell]) -> StageCase:
             upstream_cell=upstream["cell"],
             upstream_arc=upstream["arc"],
             input_slew=_number(upstream["input_slew_ns"], f"{path} input_slew_ns"),
-            upstream_wire=_wire(upstream["wire"], f"{path} [upstream.wire]"),
+            upstream_wire=read_wire(upstream["wire"], f"{path} [upstream.wire]"),
             cell=under_test["name"],
             arc=under_test["arc"],
             side_pins=dict(under_test["side_pins"]),
-            wire=_wire(data["wire"], f"{path} [wire]"),
+            wire=read_wire(data["wire"], f"{path} [wire]"),
             receiver_cell=receiver["cell"],
             receiver_pin=receiver["pin"],
             receiver_side_pins=dict(receiver.get("side_pins", {})),
@@ -361,16 +361,15 @@ def receiver_key(case: StageCase, cells: dict[str, Cell]) -> tuple:
     return (cell.name, arc.related_pin, tuple(sorted(receiver_levels(cell, arc, case.receiver_side_pins, case.name).items())))
 
 
-def receiver_pin_deck(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], header: Path | None = None, netlist: Path | None = None) -> tuple[Deck, list[tuple], RampSchedule]:
-    """One deck that ramps each receiver pin of the cases up and down, held as its cases hold it.
+def receiver_pin_deck(kit: Kit, keys: list[tuple], cells: dict[str, Cell], header: Path | None = None, netlist: Path | None = None) -> tuple[Deck, list[tuple], RampSchedule]:
+    """One deck that ramps each receiver pin up and down, held in the side state of its key (see receiver_key).
 
     Each instance is tied and initialised as in the references, with its outputs
     open, at the kit's middle input slew of the receiver's arc.
     """
     vdd = kit.corner.vdd
-    keys = sorted({receiver_key(case, cells) for case in cases})
     if not keys:
-        raise CaseError("no stage case to take a receiver pin from")
+        raise CaseError("no receiver pin to take")
     slews, loads = [], []
     for name, pin, _ in keys:
         arc = receiver_arc(cells[name], pin, name)

@@ -19,7 +19,7 @@ from zarc.liberty import figures, stimulus
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.runner import Runner
-from zarc.stage_cases import (
+from zarc.bench.stage_cases import (
     Reference,
     StageCase,
     case_ladders,
@@ -82,6 +82,48 @@ def worst_ratio(rows: list[ErrorRow], figure: str, error_pct: float, error_ps: f
     if not chosen:
         raise BenchError(f"no point of {figure}{f' of {model}' if model else ''} to judge")
     return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
+
+
+class BaselineDecks:
+    """The decks of each arc's DC tables and node capacitances, and the Req baselines made from their results."""
+
+    def __init__(self, kit: Kit, arcs: dict[tuple[str, str], tuple[Cell, Arc]], netlists: Path):
+        self.kit = kit
+        self.arcs = arcs
+        self.chains = {}
+        self.decks, self.owners = [], []
+        self.tables: dict[tuple, dict] = {}
+        self.capacitances = {}
+        for key, (cell, arc) in arcs.items():
+            subcircuit = read_subcircuit(kit.netlist, cell.name)
+            stages = chain(subcircuit, cell, arc)
+            self.chains[key] = stages
+            for stage in stages:
+                self.decks.append(table_deck(kit, cell, arc, subcircuit, stages, stage, netlists))
+                self.owners.append(("table", key, stage))
+            deck, points = capacitance_deck(kit, cell, arc, subcircuit, stages, netlists)
+            self.decks.append(deck)
+            self.owners.append(("capacitance", key, points))
+
+    def read(self, results) -> None:
+        """Read the results of the decks, in their order."""
+        if len(results) != len(self.decks):
+            raise BenchError(f"{len(results)} results for {len(self.decks)} baseline decks")
+        for (kind, key, detail), result in zip(self.owners, results):
+            cell, arc = self.arcs[key]
+            if kind == "table":
+                self.tables.setdefault(key, {})[detail.output] = read_table(result.plots[0], self.kit, cell, arc, detail)
+            else:
+                self.capacitances[key] = read_capacitances(result.plots[0], self.chains[key], detail, f"{key[0]} {key[1]}")
+
+    def baselines(self, model_of) -> dict[tuple[str, str], ArcBaseline]:
+        """The baseline of each arc, an edge-triggered one with its model's middle."""
+        found = {}
+        for key, (cell, arc) in self.arcs.items():
+            stages = self.chains[key]
+            middle = model_of(cell, arc).middle if arc.clocked else None
+            found[key] = arc_baseline(cell, arc, stages, [self.tables[key][stage.output] for stage in stages], self.capacitances[key], middle, middle_position(stages, arc))
+        return found
 
 
 def receiver_model(model_of, cells: dict[str, Cell], case: StageCase) -> CsmModel:
@@ -165,20 +207,10 @@ def run_stages(
     arcs: dict[tuple[str, str], tuple[Cell, Arc]] = {}
     for case in cases:
         arcs[(case.cell, case.arc)] = (cells[case.cell], find_arc(cells[case.cell], case.arc, case.name))
-    chains = {}
-    for key, (cell, arc) in arcs.items():
-        subcircuit = read_subcircuit(kit.netlist, cell.name)
-        stages = chain(subcircuit, cell, arc)
-        chains[key] = stages
-        for stage in stages:
-            decks.append(table_deck(kit, cell, arc, subcircuit, stages, stage, netlists))
-            owners.append(("table", key, stage))
-        deck, points = capacitance_deck(kit, cell, arc, subcircuit, stages, netlists)
-        decks.append(deck)
-        owners.append(("capacitance", key, points))
+    plan = BaselineDecks(kit, arcs, netlists)
 
     # pin capacitance of each receiver in its side state
-    deck, keys, pin_times = receiver_pin_deck(kit, cases, cells, header, netlist)
+    deck, keys, pin_times = receiver_pin_deck(kit, sorted({receiver_key(case, cells) for case in cases}), cells, header, netlist)
     decks.append(deck)
     owners.append(("pin", keys, pin_times))
 
@@ -196,18 +228,17 @@ def run_stages(
             decks.append(deck)
             owners.append(("slew", key, points[first : first + stimulus.POINTS_PER_DECK]))
 
-    progress(f"stages: {len(cases)} cases, {len(arcs)} arcs, {len(decks)} decks")
-    results = runner.run_many(decks)
+    progress(f"stages: {len(cases)} cases, {len(arcs)} arcs, {len(decks) + len(plan.decks)} decks")
+    results = runner.run_many(decks + plan.decks)
+    plan.read(results[len(decks) :])
 
     # read every result
     run = StageRun()
-    tables: dict[tuple, dict] = {}
-    capacitances = {}
     pins = {}
     slew_figures: dict[tuple, dict] = {}
     references: dict[str, list[Reference]] = {}
     windows: dict[str, tuple] = {}
-    for owner, result in zip(owners, results):
+    for owner, result in zip(owners, results[: len(decks)]):
         kind = owner[0]
         plot = result.plots[0]
         if kind == "reference":
@@ -216,13 +247,6 @@ def run_stages(
                 arc = arcs[(case.cell, case.arc)][1]
                 references[case.name] = measure_case(plot, number, case, arc, times, kit)
                 windows[case.name] = (case_waveforms(plot, number), times)
-        elif kind == "table":
-            key, stage = owner[1], owner[2]
-            cell, arc = arcs[key]
-            tables.setdefault(key, {})[stage.output] = read_table(plot, kit, cell, arc, stage)
-        elif kind == "capacitance":
-            key, points = owner[1], owner[2]
-            capacitances[key] = read_capacitances(plot, chains[key], points, f"{key[0]} {key[1]}")
         elif kind == "pin":
             pins = receiver_pins(plot, owner[1], owner[2], vdd)
         else:
@@ -236,10 +260,7 @@ def run_stages(
     model_of = model_loader(models, kit.corner.name)
 
     # baselines of each arc, an edge-triggered one with its model's middle
-    for key, (cell, arc) in arcs.items():
-        stages = chains[key]
-        middle = model_of(cell, arc).middle if arc.clocked else None
-        run.baselines[key] = arc_baseline(cell, arc, stages, [tables[key][stage.output] for stage in stages], capacitances[key], middle, middle_position(stages, arc))
+    run.baselines = plan.baselines(model_of)
 
     # leave out only the arcs that the pending list names with their measured error
     run.left_out = left_out_arcs(pending, arcs, kit.corner.name)

@@ -11,8 +11,8 @@ from zarc.kit import Kit
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
-from zarc.stage_bench import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader
-from zarc.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_key, receiver_pin_deck, receiver_pins, reference_decks
+from zarc.bench.stages import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader
+from zarc.bench.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_key, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.wire.ladder import DEFAULT_SEGMENTS
 from zarc.wire.reduce import KINDS, Reduction, reduce
 
@@ -128,7 +128,7 @@ def run_wires(
         owners.append(("convergence", chunk, times))
 
     # pin capacitance of each receiver in its side state
-    deck, keys, pin_times = receiver_pin_deck(kit, cases, cells, header, netlist)
+    deck, keys, pin_times = receiver_pin_deck(kit, sorted({receiver_key(case, cells) for case in cases}), cells, header, netlist)
     decks.append(deck)
     owners.append(("pin", keys, pin_times))
 

@@ -1,0 +1,1 @@
+"""Benches of zarc and the cases they read."""

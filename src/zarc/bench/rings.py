@@ -1,0 +1,235 @@
+"""Rings against their transistor-level references."""
+
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from zarc.baseline import ArcBaseline
+from zarc.bench.ring_cases import RingCase, stage_arc
+from zarc.bench.ring_reference import RingReference, measure_ring, ring_deck
+from zarc.cells import Cell
+from zarc.csm.model import CsmModel
+from zarc.kit import Kit
+from zarc.measure import MeasureError
+from zarc.pending import MEASURED_ERROR, Pending
+from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
+from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
+from zarc.runner import Runner
+from zarc.bench.stages import BaselineDecks, BenchError, bound_ratio, model_loader
+from zarc.bench.stage_cases import receiver_pin_deck, receiver_pins
+from zarc.wire.ladder import Ladder, ladder
+
+EDGES = ("rise", "fall")
+
+# ngspice prints this line for the deck's rusage command
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
+
+
+def ring_key(ring: str, corner: str) -> str:
+    """The pending list's key that leaves a ring out of the rings bench."""
+    return f"rings:{ring}/{corner}"
+
+
+@dataclass
+class RingResult:
+    """A ring's prediction against its reference, with the Req baseline's period."""
+
+    ring: RingCase
+    prediction: RingPrediction
+    reference: RingReference
+    baseline_period: float
+    reference_seconds: float
+
+    @property
+    def period_error_pct(self) -> float:
+        return (self.prediction.period - self.reference.period) / self.reference.period * 100
+
+    @property
+    def baseline_error_pct(self) -> float:
+        return (self.baseline_period - self.reference.period) / self.reference.period * 100
+
+    @property
+    def speed(self) -> float:
+        """The reference's analysis time over the predictor's."""
+        return self.reference_seconds / self.prediction.seconds
+
+
+@dataclass
+class RingRun:
+    results: list[RingResult] = field(default_factory=list)
+    rows: list[ErrorRow] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+    left_out: list[str] = field(default_factory=list)
+    seconds: float = 0.0
+
+
+def ring_ladders(kit: Kit, ring: RingCase) -> list[Ladder]:
+    return [ladder(kit.technology_lef, stage.wire.wire_class, stage.wire.length_um, stage.wire.segments) for stage in ring.stages]
+
+
+def receiver_keys(ring: RingCase, cells: dict[str, Cell]) -> list[tuple]:
+    """The receiver of each stage, the next stage's input pin in its side state, as receiver_key names it."""
+    keys = []
+    for number in range(len(ring.stages)):
+        following = ring.stages[(number + 1) % len(ring.stages)]
+        keys.append((following.cell, stage_arc(cells, following, ring.name).related_pin, tuple(sorted(following.side_pins.items()))))
+    return keys
+
+
+def analysis_seconds(folder: Path, deck: str) -> float:
+    """The analysis time that ngspice printed in a run's log."""
+    log = Path(folder) / "ngspice.log"
+    found = ANALYSIS_TIME.search(log.read_text()) if log.is_file() else None
+    if found is None:
+        raise BenchError(f"{deck}: {log} holds no 'Total analysis time' line")
+    return float(found.group(1))
+
+
+def baseline_period(ring: RingCase, keys: list[tuple], baselines: dict[tuple[str, str], ArcBaseline], ladders: list[Ladder], pins: dict, thresholds) -> tuple[float, dict]:
+    """The Req baseline's period: each stage's delay of both edges into its wire and the next pin, lumped."""
+    delays = {}
+    for number, (stage, key, wire) in enumerate(zip(ring.stages, keys, ladders)):
+        pin_rise, pin_fall = pins[key]
+        for edge in EDGES:
+            load = wire.capacitance + (pin_rise if edge == "rise" else pin_fall) * 1e-12
+            delays[(number, edge)] = baselines[(stage.cell, stage.arc)].predict(edge, load, thresholds).delay
+    return sum(delays.values()), delays
+
+
+def run_rings(
+    kit: Kit,
+    cells: dict[str, Cell],
+    rings: list[RingCase],
+    runner: Runner,
+    folder: Path,
+    models: Path,
+    pending: Pending,
+    header: Path | None = None,
+    netlist: Path | None = None,
+    progress=print,
+) -> RingRun:
+    """Each ring predicted from the current-source models, against its whole ring in ngspice and beside the Req baseline."""
+    started = time.monotonic()
+    if not rings:
+        raise BenchError("no ring to run")
+    corner = kit.corner.name
+    thresholds = kit.thresholds()
+    run = RingRun()
+    model_of = model_loader(models, corner)
+
+    # leave out only the rings that the pending list names with their measured error
+    chosen = []
+    for ring in rings:
+        row = pending.find(ring_key(ring.name, corner))
+        if row is None:
+            chosen.append(ring)
+            continue
+        if not MEASURED_ERROR.search(row.reason):
+            raise BenchError(f"{row.key} leaves ring {ring.name} out without its measured error")
+        run.left_out.append(f"ring {ring.name} at {corner}, as {row.key} lists ({row.reason})")
+    if not chosen:
+        raise BenchError("every ring is left out, so the bench has nothing to judge")
+
+    # predict each ring
+    predictions: dict[str, RingPrediction] = {}
+    receivers = {ring.name: receiver_keys(ring, cells) for ring in chosen}
+    ladders = {ring.name: ring_ladders(kit, ring) for ring in chosen}
+    for ring in chosen:
+        stage_models = [model_of(cells[stage.cell], stage_arc(cells, stage, ring.name)) for stage in ring.stages]
+        foreign = [f"{model.cell} {model.arc}" for model in stage_models if not isinstance(model, CsmModel)]
+        if foreign:
+            raise BenchError(f"ring {ring.name}: the models of {', '.join(foreign)} are not chains that a ring passes through")
+        try:
+            predictions[ring.name] = predict_ring(ring, stage_models, ladders[ring.name], thresholds)
+        except PredictionError as failure:
+            run.failures.append(str(failure))
+            continue
+        found = predictions[ring.name]
+        progress(f"rings: {ring.name} predicted in {found.laps} laps, period {found.period * 1e12:.2f} ps, {found.seconds:.1f} s")
+
+    # references of the predicted rings, baseline decks of their arcs and the pins they drive
+    decks, owners = [], []
+    for ring in chosen:
+        if ring.name in predictions:
+            deck, stop = ring_deck(kit, ring, cells, predictions[ring.name].period * 1e9, header, netlist)
+            decks.append(deck)
+            owners.append((ring, stop))
+    arcs = {(stage.cell, stage.arc): (cells[stage.cell], stage_arc(cells, stage, ring.name)) for ring in chosen for stage in ring.stages}
+    plan = BaselineDecks(kit, arcs, runner.build / "netlists" / corner)
+    keys = sorted({key for ring in chosen for key in receivers[ring.name]})
+    pin_deck, pin_keys, pin_times = receiver_pin_deck(kit, keys, cells, header, netlist)
+    progress(f"rings: {len(chosen)} rings, {len(decks) + len(plan.decks) + 1} decks")
+    results = runner.run_many(decks + [pin_deck] + plan.decks)
+    pins = receiver_pins(results[len(decks)].plots[0], pin_keys, pin_times, kit.corner.vdd)
+    plan.read(results[len(decks) + 1 :])
+    baselines = plan.baselines(model_of)
+
+    # compare each ring with its reference
+    for (ring, stop), result in zip(owners, results[: len(decks)]):
+        try:
+            reference = measure_ring(result.plots[0], ring, cells, kit, stop)
+        except MeasureError as failure:
+            run.failures.append(f"ring {ring.name}: {failure}")
+            continue
+        prediction = predictions[ring.name]
+        reference_delays = {(delay.stage, delay.edge): delay.delay for delay in reference.delays}
+        period, delays = baseline_period(ring, receivers[ring.name], baselines, ladders[ring.name], pins, thresholds)
+        run.results.append(RingResult(ring, prediction, reference, period, analysis_seconds(result.folder, result.deck.name)))
+        for number, stage in enumerate(ring.stages):
+            for edge in EDGES:
+                measured = reference_delays[(number, edge)] * 1e12
+                row = (f"{ring.name}.{number}", stage.cell, stage.arc, stage.wire.wire_class)
+                run.rows.append(ErrorRow(*row, "csm", edge, "stage_delay", measured, prediction.stage_delays[(number, edge)] * 1e12))
+                run.rows.append(ErrorRow(*row, "baseline", edge, "stage_delay", measured, delays[(number, edge)] * 1e12))
+    run.seconds = time.monotonic() - started
+    write_reports(run, folder)
+    return run
+
+
+def period_error(run: RingRun) -> float:
+    """The largest absolute period error over the rings, in % of ngspice's period."""
+    if not run.results:
+        raise BenchError("no ring to judge")
+    return max(abs(result.period_error_pct) for result in run.results)
+
+
+def stage_ratio(run: RingRun, error_pct: float, error_ps: float) -> float:
+    """The largest bound ratio of a stage delay over every stage and edge of the rings."""
+    chosen = [row for row in run.rows if row.model == "csm"]
+    if not chosen:
+        raise BenchError("no stage delay of a ring to judge")
+    return max(bound_ratio(row.reference_ps, row.model_ps, error_pct, error_ps) for row in chosen)
+
+
+def ring_text(result: RingResult, error_pct: float, error_ps: float) -> str:
+    """A ring's periods, each stage delay beside ngspice's, and the times of both."""
+    prediction, reference = result.prediction, result.reference
+    measured_delays = {(delay.stage, delay.edge): delay.delay for delay in reference.delays}
+    lines = [
+        f"ring {result.ring.name}: {len(result.ring.stages)} stages, {prediction.laps} laps",
+        f"  period: zarc {prediction.period * 1e12:.2f} ps, ngspice {reference.period * 1e12:.2f} ps, error {result.period_error_pct:+.2f}%; "
+        f"Req baseline {result.baseline_period * 1e12:.2f} ps, error {result.baseline_error_pct:+.2f}%",
+        f"  {'stage':5} {'cell':28} {'arc':12} {'edge':5} {'zarc ps':>9} {'ngspice ps':>11} {'error':>8} {'ratio':>6}",
+    ]
+    for number, stage in enumerate(result.ring.stages):
+        for edge in EDGES:
+            model, measured = prediction.stage_delays[(number, edge)] * 1e12, measured_delays[(number, edge)] * 1e12
+            ratio = bound_ratio(measured, model, error_pct, error_ps)
+            lines.append(f"  {number:5d} {stage.cell:28} {stage.arc:12} {edge:5} {model:9.2f} {measured:11.2f} {(model - measured) / measured * 100:+7.2f}% {ratio:6.3f}")
+    lines.append(f"  time: predictor {prediction.seconds:.2f} s, ngspice analysis {result.reference_seconds:.2f} s, ratio {result.speed:.1f}")
+    return "\n".join(lines)
+
+
+def write_reports(run: RingRun, folder: Path) -> None:
+    """The error CSV and the histograms of the stage delays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if run.rows:
+        write_csv(run.rows, folder / "errors.csv")
+        histograms(run.rows, folder / "histograms", "stage_delay")
+
+
+def summary_text(run: RingRun) -> str:
+    """Median and worst stage delay errors of the model and the baseline, by cell, arc and wire class."""
+    return "\n\n".join(format_summary(summarise(run.rows, model, "stage_delay", by=("cell", "arc", "wire_class"))) for model in ("csm", "baseline"))

@@ -1,0 +1,161 @@
+"""Ring predictor from the current-source models."""
+
+import time as clock
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from zarc.bench.ring_cases import RingCase
+from zarc.csm.model import CsmModel, LadderLoad
+from zarc.csm.solve import Waveform
+from zarc.liberty.stimulus import full_ramp
+from zarc.thresholds import Thresholds
+from zarc.wire.ladder import Ladder
+
+MAX_LAPS = 12
+SETTLED_PS = 0.1
+
+# stage 0's first input, a rising ramp after a flat lead, in s
+FIRST_SLEW = 0.1e-9
+FIRST_LEAD = 0.05e-9
+
+# each stage is solved until its input's crossing plus a fixed time and one that
+# grows with its wire's capacitance, as the references settle
+SETTLE = 1.5e-9
+SETTLE_PER_FARAD = 25.0e3
+
+# A far-end waveform is handed on from where it leaves its rail by this share of
+# vdd, less a lead, so each stage starts from its DC state.
+DEPARTURE_SHARE = 0.001
+HANDOVER_LEAD = 0.02e-9
+
+
+class PredictionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class StageSolve:
+    """One stage of one lap: its edges, its input waveform and crossing (s) and its figures."""
+
+    lap: int
+    stage: int
+    input_edge: str
+    output_edge: str
+    input: Waveform
+    input_crossing: float
+    stop: float
+    stage_delay: float
+    cell_delay: float
+    far_slew: float
+    seconds: float
+
+
+@dataclass
+class RingPrediction:
+    """The laps of a ring up to convergence, its period and each stage's delay by output edge."""
+
+    ring: str
+    solves: list[StageSolve] = field(default_factory=list)
+    movements: list[float] = field(default_factory=list)
+    period: float = float("nan")
+    stage_delays: dict[tuple[int, str], float] = field(default_factory=dict)
+    seconds: float = 0.0
+
+    @property
+    def laps(self) -> int:
+        return 1 + max(solve.lap for solve in self.solves)
+
+
+def first_input(vdd: float, thresholds: Thresholds) -> Waveform:
+    """Stage 0's input on the first lap: a rising ramp after a flat lead."""
+    ramp = full_ramp(FIRST_SLEW * 1e9, thresholds, "rise") * 1e-9
+    return Waveform(np.array([0.0, FIRST_LEAD, FIRST_LEAD + ramp]), np.array([0.0, 0.0, vdd]))
+
+
+def handover(waveform: Waveform, vdd: float) -> Waveform:
+    """A far end's waveform from just before it leaves its starting rail."""
+    start = float(waveform.voltage[0])
+    moved = np.flatnonzero(np.abs(waveform.voltage - start) > DEPARTURE_SHARE * vdd)
+    if moved.size == 0:
+        raise PredictionError("the far end never leaves its starting rail")
+    begin = max(float(waveform.time[0]), float(waveform.time[max(moved[0] - 1, 0)]) - HANDOVER_LEAD)
+    kept = waveform.time > begin
+    return Waveform(np.concatenate(([begin], waveform.time[kept])), np.concatenate(([float(waveform.value(begin))], waveform.voltage[kept])))
+
+
+def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], thresholds: Thresholds, max_laps: int = MAX_LAPS, progress=None) -> RingPrediction:
+    """Solve the ring stage by stage and lap by lap until stage 0's lap time settles.
+
+    Each stage drives its ladder into the next stage's receiver, and its far end's
+    waveform is the next stage's input. Lap n starts at stage 0's input crossing of
+    lap n - 1, so the crossing measured from it is lap n - 1's time. The loop stops
+    when that moves by less than SETTLED_PS between laps n and n + 2, since like
+    edges are two laps apart, and fails with the last movement after max_laps laps.
+    """
+    count = len(ring.stages)
+    if not (len(models) == count and len(ladders) == count):
+        raise PredictionError(f"ring {ring.name}: {len(models)} models and {len(ladders)} ladders for {count} stages")
+    began = clock.perf_counter()
+    vdd = models[0].vdd
+    prediction = RingPrediction(ring.name)
+    waveform = first_input(vdd, thresholds)
+    input_edge = "rise"
+    lap_starts: list[float] = []
+    for lap in range(max_laps):
+        for number, model in enumerate(models):
+            receiver = models[(number + 1) % count]
+            ladder = ladders[number]
+
+            # solve the stage into its ladder and the next stage's receiver
+            crossing = input_crossing(waveform, input_edge, thresholds, vdd)
+            stop = crossing + SETTLE + SETTLE_PER_FARAD * ladder.capacitance
+            output_edge = model.output_edge(input_edge)
+            result, far = model.solve_stage(input_edge, waveform, stop, LadderLoad(ladder, receiver), thresholds, output_edge)
+            if result.failed:
+                raise PredictionError(f"ring {ring.name}, lap {lap}, stage {number} ({model.cell} {model.arc}, input {input_edge}): {result.failure}")
+            prediction.solves.append(StageSolve(lap, number, input_edge, output_edge, waveform, crossing, stop, result.stage_delay, result.cell_delay, result.far_slew, result.seconds))
+            if number == 0:
+                lap_starts.append(crossing)
+
+            # hand the far end on
+            waveform = handover(far, vdd)
+            input_edge = output_edge
+
+        # compare the lap's time with that of two laps before
+        lap_starts_next = lap_starts + [input_crossing(waveform, input_edge, thresholds, vdd)]
+        times = np.diff(lap_starts_next)
+        if progress:
+            progress(f"ring {ring.name}: lap {lap} of {times[-1] * 1e12:.2f} ps")
+        if times.size >= 3:
+            movement = abs(float(times[-1] - times[-3]))
+            prediction.movements.append(movement)
+            if movement < SETTLED_PS * 1e-12:
+                finish(prediction, count)
+                prediction.seconds = clock.perf_counter() - began
+                return prediction
+    last = f"{prediction.movements[-1] * 1e12:.3f} ps" if prediction.movements else "not measured"
+    raise PredictionError(f"ring {ring.name}: the lap time still moves by {last} after {max_laps} laps, more than {SETTLED_PS} ps")
+
+
+def input_crossing(waveform: Waveform, edge: str, thresholds: Thresholds, vdd: float) -> float:
+    """The first crossing of the input threshold by a waveform in the direction of its edge."""
+    level = thresholds.input_pct(edge) / 100 * vdd
+    above = waveform.voltage >= level if edge == "rise" else waveform.voltage <= level
+    passing = np.flatnonzero(above[1:] & ~above[:-1])
+    if passing.size == 0:
+        raise PredictionError(f"the waveform has no {edge} crossing of {level:.3f} V")
+    index = int(passing[0])
+    head, tail = waveform.voltage[index], waveform.voltage[index + 1]
+    return float(waveform.time[index] + (level - head) / (tail - head) * (waveform.time[index + 1] - waveform.time[index]))
+
+
+def finish(prediction: RingPrediction, count: int) -> None:
+    """The period and stage delays of the last two laps, one of each edge at stage 0."""
+    last = max(solve.lap for solve in prediction.solves)
+    kept = [solve for solve in prediction.solves if solve.lap >= last - 1]
+    for solve in kept:
+        prediction.stage_delays[(solve.stage, solve.output_edge)] = solve.stage_delay
+    if len(prediction.stage_delays) != 2 * count:
+        raise PredictionError(f"ring {prediction.ring}: the last two laps give {len(prediction.stage_delays)} stage delays, not {2 * count}")
+    prediction.period = sum(solve.stage_delay for solve in kept)

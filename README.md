@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. The Liberty views of the other four cells and the ring predictor are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. The Liberty views of the other four cells, SPEF and SDF of the rings, OpenSTA and Yosys, and the export of the models are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -226,6 +226,49 @@ At ff the far-end rise of sdlclkp_2 into 100 um of li1 through the pi is 5.08% f
 
 On 300 um of li1 at tt the 16-segment ladder gives a stage delay 0.10 ps (rise) and 0.11 ps (fall) above the 64-segment one. The pi's far end runs late on li1 because two poles matched to a uniform line cross 50% at 0.389 RC, where the line itself crosses at 0.379 RC.
 
+### Rings
+
+Predict the rings of `tests/cases/rings/` from the current-source models and run each whole ring in ngspice:
+
+```
+make rings
+```
+
+A ring file lists its stages in order. Each gives a cell, a transparent arc with its side pins, and the wire from its output pin to the next stage's input pin. The last wire returns to stage 0.
+
+```toml
+[[stage]]
+cell = "sky130_fd_sc_hd__dlxbn_1"
+arc = "D_to_Q_N"
+side_pins = { GATE_N = 0 }
+wire = { class = "resistive", length_um = 150, segments = 8 }
+```
+
+A ring is refused with a message where its arcs give an even number of inversions, or where a stage is a flip-flop's CLK to Q, which no edge passes through. The three rings have 3, 5 and 7 stages, one wire class each. Together they hold every arc that a ring can pass through, and the 3-stage ring uses only dlclkp_1, dlclkp_4 and dlxbn_1, whose models CI builds at every corner.
+
+The predictor (`src/zarc/ring/`) starts stage 0 with a rising ramp and solves one stage at a time, with the next stage's model as the receiver at the far end of its ladder. The far end's solved waveform is the next stage's input. Lap n starts at stage 0's input crossing of lap n - 1, and the loop stops once that lap time moves by less than 0.1 ps between laps n and n + 2, since like edges are two laps apart. After 12 laps it fails with the last movement. The period is the sum of the stage delays over the last two laps, one starting with each edge.
+
+The reference (`src/zarc/bench/ring_reference.py`) runs the whole ring in ngspice at a 2 ps maximum step, with the same ladders, for 15 predicted periods plus one lap, rounded up to a whole ns. Every storage node and stage 0's input are set by `.ic`. A latch's stored value follows its statetable at the levels it starts with, and a value that the statetable keeps is the arc's held value. The run fails unless every storage node is within 10% of its rail at time zero and every stage input crosses vdd/2 at least 24 times. A run too short for that says so in its own message. The first 4 periods are dropped, and the rest must agree within 0.5%. Each stage delay runs from its input's 50% crossing to the next stage's input, for each edge, on the same run.
+
+The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/report/rings/tt/`. For each ring it prints the periods from zarc, from ngspice and from the Req baseline, each stage delay beside ngspice's, and the predictor's time beside ngspice's analysis time. Its two figures are these.
+
+| figure | definition | judged by |
+|---|---|---|
+| `period_error_pct` | the largest absolute period error over the rings, in % of ngspice's period | `spec:ring_period`, at most 10 |
+| `stage_delay_ratio` | the largest stage delay error over every stage and edge, over its bound (5% or 2 ps) | `spec:ring_stage_delay`, at most 1 |
+
+A ring that does not converge, or whose reference fails, leaves both figures without a value. A ring is left out only where `signoff/pending` lists `rings:RING/CORNER` with its measured error.
+
+These are the rings at tt from `zarc rings` with the kit's models, on the change that added them.
+
+| ring | laps | zarc period | ngspice period | error | Req baseline error | worst stage ratio | predictor | ngspice analysis |
+|---|---|---|---|---|---|---|---|---|
+| ring3_li1 | 4 | 2367.48 ps | 2386.61 ps | -0.80% | -60.19% | 0.627 | 6.6 s | 14.8 s |
+| ring5_met1 | 4 | 4969.59 ps | 5010.90 ps | -0.82% | -29.89% | 0.727 | 8.9 s | 58.8 s |
+| ring7_met3 | 4 | 7877.53 ps | 7959.97 ps | -1.04% | -26.68% | 0.580 | 11.2 s | 128.2 s |
+
+The model runs about 1% fast on every ring. Most of it comes from the falling output of dlxbn_1 D to Q_N, which is 2.2% to 3.6% fast, as on the single stages.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
@@ -250,16 +293,17 @@ The `*.limits.toml` files are exact copies of the locked specification and are n
 
 ### The stages bench
 
-Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code.
+Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code. Each bench first copies signoff's header and netlist into `build/staged/`, named by a hash of their contents. signoff hands every bench and every fault copy these files in folders of its own, and the staged copies give their decks the same text, so the benches and the fault copies share one cache of references.
 
-`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`.
+`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
 
-`signoff/zarc.toml` has two `[[fault]]` entries.
+`signoff/zarc.toml` has three `[[fault]]` entries.
 
 | patch | what it breaks | must fail |
 |---|---|---|
 | `tests/faults/transpose_table.patch` | the model writer stores dlclkp_4's I(vin, vout) tables transposed with their axis names kept; the entry's `build` rewrites dlclkp_4's model at tt in the copy | `spec:csm_stage_delay` |
 | `tests/faults/pi_swap.patch` | the pi reduction swaps its near and far capacitances; the reduction is made when the bench runs, so the entry builds nothing | `spec:pi_stage_delay` |
+| `tests/faults/no_initial_conditions.patch` | the ring template loses its `.ic` line, so the DC solver sets the storage nodes and stage 0's input at time zero | `spec:ring_period` |
 
 ### The pending list
 
@@ -271,8 +315,8 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `stage_cases`, `stage_bench`, `wire_bench`, `report/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks, and the stage cases in `cases/stages/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor), `bench/` (the stages, wires and rings benches, with the readers and references of their cases), `report/`, `cli` |
+| `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/` and the rings in `cases/rings/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
