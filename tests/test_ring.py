@@ -10,6 +10,7 @@ from test_csm_model import THRESHOLDS, VDD, constant, resistor
 from zarc.bench.ring_cases import RingCase, inversions, load_rings, read_ring, start_levels
 from zarc.bench.ring_reference import RingReference, StageDelay
 from zarc.bench.rings import RingResult, RingRun, analysis_seconds, period_error, stage_ratio
+from zarc.bench.stage_cases import CaseError
 from zarc.bench.stages import BenchError
 from zarc.cells import load_cells
 from zarc.cli import rings_under_test
@@ -17,7 +18,6 @@ from zarc.csm.model import CsmModel, LadderLoad, StageResult
 from zarc.csm.solve import Waveform
 from zarc.report.errors import ErrorRow
 from zarc.ring.predictor import MAX_LAPS, PredictionError, RingPrediction, predict_ring
-from zarc.bench.stage_cases import CaseError
 from zarc.wire.ladder import Ladder, WIRE_CLASSES
 
 RINGS = Path(__file__).parent / "cases" / "rings"

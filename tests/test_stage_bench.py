@@ -7,6 +7,8 @@ import numpy as np
 import pytest
 from test_csm_clocked import clocked_model
 
+from zarc.bench.stage_cases import CaseError, load_cases, receiver_pins
+from zarc.bench.stages import BenchError, bound_ratio, receiver_model, slew_points, worst_ratio
 from zarc.cells import load_cells
 from zarc.cli import cases_under_test, staged
 from zarc.config import ConfigError
@@ -15,8 +17,6 @@ from zarc.liberty.stimulus import Schedule
 from zarc.measure import MeasureError
 from zarc.raw import Plot, RawError
 from zarc.report.errors import ErrorRow
-from zarc.bench.stages import BenchError, bound_ratio, receiver_model, slew_points, worst_ratio
-from zarc.bench.stage_cases import CaseError, load_cases, receiver_pins
 from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -184,18 +184,19 @@ def test_receiver_pins_refuse_a_missing_trace_and_a_charge_of_the_wrong_sign():
         receiver_pins(plot, keys + [("sky130_fd_sc_hd__dfxtp_4", "CLK", (("D", 0),))], times, 1.8)
 
 
-def test_staged_copies_share_a_path_by_content(tmp_path):
+def test_staged_copies_share_a_path_by_circuit(tmp_path):
     build = tmp_path / "build"
-    first, second, other = (tmp_path / name for name in ("stages", "fault", "wires"))
-    for folder, text in ((first, "* tt\n.include a\n"), (second, "* tt\n.include a\n"), (other, "* tt\n.include b\n")):
+    first, second, other = (tmp_path / name for name in ("stages", "wires", "rings"))
+    circuit = ".subckt inv a y\n* the pull-down\nm1 y a 0 0 n\n.ends\n"
+    for folder, text in ((first, "* The cells of bench stages\n" + circuit), (second, "* The cells of bench wires\n" + circuit), (other, "* The cells of bench rings\n" + circuit.replace("m1", "m2"))):
         folder.mkdir()
-        (folder / "header.spice").write_text(text)
+        (folder / "cells.spice").write_text(text)
 
-    # the same contents in two folders
-    found = [staged(folder / "header.spice", build) for folder in (first, second, other)]
+    # the same circuit under two comments, and another circuit
+    found = [staged(folder / "cells.spice", build) for folder in (first, second, other)]
     print(found)
     assert found[0] == found[1] and found[0] != found[2]
-    assert found[0].read_text() == "* tt\n.include a\n" and found[0].is_relative_to(build)
+    assert found[0].read_text() == ".subckt inv a y\nm1 y a 0 0 n\n.ends\n" and found[0].is_relative_to(build)
 
     # a missing file
     with pytest.raises(ConfigError, match="does not exist"):

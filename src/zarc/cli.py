@@ -9,6 +9,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zarc.baseline import BaselineError
+from zarc.bench.ring_cases import load_rings
+from zarc.bench.rings import period_error, ring_text, run_rings, stage_ratio
+from zarc.bench.rings import summary_text as ring_summary_text
+from zarc.bench.stage_cases import CaseError, load_cases
+from zarc.bench.stages import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
+from zarc.bench.wires import GATED_CLASS, convergence_text, gated_ratio, run_wires
+from zarc.bench.wires import summary_text as wire_summary_text
 from zarc.cells import CellError, load_cells
 from zarc.config import Config, ConfigError, load_config
 from zarc.csm.build import build_models
@@ -25,16 +32,9 @@ from zarc.liberty.writer import write_liberty
 from zarc.measure import MeasureError
 from zarc.pending import PENDING_FILE, LeaveOutError, Pending, PendingError, arc_key, cell_key
 from zarc.report.errors import ReportError
-from zarc.runner import Runner, RunError
-from zarc.bench.stages import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
-from zarc.bench.stage_cases import CaseError, load_cases
-from zarc.wire.ladder import WireError
-from zarc.bench.wires import GATED_CLASS, convergence_text, gated_ratio, run_wires
-from zarc.bench.wires import summary_text as wire_summary_text
-from zarc.bench.ring_cases import load_rings
-from zarc.bench.rings import period_error, ring_text, run_rings, stage_ratio
-from zarc.bench.rings import summary_text as ring_summary_text
 from zarc.ring.predictor import PredictionError
+from zarc.runner import Runner, RunError
+from zarc.wire.ladder import WireError
 
 
 def progress(message: str) -> None:
@@ -219,15 +219,17 @@ def ring_cases_of(arguments, cells: dict) -> list:
 
 
 def staged(path: Path, build: Path) -> Path:
-    """A copy of a file in the build folder, named by a hash of its contents.
+    """A copy of a file in the build folder without its comment lines, named by a hash of what is left.
 
     signoff hands each bench, and each copy of the project with a fault in it, the
-    same header and netlist in folders of their own. Decks that read the staged copy
-    have the same text wherever signoff put the file, so they share one cache.
+    same header and netlist in folders of their own, and names the bench in the
+    netlist's first comment line. Decks that read the staged copy have the same text
+    wherever signoff put the file and whichever bench it was for, so they share one
+    cache.
     """
     if not path.is_file():
         raise ConfigError(f"{path} does not exist")
-    data = path.read_bytes()
+    data = "".join(line for line in path.read_text().splitlines(keepends=True) if not line.lstrip().startswith("*")).encode()
     target = build / "staged" / hashlib.sha256(data).hexdigest()[:24] / path.name
     if not target.is_file():
         target.parent.mkdir(parents=True, exist_ok=True)

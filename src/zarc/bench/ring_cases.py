@@ -4,9 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from zarc.bench.stage_cases import CaseError, Wire, find_arc, read_wire
 from zarc.cells import Arc, Cell
 from zarc.csm.stages import side_levels
-from zarc.bench.stage_cases import CaseError, Wire, find_arc, read_wire
 
 MIN_STAGES = 3
 STAGE_KEYS = {"cell", "arc", "side_pins", "wire"}

@@ -8,6 +8,8 @@ from pathlib import Path
 from zarc.baseline import ArcBaseline
 from zarc.bench.ring_cases import RingCase, stage_arc
 from zarc.bench.ring_reference import RingReference, measure_ring, ring_deck
+from zarc.bench.stage_cases import receiver_pin_deck, receiver_pins
+from zarc.bench.stages import BaselineDecks, BenchError, bound_ratio, model_loader
 from zarc.cells import Cell
 from zarc.csm.model import CsmModel
 from zarc.kit import Kit
@@ -16,8 +18,6 @@ from zarc.pending import MEASURED_ERROR, Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
 from zarc.runner import Runner
-from zarc.bench.stages import BaselineDecks, BenchError, bound_ratio, model_loader
-from zarc.bench.stage_cases import receiver_pin_deck, receiver_pins
 from zarc.wire.ladder import Ladder, ladder
 
 EDGES = ("rise", "fall")

@@ -7,18 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
-from zarc.cells import Arc, Cell
-from zarc.csm.build import model_path
-from zarc.csm.clocked import ClockedModel, load_model
-from zarc.csm.model import CsmModel, LadderLoad, simplify
-from zarc.csm.solve import Waveform
-from zarc.csm.stages import chain, middle_position, read_subcircuit
-from zarc.csm.tables import read_table, table_deck
-from zarc.kit import Kit, read_kit_arc
-from zarc.liberty import figures, stimulus
-from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
-from zarc.pending import MEASURED_ERROR, Pending
-from zarc.runner import Runner
 from zarc.bench.stage_cases import (
     Reference,
     StageCase,
@@ -35,6 +23,18 @@ from zarc.bench.stage_cases import (
     receiver_pins,
     reference_decks,
 )
+from zarc.cells import Arc, Cell
+from zarc.csm.build import model_path
+from zarc.csm.clocked import ClockedModel, load_model
+from zarc.csm.model import CsmModel, LadderLoad, simplify
+from zarc.csm.solve import Waveform
+from zarc.csm.stages import chain, middle_position, read_subcircuit
+from zarc.csm.tables import read_table, table_deck
+from zarc.kit import Kit, read_kit_arc
+from zarc.liberty import figures, stimulus
+from zarc.pending import MEASURED_ERROR, Pending
+from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
+from zarc.runner import Runner
 from zarc.thresholds import Thresholds
 
 MODEL_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")

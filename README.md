@@ -293,7 +293,7 @@ The `*.limits.toml` files are exact copies of the locked specification and are n
 
 ### The stages bench
 
-Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code. Each bench first copies signoff's header and netlist into `build/staged/`, named by a hash of their contents. signoff hands every bench and every fault copy these files in folders of its own, and the staged copies give their decks the same text, so the benches and the fault copies share one cache of references.
+Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code. Each bench first copies signoff's header and netlist into `build/staged/` without their comment lines, named by a hash of what is left. signoff hands every bench and every fault copy these files in folders of its own, and names the bench in the netlist's first comment line. The staged copies give their decks the same text, so the benches and the fault copies share one cache of references.
 
 `signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
 
