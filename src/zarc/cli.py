@@ -10,7 +10,8 @@ from pathlib import Path
 
 from zarc.baseline import BaselineError
 from zarc.bench.ring_cases import load_rings
-from zarc.bench.rings import period_error, ring_text, run_rings, stage_ratio
+from zarc.bench.ring_timing import TimingError, current_waveforms
+from zarc.bench.rings import period_error, ring_text, run_rings, sta_median, sta_text, stage_ratio
 from zarc.bench.rings import summary_text as ring_summary_text
 from zarc.bench.stage_cases import CaseError, load_cases
 from zarc.bench.stages import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
@@ -172,6 +173,9 @@ def command_lib(arguments) -> int:
         unlisted += build_corner(config, corner, names, pending, arguments)
     return 1 if unlisted else 0
 
+
+# the configuration that make run builds, whose library the rings bench times beside the kit's
+OWN_LIBRARY_CONFIG = "signoff/zarc_full.toml"
 
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
@@ -351,25 +355,37 @@ def command_wires(arguments) -> int:
 def command_rings(arguments) -> int:
     bench = bench_setting(arguments, ring_cases_of)
     corner = bench.kit.corner.name
-    run = run_rings(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
+    own_liberty = Path(arguments.liberty) if arguments.liberty else load_config(OWN_LIBRARY_CONFIG).corner(corner).lib
+    run = run_rings(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, own_liberty, bench.header, bench.netlist, progress=progress)
 
     # print each ring, the error summaries and the bench's figures
     lines = [f"the rings from the current-source models against the whole rings in ngspice at {corner}"]
     lines += [ring_text(result, bench.error_pct, bench.error_ps) for result in run.results]
+    lines += ["", f"OpenSTA times the SPEF with its default calculator, dmp_ceff_elmore, and with prima, each with {bench.kit.liberty.name}; 'zarc lib' is {own_liberty}"]
+    if not current_waveforms(bench.kit.liberty):
+        lines.append(f"{bench.kit.liberty.name} holds no output current tables, so prima falls back to the table calculator on every arc")
+    lines += [sta_text(run, name) for name in run.timings]
     if run.rows:
         lines += ["", ring_summary_text(run), ""]
     lines += [f"left out: {line}" for line in run.left_out]
     lines += [f"failed ring: {line}" for line in run.failures]
+    lines += [f"failed OpenSTA run: {line}" for line in run.sta_failures]
     lines.append(f"rings at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
 
-    # a failed ring leaves both figures without a value
+    # a failed ring leaves both figures without a value, a failed OpenSTA run the median
     if run.failures:
         lines += [f"{name} = failed ({len(run.failures)} rings without a value)" for name in ("period_error_pct", "stage_delay_ratio")]
     else:
         lines.append(f"period_error_pct = {period_error(run):.4f}")
         lines.append(f"stage_delay_ratio = {stage_ratio(run, bench.error_pct, bench.error_ps):.4f}")
+    if run.sta_failures or not run.timings:
+        lines.append(f"sta_median_pct = failed ({len(run.sta_failures)} rings without OpenSTA's delays)")
+    else:
+        lines.append(f"sta_median_pct = {sta_median(run):.4f}")
     write_summary(lines, bench.folder)
-    return 0
+
+    # the SDF and OpenSTA checks gate no row of their own, so a failed one fails the bench
+    return 1 if run.sta_failures else 0
 
 
 def add_bench_arguments(parser, name: str, cases: str = "tests/cases/stages") -> None:
@@ -398,7 +414,9 @@ def main(argv=None) -> int:
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     add_bench_arguments(commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them"), "stages")
     add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
-    add_bench_arguments(commands.add_parser("rings", help="predict the rings from the current-source models and run the whole rings in ngspice"), "rings", "tests/cases/rings")
+    rings = commands.add_parser("rings", help="predict the rings from the current-source models, run the whole rings in ngspice and time them in OpenSTA")
+    add_bench_arguments(rings, "rings", "tests/cases/rings")
+    rings.add_argument("--liberty", help=f"zarc's Liberty to time the rings with beside the kit's (default: the library of {OWN_LIBRARY_CONFIG} at the corner)")
     csm = commands.add_parser("csm", help="build the current-source model of every arc of the described cells")
     csm.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to build (default: signoff/zarc_full.toml)")
     csm.add_argument("--corner", help="one corner of the configuration (default: each of them)")
@@ -411,7 +429,7 @@ def main(argv=None) -> int:
     commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError, TimingError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from zarc.baseline import ArcBaseline
 from zarc.bench.ring_cases import RingCase, stage_arc
 from zarc.bench.ring_reference import RingReference, measure_ring, ring_deck
+from zarc.bench.ring_timing import RingTiming, TimingError, difference_pct, median_difference, time_ring
 from zarc.bench.stage_cases import receiver_pin_deck, receiver_pins
 from zarc.bench.stages import BaselineDecks, BenchError, bound_ratio, model_loader
 from zarc.cells import Cell
@@ -17,6 +18,10 @@ from zarc.measure import MeasureError
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
+from zarc.ring.netlist import NetlistError
+from zarc.ring.sdf import SdfError
+from zarc.ring.spef import SpefError
+from zarc.ring.sta import CALCULATORS, StaError
 from zarc.runner import Runner
 from zarc.wire.ladder import Ladder, ladder
 
@@ -61,6 +66,10 @@ class RingRun:
     rows: list[ErrorRow] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
     left_out: list[str] = field(default_factory=list)
+    references: dict[str, RingReference] = field(default_factory=dict)
+    timings: dict[str, RingTiming] = field(default_factory=dict)
+    predictions: dict[str, RingPrediction] = field(default_factory=dict)
+    sta_failures: list[str] = field(default_factory=list)
     seconds: float = 0.0
 
 
@@ -105,11 +114,17 @@ def run_rings(
     folder: Path,
     models: Path,
     pending: Pending,
+    own_liberty: Path,
     header: Path | None = None,
     netlist: Path | None = None,
     progress=print,
 ) -> RingRun:
-    """Each ring predicted from the current-source models, against its whole ring in ngspice and beside the Req baseline."""
+    """Each ring predicted from the current-source models, against its whole ring in ngspice and beside the Req baseline.
+
+    Each predicted ring is also timed in OpenSTA from the SPEF and SDF that the
+    predictor writes, with the kit's Liberty and, where it holds every cell of the
+    ring, with zarc's own Liberty at own_liberty.
+    """
     started = time.monotonic()
     if not rings:
         raise BenchError("no ring to run")
@@ -176,12 +191,26 @@ def run_rings(
         reference_delays = {(delay.stage, delay.edge): delay.delay for delay in reference.delays}
         period, delays = baseline_period(ring, receivers[ring.name], baselines, ladders[ring.name], pins, thresholds)
         run.results.append(RingResult(ring, prediction, reference, period, analysis_seconds(result.folder, result.deck.name)))
+        run.references[ring.name] = reference
         for number, stage in enumerate(ring.stages):
             for edge in EDGES:
                 measured = reference_delays[(number, edge)] * 1e12
                 row = (f"{ring.name}.{number}", stage.cell, stage.arc, stage.wire.wire_class)
                 run.rows.append(ErrorRow(*row, "csm", edge, "stage_delay", measured, prediction.stage_delays[(number, edge)] * 1e12))
                 run.rows.append(ErrorRow(*row, "baseline", edge, "stage_delay", measured, delays[(number, edge)] * 1e12))
+
+    # time each predicted ring in OpenSTA
+    run.predictions = predictions
+    for ring in chosen:
+        if ring.name not in predictions:
+            continue
+        far_pins = [pins[key] for key in receivers[ring.name]]
+        try:
+            run.timings[ring.name] = time_ring(ring, cells, predictions[ring.name], ladders[ring.name], far_pins, kit.liberty, own_liberty, corner, pending, Path(folder) / "sta")
+        except (StaError, TimingError, NetlistError, SpefError, SdfError) as failure:
+            run.sta_failures.append(str(failure))
+            continue
+        progress(f"rings: {ring.name} timed in OpenSTA, its SDF read back as written")
     run.seconds = time.monotonic() - started
     write_reports(run, folder)
     return run
@@ -218,6 +247,54 @@ def ring_text(result: RingResult, error_pct: float, error_ps: float) -> str:
             ratio = bound_ratio(measured, model, error_pct, error_ps)
             lines.append(f"  {number:5d} {stage.cell:28} {stage.arc:12} {edge:5} {model:9.2f} {measured:11.2f} {(model - measured) / measured * 100:+7.2f}% {ratio:6.3f}")
     lines.append(f"  time: predictor {prediction.seconds:.2f} s, ngspice analysis {result.reference_seconds:.2f} s, ratio {result.speed:.1f}")
+    return "\n".join(lines)
+
+
+def sta_pairs(run: RingRun, calculator: str, against: str) -> list[tuple[float, float]]:
+    """OpenSTA's stage delays of every timed ring and edge with one calculator, each beside zarc's or ngspice's."""
+    pairs = []
+    for name, timing in run.timings.items():
+        if against == "ngspice" and name not in run.references:
+            continue
+        reference = {(delay.stage, delay.edge): delay.delay for delay in run.references[name].delays} if against == "ngspice" else run.predictions[name].stage_delays
+        pairs += [(stage.stage_delay, reference[key]) for key, stage in sorted(timing.kit[calculator].items())]
+    return pairs
+
+
+def sta_median(run: RingRun) -> float:
+    """The median difference of OpenSTA's stage delays, kit Liberty and default calculator, from zarc's, in %."""
+    return median_difference(sta_pairs(run, CALCULATORS[0], "zarc"))
+
+
+def sta_text(run: RingRun, name: str) -> str:
+    """OpenSTA's stage delays of a ring with each calculator beside zarc's and ngspice's, with the slew that OpenSTA paired with each."""
+    timing, prediction = run.timings[name], run.predictions[name]
+    reference = run.references.get(name)
+    measured = {(delay.stage, delay.edge): delay.delay for delay in reference.delays} if reference else {}
+    default, prima = (timing.kit[calculator] for calculator in CALCULATORS)
+    lines = [
+        f"ring {name} in OpenSTA with the kit's Liberty: {timing.annotated} SDF arcs annotated and read back as written",
+        f"  {'stage':5} {'cell':28} {'arc':12} {'edge':5} {'zarc ps':>9} {'ngspice ps':>11} {'default ps':>11} {'prima ps':>9} {'zarc lib ps':>12}  OpenSTA's input edge and slew",
+    ]
+    for number, instance in enumerate(timing.netlist.instances):
+        for edge in EDGES:
+            key = (number, edge)
+            own = f"{timing.own[key].stage_delay * 1e12:12.2f}" if timing.own else f"{'-':>12}"
+            spice = f"{measured[key] * 1e12:11.2f}" if key in measured else f"{'-':>11}"
+            lines.append(
+                f"  {number:5d} {instance.cell:28} {instance.input_pin + '_to_' + instance.output_pin:12} {edge:5} {prediction.stage_delays[key] * 1e12:9.2f} {spice} "
+                f"{default[key].stage_delay * 1e12:11.2f} {prima[key].stage_delay * 1e12:9.2f} {own}  {instance.input_pin} {default[key].input_edge} {default[key].input_slew * 1e12:.2f} ps"
+            )
+    for calculator, found in (("default", default), ("prima", prima), ("zarc lib", timing.own)):
+        if found is None:
+            continue
+        for label, against in (("zarc", prediction.stage_delays), ("ngspice", measured)):
+            if not against:
+                continue
+            differences = [difference_pct(found[key].stage_delay, against[key]) for key in sorted(found)]
+            lines.append(f"  {calculator} against {label}: median {median_difference([(found[key].stage_delay, against[key]) for key in sorted(found)]):.2f}%, worst {max(differences):.2f}%")
+    if timing.own_note:
+        lines.append(f"  {timing.own_note}")
     return "\n".join(lines)
 
 

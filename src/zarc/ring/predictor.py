@@ -53,13 +53,15 @@ class StageSolve:
 
 @dataclass
 class RingPrediction:
-    """The laps of a ring up to convergence, its period and each stage's delay by output edge."""
+    """The laps of a ring up to convergence, its period, and each stage's delays and far-end slew by output edge."""
 
     ring: str
     solves: list[StageSolve] = field(default_factory=list)
     movements: list[float] = field(default_factory=list)
     period: float = float("nan")
     stage_delays: dict[tuple[int, str], float] = field(default_factory=dict)
+    cell_delays: dict[tuple[int, str], float] = field(default_factory=dict)
+    far_slews: dict[tuple[int, str], float] = field(default_factory=dict)
     seconds: float = 0.0
 
     @property
@@ -151,11 +153,13 @@ def input_crossing(waveform: Waveform, edge: str, thresholds: Thresholds, vdd: f
 
 
 def finish(prediction: RingPrediction, count: int) -> None:
-    """The period and stage delays of the last two laps, one of each edge at stage 0."""
+    """The period and each stage's figures of the last two laps, one of each edge at stage 0."""
     last = max(solve.lap for solve in prediction.solves)
     kept = [solve for solve in prediction.solves if solve.lap >= last - 1]
     for solve in kept:
         prediction.stage_delays[(solve.stage, solve.output_edge)] = solve.stage_delay
+        prediction.cell_delays[(solve.stage, solve.output_edge)] = solve.cell_delay
+        prediction.far_slews[(solve.stage, solve.output_edge)] = solve.far_slew
     if len(prediction.stage_delays) != 2 * count:
         raise PredictionError(f"ring {prediction.ring}: the last two laps give {len(prediction.stage_delays)} stage delays, not {2 * count}")
     prediction.period = sum(solve.stage_delay for solve in kept)

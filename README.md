@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. The Liberty views of the other four cells, SPEF and SDF of the rings, OpenSTA and Yosys, and the export of the models are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. The Liberty views of the other four cells, Yosys and the export of the models are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -33,7 +33,8 @@ You need these on your PATH:
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation |
-| `sta` (OpenSTA) and `yosys` | read the Liberty files (through `signoff`) |
+| `sta` (OpenSTA) | times the rings from their SPEF and SDF, and reads the Liberty files through `signoff` |
+| `yosys` | reads the Liberty files through `signoff` |
 | `signoff` | the project's sign-off |
 | Python 3.11 | zarc itself |
 
@@ -269,6 +270,45 @@ These are the rings at tt from `zarc rings` with the kit's models, on the change
 
 The model runs about 1% fast on every ring. Most of it comes from the falling output of dlxbn_1 D to Q_N, which is 2.2% to 3.6% fast, as on the single stages.
 
+#### OpenSTA on the rings
+
+The rings bench also writes each predicted ring for OpenSTA, into `build/report/rings/tt/sta/RING/`:
+
+- `RING.v`, a Verilog netlist of the ring opened at stage 0's input pin. Stage 0's input is the port `ring_in`, and the last wire ends at the port `ring_out`. Side pins are tied to their levels, except a latch's GATE_N, which goes to a port of its own name.
+- `RING.spef`, one `*D_NET` a wire with its ladder. Each receiver pin carries zarc's measured pin capacitance on its `*CONN` line, the mean of its rise and fall. The node capacitances hold the wire alone, so OpenSTA adds each receiver's capacitance from its Liberty.
+- `RING.sdf`, an `IOPATH` for each stage's cell arc and an `INTERCONNECT` for each wire, rise and fall, from the predictor's last two laps, in ps to three decimals.
+
+The Tcl scripts in `tcl/` read one Liberty at a time. GATE_N carries a clock whose low phase starts at time zero and lasts two predicted periods, so every latch stays open and every arc after it sees a slew. Stage 0's input transitions are the far-end slews of the last stage from the predictor, and `ring_out` carries stage 0's input pin capacitance from the same Liberty.
+
+Three OpenSTA runs time each ring with the kit's Liberty.
+
+| run | reads | gives |
+|---|---|---|
+| `sta_dmp_ceff_elmore`, `sta_prima` | Liberty, Verilog, SPEF | each stage's cell delay and input slew from `report_dcalc` and the timing graph, and its wire delay from `report_edges` after `sta::find_delays` |
+| `sta_sdf` | Liberty, Verilog, SDF, no SPEF | the annotated arcs, the arrival at every stage's input after `report_checks`, and each arc's delay for each edge |
+
+The SDF run must find exactly the arcs that the SDF writes annotated, each with its written value for each edge. The input nets and dlxbn_1's GATE_N arcs stay unannotated. The latest arrival at each stage's input must be the sum of the written delays along the path, within one SDF digit a delay. OpenSTA pairs like edges through an open latch whatever its output's sense, so a falling D feeds a falling Q_N in its sums, and the check adds the delays the same way.
+
+Every run fails on a warning or error in its log, on a line of a report that it cannot parse, on a missing report section and on a log that does not reach its end. A failed run or a missed SDF check fails the bench, so it fails CI. With the default calculator, `report_dcalc` and the timing graph must give the same cell delay. Under prima, `report_dcalc` prints a table lookup at the lumped load that the graph does not use, so the graph's delay is taken. The kit's Liberty holds no output current tables, and OpenSTA's prima then falls back to its table calculator on every arc, so its delays equal the default's.
+
+OpenSTA pairs each latch arc by its output edge. The report gives, for each stage and edge, OpenSTA's delays with both calculators beside zarc's and ngspice's, and the input edge and slew that OpenSTA used. For dlxbn_1 D to Q_N this is the slew of D's like edge, while in the ring Q_N falls after D rises. The bench prints one more figure.
+
+| figure | definition | judged by |
+|---|---|---|
+| `sta_median_pct` | the median, over every stage and edge of the rings, of the absolute difference of OpenSTA's stage delay (kit Liberty, default calculator) from zarc's, in % of zarc's | `spec:sta_stage_delay_median`, printed against 25 |
+
+These are OpenSTA's stage delays against zarc's and ngspice's at tt, from `zarc rings` with the kit's models, on the change that added them. Each cell gives the median and the worst absolute difference. prima gave the same delays on every stage.
+
+| ring | default against zarc | default against ngspice |
+|---|---|---|
+| ring3_li1 | 11.26%, 40.28% | 10.71%, 35.88% |
+| ring5_met1 | 9.66%, 36.37% | 9.20%, 31.41% |
+| ring7_met3 | 11.91%, 30.40% | 10.96%, 26.62% |
+
+`sta_median_pct` was 11.26. OpenSTA is slower than both zarc and ngspice on all 30 stage delays. The worst case is the falling Q_N of dlxbn_1 in the 3-stage ring, 557.08 ps in OpenSTA against 397.11 ps from zarc.
+
+zarc's own Liberty times a ring a second time, in a run of its own, where the library of `make run` at the bench's corner defines every cell of the ring. `--liberty` names another library. Until then the ring stands in `signoff/pending` as `sta:zarc_liberty/RING/*`, and the bench fails on a ring that neither its library nor the list covers.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
@@ -315,8 +355,9 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor), `bench/` (the stages, wires and rings benches, with the readers and references of their cases), `report/`, `cli` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `bench/` (the stages, wires and rings benches, with the readers and references of their cases), `report/`, `cli` |
 | `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/` and the rings in `cases/rings/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
+| `tcl/` | the OpenSTA scripts of the rings |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
