@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci csm stages wires rings bench-stages bench-wires bench-rings release test signoff clean
+.PHONY: run ci csm export stages wires rings playback bench-stages bench-wires bench-rings bench-playback release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -49,6 +49,16 @@ rings: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(BIN)/zarc rings $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 
+# the exported subcircuits played back on the stage cases, into build/report/playback
+playback: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+	$(BIN)/zarc playback $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+
+# each current-source model as an ngspice subcircuit, into build/export
+export: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+	$(BIN)/zarc export --config signoff/zarc_full.toml --corner $(CORNER)
+
 # signoff's stages bench, run by signoff at each corner of CONFIG. The sources come
 # from src/ by PYTHONPATH, so that a copy of the project with a fault in it runs its own.
 bench-stages:
@@ -61,6 +71,10 @@ bench-wires:
 # signoff's rings bench, run in the same way
 bench-rings:
 	PYTHONPATH=src $(BIN)/python -m zarc.cli rings --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
+
+# signoff's playback bench, run in the same way
+bench-playback:
+	PYTHONPATH=src $(BIN)/python -m zarc.cli playback --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc csm

@@ -61,7 +61,7 @@ This table follows each finding of the design reviews to the test or run that co
      - low
      - An XSPICE ``table2D`` file is read through a model parameter, so a deck keeps its hash after its table changes.
      - The hash covers every file a deck reads, table files included, followed through nested includes.
-     - ``tests/test_runner.py::test_editing_a_table_file_changes_the_key``, ``test_editing_an_included_file_changes_the_key``, ``test_editing_a_nested_include_changes_the_key``
+     - ``tests/test_runner.py::test_editing_a_table_file_changes_the_key``, ``test_editing_an_included_file_changes_the_key``, ``test_editing_a_nested_include_changes_the_key``. The export names each table file by a hash of its contents: ``tests/test_export.py::test_changed_table_changes_the_file_name_and_the_deck_key`` and ``test_missing_table_file_fails``.
    * - B1
      - high
      - NLDM and an ODE-based capacitance fit on 2 cores took about 111 minutes against a 60-minute CI.

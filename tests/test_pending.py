@@ -191,8 +191,23 @@ def test_left_out_rows_with_their_errors_pass(configs, cells):
         f"csm:{CELL}/tt/{ARC}   left out: far-end slew misses by 6.1% on one case",
         f"csm:{CELL}/{ARC}   the whole model is not built yet",
         f"wires:{CELL}/ff/{ARC}   left out: far-end slew through the pi misses by 5.1% on one case",
+        f"playback:{CELL}/tt/{ARC}   left out: the playback's stage delay misses by 5.2% on one case",
     )
     assert check_rows(rows, configs, cells) == []
+
+
+@pytest.mark.parametrize(
+    "line, problem",
+    [
+        (f"playback:{CELL}/tt/{ARC}   left out: the playback misses on one case", "must give its measured error"),
+        (f"playback:{CELL}/tt/D_to_Q   left out: the playback misses by 5.2% on one case", "has no arc D_to_Q"),
+        (f"playback:{CELL}/{ARC}   left out: the playback misses by 5.2% on one case", "a playback row is playback:CELL/CORNER/ARC"),
+    ],
+    ids=["no error", "unknown arc", "no corner"],
+)
+def test_garbled_playback_rows_fail(configs, cells, line, problem):
+    problems = check_rows(rows_of(line), configs, cells)
+    assert len(problems) == 1 and problem in problems[0]
 
 
 def test_error_without_its_unit_fails(configs, cells):

@@ -10,11 +10,13 @@ from pathlib import Path
 
 from zarc.baseline import BaselineError
 from zarc.bench.ring_cases import load_rings
+from zarc.bench.playback import export_arcs, playback_ratio, run_playback, time_text
+from zarc.bench.playback import summary_text as playback_summary_text
 from zarc.bench.ring_timing import TimingError, current_waveforms
 from zarc.bench.rings import period_error, ring_text, run_rings, sta_median, sta_text, stage_ratio
 from zarc.bench.rings import summary_text as ring_summary_text
 from zarc.bench.stage_cases import CaseError, load_cases
-from zarc.bench.stages import BenchError, format_slew_table, run_stages, summary_text, worst_ratio
+from zarc.bench.stages import BenchError, format_slew_table, model_loader, run_stages, summary_text, worst_ratio
 from zarc.bench.wires import GATED_CLASS, convergence_text, gated_ratio, run_wires
 from zarc.bench.wires import summary_text as wire_summary_text
 from zarc.cells import CellError, load_cells
@@ -26,6 +28,7 @@ from zarc.csm.model import ModelError
 from zarc.csm.solve import SolveError
 from zarc.csm.stages import StageError
 from zarc.csm.tables import TableError
+from zarc.export.subcircuit import ExportError
 from zarc.kit import Kit, KitError, load_kit
 from zarc.liberty import refine
 from zarc.liberty.characterise import characterise
@@ -194,6 +197,23 @@ def command_csm(arguments) -> int:
         arcs = [(described[name], arc) for name in names for arc in described[name].arcs]
         for path in build_models(kit, arcs, runner, Path(arguments.models), progress=progress):
             print(f"wrote {path}")
+    return 0
+
+
+def command_export(arguments) -> int:
+    config = load_config(arguments.config)
+    described = load_cells()
+    names = arguments.cells or [name for name in config.cells if name in described]
+    unknown = [name for name in names if name not in described]
+    if unknown:
+        raise CellError(f"cells.toml does not describe {', '.join(unknown)}")
+    corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
+    for corner in corners:
+        kit = load_kit(config.kit, config.corner(corner).name)
+        arcs = {(name, arc.name): (described[name], arc) for name in names for arc in described[name].arcs}
+        written = export_arcs(kit, arcs, model_loader(Path(arguments.models), kit.corner.name), Path(arguments.export) / kit.corner.name)
+        for exported, path in written.values():
+            print(f"wrote {path} and {len(exported.tables)} tables")
     return 0
 
 
@@ -388,6 +408,31 @@ def command_rings(arguments) -> int:
     return 1 if run.sta_failures else 0
 
 
+def command_playback(arguments) -> int:
+    bench = bench_setting(arguments)
+    corner = bench.kit.corner.name
+    run = run_playback(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
+
+    # print the error summaries, the times and the bench's figures
+    lines = [f"the exported subcircuits played back in ngspice on {len(bench.cases)} stage cases at {corner}"]
+    if run.rows:
+        lines += [playback_summary_text(run), ""]
+    lines += [f"subcircuit: {path}" for path in run.exported.values()]
+    lines += [f"left out: {line}" for line in run.left_out]
+    lines += [f"failed point: {line}" for line in run.failures]
+    lines.append(time_text(run))
+    lines.append(f"playback at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
+
+    # a failed point leaves both figures without a value
+    for name, figure in (("delay_ratio", "stage_delay"), ("slew_ratio", "far_slew")):
+        if run.failures:
+            lines.append(f"{name} = failed ({len(run.failures)} points without a value)")
+        else:
+            lines.append(f"{name} = {playback_ratio(run, figure, bench.error_pct, bench.error_ps):.4f}")
+    write_summary(lines, bench.folder)
+    return 0
+
+
 def add_bench_arguments(parser, name: str, cases: str = "tests/cases/stages") -> None:
     """The options that the benches share; name is the bench's report folder, cases its default case folder."""
     parser.add_argument("--config", default="signoff/zarc.toml", help="signoff configuration whose kit and limits to use (default: signoff/zarc.toml)")
@@ -414,6 +459,7 @@ def main(argv=None) -> int:
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     add_bench_arguments(commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them"), "stages")
     add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
+    add_bench_arguments(commands.add_parser("playback", help="play the exported subcircuits back in ngspice on the stage cases"), "playback")
     rings = commands.add_parser("rings", help="predict the rings from the current-source models, run the whole rings in ngspice and time them in OpenSTA")
     add_bench_arguments(rings, "rings", "tests/cases/rings")
     rings.add_argument("--liberty", help=f"zarc's Liberty to time the rings with beside the kit's (default: the library of {OWN_LIBRARY_CONFIG} at the corner)")
@@ -424,12 +470,18 @@ def main(argv=None) -> int:
     csm.add_argument("--models", default="build/csm", help="folder of the models, one sub-folder a corner (default: build/csm)")
     csm.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     csm.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
+    export = commands.add_parser("export", help="write each current-source model as an ngspice subcircuit with its table files")
+    export.add_argument("--config", default="signoff/zarc_full.toml", help="signoff configuration whose cells and corners to export (default: signoff/zarc_full.toml)")
+    export.add_argument("--corner", help="one corner of the configuration (default: each of them)")
+    export.add_argument("--cells", nargs="*", help="some cells (default: every cell of the configuration that cells.toml describes)")
+    export.add_argument("--models", default="build/csm", help="folder of the models, one sub-folder a corner (default: build/csm)")
+    export.add_argument("--export", default="build/export", help="folder of the subcircuits and tables, one sub-folder a corner (default: build/export)")
     arguments = parser.parse_args(argv)
 
-    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "csm": command_csm}
+    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "playback": command_playback, "export": command_export, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError, TimingError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError, TimingError, ExportError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

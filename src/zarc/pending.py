@@ -167,7 +167,8 @@ def _check_own_row(row: Row, where: str, cells: dict) -> list[str]:
 
     A Liberty arc left out is liberty:CELL/CORNER/ARC. A current-source model not built
     yet is csm:CELL/ARC, and one left out of the stages and wires benches is
-    csm:CELL/CORNER/ARC. An arc left out of the wires bench alone is wires:CELL/CORNER/ARC.
+    csm:CELL/CORNER/ARC. An arc left out of the wires bench alone is wires:CELL/CORNER/ARC,
+    and one left out of the playback bench alone is playback:CELL/CORNER/ARC.
     """
     parts = row.parts
     fields = ":".join(parts[1:]).split("/")
@@ -175,6 +176,8 @@ def _check_own_row(row: Row, where: str, cells: dict) -> list[str]:
         return _check_left_out_arc(row, where, cells, fields, "an arc left out of the stages bench") if len(fields) == 3 else []
     if parts[0] == "wires" and len(fields) == 3:
         return _check_left_out_arc(row, where, cells, fields, "an arc left out of the wires bench")
+    if parts[0] == "playback":
+        return _check_left_out_arc(row, where, cells, fields, "an arc left out of the playback bench") if len(fields) == 3 else [f"{where}: a playback row is playback:CELL/CORNER/ARC"]
     if parts[0] != "liberty":
         return []
     if len(fields) != 3:

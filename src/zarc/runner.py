@@ -36,7 +36,9 @@ MEASURE_LINE = re.compile(r"^\s*\.meas(ure)?\b", re.IGNORECASE | re.MULTILINE)
 # a .lib line with one word opens a section; with two it reads a file
 READ_LINE = re.compile(r'^[ \t]*\.(?:include|inc)[ \t]+"?([^"\s]+)"?|^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+', re.IGNORECASE | re.MULTILINE)
 TABLE_FILE = re.compile(r'\bfile\s*=\s*"([^"]+)"', re.IGNORECASE)
-ERROR_LINE = re.compile(r"^.*\b(error|fatal|aborted|timestep too small)\b.*$", re.IGNORECASE | re.MULTILINE)
+# the last four are table2D's messages on a table file it cannot read, after which it
+# holds its output and the run goes on
+ERROR_LINE = re.compile(r"^.*\b(error|fatal|aborted|timestep too small|cannot open file|not enough data|too many numbers|not enough numbers)\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class RunError(Exception):

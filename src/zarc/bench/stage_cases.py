@@ -309,10 +309,38 @@ def device_lines(kit: Kit, header: Path | None = None, netlist: Path | None = No
     return f'.lib "{kit.models}" {kit.corner.process}\n.include "{kit.netlist}"\n.temp {kit.corner.temp:g}'
 
 
-def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], header: Path | None = None, netlist: Path | None = None) -> list[tuple[Deck, list[StageCase], Schedule]]:
-    """Decks of whole cases at a 2 ps maximum step, CASES_PER_DECK cases each."""
+@dataclass(frozen=True)
+class Substitute:
+    """A subcircuit with the cell's ports that stands in for a case's cell under test, with its parameters."""
+
+    name: str
+    parameters: dict = field(default_factory=dict)
+
+
+def substituted(lines: list[str], substitute: Substitute) -> list[str]:
+    """An instance's line with its subcircuit swapped and parameters added; the substitute holds no stored node to set."""
+    words = lines[0].split()
+    words[-1] = substitute.name
+    words += [f"{name}={value:.9g}" for name, value in substitute.parameters.items()]
+    return [" ".join(words)]
+
+
+def reference_decks(
+    kit: Kit,
+    cases: list[StageCase],
+    cells: dict[str, Cell],
+    header: Path | None = None,
+    netlist: Path | None = None,
+    substitutes: dict[str, Substitute] | None = None,
+    includes: tuple[Path, ...] = (),
+) -> list[tuple[Deck, list[StageCase], Schedule]]:
+    """Decks of whole cases at a 2 ps maximum step, CASES_PER_DECK cases each.
+
+    With substitutes, each case's cell under test is the subcircuit named for the
+    case, read from includes, and the decks are playback decks.
+    """
     vdd = kit.corner.vdd
-    reads = device_lines(kit, header, netlist)
+    reads = device_lines(kit, header, netlist) + "".join(f'\n.include "{Path(path).resolve()}"' for path in includes)
     thresholds = kit.thresholds()
     built = []
     for first in range(0, len(cases), CASES_PER_DECK):
@@ -331,7 +359,8 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], he
             lines = [f"* case {case.name}", f"vsrc{number} {node['source']} 0 pwl({pwl(ramp)})"]
             lines += instance(kit, upstream, find_arc(upstream, case.upstream_arc, case.name), f"c{number}up", node["source"], node["driver"])
             lines.append(ladders.upstream.elements(f"c{number}u", node["driver"], node["input"]).rstrip())
-            lines += instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
+            tested = instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
+            lines += tested if substitutes is None else substituted(tested, substitutes[case.name])
             lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
             receiving = receiver_arc(receiver, case.receiver_pin, case.name)
             levels = receiver_levels(receiver, receiving, case.receiver_side_pins, case.name)
@@ -350,7 +379,8 @@ def reference_decks(kit: Kit, cases: list[StageCase], cells: dict[str, Cell], he
             stop=f"{times.stop:.12g}n",
             traces=" ".join(traces),
         )
-        built.append((Deck(f"stages.{chunk[0].name}", text, points=len(chunk)), chunk, times))
+        kind = "stages" if substitutes is None else "playback"
+        built.append((Deck(f"{kind}.{chunk[0].name}", text, points=len(chunk)), chunk, times))
     return built
 
 

@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. The Liberty views of the other four cells, Yosys and the export of the models are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. The Liberty views of the other four cells and Yosys are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -309,6 +309,50 @@ These are OpenSTA's stage delays against zarc's and ngspice's at tt, from `zarc 
 
 zarc's own Liberty times a ring a second time, in a run of its own, where the library of `make run` at the bench's corner defines every cell of the ring. `--liberty` names another library. Until then the ring stands in `signoff/pending` as `sta:zarc_liberty/RING/*`, and the bench fails on a ring that neither its library nor the list covers.
 
+### Export and playback
+
+Write every current-source model as an ngspice subcircuit:
+
+```
+make export
+```
+
+It writes `build/export/tt/zarc_CELL__ARC__tt.sp` for each arc, with the table files beside it. The subcircuit has the cell's own ports, so it drops into a deck in place of the cell. Its parts follow the model.
+
+- Each stage's current I(vin, vout) is an XSPICE `table2D` source that reads its table file. table2D interpolates bilinearly, as zarc does, but holds its last output where an input leaves the table, so each axis gains a point 1.8 V out on both sides, extended linearly as zarc's own lookup extends its edge cells. A table file is named by a hash of its contents, so a changed table changes every deck that reads it.
+- Each capacitance is a B source of current C(v) dv/dt, with C piecewise linear at the model's breakpoints. ngspice integrates dv/dt itself, as the current of a copy of the voltage into a 1 fF capacitor, because `ddt()` in a B source held the solver at steps of 1e-24 s.
+- A chain takes the capacitances of the input edge in progress. A node of the subcircuit follows the direction of the input's last edge, and holds it between edges.
+- A flip-flop's side pin D picks the output edge, as its level picks the stored values of the cell. Its CLK stage drives the middle, a step between the stored levels that is triggered where the CLK stage's output crosses vdd/2 and held after the clock edge. The step passes through an ideal delay line and a first-order lag, one of each for each output edge. Their values at one slew are the parameters `delay_rise`, `lag_rise`, `delay_fall` and `lag_fall`, which default to the middle table's median slew.
+
+The playback bench runs every stage case with the exported subcircuit in place of the cell under test:
+
+```
+make playback
+```
+
+Its references are the stages bench's decks, so one run serves both. A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints two figures.
+
+| figure | definition | judged by |
+|---|---|---|
+| `delay_ratio` | the largest stage delay error of the playback against ngspice, over its bound (5% or 2 ps) | `spec:playback_delay`, at most 1 |
+| `slew_ratio` | the same for the far-end slew | `spec:playback_slew`, at most 1 |
+
+A case whose playback cannot be measured leaves both figures without a value. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
+
+These are the playback's errors at tt from `zarc playback` with the kit's models, on the change that added it. Each cell gives the median and the worst error over every case and edge of the arc.
+
+| arc | points | stage delay against ngspice | far-end slew against ngspice | stage delay against zarc's solver |
+|---|---|---|---|---|
+| dlclkp_1 CLK to GCLK | 26 | 0.28%, -1.41% | 0.07%, -0.39% | 0.11%, +1.14% |
+| dlclkp_4 CLK to GCLK | 24 | 0.43%, -1.52% | 0.21%, -1.54% | 0.21%, +0.96% |
+| sdlclkp_2 CLK to GCLK | 12 | 0.34%, -1.09% | 0.14%, -1.09% | 0.07%, +0.57% |
+| dlxbn_1 D to Q | 10 | 0.94%, -3.46% | 0.12%, +0.36% | 0.43%, +1.07% |
+| dlxbn_1 D to Q_N | 8 | 0.65%, -2.47% | 0.06%, -0.78% | 0.47%, +1.40% |
+| dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.20%, -1.40% | 0.21%, +0.70% |
+| dfrtp_2 CLK to Q | 6 | 0.98%, -2.08% | 0.13%, -1.08% | 0.56%, -0.97% |
+
+`delay_ratio` was 0.692 and `slew_ratio` 0.308. The playback decks took 498 s of ngspice analysis against 460 s for the transistor-level references. Each playback deck still holds the upstream cell and the receiver at transistor level, so playing a model back is not faster than simulating the cell.
+
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
 ## Sign-off
@@ -335,7 +379,7 @@ The `*.limits.toml` files are exact copies of the locked specification and are n
 
 Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code. Each bench first copies signoff's header and netlist into `build/staged/` without their comment lines, named by a hash of what is left. signoff hands every bench and every fault copy these files in folders of its own, and names the bench in the netlist's first comment line. The staged copies give their decks the same text, so the benches and the fault copies share one cache of references.
 
-`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
+`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Both also have a `[[bench]]` named `playback`, which is `zarc playback --signoff` by `make bench-playback`. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
 
 `signoff/zarc.toml` has three `[[fault]]` entries.
 
@@ -355,7 +399,7 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `bench/` (the stages, wires and rings benches, with the readers and references of their cases), `report/`, `cli` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `bench/` (the stages, wires, rings and playback benches, with the readers and references of their cases), `report/`, `cli` |
 | `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/` and the rings in `cases/rings/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `tcl/` | the OpenSTA scripts of the rings |
 | `signoff/` | the configurations, their locked specifications, `pending` |
