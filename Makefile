@@ -23,12 +23,14 @@ run: $(BIN)/zarc
 # the cells whose current-source models CI builds at ss and ff as well as at tt
 CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxbn_1
 
-# the CI sample, into build/ci/liberty, and the current-source models that its benches solve
+# the CI sample, into build/ci/liberty, the current-source models that its benches solve,
+# and the CI design mapped onto the sample at tt in Yosys, into build/ci/yosys
 ci: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner tt
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_corners.toml --cells $(CORNER_CELLS)
 	$(ZARC_LIB) --config signoff/zarc.toml
 	$(ZARC_LIB) --config signoff/zarc_corners.toml
+	$(BIN)/zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_design.v --run build/ci/yosys
 
 # the current-source model of every arc of the described cells at every corner, into build/csm
 csm: $(BIN)/zarc

@@ -156,7 +156,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - With only dlclkp_1, dlxbn_1 and dfxtp_4 in the library, Yosys prints "Latch inferred" for any latch written in Verilog, ``check`` warns of undriven cells unless the library is read with ``-lib``, and a reset register leaves ``$_DFF_PN0_`` unmapped. A mapping of the planned design with no warning always fails.
      - The latch is instantiated as ``$_DLATCH_N_`` under ``read_verilog -icells``, the library is read with ``read_liberty -lib``, and the CI design has no reset register, because dfrtp_2 is not in the CI library.
-     - not built yet: ``yosys:mapping``. The Yosys step in CI and its tests will cover it.
+     - the Yosys step of ``make ci``, which maps ``tests/cases/yosys/ci_design.v`` onto the CI library with no warning, and ``tests/test_yosys.py`` (a latch written in Verilog fails on its warning, and a foreign cell, an unmapped ``$_DFF_P_`` and a missing library each fail with a message).
    * - W5
      - low
      - A constraint point takes 7 runs, so 108 points cost about 6.2 minutes on 2 cores against 5, and the projected CI time came to about 54 minutes before the ring and playback benches.

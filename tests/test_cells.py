@@ -360,3 +360,35 @@ def test_scan_clock_gate_latches_gate_or_scan_enable():
         assert state["GCLK"] == state["CLK"] & state["M0"]
     print(f"{len(states)} stable states")
     assert len(states) == 4 + 2 * 4
+
+
+def test_flip_flop_group_and_complements_are_read(tmp_path):
+    text = TEST_FLOP.replace('footprint = "zarc_test_flop"', 'footprint = "zarc_test_flop"\nff = { variables = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }\ncomplements = { IQ_N = "IQ" }')
+    cell = load_cells(write_cells(tmp_path, text))["zarc_test_flop"]
+    assert cell.sequential == {"ff": {"variables": ["IQ", "IQ_N"], "clocked_on": "CLK", "next_state": "D"}}
+    assert cell.stored_levels({"IQ": 1}) == {"IQ": 1, "IQ_N": 0}
+
+
+@pytest.mark.parametrize(
+    "addition, reason",
+    [
+        ('ff = { variables = ["IQ"], clocked_on = "CLK", next_state = "D" }', "needs two state variables"),
+        ('ff = { variables = ["IQ", "IQ_N"], clocked_on = "CLK" }', "ff group lacks next_state"),
+        ('ff = { variables = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D", clear = "R" }', "unknown key clear"),
+        ('ff = { variables = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }\nlatch = { variables = ["IQ", "IQ_N"], data_in = "D", enable = "CLK" }', "both a latch and an ff group"),
+        ('complements = { IQ_N = "MASTER" }', "are not both storage nodes"),
+    ],
+    ids=["one variable", "missing attribute", "unknown attribute", "two groups", "foreign complement"],
+)
+def test_garbled_sequential_group_fails(tmp_path, addition, reason):
+    text = TEST_FLOP.replace('footprint = "zarc_test_flop"', f'footprint = "zarc_test_flop"\n{addition}')
+    with pytest.raises(CellError, match=reason):
+        load_cells(write_cells(tmp_path, text))
+
+
+def test_arc_without_a_model_needs_no_middle(tmp_path):
+    text = TEST_FLOP.replace('middle = { input = "a_3_3#", output = "a_1_1#" }', "current_source = false")
+    arc = load_cells(write_cells(tmp_path, text))["zarc_test_flop"].arcs[0]
+    assert not arc.current_source and arc.clocked and not arc.middle
+    with pytest.raises(CellError, match="does not name its input and output nodes"):
+        load_cells(write_cells(tmp_path, TEST_FLOP.replace('middle = { input = "a_3_3#", output = "a_1_1#" }', "")))

@@ -266,7 +266,7 @@ def project_copy(tmp_path: Path, pending: str, kit: str = "sky130hd") -> Path:
         f'kind = "models"\nkit = "{kit}"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
         'lib = ["build/liberty/zarc_tt_025C_1v80.lib"]\n[limits]\narc_error_pct = 5\narc_error_ps = 2\n'
     )
-    (tmp_path / "signoff" / "test.toml").write_text(f'include = "signoff/test.limits.toml"\nname = "test"\n[library]\ncells = ["{CELL}", "sky130_fd_sc_hd__dfxtp_4"]\n')
+    (tmp_path / "signoff" / "test.toml").write_text(f'include = "signoff/test.limits.toml"\nname = "test"\n[library]\ncells = ["{CELL}", "sky130_fd_sc_hd__dfrtp_2"]\n')
     (tmp_path / "signoff" / "pending").write_text(pending)
     return tmp_path
 
@@ -287,7 +287,7 @@ def build(monkeypatch, folder: Path, result) -> tuple[int, Path]:
     return code, folder / "build" / "liberty" / "zarc_tt_025C_1v80.lib"
 
 
-NOT_BUILT = "test:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present   not characterised yet\n"
+NOT_BUILT = "test:liberty:sky130_fd_sc_hd__dfrtp_2/tt/present   not characterised yet\n"
 
 
 def test_build_writes_a_passing_cell(tmp_path, monkeypatch):
@@ -341,7 +341,7 @@ def test_build_leaves_out_a_listed_cell(tmp_path, monkeypatch, passed):
 def test_build_fails_on_an_unlisted_cell_it_cannot_build(tmp_path, monkeypatch, capsys):
     code, library = build(monkeypatch, project_copy(tmp_path, "baseline:req   not built yet\n"), result_with(passed=True))
     assert code == 1
-    assert "test:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present" in capsys.readouterr().err
+    assert "test:liberty:sky130_fd_sc_hd__dfrtp_2/tt/present" in capsys.readouterr().err
 
 
 def test_build_refuses_an_unknown_kit(tmp_path, monkeypatch, capsys):

@@ -92,7 +92,7 @@ EDITS = {
     "unknown cell": (f'name = "{CELL}"', 'name = "sky130_fd_sc_hd__nocell"', "does not describe sky130_fd_sc_hd__nocell"),
     "unknown arc": (f'name = "{CELL}"\narc = "{ARC}"', f'name = "{CELL}"\narc = "noarc"', "has no arc noarc"),
     "side pins against the arc": ("side_pins = { GATE = 1 }", "side_pins = { GATE = 0 }", "held side state"),
-    "receiver pin with no arc": ('pin = "CLK"', 'pin = "GATE"', "no arc from pin GATE"),
+    "receiver pin with no arc": ('pin = "CLK"', 'pin = "GATE"', "no modelled arc from pin GATE"),
     "unknown table": ("[receiver]", "[notable]\nname = 1\n\n[receiver]", "unknown table notable"),
     "garbled file": ("[cell]", "[cell", "Expected"),
     "zero input slew": ("input_slew_ns = 0.05", "input_slew_ns = 0", "must be positive"),
@@ -191,14 +191,17 @@ FLOP = "sky130_fd_sc_hd__dfxtp_4"
 FLOP_SAMPLE = STAGES / "dfxtp_4_q_rise_li1_300.toml"
 
 
-def test_committed_cases_cover_every_arc_and_class():
+def test_committed_cases_cover_every_modelled_arc_and_class():
     cells = load_cells()
     cases = load_cases(STAGES, cells)
     covered = {(case.cell, case.arc, case.wire.wire_class) for case in cases}
     for name, cell in cells.items():
         for arc in cell.arcs:
+            if not arc.current_source:
+                continue
             for wire_class in WIRE_CLASSES:
                 assert (name, arc.name, wire_class) in covered, f"{name} {arc.name} {wire_class}"
+    assert any(not arc.current_source for cell in cells.values() for arc in cell.arcs)
 
     # both output edges of each flip-flop in each class
     for name in (FLOP, "sky130_fd_sc_hd__dfrtp_2"):
@@ -247,7 +250,7 @@ RECEIVER_EDITS = {
     "no side pins where two states hold": (FLOP_RECEIVER, "side_pins = { D = 1 }\n", "", "give side_pins with D in"),
     "unknown pin": (RESET_RECEIVER, "side_pins = { D = 1, RESET_B = 1 }", "side_pins = { D = 1, RESET_B = 1, SET_B = 1 }", "has no side pin SET_B"),
     "its own input as a side pin": (FLOP_RECEIVER, "side_pins = { D = 1 }", "side_pins = { D = 1, CLK = 0 }", "has no side pin CLK"),
-    "pin that starts no modelled arc": (SAMPLE, 'cell = "sky130_fd_sc_hd__dlclkp_1"\npin = "CLK"', 'cell = "sky130_fd_sc_hd__dlxbn_1"\npin = "GATE_N"', "no arc from pin GATE_N"),
+    "pin that starts no modelled arc": (SAMPLE, 'cell = "sky130_fd_sc_hd__dlclkp_1"\npin = "CLK"', 'cell = "sky130_fd_sc_hd__dlxbn_1"\npin = "GATE_N"', "no modelled arc from pin GATE_N"),
     "reset held active": (RESET_RECEIVER, "side_pins = { D = 1, RESET_B = 1 }", "side_pins = { D = 1, RESET_B = 0 }", "no defined stored level"),
     "clock gate held off": (SAMPLE, 'pin = "CLK"', 'pin = "CLK"\nside_pins = { GATE = 0 }', "no defined stored level"),
     "level of no rail": (FLOP_RECEIVER, "side_pins = { D = 1 }", "side_pins = { D = 2 }", "D = 2 is not 0 or 1"),

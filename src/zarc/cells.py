@@ -15,6 +15,9 @@ CLOCK_EDGES = {"rising_edge": "rise", "falling_edge": "fall"}
 # nodes that bound a flip-flop's middle, which the current-source model takes from transients
 MIDDLE_NODES = ("input", "output")
 
+# the Liberty groups of a latch and a flip-flop, with the attributes each needs
+SEQUENTIAL_KINDS = {"latch": ("data_in", "enable"), "ff": ("clocked_on", "next_state")}
+
 
 class CellError(Exception):
     pass
@@ -49,6 +52,7 @@ class Arc:
     held: dict
     edges: dict = field(default_factory=dict)
     middle: dict = field(default_factory=dict)
+    current_source: bool = True
 
     @property
     def name(self) -> str:
@@ -124,6 +128,20 @@ class Cell:
     arcs: tuple[Arc, ...]
     clock_gating: dict = field(default_factory=dict)
     liberty: bool = True
+    sequential: dict = field(default_factory=dict)
+    complements: dict = field(default_factory=dict)
+
+    def stored_levels(self, state: dict[str, int]) -> dict[str, int]:
+        """The level of every storage node in a state: its own value, or the opposite of the one it complements."""
+        levels = {}
+        for name in self.storage:
+            if name in state:
+                levels[name] = state[name]
+            elif name in self.complements and self.complements[name] in state:
+                levels[name] = 1 - state[self.complements[name]]
+            else:
+                raise CellError(f"{self.name}: the state {state} sets no level of the storage node {name}")
+        return levels
 
     def evaluate(self, pin: str, values: dict[str, int]) -> int:
         return evaluate(self.functions[pin], values)
@@ -231,8 +249,28 @@ def _read_statetable(name: str, data: dict | None) -> Statetable | None:
     return Statetable(tuple(data["inputs"]), tuple(data["states"]), tuple(rows))
 
 
+def check_sequential(path: Path, cell: Cell) -> None:
+    """One latch or ff group at most, with its two state variables and the attributes of its kind, and complements of storage nodes."""
+    where = f"{path}: {cell.name}"
+    if len(cell.sequential) > 1:
+        raise CellError(f"{where} has both a latch and an ff group")
+    for kind, group in cell.sequential.items():
+        variables = group.get("variables")
+        if not (isinstance(variables, list) and len(variables) == 2 and all(isinstance(name, str) and name for name in variables)):
+            raise CellError(f"{where} {kind} group needs two state variables, not {variables!r}")
+        missing = [key for key in SEQUENTIAL_KINDS[kind] if not isinstance(group.get(key), str)]
+        if missing:
+            raise CellError(f"{where} {kind} group lacks {missing[0]}")
+        extra = sorted(set(group) - set(SEQUENTIAL_KINDS[kind]) - {"variables"})
+        if extra:
+            raise CellError(f"{where} {kind} group has the unknown key {extra[0]}")
+    for name, complemented in cell.complements.items():
+        if name not in cell.storage or complemented not in cell.storage:
+            raise CellError(f"{where} complements {name} with {complemented}, which are not both storage nodes")
+
+
 def check_clocked(path: Path, cell: Cell, arc: Arc) -> None:
-    """An edge-triggered arc needs both output edges, each with side pins and stored values, and its middle's two nodes."""
+    """An edge-triggered arc needs both output edges, each with side pins and stored values, and, where it has a current-source model, its middle's two nodes."""
     if not (arc.edges or arc.middle):
         return
     where = f"{path}: {cell.name} arc {arc.name}"
@@ -240,7 +278,7 @@ def check_clocked(path: Path, cell: Cell, arc: Arc) -> None:
         raise CellError(f"{where} has edges or a middle, but timing_type {arc.timing_type} is not edge-triggered")
     if set(arc.edges) != {"rise", "fall"}:
         raise CellError(f"{where} gives the output edges {sorted(arc.edges)}, not rise and fall")
-    if set(arc.middle) != set(MIDDLE_NODES) or not all(isinstance(node, str) and node for node in arc.middle.values()):
+    if arc.current_source and (set(arc.middle) != set(MIDDLE_NODES) or not all(isinstance(node, str) and node for node in arc.middle.values())):
         raise CellError(f"{where} middle = {arc.middle} does not name its {' and '.join(MIDDLE_NODES)} nodes")
     for edge, state in arc.edges.items():
         for pin, value in state.pins.items():
@@ -273,9 +311,11 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
                     dict(arc.get("held", {})),
                     {edge: EdgeState(dict(state["pins"]), dict(state["held"])) for edge, state in arc.get("edges", {}).items()},
                     dict(arc.get("middle", {})),
+                    arc.get("current_source", True),
                 )
                 for arc in entry["arc"]
             )
+            sequential = {kind: dict(entry[kind]) for kind in SEQUENTIAL_KINDS if kind in entry}
             clock_gating = {key: entry[key] for key in entry if key.startswith("clock_gat")}
             cell = Cell(
                 name=name,
@@ -290,6 +330,8 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
                 arcs=arcs,
                 clock_gating=clock_gating,
                 liberty=entry.get("liberty", True),
+                sequential=sequential,
+                complements=dict(entry.get("complements", {})),
             )
         except KeyError as missing:
             raise CellError(f"{path}: cell {name} lacks {missing}") from None
@@ -297,6 +339,7 @@ def load_cells(path: Path | str = CELLS_FILE) -> dict[str, Cell]:
         # check pins and storage agree
         if not isinstance(cell.liberty, bool):
             raise CellError(f"{path}: {name} liberty = {cell.liberty!r} is not true or false")
+        check_sequential(path, cell)
         for arc in cell.arcs:
             if arc.related_pin not in cell.inputs or arc.pin not in cell.outputs:
                 raise CellError(f"{path}: {name} arc {arc.name} names a pin the cell lacks")

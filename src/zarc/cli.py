@@ -39,6 +39,7 @@ from zarc.report.errors import ReportError
 from zarc.ring.predictor import PredictionError
 from zarc.runner import Runner, RunError
 from zarc.wire.ladder import WireError
+from zarc.yosys import YosysError, report_mapping
 
 
 def progress(message: str) -> None:
@@ -194,10 +195,14 @@ def command_csm(arguments) -> int:
     runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
     for corner in corners:
         kit = load_kit(config.kit, config.corner(corner).name)
-        arcs = [(described[name], arc) for name in names for arc in described[name].arcs]
+        arcs = [(described[name], arc) for name in names for arc in described[name].arcs if arc.current_source]
         for path in build_models(kit, arcs, runner, Path(arguments.models), progress=progress):
             print(f"wrote {path}")
     return 0
+
+
+def command_yosys(arguments) -> int:
+    return report_mapping(Path(arguments.liberty), Path(arguments.design), Path(arguments.run), arguments.top)
 
 
 def command_export(arguments) -> int:
@@ -210,7 +215,7 @@ def command_export(arguments) -> int:
     corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
     for corner in corners:
         kit = load_kit(config.kit, config.corner(corner).name)
-        arcs = {(name, arc.name): (described[name], arc) for name in names for arc in described[name].arcs}
+        arcs = {(name, arc.name): (described[name], arc) for name in names for arc in described[name].arcs if arc.current_source}
         written = export_arcs(kit, arcs, model_loader(Path(arguments.models), kit.corner.name), Path(arguments.export) / kit.corner.name)
         for exported, path in written.values():
             print(f"wrote {path} and {len(exported.tables)} tables")
@@ -476,12 +481,17 @@ def main(argv=None) -> int:
     export.add_argument("--cells", nargs="*", help="some cells (default: every cell of the configuration that cells.toml describes)")
     export.add_argument("--models", default="build/csm", help="folder of the models, one sub-folder a corner (default: build/csm)")
     export.add_argument("--export", default="build/export", help="folder of the subcircuits and tables, one sub-folder a corner (default: build/export)")
+    yosys = commands.add_parser("yosys", help="map a design onto a Liberty file in Yosys and check that only the library's cells remain")
+    yosys.add_argument("--liberty", required=True, help="the Liberty file to map onto")
+    yosys.add_argument("--design", default="tests/cases/yosys/ci_design.v", help="the Verilog design, read with -icells (default: tests/cases/yosys/ci_design.v)")
+    yosys.add_argument("--top", help="the top module (default: the design file's name)")
+    yosys.add_argument("--run", default="build/yosys", help="folder of the script, log and mapped netlist (default: build/yosys)")
     arguments = parser.parse_args(argv)
 
-    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "playback": command_playback, "export": command_export, "csm": command_csm}
+    commands_run = {"lib": command_lib, "stages": command_stages, "wires": command_wires, "rings": command_rings, "playback": command_playback, "export": command_export, "yosys": command_yosys, "csm": command_csm}
     try:
         return commands_run[arguments.command](arguments)
-    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError, TimingError, ExportError) as failure:
+    except (ConfigError, PendingError, KitError, CellError, RunError, MeasureError, refine.TableError, CaseError, StageError, TableError, BaselineError, WireError, ReportError, BenchError, FitError, MiddleError, ModelError, SolveError, PredictionError, TimingError, ExportError, YosysError) as failure:
         print(f"zarc: {failure}", file=sys.stderr)
         return 1
 

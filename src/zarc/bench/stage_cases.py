@@ -182,11 +182,11 @@ def find_arc(cell: Cell, name: str, where) -> Arc:
 
 
 def receiver_arc(cell: Cell, pin: str, where) -> Arc:
-    """The arc whose side state and stored values hold a receiver with its input on this pin."""
+    """The modelled arc whose side state and stored values hold a receiver with its input on this pin."""
     for arc in cell.arcs:
-        if arc.related_pin == pin:
+        if arc.related_pin == pin and arc.current_source:
             return arc
-    raise CaseError(f"{where}: {cell.name} has no arc from pin {pin} to hold it by")
+    raise CaseError(f"{where}: {cell.name} has no modelled arc from pin {pin} to hold it by")
 
 
 def receiver_states(arc: Arc) -> list[dict]:

@@ -61,12 +61,10 @@ class ArcRefiner:
         return [stimulus.Point(slew, load) for slew, load in dict.fromkeys(wanted) if (slew, load) not in self.values]
 
     def accept(self, point: stimulus.Point, found: dict[str, float]) -> None:
-        """Keep the slowest side state's figures at a point."""
-        key = (point.slew, point.load)
-        if key in self.values:
-            self.values[key] = {name: max(value, self.values[key][name]) for name, value in found.items()}
-        else:
-            self.values[key] = dict(found)
+        """Keep the slowest side state's figures at a point; an edge-triggered arc's two output edges come from runs of their own."""
+        kept = self.values.setdefault((point.slew, point.load), {})
+        for name, value in found.items():
+            kept[name] = max(value, kept.get(name, value))
 
     def refine(self, may_grow: bool) -> bool:
         """Check every centre; returns True where the index grew."""
@@ -127,6 +125,13 @@ def characterise(kit: Kit, cells: list[Cell], runner: Runner, progress=print) ->
                     continue
                 points = refiner.needed()
                 result = refiner.result
+                if result.arc.clocked:
+                    for output_edge in ("rise", "fall"):
+                        decks = stimulus.clocked_arc_decks(kit, result.cell, result.arc, output_edge, points, thresholds, f"round{round_number}")
+                        for first, deck in zip(range(0, len(points), stimulus.POINTS_PER_DECK), decks):
+                            batch.decks.append(deck)
+                            batch.owners.append(("clocked", refiner, points[first : first + stimulus.POINTS_PER_DECK], output_edge))
+                    continue
                 for number, side_state in enumerate(result.arc.side_states):
                     tag = f"round{round_number}.side{number}"
                     decks = stimulus.arc_decks(kit, result.cell, result.arc, side_state, points, thresholds, tag)
@@ -150,6 +155,12 @@ def characterise(kit: Kit, cells: list[Cell], runner: Runner, progress=print) ->
                     what = f"{refiner.result.cell.name} {refiner.result.arc.name} slew {point.slew:g} ns load {point.load:g} pF"
                     times = stimulus.schedule(point, thresholds)
                     refiner.accept(point, figures.arc_figures(plot, refiner.result.arc, times, thresholds, vdd, what))
+            elif kind == "clocked":
+                refiner, points, output_edge = owner[1], owner[2], owner[3]
+                for point, plot in zip(points, outcome.plots):
+                    what = f"{refiner.result.cell.name} {refiner.result.arc.name} slew {point.slew:g} ns load {point.load:g} pF"
+                    times = stimulus.clock_schedule(point, thresholds, refiner.result.arc.clock_edge)
+                    refiner.accept(point, figures.clocked_figures(plot, refiner.result.arc, output_edge, times, thresholds, vdd, what))
             elif kind == "capacitance":
                 cell, times = owner[1], owner[2]
                 capacitance[cell.name] = figures.pin_capacitances(outcome.plots[0], cell, times, vdd)

@@ -43,6 +43,25 @@ def arc_figures(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, v
     return figures
 
 
+def clocked_figures(plot: Plot, arc: Arc, output_edge: str, times: Schedule, thresholds: Thresholds, vdd: float, what: str) -> dict[str, float]:
+    """The delay and transition of one output edge after an edge-triggered arc's clock edge, in ns."""
+    time = plot.trace("time")
+    vin = plot.trace(f"v({arc.related_pin.lower()})")
+    vout = plot.trace(f"v({arc.pin.lower()})")
+    start_s, end_s = times.rise_start * 1e-9, min(times.stop * 1e-9, float(time[-1]))
+    what = f"{what}, output {output_edge}"
+    _settled(time, vout, start_s, output_edge == "fall", vdd, f"{what} before the clock edge")
+    _settled(time, vout, end_s, output_edge == "rise", vdd, what)
+    figures = {
+        f"cell_{output_edge}": 1e9 * delay(time, vin, vout, arc.clock_edge, output_edge, thresholds, vdd, after=start_s, before=end_s),
+        f"{output_edge}_transition": 1e9 * slew(time, vout, output_edge, thresholds, vdd, after=start_s, before=end_s),
+    }
+    for name, value in figures.items():
+        if not value > 0:
+            raise MeasureError(f"{what}: {name} = {value} ns is not positive")
+    return figures
+
+
 def transitions(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, vdd: float, what: str) -> dict[str, float]:
     """rise_transition and fall_transition of one point in ns, with no delay taken.
 
@@ -84,9 +103,10 @@ def leakage_powers(plot: Plot, cell: Cell, states: list[dict[str, int]], vdd: fl
     time = plot.trace("time")
     half = int(np.searchsorted(time, time[-1] / 2))
     for number, state in enumerate(states):
+        stored = cell.stored_levels(state)
         for name, node in cell.storage.items():
             value = float(plot.trace(f"v(xs{number}.{node})")[-1])
-            if not abs(value - (vdd if state[name] else 0.0)) <= SETTLED_SHARE * vdd:
+            if not abs(value - (vdd if stored[name] else 0.0)) <= SETTLED_SHARE * vdd:
                 raise MeasureError(f"{cell.name} state {state}: stored node {name} sits at {value:.3f} V")
         for output in cell.outputs:
             value = float(plot.trace(f"v(s{number}_{output.lower()})")[-1])

@@ -138,6 +138,24 @@ def level(value: int, vdd: float) -> str:
     return f"{vdd if value else 0.0:g}"
 
 
+def arc_deck_text(kit: Kit, cell: Cell, arc: Arc, first_load: float, first_ramp: str, side_sources: str, initial_conditions: str, lines: list[str]) -> str:
+    """The arc_ramps.sp deck of one arc: the first point's load and ramp, then the alter and tran lines of every point."""
+    return fill(
+        "arc_ramps.sp",
+        **common_values(kit, cell.name),
+        related_pin=arc.related_pin,
+        pin=arc.pin,
+        ports=instance_ports(kit, cell),
+        output_node=node_name(arc.pin),
+        input_node=node_name(arc.related_pin),
+        first_load=f"{first_load * 1e-12:.6g}",
+        first_ramp=first_ramp,
+        side_sources=side_sources or "* none",
+        initial_conditions=initial_conditions or "* none",
+        points="\n".join(lines),
+    )
+
+
 def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: SideState, points: list[Point], thresholds: Thresholds, tag: str) -> list[Deck]:
     """Decks of rise-then-fall ramps on an arc's related pin, POINTS_PER_DECK points each."""
     vdd = kit.corner.vdd
@@ -171,21 +189,46 @@ def arc_decks(kit: Kit, cell: Cell, arc: Arc, side_state: SideState, points: lis
                 lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl(side_steps(times, *side_levels(pin)))} ]")
             lines.append(f"tran {times.max_step:.6g}n {times.stop:.12g}n 0 {times.max_step:.6g}n")
             lines.append(f"write ${{raw}} v({input_node}) v({output_node})")
-        text = fill(
-            "arc_ramps.sp",
-            **common_values(kit, cell.name),
-            related_pin=arc.related_pin,
-            pin=arc.pin,
-            ports=instance_ports(kit, cell),
-            output_node=output_node,
-            input_node=input_node,
-            first_load=f"{chunk[0].load * 1e-12:.6g}",
-            first_ramp=pwl(input_ramps(first_times, vdd)),
-            side_sources="\n".join(side_sources) or "* none",
-            initial_conditions=initial_conditions or "* none",
-            points="\n".join(lines),
-        )
+        text = arc_deck_text(kit, cell, arc, chunk[0].load, pwl(input_ramps(first_times, vdd)), "\n".join(side_sources), initial_conditions, lines)
         decks.append(Deck(f"{cell.name}.{arc.name}.{tag}.{first // POINTS_PER_DECK}", text, points=len(chunk), writes=len(chunk)))
+    return decks
+
+
+def clock_schedule(point: Point, thresholds: Thresholds, edge: str) -> Schedule:
+    """Times of a single clock edge, which ends the run once the output has settled."""
+    step = max_step(point.load)
+    start = on_step(LEAD_NS, step)
+    end = start + full_ramp(point.slew, thresholds, edge)
+    stop = on_step(end + settle(point.load), step)
+    return Schedule(start, end, stop, stop, stop, step)
+
+
+def clock_ramp(times: Schedule, edge: str, vdd: float) -> list[tuple[float, float]]:
+    """The clock's edge from the other rail."""
+    before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return [(0.0, before), (times.rise_start, before), (times.rise_end, after), (times.stop, after)]
+
+
+def clocked_arc_decks(kit: Kit, cell: Cell, arc: Arc, output_edge: str, points: list[Point], thresholds: Thresholds, tag: str) -> list[Deck]:
+    """Decks of an edge-triggered arc's clock edge with the side pins and stored values of one output edge, POINTS_PER_DECK points each."""
+    vdd = kit.corner.vdd
+    edge = arc.clock_edge
+    state = arc.edges[output_edge]
+    input_node, output_node = node_name(arc.related_pin), node_name(arc.pin)
+    initial_conditions = "\n".join(f".ic v(xdut.{cell.storage[name]})={level(value, vdd)}" for name, value in state.held.items())
+    side_sources = "\n".join(f"v{pin.lower()} {node_name(pin)} 0 {level(value, vdd)}" for pin, value in state.pins.items())
+    decks = []
+    for first in range(0, len(points), POINTS_PER_DECK):
+        chunk = points[first : first + POINTS_PER_DECK]
+        lines = []
+        for point in chunk:
+            times = clock_schedule(point, thresholds, edge)
+            lines.append(f"alter @cload[capacitance] = {point.load * 1e-12:.6g}")
+            lines.append(f"alter @vstim[pwl] = [ {pwl(clock_ramp(times, edge, vdd))} ]")
+            lines.append(f"tran {times.max_step:.6g}n {times.stop:.12g}n 0 {times.max_step:.6g}n")
+            lines.append(f"write ${{raw}} v({input_node}) v({output_node})")
+        text = arc_deck_text(kit, cell, arc, chunk[0].load, pwl(clock_ramp(clock_schedule(chunk[0], thresholds, edge), edge, vdd)), side_sources, initial_conditions, lines)
+        decks.append(Deck(f"{cell.name}.{arc.name}.{tag}.{output_edge}.{first // POINTS_PER_DECK}", text, points=len(chunk), writes=len(chunk)))
     return decks
 
 
@@ -227,8 +270,9 @@ def leakage_deck(kit: Kit, cell: Cell, states: list[dict[str, int]]) -> Deck:
         instances.append(f"xs{number} {instance_ports(kit, cell, prefix, supply)} {cell.name}")
         for pin in cell.inputs:
             instances.append(f"v{prefix}{pin.lower()} {node_name(pin, prefix)} 0 {level(state[pin], vdd)}")
+        stored = cell.stored_levels(state)
         for name, node in cell.storage.items():
-            initial_conditions.append(f".ic v(xs{number}.{node})={level(state[name], vdd)}")
+            initial_conditions.append(f".ic v(xs{number}.{node})={level(stored[name], vdd)}")
             traces.append(f"v(xs{number}.{node})")
         traces.append(f"i(vvpwr{number})")
         traces += [f"v({node_name(output, prefix)})" for output in cell.outputs]

@@ -116,6 +116,15 @@ def _write_cell(writer: Writer, result: CellResult) -> None:
         if key == "clock_gating_integrated_cell":
             writer.attribute(key, value, quoted=True)
 
+    # the latch or ff group, which stands in for a statetable
+    for kind, group in cell.sequential.items():
+        variables = group["variables"]
+        writer.open(f'{kind} ("{variables[0]}", "{variables[1]}")')
+        for key, value in group.items():
+            if key != "variables":
+                writer.attribute(key, value, quoted=True)
+        writer.close()
+
     # leakage of every state
     powers = [power for _, power in result.leakage]
     writer.attribute("cell_leakage_power", sum(powers) / len(powers))
@@ -165,8 +174,11 @@ def _write_cell(writer: Writer, result: CellResult) -> None:
         writer.attribute("direction", "output")
         if cell.clock_gating.get("clock_gate_out_pin") == pin:
             writer.attribute("clock_gate_out_pin", "true")
-        function = liberty_function(cell.functions[pin])
-        writer.attribute("state_function" if cell.statetable else "function", function, quoted=True)
+        if cell.sequential:
+            writer.attribute("function", sequential_function(cell, cell.functions[pin]), quoted=True)
+        else:
+            function = liberty_function(cell.functions[pin])
+            writer.attribute("state_function" if cell.statetable else "function", function, quoted=True)
         writer.attribute("max_capacitance", max(arc.kit_arc.max_capacitance for arc in arcs))
 
         # the slowest output transition within max_capacitance
@@ -178,7 +190,7 @@ def _write_cell(writer: Writer, result: CellResult) -> None:
         writer.close()
 
     # internal state and its table
-    if cell.statetable:
+    if cell.statetable and not cell.sequential:
         for state in cell.statetable.states:
             writer.open(f'pin ("{state}")')
             writer.attribute("direction", "internal")
@@ -189,6 +201,18 @@ def _write_cell(writer: Writer, result: CellResult) -> None:
         writer.attribute("table", table.liberty_table(), quoted=True)
         writer.close()
     writer.close()
+
+
+def sequential_function(cell: Cell, expression: str) -> str:
+    """An output's function in the state variables of its latch or ff group: the first, or the second for its inverse."""
+    (group,) = cell.sequential.values()
+    first, second = group["variables"]
+    text = expression.replace(" ", "")
+    if text == first:
+        return first
+    if text in (f"!{first}", f"{first}'"):
+        return second
+    raise ValueError(f"{cell.name}: function {expression} is neither {first} nor its inverse")
 
 
 def _write_timing(writer: Writer, arc: ArcResult) -> None:

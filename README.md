@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the two clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4 into NLDM Liberty libraries at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. The Liberty views of the other four cells and Yosys are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The clock gates are built at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto the CI library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -63,6 +63,20 @@ It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/l
 `make release` fails while anything of the product stands in `signoff/pending`, because a release allows no open item but a left-out cell.
 
 The command underneath is `zarc lib --config signoff/NAME.toml`. Add `--corner` to build one corner and `--cells` to build some of the configuration's cells while you work.
+
+### Latch and flip-flop
+
+cells.toml describes dlxbn_1 by a `latch` group, enabled while GATE_N is low, and dfxtp_4 by an `ff` group clocked on the rising edge of CLK. The writer gives their outputs a `function` in the group's state variables, IQ and IQ_N.
+
+| cell | arc | timing type | sense | side state |
+|---|---|---|---|---|
+| dlxbn_1 | D to Q, D to Q_N | combinational | positive, negative | GATE_N low, the latch open |
+| dlxbn_1 | GATE_N to Q, GATE_N to Q_N | falling_edge | non_unate | D at each level, the opposite value stored |
+| dfxtp_4 | CLK to Q | rising_edge | non_unate | D at each level, the opposite value in both latches |
+
+An edge-triggered arc takes each output edge from runs of its own. The clock makes one edge from the other rail, D is tied to the level that gives the output edge, and `.ic` sets the stored values that the edge leaves. The run fails unless the output starts at the other rail and settles. A point's delay and transition of each edge come from the run of that edge, and where an arc has more than one side state, each table keeps the slowest. The GATE_N arcs have no current-source model, since a ring passes through the open latch's D arcs.
+
+The leakage states of dfxtp_4 come from a table of its master and slave latches in cells.toml. Its complements give the level of each latch's second node, MASTER_N and IQ_N.
 
 Run the tests:
 
@@ -307,7 +321,25 @@ These are OpenSTA's stage delays against zarc's and ngspice's at tt, from `zarc 
 
 `sta_median_pct` was 11.26. OpenSTA is slower than both zarc and ngspice on all 30 stage delays. The worst case is the falling Q_N of dlxbn_1 in the 3-stage ring, 557.08 ps in OpenSTA against 397.11 ps from zarc.
 
-zarc's own Liberty times a ring a second time, in a run of its own, where the library of `make run` at the bench's corner defines every cell of the ring. `--liberty` names another library. Until then the ring stands in `signoff/pending` as `sta:zarc_liberty/RING/*`, and the bench fails on a ring that neither its library nor the list covers.
+zarc's own Liberty times a ring a second time, in a run of its own, where the library of `make run` at the bench's corner defines every cell of the ring. `--liberty` names another library. A ring that it cannot time stands in `signoff/pending` as `sta:zarc_liberty/RING/*`, and the bench fails on a ring that neither its library nor the list covers. CI does not run `make run`, so no ring is timed this way there.
+
+After `make run` at tt, `zarc rings` timed the 3-stage ring with zarc's own Liberty. OpenSTA's stage delays differed from zarc's by 4.06% at the median and 4.60% at the worst, and from ngspice's by 4.06% and 4.53%. The other two rings need sdlclkp_2, which has no Liberty view yet.
+
+### Yosys
+
+`make ci` ends by mapping `tests/cases/yosys/ci_design.v` onto the CI library at tt:
+
+```
+zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --run build/ci/yosys
+```
+
+The design holds a bank of four rising-edge registers, a transparent-low latch and a four-bit register with an enable, and no logic gate, since the CI library has none. The latch is Yosys's own `$_DLATCH_N_` cell, read with `read_verilog -icells`, because a latch written in Verilog always draws Yosys's "Latch inferred" warning. The library is read with `read_liberty -lib`. `clockgate -liberty` puts dlclkp_1 in front of the enabled register, `techmap` splits the registers into single bits, and `dfflibmap` maps them. The step fails on a warning or an error in Yosys's log, on a mapped cell that the library does not define, on an unmapped internal cell, and on a missing tool, library or netlist. It prints the mapped cell counts.
+
+| cell | count |
+|---|---|
+| sky130_fd_sc_hd__dfxtp_4 | 8 |
+| sky130_fd_sc_hd__dlclkp_1 | 1 |
+| sky130_fd_sc_hd__dlxbn_1 | 1 |
 
 ### Export and playback
 
@@ -399,8 +431,8 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `bench/` (the stages, wires, rings and playback benches, with the readers and references of their cases), `report/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/` and the rings in `cases/rings/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `yosys` (the mapping check), `bench/` (the stages, wires, rings and playback benches, with the readers and references of their cases), `report/`, `cli` |
+| `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/`, the rings in `cases/rings/` and the Yosys design and test library in `cases/yosys/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `tcl/` | the OpenSTA scripts of the rings |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
