@@ -161,4 +161,4 @@ This table follows each finding of the design reviews to the test or run that co
      - low
      - A constraint point takes 7 runs, so 108 points cost about 6.2 minutes on 2 cores against 5, and the projected CI time came to about 54 minutes before the ring and playback benches.
      - The budget enters constraints at 6.5 minutes and sign-off at its measured figure plus the new benches, and the drop rule is applied to that projection before constraints land.
-     - the 2-core CI time in every closing note. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.
+     - the 2-core CI time in every closing note. The CI run of 6539e9c, the first with the latch and flip-flop Liberty, the rings and the playback, took 44.7 minutes on 2 cores, under the 45 at which the drop rule takes dfxtp_4 out of the CI sample. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.

@@ -78,6 +78,18 @@ An edge-triggered arc takes each output edge from runs of its own. The clock mak
 
 The leakage states of dfxtp_4 come from a table of its master and slave latches in cells.toml. Its complements give the level of each latch's second node, MASTER_N and IQ_N.
 
+Every table of both cells met the centre check on the kit's index, with no refinement. In the CI run of 6539e9c, signoff passed all 64 arc items of the CI sample, and its reference item gave a kit median of 18.06% for the library against the 25% bound. By cell, from signoff's table of that run:
+
+| cell | table entries | median difference from the kit's tables |
+|---|---|---|
+| dlclkp_1 | 252 | 13.81% |
+| dlxbn_1 | 784 | 18.09% |
+| dfxtp_4 | 196 | 25.22% |
+
+The kit's CLK to Q of dfxtp_4 is slower than ngspice on its netlist, by 108 ps on the fall at the first grid point, so its own median passes 25%. signoff's bound holds the library's median.
+
+A test times GATE_N to Q at one grid point through the characteriser's decks and through a plain transient written apart from the template. The rise took 319.03 ps and 319.02 ps, the fall 223.98 ps in both.
+
 Run the tests:
 
 ```
