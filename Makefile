@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci csm export stages wires rings playback bench-stages bench-wires bench-rings bench-playback release test signoff clean
+.PHONY: run ci csm export yosys stages wires rings playback bench-stages bench-wires bench-rings bench-playback release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -24,13 +24,13 @@ run: $(BIN)/zarc
 CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxbn_1
 
 # the CI sample, into build/ci/liberty, the current-source models that its benches solve,
-# and the CI design mapped onto the sample at tt in Yosys, into build/ci/yosys
+# and the CI sample's latch mapped onto it at tt in Yosys, into build/ci/yosys
 ci: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner tt
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_corners.toml --cells $(CORNER_CELLS)
 	$(ZARC_LIB) --config signoff/zarc.toml
 	$(ZARC_LIB) --config signoff/zarc_corners.toml
-	$(BIN)/zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_design.v --run build/ci/yosys
+	$(BIN)/zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_latch.v --run build/ci/yosys
 
 # the current-source model of every arc of the described cells at every corner, into build/csm
 csm: $(BIN)/zarc
@@ -50,6 +50,10 @@ wires: $(BIN)/zarc
 rings: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(BIN)/zarc rings $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+
+# the whole Yosys design mapped onto make run's library at tt, into build/yosys
+yosys: run
+	$(BIN)/zarc yosys --liberty build/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_design.v --run build/yosys
 
 # the exported subcircuits played back on the stage cases, into build/report/playback
 playback: $(BIN)/zarc

@@ -156,9 +156,9 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - With only dlclkp_1, dlxbn_1 and dfxtp_4 in the library, Yosys prints "Latch inferred" for any latch written in Verilog, ``check`` warns of undriven cells unless the library is read with ``-lib``, and a reset register leaves ``$_DFF_PN0_`` unmapped. A mapping of the planned design with no warning always fails.
      - The latch is instantiated as ``$_DLATCH_N_`` under ``read_verilog -icells``, the library is read with ``read_liberty -lib``, and the CI design has no reset register, because dfrtp_2 is not in the CI library.
-     - the Yosys step of ``make ci``, which maps ``tests/cases/yosys/ci_design.v`` onto the CI library with no warning, and ``tests/test_yosys.py`` (a latch written in Verilog fails on its warning, and a foreign cell, an unmapped ``$_DFF_P_`` and a missing library each fail with a message).
+     - the Yosys step of ``make ci``, which maps the latch of ``tests/cases/yosys/ci_latch.v`` onto the CI library with no warning, ``make yosys``, which maps the whole ``ci_design.v`` onto the library of ``make run`` (and mapped it onto the CI library of 6539e9c, which still held dfxtp_4), and ``tests/test_yosys.py`` (a latch written in Verilog fails on its warning, and a foreign cell, an unmapped ``$_DFF_P_`` and a missing library each fail with a message).
    * - W5
      - low
      - A constraint point takes 7 runs, so 108 points cost about 6.2 minutes on 2 cores against 5, and the projected CI time came to about 54 minutes before the ring and playback benches.
      - The budget enters constraints at 6.5 minutes and sign-off at its measured figure plus the new benches, and the drop rule is applied to that projection before constraints land.
-     - the 2-core CI time in every closing note. The CI run of 6539e9c, the first with the latch and flip-flop Liberty, the rings and the playback, took 44.7 minutes on 2 cores, under the 45 at which the drop rule takes dfxtp_4 out of the CI sample. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.
+     - the 2-core CI time in every closing note. The CI runs of 6539e9c and 6bb73c6, with the latch and flip-flop Liberty, the rings and the playback, took 44.7 and 47.4 minutes on 2 cores. The second passes the 45 at which the drop rule takes dfxtp_4 out of the CI sample's Liberty at tt, and it left. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.

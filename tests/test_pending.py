@@ -22,7 +22,7 @@ ARC = "CLK_to_GCLK"
 # the six cells of the product and the CI sample of the architecture's Sign-off section
 PRODUCT = [f"sky130_fd_sc_hd__{name}" for name in ("dlclkp_1", "dlclkp_4", "sdlclkp_2", "dlxbn_1", "dfrtp_2", "dfxtp_4")]
 SAMPLE = {
-    "zarc": ({"tt"}, ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlxbn_1", "sky130_fd_sc_hd__dfxtp_4"]),
+    "zarc": ({"tt"}, ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlxbn_1"]),
     "zarc_corners": ({"ss", "ff"}, ["sky130_fd_sc_hd__dlclkp_1"]),
 }
 

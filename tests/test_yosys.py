@@ -62,6 +62,24 @@ def test_ci_design_maps_onto_the_three_cells(tmp_path, capsys):
     assert sum(cell["connections"]["CLK"] == gated_clock for cell in cells if cell["type"] == FLIP_FLOP) == 4
 
 
+def test_ci_latch_maps_onto_a_library_without_flip_flops(tmp_path):
+    print("map the CI latch onto the test library without its flip-flop")
+    library = tmp_path / "two_cells.lib"
+    text = LIBRARY.read_text()
+    start = text.index(f'cell ("{FLIP_FLOP}")')
+    depth, end = 0, start
+    for position in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            end = position + 1
+            break
+    library.write_text(text[:start] + text[end:])
+    assert FLIP_FLOP not in library_cells(library)
+    assert map_design(library, DESIGN.with_name("ci_latch.v"), tmp_path / "run") == {LATCH: 1}
+    with pytest.raises(YosysError):
+        map_design(library, DESIGN, tmp_path / "whole")
+
+
 def test_library_cells_are_read_from_the_cell_groups():
     print(f"read the cell names of {LIBRARY.name}")
     assert library_cells(LIBRARY) == CELLS

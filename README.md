@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The clock gates are built at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto the CI library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The clock gates are built at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto zarc's library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Design
 
@@ -49,7 +49,7 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 | command | configuration | cells and corners | writes |
 |---|---|---|---|
 | `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
-| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1, dlxbn_1 and dfxtp_4 at tt, dlclkp_1 at ss and ff; the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff | `build/ci/liberty/`, `build/csm/` |
+| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1 and dlxbn_1 at tt, dlclkp_1 at ss and ff; the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff; the Yosys mapping of the latch | `build/ci/liberty/`, `build/csm/`, `build/ci/yosys/` |
 | `make release` | `zarc_full.toml` | every cell at every corner and the current-source models, then `signoff run --release` | `build/liberty/`, `build/csm/` |
 
 Build the default library at tt:
@@ -78,7 +78,7 @@ An edge-triggered arc takes each output edge from runs of its own. The clock mak
 
 The leakage states of dfxtp_4 come from a table of its master and slave latches in cells.toml. Its complements give the level of each latch's second node, MASTER_N and IQ_N.
 
-Every table of both cells met the centre check on the kit's index, with no refinement. In the CI run of 6539e9c, signoff passed all 64 arc items of the CI sample, and its reference item gave a kit median of 18.06% for the library against the 25% bound. By cell, from signoff's table of that run:
+Every table of both cells met the centre check on the kit's index, with no refinement. In the CI run of 6539e9c, whose sample still held dfxtp_4, signoff passed all 64 arc items of the sample, and its reference item gave a kit median of 18.06% for the library against the 25% bound. By cell, from signoff's table of that run:
 
 | cell | table entries | median difference from the kit's tables |
 |---|---|---|
@@ -317,7 +317,7 @@ The SDF run must find exactly the arcs that the SDF writes annotated, each with 
 
 Every run fails on a warning or error in its log, on a line of a report that it cannot parse, on a missing report section and on a log that does not reach its end. A failed run or a missed SDF check fails the bench, so it fails CI. With the default calculator, `report_dcalc` and the timing graph must give the same cell delay. Under prima, `report_dcalc` prints a table lookup at the lumped load that the graph does not use, so the graph's delay is taken. The kit's Liberty holds no output current tables, and OpenSTA's prima then falls back to its table calculator on every arc, so its delays equal the default's.
 
-OpenSTA pairs each latch arc by its output edge. The report gives, for each stage and edge, OpenSTA's delays with both calculators beside zarc's and ngspice's, and the input edge and slew that OpenSTA used. For dlxbn_1 D to Q_N this is the slew of D's like edge, while in the ring Q_N falls after D rises. The bench prints one more figure.
+The report pairs each latch arc by its output edge. It gives, for each stage and edge, OpenSTA's delays with both calculators beside zarc's and ngspice's, and the input edge and slew that OpenSTA used. For dlxbn_1 D to Q_N this is the slew of D's like edge, while in the ring Q_N falls after D rises. The bench prints one more figure.
 
 | figure | definition | judged by |
 |---|---|---|
@@ -339,13 +339,15 @@ After `make run` at tt, `zarc rings` timed the 3-stage ring with zarc's own Libe
 
 ### Yosys
 
-`make ci` ends by mapping `tests/cases/yosys/ci_design.v` onto the CI library at tt:
+Map the whole design `tests/cases/yosys/ci_design.v` onto the library of `make run` at tt:
 
 ```
-zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --run build/ci/yosys
+make yosys
 ```
 
 The design holds a bank of four rising-edge registers, a transparent-low latch and a four-bit register with an enable, and no logic gate, since the CI library has none. The latch is Yosys's own `$_DLATCH_N_` cell, read with `read_verilog -icells`, because a latch written in Verilog always draws Yosys's "Latch inferred" warning. The library is read with `read_liberty -lib`. `clockgate -liberty` puts dlclkp_1 in front of the enabled register, `techmap` splits the registers into single bits, and `dfflibmap` maps them. The step fails on a warning or an error in Yosys's log, on a mapped cell that the library does not define, on an unmapped internal cell, and on a missing tool, library or netlist. It prints the mapped cell counts.
+
+`make ci` maps only the latch, `tests/cases/yosys/ci_latch.v`, onto the CI library at tt, because the CI sample holds no flip-flop (see Sign-off). `signoff/pending` lists the rest as `yosys:flip-flops`. These are the counts of the whole design, mapped onto the CI library of 6539e9c, which still held dfxtp_4.
 
 | cell | count |
 |---|---|
@@ -413,9 +415,11 @@ signoff run signoff/zarc_corners.toml
 
 | configuration | locked specification | corners | cells |
 |---|---|---|---|
-| `signoff/zarc.toml` | `signoff/zarc.limits.toml` | tt | dlclkp_1, dlxbn_1, dfxtp_4 |
+| `signoff/zarc.toml` | `signoff/zarc.limits.toml` | tt | dlclkp_1, dlxbn_1 |
 | `signoff/zarc_corners.toml` | `signoff/zarc_corners.limits.toml` | ss, ff | dlclkp_1 |
 | `signoff/zarc_full.toml` | `signoff/zarc_full.limits.toml` | tt, ss, ff | all six, by `make release` only |
+
+The CI sample at tt was dlclkp_1, dlxbn_1 and dfxtp_4 until two CI runs with all three, both pinned to 2 cores, took 44.7 and 47.4 minutes (6539e9c and 6bb73c6). The second passes the 45 minutes of the drop rule in the architecture's Budgets section, so dfxtp_4 left the CI sample's Liberty at tt. Its current-source model and stage cases stay in CI, and `make release` still builds and signs off its Liberty view.
 
 The `*.limits.toml` files are exact copies of the locked specification and are never edited here. When the lock changes, copy its files again with `cp`.
 
