@@ -170,7 +170,7 @@ def test_opening_edge_against_a_plain_transient(cells, tmp_path):
                 f"plain.{d_level:g}",
                 "\n".join(
                     [
-                        "* dlxbn_1 opening edge, written by hand",
+                        "* dlxbn_1 opening edge, a plain transient apart from the deck template",
                         f'.lib "{kit.models}" {kit.corner.process}',
                         f'.include "{kit.netlist}"',
                         ".option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4",

@@ -184,7 +184,8 @@ OWN_LIBRARY_CONFIG = "signoff/zarc_full.toml"
 SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
-def command_csm(arguments) -> int:
+def modelled_arcs(arguments) -> list[tuple[Kit, dict]]:
+    """Each chosen corner's kit with the arcs that have a current-source model, of the chosen cells that cells.toml describes."""
     config = load_config(arguments.config)
     described = load_cells()
     names = arguments.cells or [name for name in config.cells if name in described]
@@ -192,11 +193,17 @@ def command_csm(arguments) -> int:
     if unknown:
         raise CellError(f"cells.toml does not describe {', '.join(unknown)}")
     corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
-    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
+    found = []
     for corner in corners:
         kit = load_kit(config.kit, config.corner(corner).name)
-        arcs = [(described[name], arc) for name in names for arc in described[name].arcs if arc.current_source]
-        for path in build_models(kit, arcs, runner, Path(arguments.models), progress=progress):
+        found.append((kit, {(name, arc.name): (described[name], arc) for name in names for arc in described[name].arcs if arc.current_source}))
+    return found
+
+
+def command_csm(arguments) -> int:
+    runner = Runner(arguments.build, jobs=arguments.jobs, progress=progress)
+    for kit, arcs in modelled_arcs(arguments):
+        for path in build_models(kit, list(arcs.values()), runner, Path(arguments.models), progress=progress):
             print(f"wrote {path}")
     return 0
 
@@ -206,16 +213,7 @@ def command_yosys(arguments) -> int:
 
 
 def command_export(arguments) -> int:
-    config = load_config(arguments.config)
-    described = load_cells()
-    names = arguments.cells or [name for name in config.cells if name in described]
-    unknown = [name for name in names if name not in described]
-    if unknown:
-        raise CellError(f"cells.toml does not describe {', '.join(unknown)}")
-    corners = [arguments.corner] if arguments.corner else [corner.name for corner in config.corners]
-    for corner in corners:
-        kit = load_kit(config.kit, config.corner(corner).name)
-        arcs = {(name, arc.name): (described[name], arc) for name in names for arc in described[name].arcs if arc.current_source}
+    for kit, arcs in modelled_arcs(arguments):
         written = export_arcs(kit, arcs, model_loader(Path(arguments.models), kit.corner.name), Path(arguments.export) / kit.corner.name)
         for exported, path in written.values():
             print(f"wrote {path} and {len(exported.tables)} tables")
