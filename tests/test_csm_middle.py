@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarc.bench.stage_cases import device_lines
+from zarc.cases.stages import device_lines
 from zarc.cells import load_cells
 from zarc.csm.middle import (
     CIRCUITS_PER_DECK,
@@ -28,10 +28,10 @@ from zarc.csm.middle import (
     middle_model,
 )
 from zarc.kit import load_kit, read_kit_arc, read_subcircuit_ports
-from zarc.liberty.stimulus import full_ramp, pwl
 from zarc.measure import crossing, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, Runner
+from zarc.stimulus import full_ramp, pwl
 from zarc.thresholds import Thresholds
 
 VDD = 1.8

@@ -12,10 +12,10 @@ from zarc.kit import KitArc, load_kit, read_kit_arc, read_thresholds
 from zarc.liberty.characterise import ArcResult, CellResult
 from zarc.liberty.figures import TABLES, arc_figures
 from zarc.liberty.refine import Miss
-from zarc.liberty.stimulus import Point, full_ramp, schedule
 from zarc.liberty.writer import write_liberty
 from zarc.measure import MeasureError
 from zarc.raw import Plot
+from zarc.stimulus import Point, full_ramp, schedule
 from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -167,7 +167,7 @@ def test_schedule_starts_edges_on_the_step_grid():
 
 
 def test_max_step_grows_with_load_up_to_its_limit():
-    from zarc.liberty import stimulus
+    from zarc import stimulus
 
     assert stimulus.max_step(0.0) == stimulus.MAX_STEP_NS
     limit_load = (stimulus.MAX_STEP_LIMIT_NS - stimulus.MAX_STEP_NS) / stimulus.MAX_STEP_NS_PER_PF

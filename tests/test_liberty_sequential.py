@@ -11,11 +11,12 @@ from zarc.kit import KitArc, load_kit, read_kit_arc
 from zarc.liberty import refine
 from zarc.liberty.characterise import ArcRefiner, ArcResult, CellResult
 from zarc.liberty.figures import TABLES, clocked_figures
-from zarc.liberty.stimulus import Point, clock_ramp, clock_schedule, clocked_arc_decks
+from zarc.liberty.stimulus import clock_ramp, clock_schedule, clocked_arc_decks
 from zarc.liberty.writer import sequential_function, write_liberty
 from zarc.measure import MeasureError, delay, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, Runner
+from zarc.stimulus import Point
 from zarc.thresholds import Thresholds
 
 LATCH = "sky130_fd_sc_hd__dlxbn_1"

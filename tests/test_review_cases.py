@@ -6,9 +6,9 @@ import numpy as np
 
 from zarc.cells import load_cells
 from zarc.kit import load_kit, read_kit_arc, read_subcircuit_ports
-from zarc.liberty.stimulus import common_values, full_ramp, node_name
 from zarc.measure import crossing
 from zarc.runner import Deck, Runner, fill
+from zarc.stimulus import common_values, full_ramp, node_name
 
 GATE_CELL = "sky130_fd_sc_hd__dlclkp_1"
 LATCH_CELL = "sky130_fd_sc_hd__dlxbn_1"

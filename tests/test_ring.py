@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 from test_csm_model import THRESHOLDS, VDD, constant, resistor
 
-from zarc.bench.ring_cases import RingCase, inversions, load_rings, read_ring, start_levels
-from zarc.bench.ring_reference import RingReference, StageDelay
 from zarc.bench.rings import RingResult, RingRun, analysis_seconds, period_error, stage_ratio
-from zarc.bench.stage_cases import CaseError
 from zarc.bench.stages import BenchError
+from zarc.cases.ring_reference import RingReference, StageDelay
+from zarc.cases.rings import RingCase, inversions, load_rings, read_ring, start_levels
+from zarc.cases.stages import CaseError
 from zarc.cells import load_cells
 from zarc.cli import rings_under_test
 from zarc.csm.model import CsmModel, LadderLoad, StageResult

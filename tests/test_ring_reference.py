@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 import zarc.runner
-from zarc.bench.ring_cases import read_ring, stage_arc, start_levels
-from zarc.bench.ring_reference import CROSSINGS, DROPPED_PERIODS, input_trace, measure_ring, ring_deck, storage_trace
+from zarc.cases.ring_reference import CROSSINGS, DROPPED_PERIODS, input_trace, measure_ring, ring_deck, storage_trace
+from zarc.cases.rings import read_ring, stage_arc, start_levels
 from zarc.cells import load_cells
 from zarc.kit import load_kit
 from zarc.measure import MeasureError, crossing

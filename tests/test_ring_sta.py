@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from zarc.bench.ring_cases import RingCase, RingStage, read_ring
 from zarc.bench.ring_timing import TimingError, current_waveforms, difference_pct, liberty_cells, median_difference, own_key, spef_nets, time_ring
-from zarc.bench.stage_cases import Wire
+from zarc.cases.rings import RingCase, RingStage, read_ring
+from zarc.cases.stages import Wire
 from zarc.cells import load_cells
 from zarc.kit import cell_group, load_kit
 from zarc.pending import Pending, parse_pending

@@ -7,16 +7,16 @@ import numpy as np
 import pytest
 from test_csm_clocked import clocked_model
 
-from zarc.bench.stage_cases import CaseError, load_cases, receiver_pins
 from zarc.bench.stages import BenchError, bound_ratio, receiver_model, slew_points, worst_ratio
+from zarc.cases.stages import CaseError, load_cases, receiver_pins
 from zarc.cells import load_cells
 from zarc.cli import cases_under_test, staged
 from zarc.config import ConfigError
 from zarc.kit import load_kit, read_kit_arc
-from zarc.liberty.stimulus import Schedule
 from zarc.measure import MeasureError
 from zarc.raw import Plot, RawError
 from zarc.report.errors import ErrorRow
+from zarc.stimulus import Schedule
 from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zarc.bench.stage_cases import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, receiver_key, receiver_levels, receiver_pin_deck, receiver_pins, reference_decks
+from zarc.cases.stages import CASES_PER_DECK, CaseError, Schedule, StageCase, Wire, case_edges, load_cases, measure_case, output_edge, read_case, receiver_key, receiver_levels, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.cells import load_cells
 from zarc.kit import load_kit, read_subcircuit_ports
 from zarc.measure import MeasureError

@@ -13,10 +13,11 @@ from zarc.cells import load_cells
 from zarc.kit import load_kit, read_kit_arc
 from zarc.liberty import stimulus
 from zarc.liberty.figures import LEAKAGE_SETTLED_SHARE, leakage_powers, pin_capacitances
-from zarc.liberty.stimulus import LEAKAGE_STOP_NS, Schedule, instance_ports, level, node_name
+from zarc.liberty.stimulus import LEAKAGE_STOP_NS
 from zarc.measure import MeasureError, charge
 from zarc.raw import Plot, RawError
 from zarc.runner import LOG_NAME, Deck, Runner
+from zarc.stimulus import Schedule, common_values, instance_ports, level, node_name
 
 CASES = Path(__file__).resolve().parent / "cases"
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -280,7 +281,7 @@ def transient_deck(kit, cell, state: dict) -> Deck:
     traces = ["i(vvpwr)"] + [f"v(xdut.{node})" for node in cell.storage.values()] + [f"v({node_name(output)})" for output in cell.outputs]
     text = Template((CASES / "leakage_transient.sp").read_text()).substitute(
         raw="${raw}",
-        **stimulus.common_values(kit, cell.name),
+        **common_values(kit, cell.name),
         instances="\n".join(instances),
         initial_conditions="\n".join(initial_conditions),
         step=f"{TRANSIENT_STEP_NS:g}n",

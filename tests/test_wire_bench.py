@@ -4,9 +4,9 @@ from dataclasses import replace
 
 import pytest
 
-from zarc.bench.stage_cases import Wire, load_cases
 from zarc.bench.stages import BenchError, csm_key, left_out_arcs
 from zarc.bench.wires import FINE_SEGMENTS, Convergence, WireRun, check_convergence, convergence_cases, gated_ratio, longest_gated, wire_key, write_reports
+from zarc.cases.stages import Wire, load_cases
 from zarc.cells import load_cells
 from zarc.pending import Pending, Row
 from zarc.report.errors import ErrorRow

@@ -10,9 +10,9 @@ from zarc.cells import Arc, Cell
 from zarc.csm.stages import Stage, Subcircuit, exposed_name, write_exposed
 from zarc.csm.tables import StageTable, TableError, exposed_nodes, forced_levels, instance_ports, node_name
 from zarc.kit import Kit
-from zarc.liberty.stimulus import common_values
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
+from zarc.stimulus import common_values
 from zarc.thresholds import Thresholds
 
 EDGES = ("rise", "fall")

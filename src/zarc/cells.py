@@ -79,6 +79,14 @@ class Arc:
         raise CellError(f"arc {self.name}: timing_sense {self.timing_sense} has no single output edge")
 
 
+def side_levels(arc: Arc) -> dict[str, int]:
+    """Side pin levels of the first side state that holds them through both edges."""
+    for side in arc.side_states:
+        if side.rise == side.fall:
+            return dict(side.rise)
+    raise CellError(f"arc {arc.name} has no side state that holds its side pins through both edges")
+
+
 @dataclass(frozen=True)
 class Statetable:
     inputs: tuple[str, ...]

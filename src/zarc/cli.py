@@ -9,16 +9,16 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zarc.baseline import BaselineError
-from zarc.bench.ring_cases import load_rings
 from zarc.bench.playback import export_arcs, playback_ratio, run_playback, time_text
 from zarc.bench.playback import summary_text as playback_summary_text
 from zarc.bench.ring_timing import TimingError, current_waveforms
 from zarc.bench.rings import period_error, ring_text, run_rings, sta_median, sta_text, stage_ratio
 from zarc.bench.rings import summary_text as ring_summary_text
-from zarc.bench.stage_cases import CaseError, load_cases
 from zarc.bench.stages import BenchError, format_slew_table, model_loader, run_stages, summary_text, worst_ratio
 from zarc.bench.wires import GATED_CLASS, convergence_text, gated_ratio, run_wires
 from zarc.bench.wires import summary_text as wire_summary_text
+from zarc.cases.rings import load_rings
+from zarc.cases.stages import CaseError, load_cases
 from zarc.cells import CellError, load_cells
 from zarc.config import Config, ConfigError, load_config
 from zarc.csm.build import build_models

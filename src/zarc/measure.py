@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from zarc.raw import Plot
+from zarc.stimulus import Schedule
 from zarc.thresholds import Thresholds
 
 EDGES = ("rise", "fall")
@@ -179,3 +181,16 @@ def charge(time, current, after: float, before: float) -> float:
     values = np.interp(points, time, current)
 
     return float(np.trapezoid(values, points))
+
+
+def charge_over_swing(plot: Plot, source: str, times: Schedule, vdd: float, what: str) -> tuple[float, float]:
+    """Rise and fall capacitance in pF of a pin that a source ramps up and then down."""
+    time = plot.trace("time")
+
+    # the source's current is positive into its plus node, so the pin draws its negative
+    current = -plot.trace(f"i({source})")
+    rise = charge(time, current, times.rise_start * 1e-9, times.fall_start * 1e-9)
+    fall = -charge(time, current, times.fall_start * 1e-9, float(time[-1]))
+    if not (rise > 0 and fall > 0):
+        raise MeasureError(f"{what}: charge {rise:.3g} C on the rise and {fall:.3g} C on the fall, both must be positive")
+    return rise / vdd * 1e12, fall / vdd * 1e12

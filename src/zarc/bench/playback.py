@@ -5,12 +5,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zarc.bench.rings import analysis_seconds
-from zarc.bench.stage_cases import StageCase, Substitute, case_ladders, case_waveforms, edge_window, find_arc, measure_case, reference_decks
 from zarc.bench.stages import BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader, receiver_model
+from zarc.cases.stages import StageCase, Substitute, case_ladders, case_waveforms, edge_window, find_arc, measure_case, reference_decks
 from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel
-from zarc.csm.model import LadderLoad, LumpedLoad
 from zarc.csm.middle import MiddleError
+from zarc.csm.model import LadderLoad, LumpedLoad
 from zarc.export.subcircuit import Exported, ExportError, check_ports, export_model, write_exported
 from zarc.kit import Kit, read_subcircuit_ports
 from zarc.measure import MeasureError

@@ -6,7 +6,7 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from zarc.bench.ring_cases import RingCase
+from zarc.cases.rings import RingCase
 from zarc.cells import Cell
 from zarc.pending import Pending
 from zarc.ring.netlist import RingNetlist, ring_netlist

@@ -6,19 +6,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zarc.baseline import ArcBaseline
-from zarc.bench.ring_cases import RingCase, stage_arc
-from zarc.bench.ring_reference import RingReference, measure_ring, ring_deck
 from zarc.bench.ring_timing import RingTiming, TimingError, difference_pct, median_difference, time_ring
-from zarc.bench.stage_cases import receiver_pin_deck, receiver_pins
 from zarc.bench.stages import BaselineDecks, BenchError, bound_ratio, model_loader
+from zarc.cases.ring_reference import RingReference, measure_ring, ring_deck
+from zarc.cases.rings import RingCase, stage_arc
+from zarc.cases.stages import receiver_pin_deck, receiver_pins
 from zarc.cells import Cell
 from zarc.csm.model import CsmModel
 from zarc.kit import Kit
 from zarc.measure import MeasureError
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
-from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
 from zarc.ring.netlist import NetlistError
+from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
 from zarc.ring.sdf import SdfError
 from zarc.ring.spef import SpefError
 from zarc.ring.sta import CALCULATORS, StaError

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zarc.baseline import ArcBaseline, arc_baseline, capacitance_deck, read_capacitances
-from zarc.bench.stage_cases import (
+from zarc.cases.stages import (
     Reference,
     StageCase,
     case_ladders,
@@ -35,6 +35,7 @@ from zarc.liberty import figures, stimulus
 from zarc.pending import MEASURED_ERROR, Pending
 from zarc.report.errors import ErrorRow, format_summary, histograms, summarise, write_csv
 from zarc.runner import Runner
+from zarc.stimulus import Point, full_ramp, schedule
 from zarc.thresholds import Thresholds
 
 MODEL_FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
@@ -175,7 +176,7 @@ def slew_points(kit_slews: tuple[float, ...], thresholds: Thresholds) -> list[tu
     lower, upper = thresholds.slew_pct("rise")
     share = (upper - lower) / 100.0 / thresholds.slew_derate_from_library
     points = [(ramp, ramp * share) for ramp in EXERCISE_RAMPS_NS]
-    points += [(stimulus.full_ramp(slew, thresholds, "rise"), slew) for slew in kit_slews]
+    points += [(full_ramp(slew, thresholds, "rise"), slew) for slew in kit_slews]
     return sorted(points, key=lambda point: point[1])
 
 
@@ -222,7 +223,7 @@ def run_stages(
         kit_arc = read_kit_arc(kit, cell.name, arc.pin, arc.related_pin)
         load = kit_arc.loads[SLEW_TABLE_LOAD_POSITION]
         ramps = slew_points(kit_arc.input_slews, thresholds)
-        points = [stimulus.Point(slew, load) for _, slew in ramps]
+        points = [Point(slew, load) for _, slew in ramps]
         slew_plan[key] = (load, ramps)
         for first, deck in zip(range(0, len(points), stimulus.POINTS_PER_DECK), stimulus.arc_decks(kit, cell, arc, arc.side_states[0], points, thresholds, "slew_table")):
             decks.append(deck)
@@ -254,7 +255,7 @@ def run_stages(
             cell, arc = arcs[key]
             for point, point_plot in zip(points, result.plots):
                 what = f"{cell.name} {arc.name} slew table at {point.slew:g} ns"
-                slew_figures.setdefault(key, {})[point.slew] = figures.transitions(point_plot, arc, stimulus.schedule(point, thresholds), thresholds, vdd, what)
+                slew_figures.setdefault(key, {})[point.slew] = figures.transitions(point_plot, arc, schedule(point, thresholds), thresholds, vdd, what)
 
     # load each model once
     model_of = model_loader(models, kit.corner.name)

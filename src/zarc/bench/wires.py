@@ -5,8 +5,8 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from zarc.bench.stage_cases import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_key, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.bench.stages import MODEL_FIGURES, BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader
+from zarc.cases.stages import Reference, StageCase, case_ladders, case_waveforms, edge_window, find_arc, measure_case, receiver_key, receiver_pin_deck, receiver_pins, reference_decks
 from zarc.cells import Arc, Cell
 from zarc.csm.model import ReducedLoad
 from zarc.kit import Kit

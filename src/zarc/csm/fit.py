@@ -9,9 +9,9 @@ from scipy.optimize import lsq_linear
 from zarc.cells import Arc, Cell
 from zarc.csm.stages import Stage
 from zarc.kit import Kit
-from zarc.liberty.stimulus import Schedule, common_values, full_ramp, input_ramps, instance_ports, level, node_name, on_step, pwl
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
+from zarc.stimulus import Schedule, common_values, full_ramp, input_ramps, instance_ports, level, node_name, on_step, pwl
 from zarc.thresholds import Thresholds
 
 EDGES = ("rise", "fall")

@@ -5,14 +5,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from zarc.bench.stage_cases import device_lines
+from zarc.cases.stages import device_lines
 from zarc.cells import Arc, Cell
 from zarc.csm.stages import StageError, read_subcircuit
 from zarc.kit import Kit, read_kit_arc, read_subcircuit_ports
-from zarc.liberty.stimulus import SUPPLY_NODES, full_ramp, level, on_step, pwl
 from zarc.measure import EDGES, MeasureError, crossing, slew
 from zarc.raw import Plot, RawError
 from zarc.runner import Deck, Runner, fill
+from zarc.stimulus import SUPPLY_NODES, full_ramp, level, on_step, pwl
 from zarc.thresholds import Thresholds
 
 # middle ramps run at the 2 ps maximum step of the references; CLK stays low for

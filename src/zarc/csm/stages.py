@@ -5,7 +5,7 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarc.cells import Arc, Cell
+from zarc.cells import Arc, Cell, side_levels
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SIZE = re.compile(r"^([wl])=([0-9.eE+-]+)(u?)$", re.IGNORECASE)
@@ -160,14 +160,6 @@ def components(subcircuit: Subcircuit) -> list[Component]:
         gates = frozenset(transistor.gate for transistor in members)
         found.append(Component(tuple(transistor.name for transistor in members), nodes, gates))
     return found
-
-
-def side_levels(arc: Arc) -> dict[str, int]:
-    """Side pin levels of the first side state that holds them through both edges."""
-    for side in arc.side_states:
-        if side.rise == side.fall:
-            return dict(side.rise)
-    raise StageError(f"arc {arc.name} has no side state that holds its side pins through both edges")
 
 
 def held_levels(cell: Cell, arc: Arc) -> dict[str, int]:

@@ -8,9 +8,9 @@ import numpy as np
 from zarc.cells import Arc, Cell
 from zarc.csm.stages import SUPPLIES, Stage, Subcircuit, exposed_name, held_levels, write_exposed
 from zarc.kit import Kit
-from zarc.liberty.stimulus import common_values, level
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
+from zarc.stimulus import common_values, level
 
 # a grid step of vdd/40 is finer than the vdd/36 that the method asks for, and puts
 # 0, vdd/2 and vdd on the grid

@@ -9,7 +9,7 @@ from zarc.cells import Arc, Cell
 from zarc.kit import Kit, KitArc, read_cell_size, read_kit_arc
 from zarc.liberty import figures, refine, stimulus
 from zarc.runner import Deck, Runner
-from zarc.thresholds import Thresholds
+from zarc.stimulus import Point, schedule
 
 MAX_ROUNDS = 8
 
@@ -54,13 +54,13 @@ class ArcRefiner:
         self.values = self.result.values
         self.done = False
 
-    def needed(self) -> list[stimulus.Point]:
+    def needed(self) -> list[Point]:
         """Grid and centre points not simulated yet."""
         wanted = [(slew, load) for slew in self.result.slews for load in self.result.loads]
         wanted += [(slew, load) for _, _, slew, load in refine.centres(self.result.slews, self.result.loads)]
-        return [stimulus.Point(slew, load) for slew, load in dict.fromkeys(wanted) if (slew, load) not in self.values]
+        return [Point(slew, load) for slew, load in dict.fromkeys(wanted) if (slew, load) not in self.values]
 
-    def accept(self, point: stimulus.Point, found: dict[str, float]) -> None:
+    def accept(self, point: Point, found: dict[str, float]) -> None:
         """Keep the slowest side state's figures at a point; an edge-triggered arc's two output edges come from runs of their own."""
         kept = self.values.setdefault((point.slew, point.load), {})
         for name, value in found.items():
@@ -153,7 +153,7 @@ def characterise(kit: Kit, cells: list[Cell], runner: Runner, progress=print) ->
                 refiner, points = owner[1], owner[2]
                 for point, plot in zip(points, outcome.plots):
                     what = f"{refiner.result.cell.name} {refiner.result.arc.name} slew {point.slew:g} ns load {point.load:g} pF"
-                    times = stimulus.schedule(point, thresholds)
+                    times = schedule(point, thresholds)
                     refiner.accept(point, figures.arc_figures(plot, refiner.result.arc, times, thresholds, vdd, what))
             elif kind == "clocked":
                 refiner, points, output_edge = owner[1], owner[2], owner[3]

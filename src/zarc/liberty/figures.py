@@ -3,9 +3,9 @@
 import numpy as np
 
 from zarc.cells import Arc, Cell
-from zarc.liberty.stimulus import Schedule
-from zarc.measure import MeasureError, charge, delay, slew
+from zarc.measure import MeasureError, charge_over_swing, delay, slew
 from zarc.raw import Plot
+from zarc.stimulus import Schedule
 from zarc.thresholds import Thresholds
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -77,19 +77,6 @@ def transitions(plot: Plot, arc: Arc, times: Schedule, thresholds: Thresholds, v
         _settled(time, vout, end_s, output_edge == "rise", vdd, f"{what}, input {input_edge}")
         found[f"{output_edge}_transition"] = 1e9 * slew(time, vout, output_edge, thresholds, vdd, after=start_s, before=end_s)
     return found
-
-
-def charge_over_swing(plot: Plot, source: str, times: Schedule, vdd: float, what: str) -> tuple[float, float]:
-    """Rise and fall capacitance in pF of a pin that a source ramps up and then down."""
-    time = plot.trace("time")
-
-    # the source's current is positive into its plus node, so the pin draws its negative
-    current = -plot.trace(f"i({source})")
-    rise = charge(time, current, times.rise_start * 1e-9, times.fall_start * 1e-9)
-    fall = -charge(time, current, times.fall_start * 1e-9, float(time[-1]))
-    if not (rise > 0 and fall > 0):
-        raise MeasureError(f"{what}: charge {rise:.3g} C on the rise and {fall:.3g} C on the fall, both must be positive")
-    return rise / vdd * 1e12, fall / vdd * 1e12
 
 
 def pin_capacitances(plot: Plot, cell: Cell, times: Schedule, vdd: float) -> dict[str, tuple[float, float]]:

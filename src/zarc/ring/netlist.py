@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from zarc.bench.ring_cases import RingCase, stage_arc
+from zarc.cases.rings import RingCase, stage_arc
 from zarc.cells import Cell
 
 INPUT_PORT = "ring_in"

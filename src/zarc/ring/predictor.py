@@ -5,10 +5,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from zarc.bench.ring_cases import RingCase
+from zarc.cases.rings import RingCase
 from zarc.csm.model import CsmModel, LadderLoad
 from zarc.csm.solve import Waveform
-from zarc.liberty.stimulus import full_ramp
+from zarc.stimulus import full_ramp
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import Ladder
 

@@ -4,9 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from zarc.bench.stage_cases import CaseError, Wire, find_arc, read_wire
-from zarc.cells import Arc, Cell
-from zarc.csm.stages import side_levels
+from zarc.cases.stages import CaseError, Wire, find_arc, read_wire
+from zarc.cells import Arc, Cell, side_levels
 
 MIN_STAGES = 3
 STAGE_KEYS = {"cell", "arc", "side_pins", "wire"}

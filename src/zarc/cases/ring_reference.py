@@ -6,14 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from zarc.bench.ring_cases import RingCase, StartLevels, stage_arc, start_levels
-from zarc.bench.stage_cases import MAX_STEP_NS, CaseError, device_lines, instance
+from zarc.cases.rings import RingCase, StartLevels, stage_arc, start_levels
+from zarc.cases.stages import MAX_STEP_NS, CaseError, device_lines, instance
 from zarc.cells import Cell
 from zarc.kit import Kit
-from zarc.liberty.stimulus import level
 from zarc.measure import EDGES, MeasureError, crossing
 from zarc.raw import Plot, RawError
 from zarc.runner import Deck, fill
+from zarc.stimulus import level
 from zarc.wire.ladder import ladder
 
 # The run lasts 15 predicted periods and one lap, so that a prediction a few

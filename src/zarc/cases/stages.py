@@ -7,14 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from zarc.cells import Arc, Cell, CellError
-from zarc.csm.stages import side_levels
+from zarc.cells import Arc, Cell, CellError, side_levels
 from zarc.kit import Kit, read_kit_arc, read_subcircuit_ports
-from zarc.liberty.figures import charge_over_swing
-from zarc.liberty.stimulus import SUPPLY_NODES, Point, Schedule as RampSchedule, full_ramp, input_ramps, level, on_step, pwl, schedule
-from zarc.measure import MeasureError, delay, slew
+from zarc.measure import MeasureError, charge_over_swing, delay, slew
 from zarc.raw import Plot
 from zarc.runner import Deck, fill
+from zarc.stimulus import SUPPLY_NODES, Point, Schedule as RampSchedule, full_ramp, input_ramps, level, on_step, pwl, schedule
 from zarc.wire.ladder import DEFAULT_SEGMENTS, MIN_SEGMENTS, WIRE_CLASSES, Ladder, ladder
 
 # references run at the architecture's 2 ps maximum step; each edge gets a fixed

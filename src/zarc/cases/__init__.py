@@ -1,0 +1,1 @@
+"""Stage and ring cases and their transistor-level references."""

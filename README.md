@@ -275,7 +275,7 @@ A ring is refused with a message where its arcs give an even number of inversion
 
 The predictor (`src/zarc/ring/`) starts stage 0 with a rising ramp and solves one stage at a time, with the next stage's model as the receiver at the far end of its ladder. The far end's solved waveform is the next stage's input. Lap n starts at stage 0's input crossing of lap n - 1, and the loop stops once that lap time moves by less than 0.1 ps between laps n and n + 2, since like edges are two laps apart. After 12 laps it fails with the last movement. The period is the sum of the stage delays over the last two laps, one starting with each edge.
 
-The reference (`src/zarc/bench/ring_reference.py`) runs the whole ring in ngspice at a 2 ps maximum step, with the same ladders, for 15 predicted periods plus one lap, rounded up to a whole ns. Every storage node and stage 0's input are set by `.ic`. A latch's stored value follows its statetable at the levels it starts with, and a value that the statetable keeps is the arc's held value. The run fails unless every storage node is within 10% of its rail at time zero and every stage input crosses vdd/2 at least 24 times. A run too short for that says so in its own message. The first 4 periods are dropped, and the rest must agree within 0.5%. Each stage delay runs from its input's 50% crossing to the next stage's input, for each edge, on the same run.
+The reference (`src/zarc/cases/ring_reference.py`) runs the whole ring in ngspice at a 2 ps maximum step, with the same ladders, for 15 predicted periods plus one lap, rounded up to a whole ns. Every storage node and stage 0's input are set by `.ic`. A latch's stored value follows its statetable at the levels it starts with, and a value that the statetable keeps is the arc's held value. The run fails unless every storage node is within 10% of its rail at time zero and every stage input crosses vdd/2 at least 24 times. A run too short for that says so in its own message. The first 4 periods are dropped, and the rest must agree within 0.5%. Each stage delay runs from its input's 50% crossing to the next stage's input, for each edge, on the same run.
 
 The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/report/rings/tt/`. For each ring it prints the periods from zarc, from ngspice and from the Req baseline, each stage delay beside ngspice's, and the predictor's time beside ngspice's analysis time. Its two figures are these.
 
