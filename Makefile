@@ -16,9 +16,14 @@ $(BIN)/zarc: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# every cell that cells.toml describes, at one corner, into build/liberty
+# every cell that cells.toml describes, at one corner, into build/liberty, then the three
+# rings predicted from the current-source models with their SPEF, SDF and OpenSTA report
 run: $(BIN)/zarc
+	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
 	$(ZARC_LIB) --config signoff/zarc_full.toml --corner $(CORNER)
+	$(BIN)/zarc rings $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner $(CORNER)
+	@echo "zarc: the library is $$(ls build/liberty/zarc_$(CORNER)_*.lib)"
+	@echo "zarc: the ring report is build/report/rings/$(CORNER)/summary.txt, with each ring's SPEF, SDF and OpenSTA logs beside it"
 
 # the cells whose current-source models CI builds at ss and ff as well as at tt
 CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dlxbn_1
@@ -28,8 +33,8 @@ CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc
 ci: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner tt
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_corners.toml --cells $(CORNER_CELLS)
-	$(ZARC_LIB) --config signoff/zarc.toml
-	$(ZARC_LIB) --config signoff/zarc_corners.toml
+	$(ZARC_LIB) --config signoff/zarc.toml --skip-left-out
+	$(ZARC_LIB) --config signoff/zarc_corners.toml --skip-left-out
 	$(BIN)/zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_latch.v --run build/ci/yosys
 
 # the current-source model of every arc of the described cells at every corner, into build/csm
@@ -78,9 +83,10 @@ bench-wires:
 bench-rings:
 	PYTHONPATH=src $(BIN)/python -m zarc.cli rings --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
 
-# signoff's playback bench, run in the same way
+# signoff's playback bench, run in the same way; SAMPLE=edges plays back one case for
+# each arc and output edge in place of every case
 bench-playback:
-	PYTHONPATH=src $(BIN)/python -m zarc.cli playback --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS))
+	PYTHONPATH=src $(BIN)/python -m zarc.cli playback --signoff --config $(CONFIG) $(if $(CELLS),--cells $(CELLS)) $(if $(filter edges,$(SAMPLE)),--one-case-per-edge)
 
 # every cell at every corner, signed off with nothing open
 release: $(BIN)/zarc csm

@@ -8,8 +8,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zarc.bench.playback import PlaybackRun, playback_ratio
+from zarc.bench.playback import PlaybackRun, edge_sample, playback_ratio, speed_ratio
 from zarc.bench.stages import BenchError
+from zarc.cases.stages import case_edges, find_arc, load_cases
 from zarc.cells import load_cells
 from zarc.csm.clocked import ClockedModel
 from zarc.csm.fit import Capacitances
@@ -216,3 +217,72 @@ def test_playback_ratio_of_nothing_or_a_point_without_value_fails():
         playback_ratio(rows([(100.0, 101.0)], "far_slew"), "stage_delay", 5.0, 2.0)
     with pytest.raises(Exception, match="nan|NaN|not finite|no value"):
         playback_ratio(rows([(100.0, float("nan"))]), "stage_delay", 5.0, 2.0)
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "stages"
+FLIP_FLOPS = ("sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_2")
+
+
+def sample_edges(cells, sample) -> dict[tuple[str, str], set[str]]:
+    """Output edges that a sample plays back, by cell and arc."""
+    edges = {}
+    for case in sample:
+        arc = find_arc(cells[case.cell], case.arc, case.name)
+        edges.setdefault((case.cell, case.arc), set()).update(output for _, output in case_edges(arc, case))
+    return edges
+
+
+def test_edge_sample_holds_both_edges_of_each_flip_flop(cells):
+    cases = load_cases(CASES, cells)
+    sample = edge_sample(cases, cells)
+    print(len(sample), "of", len(cases), [case.name for case in sample])
+    edges = sample_edges(cells, sample)
+    print(edges)
+    assert len(sample) == 9
+    assert set(edges) == {(case.cell, case.arc) for case in cases}
+    assert all(found == {"rise", "fall"} for found in edges.values())
+    for flip_flop in FLIP_FLOPS:
+        chosen = [case.name for case in sample if case.cell == flip_flop]
+        assert len(chosen) == 2 and any("q_rise" in name for name in chosen) and any("q_fall" in name for name in chosen)
+    assert all(case.wire.wire_class == "resistive" for case in sample)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_sample_takes_the_first_case_in_name_order_in_either_order(cells, order):
+    cases = [case for case in load_cases(CASES, cells) if case.cell == CLOCK_GATE][::order]
+    sample = edge_sample(cases, cells)
+    print([case.name for case in cases], "->", [case.name for case in sample])
+    assert [case.name for case in sample] == ["dlclkp_1_li1_100"]
+
+
+def test_edge_sample_without_a_resistive_case_of_an_edge_fails(cells):
+    cases = [case for case in load_cases(CASES, cells) if not (case.cell == FLIP_FLOP and "q_rise" in case.name and case.wire.wire_class == "resistive")]
+    with pytest.raises(BenchError, match="dfxtp_4 CLK_to_Q \\(rise\\)"):
+        edge_sample(cases, cells)
+
+
+def test_edge_sample_of_an_arc_on_other_wires_only_fails(cells):
+    cases = [case for case in load_cases(CASES, cells) if case.cell != CLOCK_GATE or case.wire.wire_class != "resistive"]
+    with pytest.raises(BenchError, match="dlclkp_1 CLK_to_GCLK \\(fall, rise\\)"):
+        edge_sample(cases, cells)
+
+
+def timed(reference: float, playback: float) -> PlaybackRun:
+    run = PlaybackRun()
+    run.reference_seconds, run.playback_seconds = reference, playback
+    return run
+
+
+def test_speed_ratio_is_reference_time_over_playback_time():
+    # the CI run of 9899378: 370.0 s of references against 544.2 s of playback
+    ratio = speed_ratio(timed(370.0, 544.2))
+    print(ratio)
+    assert ratio == pytest.approx(0.6799, abs=1e-4)
+    assert speed_ratio(timed(544.2, 370.0)) == pytest.approx(1.4708, abs=1e-4)
+
+
+@pytest.mark.parametrize("reference, playback", [(370.0, 0.0), (0.0, 544.2), (370.0, -1.0), (float("nan"), 544.2)])
+def test_speed_ratio_without_both_times_fails(reference, playback):
+    with pytest.raises(BenchError, match="no speed ratio"):
+        speed_ratio(timed(reference, playback))
+

@@ -338,6 +338,30 @@ def test_build_leaves_out_a_listed_cell(tmp_path, monkeypatch, passed):
     assert f'cell ("{CELL}")' not in library.read_text()
 
 
+def test_build_skipping_left_out_cells_characterises_none_of_them(tmp_path, monkeypatch, capsys):
+    pending = NOT_BUILT + f"test:liberty:{CELL}/tt/present   left out: the kit median misses\n"
+    monkeypatch.chdir(project_copy(tmp_path, pending))
+    characterised = []
+    monkeypatch.setattr(cli, "characterise", lambda kit, cells, runner, progress: (characterised.extend(cells), ([], {}))[1])
+    code = cli.main(["lib", "--config", "signoff/test.toml", "--build", "build", "--skip-left-out"])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == 0
+    assert characterised == []
+    assert [line for line in output.splitlines() if CELL in line] == [f"{CELL}: not characterised at tt, as test:liberty:{CELL}/tt/present leaves it out (left out: the kit median misses)"]
+    assert "cell (" not in (tmp_path / "build" / "liberty" / "zarc_tt_025C_1v80.lib").read_text()
+
+
+def test_build_without_skipping_characterises_a_left_out_cell_again(tmp_path, monkeypatch):
+    pending = NOT_BUILT + f"test:liberty:{CELL}/tt/present   left out: the kit median misses\n"
+    monkeypatch.chdir(project_copy(tmp_path, pending))
+    characterised = []
+    result = result_with(passed=True)
+    monkeypatch.setattr(cli, "characterise", lambda kit, cells, runner, progress: (characterised.extend(cell.name for cell in cells), ([result], {}))[1])
+    assert cli.main(["lib", "--config", "signoff/test.toml", "--build", "build"]) == 0
+    assert characterised == [CELL]
+
+
 def test_build_fails_on_an_unlisted_cell_it_cannot_build(tmp_path, monkeypatch, capsys):
     code, library = build(monkeypatch, project_copy(tmp_path, "baseline:req   not built yet\n"), result_with(passed=True))
     assert code == 1

@@ -9,7 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zarc.baseline import BaselineError
-from zarc.bench.playback import export_arcs, playback_ratio, run_playback, time_text
+from zarc.bench.playback import SAMPLE_CLASS, edge_sample, export_arcs, playback_ratio, run_playback, speed_ratio, time_text
 from zarc.bench.playback import summary_text as playback_summary_text
 from zarc.bench.ring_timing import TimingError, current_waveforms
 from zarc.bench.rings import period_error, ring_text, run_rings, sta_median, sta_text, stage_ratio
@@ -84,11 +84,14 @@ def build_corner(config: Config, corner_name: str, names: list[str], pending: Pe
     # cells whose Liberty view cells.toml does not describe yet stand in the pending list
     cells = []
     for name in names:
+        key = cell_key(config.name, name, corner.name)
+        row = pending.find(key)
+        if name in described and row is not None and arguments.skip_left_out:
+            print(f"{name}: not characterised at {corner.name}, as {row.key} leaves it out ({row.reason})")
+            continue
         if name in described:
             cells.append(described[name])
             continue
-        key = cell_key(config.name, name, corner.name)
-        row = pending.find(key)
         if row is None:
             raise CellError(f"cells.toml does not describe the Liberty view of {name}, and {pending.source} does not list {key}")
         print(f"{name}: not built at {corner.name} ({row.key}: {row.reason})")
@@ -414,10 +417,14 @@ def command_rings(arguments) -> int:
 def command_playback(arguments) -> int:
     bench = bench_setting(arguments)
     corner = bench.kit.corner.name
-    run = run_playback(bench.kit, bench.cells, bench.cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
+    cases = bench.cases
+    if arguments.one_case_per_edge:
+        cases = edge_sample(cases, bench.cells)
+        print(f"cases played back: {len(cases)} of {len(bench.cases)}, the first {SAMPLE_CLASS} case in name order for each arc and output edge")
+    run = run_playback(bench.kit, bench.cells, cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
 
     # print the error summaries, the times and the bench's figures
-    lines = [f"the exported subcircuits played back in ngspice on {len(bench.cases)} stage cases at {corner}"]
+    lines = [f"the exported subcircuits played back in ngspice on {len(cases)} stage cases at {corner}"]
     if run.rows:
         lines += [playback_summary_text(run), ""]
     lines += [f"subcircuit: {path}" for path in run.exported.values()]
@@ -432,6 +439,10 @@ def command_playback(arguments) -> int:
             lines.append(f"{name} = failed ({len(run.failures)} points without a value)")
         else:
             lines.append(f"{name} = {playback_ratio(run, figure, bench.error_pct, bench.error_ps):.4f}")
+    try:
+        lines.append(f"speed_ratio = {speed_ratio(run):.4f}")
+    except BenchError as failure:
+        lines.append(f"speed_ratio = failed ({failure})")
     write_summary(lines, bench.folder)
     return 0
 
@@ -458,11 +469,14 @@ def main(argv=None) -> int:
     lib.add_argument("--corner", help="one corner of the configuration (default: each of them)")
     lib.add_argument("--cells", nargs="*", help="some of the configuration's cells (default: all of them)")
     lib.add_argument("--pending", default=str(PENDING_FILE), help="the pending list, which names every part left out (default: signoff/pending)")
+    lib.add_argument("--skip-left-out", action="store_true", help="characterise no cell that the pending list leaves out at a corner, as CI does (default: characterise it again and leave it out)")
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     lib.add_argument("--build", default="build", help="build folder of the cache and runs (default: build)")
     add_bench_arguments(commands.add_parser("stages", help="run the stage cases in ngspice and hold the Req baseline against them"), "stages")
     add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
-    add_bench_arguments(commands.add_parser("playback", help="play the exported subcircuits back in ngspice on the stage cases"), "playback")
+    playback = commands.add_parser("playback", help="play the exported subcircuits back in ngspice on the stage cases")
+    add_bench_arguments(playback, "playback")
+    playback.add_argument("--one-case-per-edge", action="store_true", help=f"play back only the first {SAMPLE_CLASS} case in name order for each arc and output edge")
     rings = commands.add_parser("rings", help="predict the rings from the current-source models, run the whole rings in ngspice and time them in OpenSTA")
     add_bench_arguments(rings, "rings", "tests/cases/rings")
     rings.add_argument("--liberty", help=f"zarc's Liberty to time the rings with beside the kit's (default: the library of {OWN_LIBRARY_CONFIG} at the corner)")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from zarc.bench.rings import analysis_seconds
 from zarc.bench.stages import BenchError, bound_ratio, case_input, csm_key, left_out_arcs, model_loader, receiver_model
-from zarc.cases.stages import StageCase, Substitute, case_ladders, case_waveforms, edge_window, find_arc, measure_case, reference_decks
+from zarc.cases.stages import StageCase, Substitute, case_edges, case_ladders, case_waveforms, edge_window, find_arc, measure_case, reference_decks
 from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel
 from zarc.csm.middle import MiddleError
@@ -19,6 +19,9 @@ from zarc.report.errors import ErrorRow, format_summary, summarise, write_csv
 from zarc.runner import Runner
 
 FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew")
+
+# the wire class whose cases the sample of one case an arc and output edge draws from
+SAMPLE_CLASS = "resistive"
 
 
 def playback_key(cell: str, corner: str, arc: str) -> str:
@@ -49,6 +52,29 @@ def export_arcs(kit: Kit, arcs: dict[tuple[str, str], tuple[Cell, Arc]], model_o
         check_ports(exported.text, exported.name, ports)
         written[key] = (exported, write_exported(exported, folder))
     return written
+
+
+def edge_sample(cases: list[StageCase], cells: dict[str, Cell]) -> list[StageCase]:
+    """One case for each modelled arc and output edge, the first in name order on a resistive wire.
+
+    A clock gate's or the latch's case measures both output edges, while a
+    flip-flop's case measures the one edge that its D level gives, so a flip-flop
+    arc takes two cases.
+    """
+    wanted = {}
+    for case in sorted(cases, key=lambda case: case.name):
+        arc = find_arc(cells[case.cell], case.arc, case.name)
+        edges = {output for _, output in case_edges(arc, case)}
+        covered = wanted.setdefault((case.cell, case.arc), (set(), []))
+        if case.wire.wire_class == SAMPLE_CLASS and not edges <= covered[0]:
+            covered[0].update(edges)
+            covered[1].append(case)
+
+    # every arc of the cases keeps both output edges
+    missing = [f"{cell} {arc} ({', '.join(sorted({'rise', 'fall'} - edges))})" for (cell, arc), (edges, _) in sorted(wanted.items()) if edges != {"rise", "fall"}]
+    if missing:
+        raise BenchError(f"no {SAMPLE_CLASS} case plays back {'; '.join(missing)}")
+    return [case for _, chosen in sorted(wanted.values(), key=lambda item: item[1][0].name) for case in chosen]
 
 
 def middle_parameters(model: ClockedModel, case: StageCase, edge: str, input_edge: str, waveform, stop: float, thresholds) -> dict[str, float]:
@@ -183,6 +209,12 @@ def summary_text(run: PlaybackRun) -> str:
     return "\n\n".join(parts)
 
 
+def speed_ratio(run: PlaybackRun) -> float:
+    """The transistor-level references' analysis time over the playback decks' for the same cases."""
+    if not (run.reference_seconds > 0 and run.playback_seconds > 0):
+        raise BenchError(f"analysis times of {run.reference_seconds:g} s for the references and {run.playback_seconds:g} s for the playback give no speed ratio")
+    return run.reference_seconds / run.playback_seconds
+
+
 def time_text(run: PlaybackRun) -> str:
-    ratio = run.reference_seconds / run.playback_seconds if run.playback_seconds > 0 else float("nan")
-    return f"ngspice analysis time: transistor-level references {run.reference_seconds:.1f} s, playback {run.playback_seconds:.1f} s, ratio {ratio:.1f}"
+    return f"ngspice analysis time: transistor-level references {run.reference_seconds:.1f} s, playback {run.playback_seconds:.1f} s"
