@@ -7,7 +7,7 @@ CORNER ?= tt
 JOBS ?=
 ZARC_LIB = $(BIN)/zarc lib $(if $(JOBS),--jobs $(JOBS))
 
-.PHONY: run ci csm export yosys stages wires rings playback bench-stages bench-wires bench-rings bench-playback release test signoff clean
+.PHONY: run ci ci-models ci-corner-models ci-liberty ci-corner-liberty ci-yosys csm export yosys stages wires rings playback bench-stages bench-wires bench-rings bench-playback release test signoff clean
 
 # create the virtual environment on first use
 $(BIN)/zarc: pyproject.toml
@@ -30,11 +30,21 @@ CORNER_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc
 
 # the CI sample, into build/ci/liberty, the current-source models that its benches solve,
 # and the CI sample's latch mapped onto it at tt in Yosys, into build/ci/yosys
-ci: $(BIN)/zarc
+ci: ci-models ci-corner-models ci-liberty ci-corner-liberty ci-yosys
+
+ci-models: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_full.toml --corner tt
+
+ci-corner-models: $(BIN)/zarc
 	$(BIN)/zarc csm $(if $(JOBS),--jobs $(JOBS)) --config signoff/zarc_corners.toml --cells $(CORNER_CELLS)
+
+ci-liberty: $(BIN)/zarc
 	$(ZARC_LIB) --config signoff/zarc.toml --skip-left-out
+
+ci-corner-liberty: $(BIN)/zarc
 	$(ZARC_LIB) --config signoff/zarc_corners.toml --skip-left-out
+
+ci-yosys: $(BIN)/zarc
 	$(BIN)/zarc yosys --liberty build/ci/liberty/zarc_tt_025C_1v80.lib --design tests/cases/yosys/ci_latch.v --run build/ci/yosys
 
 # the current-source model of every arc of the described cells at every corner, into build/csm

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ This table follows each finding of the design reviews to the test or run that co
      - A constraint point takes 7 runs, so 108 points cost about 6.2 minutes on 2 cores against 5, and the projected CI time came to about 54 minutes before the ring and playback benches.
      - The budget enters constraints at 6.5 minutes and sign-off at its measured figure plus the new benches, and the drop rule is applied to that projection before constraints land.
      - the 2-core CI time in every closing note. The CI runs of 6539e9c and 6bb73c6, with the latch and flip-flop Liberty, the rings and the playback, took 44.7 and 47.4 minutes on 2 cores. The second passes the 45 at which the drop rule takes dfxtp_4 out of the CI sample's Liberty at tt, and it left. Constraints are not built yet: ``constraints:sky130_fd_sc_hd__dlclkp_1`` and the rows of the other cells.
+   * - X1
+     - high
+     - netgen counts the 88 capacitors of dlclkp_1's extracted netlist as devices (108 against 20) and reports that the netlists do not match, so every extracted cell would fail the build. ``ext2spice`` writes no ``.subckt`` line for the top cell, which signoff needs, since it includes the file as it is.
+     - netgen matches a copy with the capacitor lines removed, a test holds that the two files differ only in those lines, and zarc wraps the simulated netlist in a ``.subckt`` with the kit's port order.
+     - not built yet: ``extracted:magic``. The extraction tests and the extracted configuration in CI will cover it.
+   * - X2
+     - medium
+     - The first resistive case of each arc is a ``q_fall`` case for both flip-flops, so a subcircuit whose middle has its rise and fall delays swapped passed CI's playback.
+     - CI plays back one case for each arc and output edge, nine cases, the first in name order on a resistive wire. ``make release`` plays back every case.
+     - ``tests/test_export.py::test_edge_sample_holds_both_edges_of_each_flip_flop`` (the sample of the committed cases is nine cases, every arc plays back both output edges, and each flip-flop takes a ``q_rise`` and a ``q_fall`` case), ``test_edge_sample_takes_the_first_case_in_name_order_in_either_order`` and ``test_edge_sample_without_a_resistive_case_of_an_edge_fails``. The playback bench of ``signoff/zarc.toml`` runs this sample in every CI run.
+   * - X3
+     - medium
+     - The 1.00 V ring runs 16.7 ns a period, so its reference at 2 ps takes about 114 s of analysis, and the fitting ramps run about 7 times longer there. At 75 s an arc, twelve model builds cost 900 core-seconds, and the total passed 60 minutes with no rule to cut it.
+     - Supply references take a step scaled with the predicted period, checked at 1.00 V by halving it. The model build must reach 20 s an arc at 1.80 V in a 2-core CI run before the sweep enters CI, and a third drop rule takes dlclkp_1's Liberty at ff out of CI.
+     - not built yet: ``supply:sweep`` and ``zarc:spec:supply_ring_period``. The step test at 1.00 V will cover the step. The 2-core CI time in every closing note covers the budget.
+   * - X4
+     - medium
+     - signoff runs the supply bench once a supply in an emptied folder, so no run could write the table of period against supply, and the power check at 1.80 V, which is not in the ``at`` list, never ran.
+     - Each signoff run prints its own supply's error. ``zarc supply`` writes the table and plot over every supply, and the power check of the 3-stage ring at 1.80 V is a test.
+     - not built yet: ``supply:sweep``. ``make supply`` and the power test will cover it.
+   * - X5
+     - low
+     - The plan said that the playback must run 3 times faster than the transistor level but held it in a printed-only row, so a measured 0.68 would have passed.
+     - ``playback_speed`` is a locked row with a minimum of 3. The playback bench prints ``speed_ratio``, the transistor-level decks' analysis time over the playback decks' for the same cases in one run.
+     - ``tests/test_export.py::test_speed_ratio_is_reference_time_over_playback_time`` and ``test_speed_ratio_without_both_times_fails``. The row is not met yet and stands in ``signoff/pending`` as ``zarc:spec:playback_speed`` and ``zarc_full:spec:playback_speed`` with the measured ratio.

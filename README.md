@@ -48,21 +48,21 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 
 | command | configuration | cells and corners | writes |
 |---|---|---|---|
-| `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt) | `build/liberty/` |
-| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1 and dlxbn_1 at tt, dlclkp_1 at ss and ff; the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff; the Yosys mapping of the latch | `build/ci/liberty/`, `build/csm/`, `build/ci/yosys/` |
+| `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt), then the three rings from the current-source models of every arc | `build/liberty/`, `build/csm/`, `build/report/rings/` |
+| `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1 and dlxbn_1 at tt, dlclkp_1 at ff (at ss it is left out and not characterised); the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff; the Yosys mapping of the latch | `build/ci/liberty/`, `build/csm/`, `build/ci/yosys/` |
 | `make release` | `zarc_full.toml` | every cell at every corner and the current-source models, then `signoff run --release` | `build/liberty/`, `build/csm/` |
 
-Build the default library at tt:
+Build the default library at tt and predict the rings with it:
 
 ```
 make run
 ```
 
-It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/liberty/zarc_tt_025C_1v80.json`, with the index, the worst centre-check error of each table, the pin capacitances and the leakage of every state. The last lines say where it wrote both files. A cell of the configuration that cells.toml does not describe yet is skipped only where `signoff/pending` lists it, and the build says so.
+It writes `build/liberty/zarc_tt_025C_1v80.lib` and a report beside it, `build/liberty/zarc_tt_025C_1v80.json`, with the index, the worst centre-check error of each table, the pin capacitances and the leakage of every state. A cell of the configuration that cells.toml does not describe yet is skipped only where `signoff/pending` lists it, and the build says so. It then builds the current-source models at the corner and predicts the three rings of `tests/cases/rings/`, as the Rings section describes, into `build/report/rings/CORNER/`. The last two lines say where the library and the ring report are.
 
 `make release` fails while anything of the product stands in `signoff/pending`, because a release allows no open item but a left-out cell.
 
-The command underneath is `zarc lib --config signoff/NAME.toml`. Add `--corner` to build one corner and `--cells` to build some of the configuration's cells while you work.
+The command underneath is `zarc lib --config signoff/NAME.toml`. Add `--corner` to build one corner and `--cells` to build some of the configuration's cells while you work. A cell that `signoff/pending` leaves out at a corner is characterised again and then left out, so its row can be checked against a new run. `--skip-left-out` characterises no such cell and says so in one line for each, which `make ci` uses.
 
 ### Latch and flip-flop
 
@@ -376,14 +376,17 @@ The playback bench runs every stage case with the exported subcircuit in place o
 make playback
 ```
 
-Its references are the stages bench's decks, so one run serves both. A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints two figures.
+Its references are the stages bench's decks, so one run serves both. A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints three figures.
 
 | figure | definition | judged by |
 |---|---|---|
 | `delay_ratio` | the largest stage delay error of the playback against ngspice, over its bound (5% or 2 ps) | `spec:playback_delay`, at most 1 |
 | `slew_ratio` | the same for the far-end slew | `spec:playback_slew`, at most 1 |
+| `speed_ratio` | the transistor-level decks' ngspice analysis time over the playback decks' for the same cases in the same run | `spec:playback_speed`, at least 3 |
 
-A case whose playback cannot be measured leaves both figures without a value. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
+A case whose playback cannot be measured leaves both error figures without a value, and `speed_ratio` has none unless both analysis times are positive. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
+
+`--one-case-per-edge` plays back one case for each arc and output edge, the first in name order on a resistive wire. A clock gate's or the latch's case measures both output edges, and a flip-flop's case one, so the stage cases of today give nine. CI plays back this sample, and `make playback` and `make release` play back every case.
 
 These are the playback's errors at tt from `zarc playback` with the kit's models, on the change that added it. Each cell gives the median and the worst error over every case and edge of the arc.
 
@@ -418,6 +421,8 @@ signoff run signoff/zarc_corners.toml
 | `signoff/zarc.toml` | `signoff/zarc.limits.toml` | tt | dlclkp_1, dlxbn_1 |
 | `signoff/zarc_corners.toml` | `signoff/zarc_corners.limits.toml` | ss, ff | dlclkp_1 |
 | `signoff/zarc_full.toml` | `signoff/zarc_full.limits.toml` | tt, ss, ff | all six, by `make release` only |
+| not written yet | `signoff/zarc_extracted.limits.toml` | tt | dlclkp_1 on Magic-extracted netlists, listed as `extracted:magic` |
+| not written yet | `signoff/zarc_full_extracted.limits.toml` | tt, ss, ff | all six on Magic-extracted netlists, listed as `extracted:magic` |
 
 The CI sample at tt was dlclkp_1, dlxbn_1 and dfxtp_4 until two CI runs with all three, both pinned to 2 cores, took 44.7 and 47.4 minutes (6539e9c and 6bb73c6). The second passes the 45 minutes of the drop rule in the architecture's Budgets section, so dfxtp_4 left the CI sample's Liberty at tt. Its current-source model and stage cases stay in CI, and `make release` still builds and signs off its Liberty view.
 
@@ -427,7 +432,7 @@ The `*.limits.toml` files are exact copies of the locked specification and are n
 
 Each configuration has a `[[bench]]` named `stages`, which signoff runs at each of its corners with `make bench-stages`. It is `zarc stages --signoff`: the corner comes from `SIGNOFF_CORNER`, and the transistor-level references include `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` in place of the kit's models and netlist, so they simulate what signoff judges. The models are those that `make ci` built into `build/csm/`. The bench takes its sources from `src/` by `PYTHONPATH`, so a copy of the project with a fault planted in it runs its own code. Each bench first copies signoff's header and netlist into `build/staged/` without their comment lines, named by a hash of what is left. signoff hands every bench and every fault copy these files in folders of its own, and names the bench in the netlist's first comment line. The staged copies give their decks the same text, so the benches and the fault copies share one cache of references.
 
-`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Both also have a `[[bench]]` named `playback`, which is `zarc playback --signoff` by `make bench-playback`. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
+`signoff/zarc.toml` and `signoff/zarc_full.toml` also have a `[[bench]]` named `wires`, run in the same way with `make bench-wires`. It is `zarc wires --signoff`. Both also have a `[[bench]]` named `playback`, which is `zarc playback --signoff` by `make bench-playback`. `signoff/zarc.toml` sets `SAMPLE=edges`, so CI plays back one case for each arc and output edge. Every configuration has a `[[bench]]` named `rings`, which is `zarc rings --signoff` by `make bench-rings`. `signoff/zarc_corners.toml` runs only the 3-stage ring at ss and ff.
 
 `signoff/zarc.toml` has three `[[fault]]` entries.
 
@@ -447,9 +452,11 @@ The list is also the only place that leaves a part out. A cell that misses is le
 
 | path | content |
 |---|---|
-| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `yosys` (the mapping check), `bench/` (the stages, wires, rings and playback benches, with the readers and references of their cases), `report/`, `cli` |
+| `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `stimulus` (the deck values and input ramps that every characteriser shares), `cells.toml`, `decks/`, `liberty/`, `wire/`, `cases/` (the stage and ring case readers and their transistor-level reference decks), `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `yosys` (the mapping check), `bench/` (the stages, wires, rings and playback benches), `report/`, `cli` |
 | `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/`, the rings in `cases/rings/` and the Yosys design and test library in `cases/yosys/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `tcl/` | the OpenSTA scripts of the rings |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
 | `.ci/run` | installs, tests, builds and signs off |
+
+Imports run downward only. From the bottom, the floors are the base modules (`thresholds`, `raw` and `cells`, then `kit` and `runner`, then `config` and `stimulus`, then `pending` and `measure`), `wire/`, `cases/`, `csm/` with `liberty/`, then `baseline`, `export/`, `report/` and `yosys`, then `ring/`, `bench/` and `cli`. A module imports from its own package or from a lower floor, so `csm/` and `ring/` read their cases through `cases/`, and every deck value comes from `stimulus`. `tests/test_layout.py` holds this order.
