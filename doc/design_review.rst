@@ -141,7 +141,7 @@ This table follows each finding of the design reviews to the test or run that co
      - high
      - OpenSTA on the opened 3-stage ring (dlclkp_1, dlclkp_4, dlxbn_1 through Q_N) with an SDF whose rise and fall differ annotated 6 of 11 arcs and paired a rising D with a rising Q_N, so the arrival at the output was 1.380 ns against the sum of 1.420 ns over the right edges. A check that every arc is annotated and that the arrival equals the sum could never pass.
      - The round trip checks that exactly the arcs that the SDF writes are annotated, that arrivals up to the latch's D pin equal the SDF's sums, and that D to Q_N and the wire after it carry their own annotated value for each edge. Arrivals are read after ``report_checks``.
-     - ``tests/test_ring_sta.py::test_sdf_of_a_synthetic_ring_reads_back_as_written`` (the 3-stage ring with unequal rise and fall: the arrival at the latch's D pin, the latch arc and the last wire), ``test_sdf_with_rise_and_fall_swapped_fails_the_check`` and ``test_sdf_check_names_an_arc_written_but_not_annotated``. The rings bench reads every ring's SDF back with the same check in every CI run, and fails when it misses.
+     - ``tests/test_ring_sta.py::test_sdf_of_a_synthetic_ring_reads_back_as_written`` (the 3-stage ring with unequal rise and fall: the arrival at the latch's D pin, the latch arc and the last wire), ``test_sdf_of_a_ring_starting_at_a_latch_reads_back_as_written`` (a 5-stage ring whose stage 0 is dlxbn_1 D to Q_N: the arrival at every later stage's input is the sum of the written delays, which needs the latches open before stage 0's input arrives), ``test_sdf_with_rise_and_fall_swapped_fails_the_check`` and ``test_sdf_check_names_an_arc_written_but_not_annotated``. The rings bench reads every ring's SDF back with the same check in every CI run, and fails when it misses.
    * - W2
      - high
      - A ring reference of 12 periods gives the last stage its 24th crossing only shortly before the end of the run, so a prediction 1% fast sets a run that ends at 23 crossings, and the deck fails.

@@ -373,6 +373,34 @@ def test_sdf_of_a_synthetic_ring_reads_back_as_written(cells, kit, tmp_path):
     assert {("ring_in", "stage0/CLK"), ("GATE_N", "stage2/GATE_N"), ("stage2/D", "stage2/Q"), ("stage2/GATE_N", "stage2/Q_N")} <= annotation.unannotated
 
 
+def latch_start_ring() -> RingCase:
+    """A 5-stage ring whose stage 0 is dlxbn_1 D to Q_N, with dlclkp_4 and sdlclkp_2 between its three latches."""
+    wire = Wire("intermediate", 600.0, 8)
+    latch = RingStage("sky130_fd_sc_hd__dlxbn_1", "D_to_Q_N", {"GATE_N": 0}, wire)
+    dlclkp_4 = RingStage("sky130_fd_sc_hd__dlclkp_4", "CLK_to_GCLK", {"GATE": 1}, wire)
+    sdlclkp_2 = RingStage("sky130_fd_sc_hd__sdlclkp_2", "CLK_to_GCLK", {"GATE": 1, "SCE": 0}, wire)
+    return RingCase("ring5_latch_start", (latch, dlclkp_4, latch, sdlclkp_2, latch))
+
+
+def test_sdf_of_a_ring_starting_at_a_latch_reads_back_as_written(cells, kit, tmp_path):
+    print("reading the SDF of a 5-stage ring that starts at dlxbn_1 D to Q_N back in OpenSTA")
+    ring = latch_start_ring()
+    prediction = synthetic_prediction(ring)
+    netlist, paths, wires, sections = sdf_run(cells, kit, tmp_path, prediction, ring)
+    problems = check_sdf(sections, netlist, paths, wires, "sample")
+    print("\n".join(problems) or "the SDF reads back as written")
+    assert problems == []
+
+    # each stage input's arrival sums the written delays of its edge, through every latch
+    for number in range(1, len(ring.stages)):
+        pin = netlist.receiver(number - 1)
+        arrival = parse_arrival(sections[("arrival", pin)], pin)
+        for edge in ("rise", "fall"):
+            expected = sum(prediction.stage_delays[(before, edge)] for before in range(number))
+            print(f"{pin} {edge}: OpenSTA {arrival[edge] / NS:.6f} ns, the SDF's sum {expected / NS:.6f} ns")
+            assert arrival[edge] == pytest.approx(expected, abs=(2 * number + 1) * ROUNDING), (pin, edge)
+
+
 def test_sdf_with_rise_and_fall_swapped_fails_the_check(cells, kit, tmp_path):
     ring = read_ring(RING3, cells)
     expected = synthetic_prediction(ring)

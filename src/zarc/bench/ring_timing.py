@@ -19,8 +19,8 @@ from zarc.wire.ladder import Ladder
 EDGES = ("rise", "fall")
 PROGRAM = "zarc rings"
 
-# the latches stay open for this many predicted periods from time zero, which
-# covers every path of the opened ring
+# the latches open this many predicted periods before time zero and stay open as
+# long after it, which covers every path of the opened ring
 OPEN_PERIODS = 2
 
 # a cell group of a Liberty file

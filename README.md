@@ -304,7 +304,7 @@ The rings bench also writes each predicted ring for OpenSTA, into `build/report/
 - `RING.spef`, one `*D_NET` a wire with its ladder. Each receiver pin carries zarc's measured pin capacitance on its `*CONN` line, the mean of its rise and fall. The node capacitances hold the wire alone, so OpenSTA adds each receiver's capacitance from its Liberty.
 - `RING.sdf`, an `IOPATH` for each stage's cell arc and an `INTERCONNECT` for each wire, rise and fall, from the predictor's last two laps, in ps to three decimals.
 
-The Tcl scripts in `tcl/` read one Liberty at a time. GATE_N carries a clock whose low phase starts at time zero and lasts two predicted periods, so every latch stays open and every arc after it sees a slew. Stage 0's input transitions are the far-end slews of the last stage from the predictor, and `ring_out` carries stage 0's input pin capacitance from the same Liberty.
+The Tcl scripts in `tcl/` read one Liberty at a time. GATE_N carries a clock whose low phase starts two predicted periods before time zero and lasts as long after it, so every latch stays open and every arc after it sees a slew. Stage 0's input is launched by that falling edge and arrives at time zero. OpenSTA passes a path through a latch only where its D arrives after the latch opens. A D that arrives at the very edge that opens its latch borrows no time, and OpenSTA then launches Q_N from GATE_N with the Liberty's delay, so a ring that starts at a latch would lose stage 0's delays from the SDF. Opened this early, GATE_N's own paths end before time zero. Stage 0's input transitions are the far-end slews of the last stage from the predictor, and `ring_out` carries stage 0's input pin capacitance from the same Liberty.
 
 Three OpenSTA runs time each ring with the kit's Liberty.
 
