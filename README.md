@@ -4,6 +4,24 @@ zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of
 
 Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The clock gates are built at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto zarc's library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
 
+## Getting started
+
+On a fresh machine with the tools of Requirements on your PATH and `PDK_ROOT` set, you type two commands from the project's folder.
+
+```
+make run
+make test
+```
+
+`make run` installs the Python packages into `.venv`, builds the current-source model of every arc at tt, characterises every cell that has a Liberty view into `build/liberty/zarc_tt_025C_1v80.lib`, and predicts the three rings of `tests/cases/rings/`. The rings are held against the whole rings in ngspice and timed in OpenSTA from the SPEF and SDF that zarc writes beside the report, `build/report/rings/tt/summary.txt`. Its last two lines name the library and the ring report. `make test` runs the tests, which write only to temporary folders.
+
+| command | time on this machine, 2 cores, empty cache |
+|---|---|
+| `make run` | 12.4 min (743 s) |
+| `make test` | TEST_TIME |
+
+Both were timed pinned to 2 of this machine's cores with `taskset`, `make run` on a fresh clone of 2f937ed. The library took 331 s of that and the rings 205 s. A second `make run` takes its ngspice results from `build/cache/` and runs only what changed.
+
 ## Design
 
 Data moves in one direction.
@@ -305,6 +323,15 @@ The rings bench also writes each predicted ring for OpenSTA, into `build/report/
 - `RING.sdf`, an `IOPATH` for each stage's cell arc and an `INTERCONNECT` for each wire, rise and fall, from the predictor's last two laps, in ps to three decimals.
 
 The Tcl scripts in `tcl/` read one Liberty at a time. GATE_N carries a clock whose low phase starts two predicted periods before time zero and lasts as long after it, so every latch stays open and every arc after it sees a slew. Stage 0's input is launched by that falling edge and arrives at time zero. OpenSTA passes a path through a latch only where its D arrives after the latch opens. A D that arrives at the very edge that opens its latch borrows no time, and OpenSTA then launches Q_N from GATE_N with the Liberty's delay, so a ring that starts at a latch would lose stage 0's delays from the SDF. Opened this early, GATE_N's own paths end before time zero. Stage 0's input transitions are the far-end slews of the last stage from the predictor, and `ring_out` carries stage 0's input pin capacitance from the same Liberty.
+
+A 5-stage ring that starts at a latch, three dlxbn_1 D to Q_N stages with dlclkp_4 and sdlclkp_2 between them on met1, is not among the committed rings. `zarc rings` at tt with the kit's models ran it on the change that opened the latches early. Its SDF read back as written, with its 10 arcs annotated.
+
+| figure | value |
+|---|---|
+| period, zarc against ngspice | 5907.67 ps against 5963.53 ps, -0.94% |
+| stage delay ratio | 0.588 |
+| OpenSTA against zarc, median and worst | 12.21%, 30.91% |
+| OpenSTA against ngspice, median and worst | 11.34%, 27.06% |
 
 Three OpenSTA runs time each ring with the kit's Liberty.
 
