@@ -183,6 +183,29 @@ def test_spec_row_of_a_built_bench_fails(configs, cells):
     assert len(problems) == 1 and "bench stages" in problems[0]
 
 
+def test_speed_row_of_a_built_bench_stands_with_its_measured_value(configs, cells):
+    rows = rows_of("zarc:spec:playback_speed   not met: speed_ratio 0.88 against at least 3 in one run")
+    problems = check_rows(rows, configs, cells)
+    print(problems)
+    assert problems == []
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "zarc:spec:playback_speed   not built yet, the playback is too slow",
+        "zarc:spec:playback_speed   not met: the playback is too slow",
+        "zarc:spec:playback_speed   not met: delay_ratio 0.88 against at least 3",
+        "zarc:spec:csm_stage_delay   not met: csm_delay_ratio 1.2 against at most 1",
+    ],
+    ids=["not_built", "no_value", "other_figure", "accuracy_row"],
+)
+def test_unmet_row_of_a_built_bench_needs_a_speed_figure_and_its_value(configs, cells, line):
+    problems = check_rows(rows_of(line), configs, cells)
+    print(problems)
+    assert len(problems) == 1 and "is built" in problems[0]
+
+
 def test_left_out_rows_with_their_errors_pass(configs, cells):
     rows = rows_of(
         f"zarc:liberty:{CELL}/tt/present   left out: cell_rise misses by 3.1% at one centre",

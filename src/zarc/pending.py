@@ -19,6 +19,10 @@ MEASURED_ERROR = re.compile(r"\d(\.\d+)?\s*(%|ps\b)")
 ACCURACY_CHECKS = ("arcs", "reference")
 ACCURACY_ITEMS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "delay", "slew", "median")
 
+# units of the [[spec]] rows that bound how fast a model runs, not how close it comes;
+# such a row may stand unmet with its measured value once its bench is built
+SPEED_UNITS = ("times",)
+
 
 class PendingError(Exception):
     pass
@@ -130,22 +134,29 @@ def check_rows(rows: list[Row], configs: dict[str, Config], cells: dict) -> list
         for name in names:
             config = configs[name]
             if check == "spec":
-                problems += _check_spec_row(where, config, item)
+                problems += _check_spec_row(row, where, config, item)
             elif check == "liberty" and item.endswith("/present"):
                 problems += _check_present_row(row, where, config, item, cells)
     return problems
 
 
-def _check_spec_row(where: str, config: Config, item: str) -> list[str]:
+def _check_spec_row(row: Row, where: str, config: Config, item: str) -> list[str]:
     spec = config.specs.get(item)
     if spec is None:
         return [f"{where}: configuration {config.name} has no [[spec]] row {item}"]
     if spec.get("stretch"):
         return [f"{where}: {item} is a stretch row of {config.name}, which gates nothing and so never fails"]
     bench = config.bench_of(item)
-    if bench in config.benches:
-        return [f"{where}: the bench {bench} of {config.name} is built, so the row passes or what misses is left out and listed"]
-    return []
+    if bench not in config.benches:
+        return []
+
+    # a speed figure of a built bench stands only with its measured value
+    figure = spec["figure"].split(".", 1)[1]
+    if spec.get("unit") in SPEED_UNITS:
+        if re.match(rf"not met: {re.escape(figure)} \d", row.reason):
+            return []
+        return [f"{where}: the bench {bench} of {config.name} is built, so {item} stands only as 'not met: {figure} VALUE', with its measured value"]
+    return [f"{where}: the bench {bench} of {config.name} is built, so the row passes or what misses is left out and listed"]
 
 
 def _check_present_row(row: Row, where: str, config: Config, item: str, cells: dict) -> list[str]:

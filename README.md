@@ -471,7 +471,7 @@ Each configuration has a `[[bench]]` named `stages`, which signoff runs at each 
 
 ### The pending list
 
-`signoff/pending` holds one row for every cell, arc, corner, figure, case and fault that is not built or not met yet, each with its reason. Keys that begin with a configuration's name, such as `zarc:spec:ring_period`, are signoff's items. The others are the project's own. A `[[spec]]` row whose bench is not built yet stands as `NAME:spec:ROW`.
+`signoff/pending` holds one row for every cell, arc, corner, figure, case and fault that is not built or not met yet, each with its reason. Keys that begin with a configuration's name, such as `zarc:spec:ring_period`, are signoff's items. The others are the project's own. A `[[spec]]` row whose bench is not built yet stands as `NAME:spec:ROW`. Once its bench is built, the row passes, or what misses is left out and listed. A row of how fast a model runs (unit `times`, such as `playback_speed`) is no accuracy gate, so it may stay unmet, with a reason that starts `not met: FIGURE VALUE` and gives the measured value.
 
 The list is also the only place that leaves a part out. A cell that misses is left out where `NAME:liberty:CELL/CORNER/present` stands with its measured error, and a single arc where `liberty:CELL/CORNER/ARC` does. A delay, slew or kit-median item never stands on the list. `tests/test_pending.py` checks every row against the configurations and cells.toml.
 
