@@ -185,7 +185,7 @@ def run_rings(
         try:
             reference = measure_ring(result.plots[0], ring, cells, kit, stop)
         except MeasureError as failure:
-            run.failures.append(f"ring {ring.name}: {failure}")
+            run.failures.append(str(failure))
             continue
         prediction = predictions[ring.name]
         reference_delays = {(delay.stage, delay.edge): delay.delay for delay in reference.delays}

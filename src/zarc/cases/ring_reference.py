@@ -173,7 +173,10 @@ def _check_crossings(time: np.ndarray, inputs: list[np.ndarray], stop: float, vd
 
 
 def measure_ring(plot: Plot, ring: RingCase, cells: dict[str, Cell], kit: Kit, stop: float) -> RingReference:
-    """The period and each stage's delay for each output edge, from a run of ring_deck with its stop in ns."""
+    """The period and each stage's delay for each output edge, from a run of ring_deck with its stop in ns.
+
+    Every failure's message begins with the ring's name, so a caller adds none.
+    """
     where = f"ring {ring.name}"
     vdd = kit.corner.vdd
     thresholds = kit.thresholds()

@@ -75,12 +75,12 @@ def first_input(vdd: float, thresholds: Thresholds) -> Waveform:
     return Waveform(np.array([0.0, FIRST_LEAD, FIRST_LEAD + ramp]), np.array([0.0, 0.0, vdd]))
 
 
-def handover(waveform: Waveform, vdd: float) -> Waveform:
+def handover(waveform: Waveform, vdd: float, where: str) -> Waveform:
     """A far end's waveform from just before it leaves its starting rail."""
     start = float(waveform.voltage[0])
     moved = np.flatnonzero(np.abs(waveform.voltage - start) > DEPARTURE_SHARE * vdd)
     if moved.size == 0:
-        raise PredictionError("the far end never leaves its starting rail")
+        raise PredictionError(f"{where}: the far end never leaves its starting rail")
     begin = max(float(waveform.time[0]), float(waveform.time[max(moved[0] - 1, 0)]) - HANDOVER_LEAD)
     kept = waveform.time > begin
     return Waveform(np.concatenate(([begin], waveform.time[kept])), np.concatenate(([float(waveform.value(begin))], waveform.voltage[kept])))
@@ -110,22 +110,23 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
             ladder = ladders[number]
 
             # solve the stage into its ladder and the next stage's receiver
-            crossing = input_crossing(waveform, input_edge, thresholds, vdd)
+            where = f"ring {ring.name}, lap {lap}, stage {number} ({model.cell} {model.arc}, input {input_edge})"
+            crossing = input_crossing(waveform, input_edge, thresholds, vdd, where)
             stop = crossing + SETTLE + SETTLE_PER_FARAD * ladder.capacitance
             output_edge = model.output_edge(input_edge)
             result, far = model.solve_stage(input_edge, waveform, stop, LadderLoad(ladder, receiver), thresholds, output_edge)
             if result.failed:
-                raise PredictionError(f"ring {ring.name}, lap {lap}, stage {number} ({model.cell} {model.arc}, input {input_edge}): {result.failure}")
+                raise PredictionError(f"{where}: {result.failure}")
             prediction.solves.append(StageSolve(lap, number, input_edge, output_edge, waveform, crossing, stop, result.stage_delay, result.cell_delay, result.far_slew, result.seconds))
             if number == 0:
                 lap_starts.append(crossing)
 
             # hand the far end on
-            waveform = handover(far, vdd)
+            waveform = handover(far, vdd, where)
             input_edge = output_edge
 
         # compare the lap's time with that of two laps before
-        lap_starts_next = lap_starts + [input_crossing(waveform, input_edge, thresholds, vdd)]
+        lap_starts_next = lap_starts + [input_crossing(waveform, input_edge, thresholds, vdd, f"ring {ring.name}, lap {lap + 1}, stage 0")]
         times = np.diff(lap_starts_next)
         if progress:
             progress(f"ring {ring.name}: lap {lap} of {times[-1] * 1e12:.2f} ps")
@@ -140,13 +141,13 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
     raise PredictionError(f"ring {ring.name}: the lap time still moves by {last} after {max_laps} laps, more than {SETTLED_PS} ps")
 
 
-def input_crossing(waveform: Waveform, edge: str, thresholds: Thresholds, vdd: float) -> float:
-    """The first crossing of the input threshold by a waveform in the direction of its edge."""
+def input_crossing(waveform: Waveform, edge: str, thresholds: Thresholds, vdd: float, where: str) -> float:
+    """The first crossing of the input threshold by a waveform in the direction of its edge; where begins a failure's message."""
     level = thresholds.input_pct(edge) / 100 * vdd
     above = waveform.voltage >= level if edge == "rise" else waveform.voltage <= level
     passing = np.flatnonzero(above[1:] & ~above[:-1])
     if passing.size == 0:
-        raise PredictionError(f"the waveform has no {edge} crossing of {level:.3f} V")
+        raise PredictionError(f"{where}: the waveform has no {edge} crossing of {level:.3f} V")
     index = int(passing[0])
     head, tail = waveform.voltage[index], waveform.voltage[index + 1]
     return float(waveform.time[index] + (level - head) / (tail - head) * (waveform.time[index + 1] - waveform.time[index]))
