@@ -407,6 +407,25 @@ def test_check_refuses_bad_varying_capacitances():
 
 
 @pytest.mark.parametrize(
+    "upper, share, passes",
+    [(-1e-15, 1e-14, True), (-1e-15, 0.99e-12, True), (0.0, 1e-12, True), (-1e-15, 1.01e-12, False)],
+    ids=["far under", "just under", "at the limit", "just past"],
+)
+def test_check_holds_the_capacitance_symmetry_to_its_limit(upper, share, passes):
+    # the two off-diagonal terms differ by a share of the largest entry, 4 fF
+    largest = 4e-15
+    lower = upper + share * largest
+    capacitance = np.array([[largest, upper], [lower, largest]])
+    network = Network(["a", "b"], capacitance, np.zeros(2), np.zeros((2, 2)), [])
+    print(f"off-diagonal terms differ by {abs(lower - upper):.4g} F, {abs(lower - upper) / largest:.4g} of the largest entry")
+    if passes:
+        network.check()
+        return
+    with pytest.raises(SolveError, match=r"not symmetric \(largest difference 4.04e-27 F\)"):
+        network.check()
+
+
+@pytest.mark.parametrize(
     ("first", "second", "control"),
     [(GROUND, 0, 0), (INPUT, 0, 0), (0, GROUND, GROUND), (0, GROUND, INPUT)],
     ids=["ground_first", "input_first", "ground_control", "input_control"],

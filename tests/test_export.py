@@ -1,6 +1,7 @@
 """Tests of the exported subcircuits and the playback's figures."""
 
 import math
+import time
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,15 +9,19 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zarc.bench.playback import PlaybackRun, playback_ratio
+from zarc.bench.playback import FIGURES, PlaybackRun, playback_ratio, run_playback, summary_text
 from zarc.bench.stages import BenchError
+from zarc.cases.stages import read_case
 from zarc.cells import load_cells
+from zarc.csm.build import model_path
 from zarc.csm.clocked import ClockedModel
 from zarc.csm.fit import Capacitances
 from zarc.csm.middle import Middle, MiddleTable
 from zarc.csm.model import CsmModel
 from zarc.csm.solve import Bilinear, SolveError
 from zarc.export.subcircuit import EXTENSION_V, ExportError, check_ports, export_model, table_name, table_text, write_exported
+from zarc.kit import load_kit
+from zarc.pending import Pending
 from zarc.report.errors import ErrorRow
 from zarc.runner import Deck, RunError, Runner, deck_key
 
@@ -26,6 +31,7 @@ CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_1"
 CLOCK_GATE_PORTS = ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
 FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_4"
 FLIP_FLOP_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+CASES = Path(__file__).parent / "cases" / "stages"
 HEADER = ".option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4"
 
 
@@ -216,3 +222,53 @@ def test_playback_ratio_of_nothing_or_a_point_without_value_fails():
         playback_ratio(rows([(100.0, 101.0)], "far_slew"), "stage_delay", 5.0, 2.0)
     with pytest.raises(Exception, match="nan|NaN|not finite|no value"):
         playback_ratio(rows([(100.0, float("nan"))]), "stage_delay", 5.0, 2.0)
+
+
+def both_figures() -> PlaybackRun:
+    """Rows of the stage delay and the far-end slew against ngspice and against the solver, with unequal errors."""
+    run = PlaybackRun()
+    for figure, errors in (("stage_delay", (2.0, -4.0, 1.0)), ("far_slew", (-0.5, 3.0, 0.25))):
+        for number, error in enumerate(errors):
+            run.rows.append(ErrorRow(f"case{number}", CLOCK_GATE, "CLK_to_GCLK", "resistive", "playback", "rise", figure, 100.0, 100.0 + error))
+            run.solver_rows.append(ErrorRow(f"case{number}", CLOCK_GATE, "CLK_to_GCLK", "resistive", "playback", "rise", figure, 200.0, 200.0 + error))
+    return run
+
+
+def test_summary_text_gives_both_figures_against_ngspice_and_the_solver():
+    text = summary_text(both_figures())
+    print(text)
+    parts = text.split("\n\n")
+    titles = [part.splitlines()[0] for part in parts]
+    assert titles == [
+        "the playback against ngspice, stage delay",
+        "the playback against ngspice, far slew",
+        "the playback against zarc's own solver, stage delay",
+        "the playback against zarc's own solver, far slew",
+    ]
+
+    # the median and the worst of each figure, in % of references of 100 ps and 200 ps
+    expected = [("stage_delay", "2.00", "-4.00", "-4.000"), ("far_slew", "0.50", "+3.00", "+3.000"), ("stage_delay", "1.00", "-2.00", "-4.000"), ("far_slew", "0.25", "+1.50", "+3.000")]
+    for part, (figure, median, worst, worst_ps) in zip(parts, expected):
+        (row,) = [line.split() for line in part.splitlines()[2:]]
+        assert row[:3] == ["playback", figure, CLOCK_GATE] and row[5:9] == ["3", median, worst, worst_ps], row
+
+
+def test_run_playback_of_one_case_gives_rows_and_times(cells, tmp_path):
+    # one case of a clock gate into its own kind, with a one-resistor model of dlclkp_1 stored where the bench reads it
+    kit = load_kit("sky130hd", "tt")
+    case = read_case(CASES / "dlclkp_1_li1_100.toml", cells)
+    resistor_model(5e3, 5e-15).save(model_path(tmp_path / "models", "tt", CLOCK_GATE, arc_of(cells, CLOCK_GATE)))
+    runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
+    began = time.perf_counter()
+    run = run_playback(kit, cells, [case], runner, tmp_path / "report", tmp_path / "models", Pending([]))
+    print(f"run_playback of {case.name} in {time.perf_counter() - began:.1f} s: references {run.reference_seconds:.2f} s, playback {run.playback_seconds:.2f} s of ngspice analysis")
+    for row in run.rows + run.solver_rows:
+        print(f"{row.edge} {row.figure}: reference {row.reference_ps:.2f} ps, playback {row.model_ps:.2f} ps")
+
+    # two edges of four figures each, against ngspice and against the solver
+    assert not run.failures
+    assert run.reference_seconds > 0 and run.playback_seconds > 0 and run.seconds > 0
+    assert sorted((row.edge, row.figure) for row in run.rows) == sorted((edge, figure) for edge in ("rise", "fall") for figure in FIGURES)
+    assert len(run.solver_rows) == 8
+    assert all(row.reference_ps > 0 and row.model_ps > 0 for row in run.rows + run.solver_rows)
+    assert (tmp_path / "report" / "errors.csv").is_file()

@@ -1,23 +1,31 @@
 """Tests of the ring cases and the ring predictor."""
 
 import math
+import re
+import time
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
-from test_csm_model import THRESHOLDS, VDD, constant, resistor
+from test_csm_model import THRESHOLDS, VDD, constant, resistor, table
 
-from zarc.bench.rings import RingResult, RingRun, analysis_seconds, period_error, stage_ratio
+import zarc.bench.rings
+from zarc.bench.rings import RingResult, RingRun, analysis_seconds, period_error, ring_text, run_rings, stage_ratio
 from zarc.bench.stages import BenchError
 from zarc.cases.ring_reference import RingReference, StageDelay
-from zarc.cases.rings import RingCase, inversions, load_rings, read_ring, start_levels
-from zarc.cases.stages import CaseError
+from zarc.cases.rings import RingCase, inversions, load_rings, read_ring, stage_arc, start_levels
+from zarc.cases.stages import CaseError, Wire
 from zarc.cells import load_cells
 from zarc.cli import rings_under_test
+from zarc.csm.build import model_path
 from zarc.csm.model import CsmModel, LadderLoad, StageResult
 from zarc.csm.solve import Waveform
+from zarc.kit import load_kit
+from zarc.pending import Pending, parse_pending
 from zarc.report.errors import ErrorRow
-from zarc.ring.predictor import MAX_LAPS, PredictionError, RingPrediction, predict_ring
+from zarc.ring.predictor import DEPARTURE_SHARE, HANDOVER_LEAD, MAX_LAPS, PredictionError, RingPrediction, StageSolve, finish, handover, predict_ring
+from zarc.runner import Runner
 from zarc.wire.ladder import Ladder, WIRE_CLASSES
 
 RINGS = Path(__file__).parent / "cases" / "rings"
@@ -145,6 +153,83 @@ def test_a_lap_time_that_settles_just_under_the_limit_passes():
     assert prediction.laps == 3
 
 
+class StuckStage(DelayStage):
+    """A stage whose output stays at the rail it starts from."""
+
+    def solve_stage(self, input_edge, waveform, stop, load, thresholds, output_edge):
+        result, _ = super().solve_stage(input_edge, waveform, stop, load, thresholds, output_edge)
+        return result, Waveform(waveform.time, np.zeros_like(waveform.voltage))
+
+
+def test_a_stage_that_never_switches_names_its_ring_once():
+    ring = synthetic_ring()
+    stages = [DelayStage("first", {"rise": 300e-12, "fall": 250e-12}, False), StuckStage("second", {"rise": 400e-12, "fall": 350e-12}, False), DelayStage("third", {"rise": 500e-12, "fall": 450e-12}, True)]
+    with pytest.raises(PredictionError) as failure:
+        predict_ring(ring, stages, ladders(3), THRESHOLDS)
+    message = str(failure.value)
+    print(message)
+    assert message == "ring ring3_li1, lap 0, stage 1 (second noarc, input rise): the far end never leaves its starting rail"
+    assert message.count("ring3_li1") == 1
+
+
+def departing(step: float) -> Waveform:
+    """A far end at 0 V that steps to a sample at step (V), then rises to vdd, one sample a ns."""
+    return Waveform(np.arange(5) * 1e-9, np.array([0.0, 0.0, step, VDD / 2, VDD]))
+
+
+@pytest.mark.parametrize("share, leaves_at", [(1 - 1e-9, 3), (1.0, 3), (1 + 1e-9, 2)], ids=["just under", "at the limit", "just past"])
+def test_handover_starts_where_the_far_end_passes_its_departure_limit(share, leaves_at):
+    # the handed-on waveform begins a lead before the sample ahead of the first one past the limit
+    limit = DEPARTURE_SHARE * VDD
+    handed = handover(departing(limit * share), VDD, "sample")
+    print(f"a sample at {share:.9f} of the {limit * 1e3:.1f} mV limit: handed on from {handed.time[0] * 1e9:.3f} ns")
+    assert handed.time[0] == pytest.approx((leaves_at - 1) * 1e-9 - HANDOVER_LEAD, abs=1e-18)
+    assert handed.voltage[-1] == VDD
+
+
+def test_handover_of_a_far_end_that_reaches_only_its_limit_fails():
+    limit = DEPARTURE_SHARE * VDD
+    with pytest.raises(PredictionError, match="^sample: the far end never leaves its starting rail$"):
+        handover(Waveform(np.arange(3) * 1e-9, np.array([0.0, limit, limit])), VDD, "sample")
+    handed = handover(Waveform(np.arange(3) * 1e-9, np.array([0.0, limit, limit * (1 + 1e-9)])), VDD, "sample")
+    assert handed.time[0] == pytest.approx(1e-9 - HANDOVER_LEAD, abs=1e-18)
+
+
+def solved_laps(stages: int, laps: int) -> list[StageSolve]:
+    """The solves of an inverting ring's stages over some laps, each stage delay a whole ps apart from the others."""
+    flat = Waveform(np.array([0.0, 1e-9]), np.array([0.0, VDD]))
+    solves = []
+    edge = "rise"
+    for lap in range(laps):
+        for number in range(stages):
+            delay = (100 + 10 * lap + number) * 1e-12
+            solves.append(StageSolve(lap, number, edge, edge, flat, 0.0, 1e-9, delay, delay / 2, 20e-12, 0.0))
+        edge = "fall" if edge == "rise" else "rise"
+    return solves
+
+
+@pytest.mark.parametrize("dropped, added, count", [(1, 0, 5), (0, 0, 6), (0, 1, 7)], ids=["one short", "exactly", "one over"])
+def test_finish_needs_exactly_two_delays_a_stage(dropped, added, count):
+    prediction = RingPrediction("ring3_li1", solves=solved_laps(3, 4))
+    prediction.solves = prediction.solves[: len(prediction.solves) - dropped]
+    if added:
+        prediction.solves.append(replace(prediction.solves[-1], stage=3))
+    if count != 6:
+        with pytest.raises(PredictionError) as failure:
+            finish(prediction, 3)
+        print(failure.value)
+        assert str(failure.value) == f"ring ring3_li1: the last two laps give {count} stage delays, not 6"
+        return
+
+    # the period is the sum of the last two laps, one of each edge at every stage
+    finish(prediction, 3)
+    expected = sum((100 + 10 * lap + number) * 1e-12 for lap in (2, 3) for number in range(3))
+    print(f"period {prediction.period * 1e12:.3f} ps")
+    assert prediction.period == pytest.approx(expected, rel=1e-12)
+    assert prediction.stage_delays[(2, "fall")] == pytest.approx(132e-12, rel=1e-12)
+    assert prediction.stage_delays[(2, "rise")] == pytest.approx(122e-12, rel=1e-12)
+
+
 def inverter_model(name: str, resistance: float, output: float) -> CsmModel:
     """One inverting stage of a linear resistor into its own output capacitance."""
     capacitances = constant(1e-15, (0.0, 0.0), 0.0, output)
@@ -195,6 +280,20 @@ def test_period_error_takes_the_worst_ring_in_either_order():
         period_error(RingRun())
 
 
+def test_ring_text_prints_a_slow_ring_with_a_positive_error():
+    # zarc 10% slow, the baseline 20% fast, every stage 10% slow
+    result = ring_result("slow", 3, 1.1e-9, 1e-9)
+    result.baseline_period = 0.8e-9
+    result.prediction.solves = solved_laps(3, 4)
+    text = ring_text(result, 5.0, 2.0)
+    print(text)
+    lines = text.splitlines()
+    assert lines[1] == "  period: zarc 1100.00 ps, ngspice 1000.00 ps, error +10.00%; Req baseline 800.00 ps, error -20.00%"
+    stages = lines[3:-1]
+    assert len(stages) == 6 and all(line.split()[-2] == "+10.00%" for line in stages)
+    assert lines[-1] == "  time: predictor 1.00 s, ngspice analysis 2.00 s, ratio 2.0"
+
+
 def test_stage_ratio_takes_the_worst_stage_in_either_order():
     # a long stage 4% off (ratio 0.8) and a short stage 2.1 ps off (ratio 1.05)
     slow = ErrorRow("long.0", "nocell", "noarc", "resistive", "csm", "rise", "stage_delay", 500.0, 520.0)
@@ -225,3 +324,75 @@ def test_rings_under_test_keep_the_rings_of_named_cells():
     assert rings_under_test(rings, None) == rings
     with pytest.raises(CaseError, match="no ring is made of sky130_fd_sc_hd__dlclkp_1 alone"):
         rings_under_test(rings, ["sky130_fd_sc_hd__dlclkp_1"])
+
+
+def follower(resistance: float):
+    """A linear resistor from the input to the output."""
+    return table(lambda vin, vout: (vin - vout) / resistance)
+
+
+def ring_model(cell: str, arc: str, inverting: bool, resistance: float) -> CsmModel:
+    """One stage of a linear resistor into 2 fF, inverting or following its input, stored under a real arc's name."""
+    capacitances = constant(1e-15, (0.0, 0.0), 0.0, 2e-15)
+    single = type(capacitances)(capacitances.input, capacitances.miller[:1], (), capacitances.output, capacitances.breakpoints)
+    stage = {"kind": "inverter" if inverting else "driver", "input": "A", "output": "Y", "held": {}}
+    lookup = resistor(resistance) if inverting else follower(resistance)
+    return CsmModel(cell, arc, "tt", VDD, [stage], [lookup], {"rise": single, "fall": single}, inverting)
+
+
+class NoBaselines:
+    """Baseline decks that plan nothing, for a run whose ring fails before its baseline is read."""
+
+    def __init__(self, kit, arcs, netlists):
+        self.decks = []
+
+    def read(self, results):
+        assert results == []
+
+    def baselines(self, model_of):
+        return {}
+
+
+@pytest.fixture(scope="module")
+def synthetic_rings_run(tmp_path_factory):
+    """ring3_li1's stages on 50 um of li1 through run_rings, with one-resistor models of their arcs, which predict it several times too fast.
+
+    The reference then runs 3 ns, too short for the ring to cross vdd/2 24 times,
+    so it fails, and the predicted ring is still timed in OpenSTA. The baseline's
+    DC tables and capacitances would take most of a minute of ngspice, and the ring
+    needs none of them once its reference fails, so none are planned.
+    """
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    short = Wire("resistive", 50.0, 8)
+    ring = RingCase("ring3_li1_50", tuple(replace(stage, wire=short) for stage in read_ring(SAMPLE, cells).stages))
+    folder = tmp_path_factory.mktemp("rings")
+    for stage in ring.stages:
+        arc = stage_arc(cells, stage, ring.name)
+        ring_model(stage.cell, stage.arc, arc.output_edge("rise") == "fall", 2e3).save(model_path(folder / "models", "tt", stage.cell, arc))
+    pending = Pending(parse_pending("sta:zarc_liberty/ring3_li1_50/* not built for this test\n"))
+    runner = Runner(folder / "build", jobs=2, progress=lambda message: None)
+    began = time.perf_counter()
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(zarc.bench.rings, "BaselineDecks", NoBaselines)
+        run = run_rings(kit, cells, [ring], runner, folder / "report", folder / "models", pending, folder / "none.lib")
+    print(f"run_rings on {ring.name} in {time.perf_counter() - began:.1f} s, {runner.ran} ngspice runs")
+    return ring, run
+
+
+def test_run_rings_predicts_and_times_one_ring(synthetic_rings_run):
+    ring, run = synthetic_rings_run
+    prediction = run.predictions[ring.name]
+    print(f"period {prediction.period * 1e12:.2f} ps after {prediction.laps} laps; OpenSTA failures {run.sta_failures}")
+    assert len(prediction.stage_delays) == 6 and prediction.period > 0
+    assert not run.sta_failures and run.timings[ring.name].annotated == 6
+    assert "does not exist" in run.timings[ring.name].own_note
+
+
+def test_failed_ring_names_the_ring_once(synthetic_rings_run):
+    ring, run = synthetic_rings_run
+    print("\n".join(run.failures))
+    assert not run.results and len(run.failures) == 1
+    (failure,) = run.failures
+    assert re.match(r"ring ring3_li1_50: (the ring did not start|the run of \d+ ns was too short): ", failure)
+    assert failure.count("ring3_li1_50") == 1

@@ -11,8 +11,9 @@ import numpy as np
 import pytest
 
 import zarc.runner
-from zarc.cases.ring_reference import CROSSINGS, DROPPED_PERIODS, input_trace, measure_ring, ring_deck, storage_trace
+from zarc.cases.ring_reference import CROSSINGS, DROPPED_PERIODS, crossings, input_trace, measure_ring, ring_deck, storage_trace
 from zarc.cases.rings import read_ring, stage_arc, start_levels
+from zarc.cases.stages import CaseError
 from zarc.cells import load_cells
 from zarc.kit import load_kit
 from zarc.measure import MeasureError, crossing
@@ -178,6 +179,46 @@ def test_measure_ring_refuses_a_short_run_and_a_ring_that_does_not_start(kit, ce
     plot.data[input_trace(1)][:] = 0.0
     with pytest.raises(MeasureError, match="ring ring3_li1: the ring did not start: stage 1's input crosses vdd/2 0 times in 47 ns"):
         measure_ring(plot, ring, cells, kit, STOP)
+
+
+@pytest.mark.parametrize("predicted", [0.0, -1.0, math.nan, math.inf])
+def test_ring_deck_refuses_a_predicted_period_without_value(kit, cells, ring, predicted):
+    with pytest.raises(CaseError, match=rf"ring ring3_li1: predicted period {predicted} ns must be positive"):
+        ring_deck(kit, ring, cells, predicted)
+
+
+def test_ring_deck_takes_a_small_positive_period(kit, cells, ring):
+    # 15.5 periods of 1 fs round up to a run of 1 ns
+    deck, stop = ring_deck(kit, ring, cells, 1e-6)
+    print(f"{deck.name}: stop {stop:g} ns")
+    assert stop == 1.0 and "tran 0.002n 1n 0 0.002n" in deck.text.splitlines()
+
+
+def stop_for_crossings(plot: Plot, count: int) -> float:
+    """A stop (ns) 0.05 ns after the stage input that is last to cross vdd/2 count times has done so, well before any input's next edge."""
+    times = plot.trace("time")
+    latest = 0.0
+    for number in range(3):
+        voltage = plot.trace(input_trace(number))
+        above = voltage >= VDD / 2
+        latest = max(latest, times[1:][above[1:] != above[:-1]][count - 1])
+    return round(latest / NS + 0.05, 3)
+
+
+@pytest.mark.parametrize("count", [CROSSINGS - 1, CROSSINGS, CROSSINGS + 1])
+def test_measure_ring_needs_its_crossings_at_the_limit(kit, cells, ring, count):
+    stop = stop_for_crossings(ring_plot(ring, cells, STOP), count)
+    plot = ring_plot(ring, cells, stop)
+    found = [sum(crossings(plot.trace("time"), plot.trace(input_trace(number)), VDD / 2, edge).size for edge in ("rise", "fall")) for number in range(3)]
+    print(f"a run of {stop:g} ns: the inputs cross vdd/2 {found} times")
+    assert min(found) == count
+    if count < CROSSINGS:
+        with pytest.raises(MeasureError, match=rf"ring ring3_li1: the run of {stop:g} ns was too short: stage \d's input crosses vdd/2 {count} times, 1 short of the 24 needed"):
+            measure_ring(plot, ring, cells, kit, stop)
+        return
+    measured = measure_ring(plot, ring, cells, kit, stop)
+    print(f"period {measured.period / NS:.6f} ns over {len(measured.periods)} kept periods")
+    assert measured.period == pytest.approx(PERIOD * NS, abs=0.01 * PS)
 
 
 @pytest.mark.parametrize("trace", ["v(s2_in)", "v(xs2.a_560_47#)"])

@@ -486,3 +486,68 @@ def test_current_waveforms_are_found_by_their_group(kit, tmp_path):
     library.write_text('library (x) { cell ("a") { pin ("Y") { timing () { output_current_rise () { } } } } }\n')
     assert current_waveforms(library)
     assert not current_waveforms(kit.liberty)
+
+
+def sdf_sections(netlist, paths, wires, cell_edges: dict[int, list[tuple[str, str]]], arrivals: dict[str, dict[str, float]]) -> dict[tuple, list[str]]:
+    """The sections of an SDF run that reads back the written delays, each stage's cell arc with the edge pairs given and the arrivals (s) given."""
+    symbols = {"rise": "^", "fall": "v"}
+    sections = {("done",): []}
+    listed = [f" delay              {path.instance}/{path.input_pin} -> {path.instance}/{path.output_pin} " for path in paths]
+    listed += [f" internal net       {wire.driver} -> {wire.receiver} " for wire in wires]
+    total = f"{' ' * 38}{len(listed)}           {len(listed)}           0"
+    sections[("annotated",)] = [total, "", "Annotated Arcs", *listed]
+    for number, (instance, path, wire) in enumerate(zip(netlist.instances, paths, wires)):
+        cell = [f"{instance.input_path} -> {instance.output_path} combinational"]
+        cell += [f"  {symbols[first]} -> {symbols[second]} {getattr(path, second) / NS:.6f}:{getattr(path, second) / NS:.6f}" for first, second in cell_edges[number]]
+        sections[("edges", instance.input_path, instance.output_path)] = cell
+        sections[("edges", wire.driver, wire.receiver)] = [f"{wire.driver} -> {wire.receiver} wire"] + [f"  {symbols[edge]} -> {symbols[edge]} {getattr(wire, edge) / NS:.6f}:{getattr(wire, edge) / NS:.6f}" for edge in ("rise", "fall")]
+    for pin, arrival in arrivals.items():
+        sections[("arrival", pin)] = [f"(GATE_N v) r {arrival['rise'] / NS:.6f}:{arrival['rise'] / NS:.6f} f {arrival['fall'] / NS:.6f}:{arrival['fall'] / NS:.6f}"]
+    return sections
+
+
+@pytest.mark.parametrize("first", [("rise", "fall"), ("fall", "rise")], ids=["rise later", "fall later"])
+def test_sdf_check_takes_the_later_of_two_arrivals_at_one_output_edge(cells, first):
+    # stage 1 passes both input edges to its rising output, so two arrivals meet there
+    ring = read_ring(RING3, cells)
+    netlist = ring_netlist(ring, cells)
+    later, earlier = first
+    cell_delays = {(0, later): 300 * PS, (0, earlier): 200 * PS, (1, "rise"): 400 * PS, (1, "fall"): 380 * PS, (2, "rise"): 500 * PS, (2, "fall"): 450 * PS}
+    wire_delays = {(0, "rise"): 50 * PS, (0, "fall"): 50 * PS, (1, "rise"): 60 * PS, (1, "fall"): 40 * PS, (2, "rise"): 70 * PS, (2, "fall"): 30 * PS}
+    paths, wires = sdf_entries(netlist, cell_delays, wire_delays)
+    pairs = {0: [("rise", "rise"), ("fall", "fall")], 1: [("rise", "rise"), ("fall", "rise"), ("fall", "fall")], 2: [("rise", "rise"), ("fall", "fall")]}
+    at_stage1 = {edge: cell_delays[(0, edge)] + wire_delays[(0, edge)] for edge in ("rise", "fall")}
+    through = cell_delays[(1, "rise")] + wire_delays[(1, "rise")]
+    rising = {"larger": max(at_stage1.values()) + through, "smaller": min(at_stage1.values()) + through}
+    falling = at_stage1["fall"] + cell_delays[(1, "fall")] + wire_delays[(1, "fall")]
+    print(f"{later} arrives later at stage1/CLK ({at_stage1['rise'] / PS:.0f} ps rise, {at_stage1['fall'] / PS:.0f} ps fall); stage2/D rises at {rising['larger'] / PS:.0f} ps or {rising['smaller'] / PS:.0f} ps")
+    assert rising["larger"] == pytest.approx(810 * PS)
+
+    # OpenSTA's latest arrival, the larger sum, passes; the smaller fails
+    for taken, passes in (("larger", True), ("smaller", False)):
+        arrivals = {"stage0/CLK": {"rise": 0.0, "fall": 0.0}, "stage1/CLK": at_stage1, "stage2/D": {"rise": rising[taken], "fall": falling}}
+        problems = check_sdf(sdf_sections(netlist, paths, wires, pairs, arrivals), netlist, paths, wires, "sample")
+        print(f"stage2/D rising at the {taken} sum: {problems}")
+        if passes:
+            assert problems == []
+        else:
+            assert problems == [f"stage2/D: rise arrival {rising['smaller'] / NS:.6f} ns, the SDF's sum {rising['larger'] / NS:.6f} ns"]
+
+
+def test_written_wire_delays_are_stage_delays_less_cell_delays(cells, kit, tmp_path):
+    # check_sdf holds OpenSTA's reading against the written file, so this holds the file against the prediction
+    ring = read_ring(RING3, cells)
+    ladders = [ladder(kit.technology_lef, stage.wire.wire_class, stage.wire.length_um, stage.wire.segments) for stage in ring.stages]
+    pending = Pending(parse_pending(f"{own_key(ring.name, '*')} not built for this test\n"))
+    timed(cells, kit, tmp_path, ring, ladders, tmp_path / "none.lib", pending)
+    text = (tmp_path / ring.name / f"{ring.name}.sdf").read_text()
+    found = re.findall(r"\(INTERCONNECT (\S+) (\S+) \(([0-9.]+)\) \(([0-9.]+)\)\)", text)
+    assert [(driver, receiver) for driver, receiver, _, _ in found] == [("stage0/GCLK", "stage1/CLK"), ("stage1/GCLK", "stage2/D"), ("stage2/Q_N", "ring_out")]
+
+    # the synthetic prediction's delays of each stage, in ps
+    for number, (driver, receiver, rise, fall) in enumerate(found):
+        cell_ps = {"rise": 300 + 37 * number, "fall": 250 + 11 * number}
+        stage_ps = {"rise": cell_ps["rise"] + 90 + 7 * number, "fall": cell_ps["fall"] + 60 + 3 * number}
+        for edge, written_ps in (("rise", rise), ("fall", fall)):
+            print(f"{driver} to {receiver} {edge}: written {written_ps} ps, stage {stage_ps[edge]} ps less cell {cell_ps[edge]} ps")
+            assert float(written_ps) == pytest.approx(stage_ps[edge] - cell_ps[edge], abs=1e-3)
