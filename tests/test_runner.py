@@ -409,3 +409,30 @@ def test_deck_that_another_runner_left_unrun_runs_here(tmp_path):
         holder.close()
         result = future.result()
     assert runner.ran == 1 and not result.cached
+
+
+def test_a_finished_deck_lets_go_of_its_lock_while_the_others_run(tmp_path):
+    build = tmp_path / "build"
+    quick = Deck("rc", rc_deck())
+    slow = Deck("rc_after_a_pause", rc_deck("tran 10p 5n", "shell sleep 3\ntran 10p 5n"))
+    runner = Runner(build=build, jobs=2, progress=print)
+    done = build / "cache" / deck_key(quick, build=build.resolve()) / "done"
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        future = pool.submit(runner.run_many, [slow, quick])
+
+        # wait for the quick deck, at most 200 looks
+        for _ in range(200):
+            if done.is_file():
+                break
+            time.sleep(0.05)
+        assert done.is_file(), "the quick deck never reached the cache"
+        assert not future.done(), "the paused deck ended first, so nothing is decided"
+
+        # A pool worker forked while the lock files were open would keep their locks
+        # until the whole batch ends, and two runners that share a build and take
+        # their decks in opposite orders would then wait on each other for ever.
+        with open(build / "locks" / f"{done.parent.name}.lock", "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            print("the quick deck's lock is free while the paused deck still runs")
+        future.result()
+

@@ -3,6 +3,7 @@
 import concurrent.futures
 import fcntl
 import hashlib
+import multiprocessing
 import os
 import re
 import shutil
@@ -174,14 +175,13 @@ def check_deck(deck: Deck) -> None:
         raise RunError(f"deck {deck.name} writes no raw file")
 
 
-def _execute(text: str, folder: str, seconds: float) -> tuple[int, str]:
-    """Run one ngspice in its own folder; returns its exit code and log."""
+def _execute(text: str, folder: str, seconds: float, environment: dict[str, str]) -> tuple[int, str]:
+    """Run one ngspice in its own folder with the caller's environment; returns its exit code and log."""
     folder_path = Path(folder)
     if folder_path.exists():
         shutil.rmtree(folder_path)
     folder_path.mkdir(parents=True)
     (folder_path / "deck.sp").write_text(text.replace("${raw}", RAW_NAME))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(
             ["ngspice", "-b", "deck.sp"],
@@ -281,7 +281,9 @@ class Runner:
                 continue
             held[position] = handle
 
-        executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs)
+        # Workers forked from this process would inherit the open lock files and hold
+        # every lock until the batch ends, so they start from a fork server instead.
+        executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs, mp_context=multiprocessing.get_context("forkserver"))
         try:
             failures = self._run_held(decks, keys, results, held, executor)
 
@@ -320,12 +322,14 @@ class Runner:
         Decks of the most points start first, so that a long deck does not start
         last and keep one worker busy while the others wait.
         """
+        # a worker of a fork server holds the environment of its start, so each run takes this one
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
         futures = {}
         for position in sorted(held, key=lambda position: -decks[position].points):
             deck = decks[position]
             folder = self.runs / keys[position]
             seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
-            futures[executor.submit(_execute, deck.text, str(folder), seconds)] = position
+            futures[executor.submit(_execute, deck.text, str(folder), seconds, environment)] = position
         failures = []
         try:
             for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
