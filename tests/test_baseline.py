@@ -25,7 +25,7 @@ from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import HELD_SHARE, StageTable, TableError, check_held, grid, read_table, table_deck
 from zarc.kit import load_kit
 from zarc.raw import Plot, RawError
-from zarc.runner import Deck, Runner
+from zarc.runner import Deck
 from zarc.thresholds import Thresholds
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -54,20 +54,28 @@ def dlclkp_1(kit):
     return cell, arc, subcircuit, chain(subcircuit, cell, arc)
 
 
-@pytest.fixture(scope="module")
-def swept(kit, dlclkp_1, tmp_path_factory):
-    """Both tables of dlclkp_1, and the NAND's sweep with the force on M0 removed."""
-    cell, arc, subcircuit, stages = dlclkp_1
-    folder = tmp_path_factory.mktemp("baseline")
-    decks = [table_deck(kit, cell, arc, subcircuit, stages, stage, folder / "netlists") for stage in stages]
+def swept_decks(build: Path) -> list[Deck]:
+    """Both tables of dlclkp_1 as the model build writes them, and the NAND's sweep with the force on M0 removed."""
+    kit = load_kit("sky130hd", "tt")
+    cell = load_cells()[CELL]
+    arc = cell.arcs[0]
+    subcircuit = read_subcircuit(kit.netlist, cell.name)
+    stages = chain(subcircuit, cell, arc)
+    decks = [table_deck(kit, cell, arc, subcircuit, stages, stage, build / "netlists" / kit.corner.name) for stage in stages]
 
     # remove the source that holds M0
     forced = [line for line in decks[0].text.splitlines() if line.startswith("vhold") and " n_a_642_307 " in line]
     assert len(forced) == 1
     free = decks[0].text.replace(forced[0] + "\n", "")
-    decks.append(Deck(decks[0].name + ".free", free))
+    return decks + [Deck(decks[0].name + ".free", free)]
 
-    results = Runner(folder / "build", jobs=3).run_many(decks)
+
+EARLY_DECKS = {"swept": swept_decks}
+
+
+@pytest.fixture(scope="module")
+def swept(shared_build, shared_runner):
+    results = shared_runner.run_many(swept_decks(shared_build))
     return {"receiver": results[0].plots[0], "driver": results[1].plots[0], "free": results[2].plots[0]}
 
 

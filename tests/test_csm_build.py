@@ -1,15 +1,21 @@
 """Tests of the current-source model build in ngspice."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from zarc.cells import load_cells
 from zarc.csm.build import build_models, model_path
+from zarc.csm.fit import fitting_deck, fitting_ramps
 from zarc.csm.model import CsmModel, LumpedLoad
 from zarc.csm.solve import INPUT, Event, Waveform, solve
+from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.tables import table_deck
 from zarc.kit import load_kit, read_kit_arc
 from zarc.liberty import figures, stimulus
-from zarc.runner import Runner
+from zarc.runner import Deck
+from zarc.stimulus import Schedule
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
 
@@ -17,20 +23,42 @@ CELL = "sky130_fd_sc_hd__dlclkp_1"
 PIN_TOLERANCE = 0.10
 
 
+def model_decks(build: Path) -> list[Deck]:
+    """The decks that the model build runs for dlclkp_1, its tables and its fitting ramps, and the capacitance deck."""
+    kit = load_kit("sky130hd", "tt")
+    cell = load_cells()[CELL]
+    arc = cell.arcs[0]
+    subcircuit = read_subcircuit(kit.netlist, cell.name)
+    stages = chain(subcircuit, cell, arc)
+    kit_arc = read_kit_arc(kit, CELL, arc.pin, arc.related_pin)
+    decks = [table_deck(kit, cell, arc, subcircuit, stages, stage, build / "netlists" / kit.corner.name) for stage in stages]
+    decks.append(fitting_deck(kit, cell, arc, stages, fitting_ramps(kit_arc.input_slews, kit_arc.loads)))
+    return decks + [capacitance_deck(kit, cell)[0]]
+
+
+def capacitance_deck(kit, cell) -> tuple[Deck, Schedule]:
+    """The Liberty characteriser's capacitance deck at the kit's middle slew and least load."""
+    kit_arc = read_kit_arc(kit, CELL, "GCLK", "CLK")
+    slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
+    return stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], kit.thresholds())
+
+
+EARLY_DECKS = {"built": model_decks}
+
+
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(tmp_path_factory, shared_runner):
     """dlclkp_1's model, and ngspice's pin capacitance at the kit's middle slew and least load."""
     kit = load_kit("sky130hd", "tt")
     cell = load_cells()[CELL]
     folder = tmp_path_factory.mktemp("csm")
-    runner = Runner(folder / "build", jobs=3)
-    paths = build_models(kit, [(cell, cell.arcs[0])], runner, folder / "models")
+    paths = build_models(kit, [(cell, cell.arcs[0])], shared_runner, folder / "models")
 
     # measure the pin as the Liberty characteriser does
     kit_arc = read_kit_arc(kit, CELL, "GCLK", "CLK")
     slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
-    deck, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], kit.thresholds())
-    plot = runner.run(deck).plots[0]
+    deck, times = capacitance_deck(kit, cell)
+    plot = shared_runner.run(deck).plots[0]
     pins = figures.pin_capacitances(plot, cell, times, kit.corner.vdd)
     return {"kit": kit, "paths": paths, "folder": folder / "models", "slew": slew, "load": kit_arc.loads[0], "pin": pins["CLK"], "times": times}
 

@@ -30,7 +30,7 @@ from zarc.csm.middle import (
 from zarc.kit import load_kit, read_kit_arc, read_subcircuit_ports
 from zarc.measure import crossing, slew
 from zarc.raw import Plot
-from zarc.runner import Deck, Runner
+from zarc.runner import Deck
 from zarc.stimulus import full_ramp, pwl
 from zarc.thresholds import Thresholds
 
@@ -79,21 +79,20 @@ def kit():
     return load_kit("sky130hd", "tt")
 
 
-@pytest.fixture(scope="module")
-def runner(tmp_path_factory):
-    return Runner(tmp_path_factory.mktemp("middle") / "build", jobs=2)
+def middle_run_decks(build: Path) -> list[Deck]:
+    """Each flip-flop's middle decks."""
+    kit = load_kit("sky130hd", "tt")
+    return [entry.deck for flip_flop in FLIP_FLOPS.values() for entry in middle_decks(kit, flip_flop)]
 
 
 @pytest.fixture(scope="module")
-def runs(kit, runner):
-    """Each flip-flop's decks and plots, run once for the module."""
-    found = {}
-    for cell, flip_flop in FLIP_FLOPS.items():
-        built = middle_decks(kit, flip_flop)
-        print(f"{cell}: running {len(built)} decks of {sum(len(entry.ramps) for entry in built)} circuits")
-        results = runner.run_many([entry.deck for entry in built])
-        found[cell] = [(entry, result.plots[0]) for entry, result in zip(built, results)]
-    return found
+def runs(kit, shared_runner):
+    """Each flip-flop's decks and plots, both flip-flops side by side."""
+    built = {cell: middle_decks(kit, flip_flop) for cell, flip_flop in FLIP_FLOPS.items()}
+    for cell, entries in built.items():
+        print(f"{cell}: running {len(entries)} decks of {sum(len(entry.ramps) for entry in entries)} circuits")
+    results = iter(shared_runner.run_many([entry.deck for entries in built.values() for entry in entries]))
+    return {cell: [(entry, next(results).plots[0]) for entry in entries] for cell, entries in built.items()}
 
 
 def synthetic_table() -> Middle:
@@ -151,6 +150,15 @@ def hand_deck(kit, load: float) -> Deck:
         ]
     )
     return Deck("middle.hand_check", text)
+
+
+def hand_check_decks(build: Path) -> list[Deck]:
+    """The hand check's deck at the middle's load."""
+    kit = load_kit("sky130hd", "tt")
+    return [hand_deck(kit, read_kit_arc(kit, DFXTP_4.cell, "Q", "CLK").loads[LOAD_POSITION])]
+
+
+EARLY_DECKS = {"runs": middle_run_decks, "test_hand_check_dfxtp_4_between_grid_points": hand_check_decks}
 
 
 def test_decks_set_every_stored_value_and_tie_side_pins(kit):
@@ -223,15 +231,15 @@ def test_transients_start_from_stored_levels_and_cross_once(runs, kit, cell):
         assert all(lag > 0 for lag in table.lags)
 
 
-def test_characterise_middle_takes_the_cached_runs(runs, kit, runner):
-    middle, measurements = characterise_middle(kit, DFXTP_4, runner)
+def test_characterise_middle_takes_the_cached_runs(runs, kit, shared_runner):
+    middle, measurements = characterise_middle(kit, DFXTP_4, shared_runner)
     direct = middle_model(DFXTP_4, [found for entry, plot in runs[DFXTP_4.cell] for found in measure_deck(entry, plot, kit)])
     print(f"{len(measurements)} measurements, model {'equal' if middle == direct else 'different'}")
     assert middle == direct
     assert Middle.from_json(middle.to_json()) == middle
 
 
-def test_hand_check_dfxtp_4_between_grid_points(runs, kit, runner):
+def test_hand_check_dfxtp_4_between_grid_points(runs, kit, shared_runner):
     thresholds = kit.thresholds()
     assert thresholds.output_pct("rise") == thresholds.output_pct("fall") == 50.0
     measurements = [found for entry, plot in runs[DFXTP_4.cell] for found in measure_deck(entry, plot, kit)]
@@ -239,7 +247,7 @@ def test_hand_check_dfxtp_4_between_grid_points(runs, kit, runner):
     load = read_kit_arc(kit, DFXTP_4.cell, "Q", "CLK").loads[LOAD_POSITION]
 
     # run the flip-flop clocked three times
-    plot = runner.run(hand_deck(kit, load)).plots[0]
+    plot = shared_runner.run(hand_deck(kit, load)).plots[0]
     time = plot.trace("time")
     input_wave, output_wave = plot.trace("v(xff.a_27_47#)"), plot.trace("v(xff.a_891_413#)")
     for edge, (start, stop) in HAND_WINDOWS.items():

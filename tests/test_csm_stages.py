@@ -1,17 +1,19 @@
 """Tests of the stage partition."""
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zarc.cells import load_cells
-from zarc.csm.stages import FEEDBACK_LEVEL, StageError, chain, components, implied_levels, middle_position, read_subcircuit, write_exposed
+from zarc.csm.stages import FEEDBACK_LEVEL, Stage, StageError, chain, components, implied_levels, middle_position, read_subcircuit, write_exposed
 from zarc.csm.tables import read_table, table_deck
 from zarc.kit import load_kit
-from zarc.runner import Runner
+from zarc.runner import Deck
 
 GATES = ("sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__dlclkp_4")
+LATCH = "sky130_fd_sc_hd__dlxbn_1"
 
 
 @pytest.fixture(scope="module")
@@ -212,20 +214,36 @@ def test_implied_levels_follow_inverters_from_held_nodes(kit):
     assert implied_levels(found, {"GATE_N": 0, "a_27_47#": 0})["a_27_47#"] == 0
 
 
-def test_feedback_level_leaves_the_latch_table_alone(kit, cells, tmp_path):
-    cell = cells["sky130_fd_sc_hd__dlxbn_1"]
+def feedback_sweeps(kit, cell, folder: Path) -> list[tuple[Stage, Deck]]:
+    """The clocked inverter with its feedback gate at each rail, and its sweep."""
     arc = cell.arcs[0]
     subcircuit = read_subcircuit(kit.netlist, cell.name)
     stages = chain(subcircuit, cell, arc)
     latch = stages[1]
-
-    # sweep the clocked inverter with its feedback gate at each rail
-    runner = Runner(tmp_path / "build", jobs=2)
-    tables = []
+    sweeps = []
     for level in (0, 1):
         stage = replace(latch, held={**latch.held, "a_716_21#": level})
-        deck = table_deck(kit, cell, arc, subcircuit, stages, stage, tmp_path / "netlists")
-        tables.append(read_table(runner.run(replace(deck, name=f"{deck.name}.feedback{level}")).plots[0], kit, cell, arc, stage))
+        deck = table_deck(kit, cell, arc, subcircuit, stages, stage, folder)
+        sweeps.append((stage, replace(deck, name=f"{deck.name}.feedback{level}")))
+    return sweeps
+
+
+def feedback_decks(build: Path) -> list[Deck]:
+    kit = load_kit("sky130hd", "tt")
+    return [deck for _, deck in feedback_sweeps(kit, load_cells()[LATCH], build / "netlists" / kit.corner.name)]
+
+
+EARLY_DECKS = {"test_feedback_level_leaves_the_latch_table_alone": feedback_decks}
+
+
+def test_feedback_level_leaves_the_latch_table_alone(kit, cells, shared_build, shared_runner):
+    cell = cells[LATCH]
+    arc = cell.arcs[0]
+
+    # sweep the clocked inverter with its feedback gate at each rail, side by side
+    sweeps = feedback_sweeps(kit, cell, shared_build / "netlists" / kit.corner.name)
+    results = shared_runner.run_many([deck for _, deck in sweeps])
+    tables = [read_table(result.plots[0], kit, cell, arc, stage) for (stage, _), result in zip(sweeps, results)]
     difference = np.max(np.abs(tables[0].current - tables[1].current))
     largest = np.max(np.abs(tables[0].current))
     print(f"largest current {largest * 1e6:.2f} uA, largest change with the feedback gate {difference * 1e9:.3f} nA")

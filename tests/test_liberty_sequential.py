@@ -15,7 +15,7 @@ from zarc.liberty.stimulus import clock_ramp, clock_schedule, clocked_arc_decks
 from zarc.liberty.writer import sequential_function, write_liberty
 from zarc.measure import MeasureError, delay, slew
 from zarc.raw import Plot
-from zarc.runner import Deck, Runner
+from zarc.runner import Deck
 from zarc.stimulus import Point
 from zarc.thresholds import Thresholds
 
@@ -25,6 +25,11 @@ VDD = 1.8
 THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0)
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.001, 0.01, 0.1, 0.15]
+
+# the opening edge's grid point, and the D level and stored value of the plain
+# transient of each output edge
+OPENING_POINT = Point(0.1, 0.005)
+PLAIN_LEVELS = {"rise": (1.8, 0.0), "fall": (0.0, 1.8)}
 
 
 @pytest.fixture(scope="module")
@@ -153,51 +158,61 @@ def test_clocked_decks_set_each_output_edge_state(cells):
     assert re.search(r"vstim gate_n 0 pwl\(0 1\.8 \S+ 1\.8 \S+ 0 ", deck.text)
 
 
-def test_opening_edge_against_a_plain_transient(cells, tmp_path):
-    """GATE_N to Q at one grid point through the characteriser's deck, and through a deck written here."""
+def opening_edge_decks(build: Path) -> list[Deck]:
+    """GATE_N to Q at one grid point through the characteriser's deck of each output edge, then a plain transient of both stored levels."""
     kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
     arc = next(arc for arc in cells[LATCH].arcs if arc.name == "GATE_N_to_Q")
-    point = Point(0.1, 0.005)
-    runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
-    times = clock_schedule(point, THRESHOLDS, "fall")
-    found = {}
-    decks = [deck for edge in ("rise", "fall") for deck in clocked_arc_decks(kit, cells[LATCH], arc, edge, [point], THRESHOLDS, "test")]
+    decks = [deck for edge in ("rise", "fall") for deck in clocked_arc_decks(kit, cells[LATCH], arc, edge, [OPENING_POINT], THRESHOLDS, "test")]
 
-    # a plain transient of each stored level, GATE_N falling from 1.8 V in 0.1/0.6 ns
-    plain = []
-    for d_level, stored in ((1.8, 0.0), (0.0, 1.8)):
-        plain.append(
-            Deck(
-                f"plain.{d_level:g}",
-                "\n".join(
-                    [
-                        "* dlxbn_1 opening edge, a plain transient apart from the deck template",
-                        f'.lib "{kit.models}" {kit.corner.process}',
-                        f'.include "{kit.netlist}"',
-                        ".option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4",
-                        f".temp {kit.corner.temp:g}",
-                        "vp vp 0 1.8",
-                        f"vd d 0 {d_level}",
-                        "vg g 0 pwl(0 1.8 0.1n 1.8 0.266667n 0 2n 0)",
-                        "x1 d g 0 0 vp vp q qn sky130_fd_sc_hd__dlxbn_1",
-                        "cq q 0 5f",
-                        f".ic v(x1.a_560_47#)={stored}",
-                        ".control",
-                        "set num_threads=1",
-                        "tran 2p 2n 0 2p",
-                        "write ${raw} v(g) v(q)",
-                        ".endc",
-                        ".end",
-                    ]
-                ),
-            )
-        )
-    results = runner.run_many(decks + plain)
+    # one plain transient with an instance of each stored level, as the characteriser
+    # batches its circuits, GATE_N falling from 1.8 V in 0.1/0.6 ns
+    instances = []
+    for number, (d_level, stored) in enumerate(PLAIN_LEVELS.values(), start=1):
+        instances += [
+            f"vd{number} d{number} 0 {d_level}",
+            f"x{number} d{number} g 0 0 vp vp q{number} qn{number} sky130_fd_sc_hd__dlxbn_1",
+            f"cq{number} q{number} 0 5f",
+            f".ic v(x{number}.a_560_47#)={stored}",
+        ]
+    plain = Deck(
+        "plain",
+        "\n".join(
+            [
+                "* dlxbn_1 opening edge, a plain transient apart from the deck template",
+                f'.lib "{kit.models}" {kit.corner.process}',
+                f'.include "{kit.netlist}"',
+                ".option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4",
+                f".temp {kit.corner.temp:g}",
+                "vp vp 0 1.8",
+                "vg g 0 pwl(0 1.8 0.1n 1.8 0.266667n 0 2n 0)",
+                *instances,
+                ".control",
+                "set num_threads=1",
+                "tran 2p 2n 0 2p",
+                f"write ${{raw}} v(g) {' '.join(f'v(q{number})' for number in range(1, len(PLAIN_LEVELS) + 1))}",
+                ".endc",
+                ".end",
+            ]
+        ),
+    )
+    return decks + [plain]
+
+
+EARLY_DECKS = {"test_opening_edge_against_a_plain_transient": opening_edge_decks}
+
+
+def test_opening_edge_against_a_plain_transient(cells, shared_build, shared_runner):
+    """GATE_N to Q at one grid point through the characteriser's deck, and through a deck written here."""
+    arc = next(arc for arc in cells[LATCH].arcs if arc.name == "GATE_N_to_Q")
+    times = clock_schedule(OPENING_POINT, THRESHOLDS, "fall")
+    found = {}
+    results = shared_runner.run_many(opening_edge_decks(shared_build))
     for edge, result in zip(("rise", "fall"), results[:2]):
         found.update(clocked_figures(result.plots[0], arc, edge, times, THRESHOLDS, VDD, "characteriser"))
-    for edge, result in zip(("rise", "fall"), results[2:]):
-        plot = result.plots[0]
-        time, gate, q = plot.trace("time"), plot.trace("v(g)"), plot.trace("v(q)")
+    plot = results[2].plots[0]
+    for number, edge in enumerate(PLAIN_LEVELS, start=1):
+        time, gate, q = plot.trace("time"), plot.trace("v(g)"), plot.trace(f"v(q{number})")
         hand = 1e9 * delay(time, gate, q, "fall", edge, THRESHOLDS, VDD, after=0.05e-9, before=2e-9)
         hand_slew = 1e9 * slew(time, q, edge, THRESHOLDS, VDD, after=0.05e-9, before=2e-9)
         print(f"Q {edge}: characteriser {found[f'cell_{edge}'] * 1e3:.2f} ps, plain deck {hand * 1e3:.2f} ps; slew {found[f'{edge}_transition'] * 1e3:.2f} and {hand_slew * 1e3:.2f} ps")

@@ -1,6 +1,7 @@
 """Review cases shown by simulation."""
 
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -27,6 +28,9 @@ MAX_STEP_PS = 1
 
 # a node counts as at a rail within this share of vdd
 RAIL_SHARE = 0.1
+
+# the latch's D levels
+LEVELS = (0, 1)
 
 
 def ramp(start_ps: float, full_ps: float, first: float, second: float) -> str:
@@ -101,7 +105,12 @@ def gate_runt_sweep(kit, runner: Runner, offsets_ps, tag: str) -> list[tuple[flo
     return rows
 
 
-def test_gate_runt(tmp_path):
+def gate_runt_decks(build: Path) -> list[Deck]:
+    """The coarse sweep; the fine one follows from its results."""
+    return [gate_runt_deck(load_kit("sky130hd", "tt"), COARSE_OFFSETS_PS, "coarse")]
+
+
+def test_gate_runt(shared_runner):
     """GATE falling just before CLK rises gives a GCLK runt that ends low.
 
     A criterion on GCLK's final value alone accepts these offsets. Constraint
@@ -110,10 +119,9 @@ def test_gate_runt(tmp_path):
     """
     kit = load_kit("sky130hd", "tt")
     vdd = kit.corner.vdd
-    runner = Runner(build=tmp_path / "build", jobs=1, progress=print)
 
     # sweep the offsets in coarse steps
-    coarse = gate_runt_sweep(kit, runner, COARSE_OFFSETS_PS, "coarse")
+    coarse = gate_runt_sweep(kit, shared_runner, COARSE_OFFSETS_PS, "coarse")
 
     # find the step where GCLK's final value turns high
     flip = next((position for position, (_, _, final) in enumerate(coarse) if final > (1 - RAIL_SHARE) * vdd), None)
@@ -123,7 +131,7 @@ def test_gate_runt(tmp_path):
     print(f"GCLK ends low at {after} ps and high at {before} ps")
 
     # sweep that step in fine steps
-    fine = gate_runt_sweep(kit, runner, range(after - FINE_STEP_PS, before, -FINE_STEP_PS), "fine")
+    fine = gate_runt_sweep(kit, shared_runner, range(after - FINE_STEP_PS, before, -FINE_STEP_PS), "fine")
 
     # check the runt window exists
     runts = [(offset, peak) for offset, peak, final in coarse + fine if peak > RAIL_SHARE * vdd and final < RAIL_SHARE * vdd]
@@ -133,34 +141,43 @@ def test_gate_runt(tmp_path):
     print(f"runt window {min(offsets):.1f} ps to {max(offsets):.1f} ps; highest runt {peak:.4f} V ({peak / vdd:.0%} of vdd) at {offset_ps:.1f} ps")
 
 
-def test_dlxbn_d_to_q_sense(tmp_path):
+def latch_sense_deck(kit) -> Deck:
+    """dlxbn_1 with GATE_N low, one instance for each D level."""
+    ports = read_subcircuit_ports(kit, LATCH_CELL)
+    instances, traces = [], []
+    for value in LEVELS:
+        prefix = f"d{value}_"
+        instances.append(f"x{prefix}dut {' '.join(node_name(port, prefix) for port in ports)} {LATCH_CELL}")
+        instances.append(f"v{prefix}d {node_name('D', prefix)} 0 {kit.corner.vdd * value:g}")
+        instances.append(f"v{prefix}gate_n {node_name('GATE_N', prefix)} 0 0")
+        traces += [f"v({node_name(pin, prefix)})" for pin in ("D", "Q", "Q_N")]
+    text = fill("latch_sense.sp", **common_values(kit, LATCH_CELL), instances="\n".join(instances), traces=" ".join(traces))
+    return Deck(f"{LATCH_CELL}.latch_sense", text)
+
+
+def latch_sense_decks(build: Path) -> list[Deck]:
+    return [latch_sense_deck(load_kit("sky130hd", "tt"))]
+
+
+EARLY_DECKS = {"test_gate_runt": gate_runt_decks, "test_dlxbn_d_to_q_sense": latch_sense_decks}
+
+
+def test_dlxbn_d_to_q_sense(shared_runner):
     """dlxbn_1 with GATE_N low: Q follows D and Q_N inverts it.
 
     A ring predictor (not built yet) must count dlxbn_1 D to Q as non-inverting.
     """
     kit = load_kit("sky130hd", "tt")
     vdd = kit.corner.vdd
-    levels = (0, 1)
-
-    # one instance for each D level
-    ports = read_subcircuit_ports(kit, LATCH_CELL)
-    instances, traces = [], []
-    for value in levels:
-        prefix = f"d{value}_"
-        instances.append(f"x{prefix}dut {' '.join(node_name(port, prefix) for port in ports)} {LATCH_CELL}")
-        instances.append(f"v{prefix}d {node_name('D', prefix)} 0 {vdd * value:g}")
-        instances.append(f"v{prefix}gate_n {node_name('GATE_N', prefix)} 0 0")
-        traces += [f"v({node_name(pin, prefix)})" for pin in ("D", "Q", "Q_N")]
-    text = fill("latch_sense.sp", **common_values(kit, LATCH_CELL), instances="\n".join(instances), traces=" ".join(traces))
 
     # run the operating point
     started = time.monotonic()
-    result = Runner(build=tmp_path / "build", jobs=1, progress=print).run(Deck(f"{LATCH_CELL}.latch_sense", text))
+    result = shared_runner.run(latch_sense_deck(kit))
     print(f"ran in {time.monotonic() - started:.1f} s")
     plot = result.plots[0]
 
     # check Q follows D and Q_N inverts it
-    for value in levels:
+    for value in LEVELS:
         prefix = f"d{value}_"
         d, q, q_n = (float(plot.trace(f"v({node_name(pin, prefix)})")[0]) for pin in ("D", "Q", "Q_N"))
         print(f"D {d:.4f} V: Q {q:.4f} V, Q_N {q_n:.4f} V")

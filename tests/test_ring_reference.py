@@ -17,7 +17,7 @@ from zarc.cells import load_cells
 from zarc.kit import load_kit
 from zarc.measure import MeasureError, crossing
 from zarc.raw import Plot
-from zarc.runner import Runner
+from zarc.runner import Deck
 from zarc.wire.ladder import ladder
 
 PROJECT = Path(__file__).parent.parent
@@ -213,13 +213,25 @@ def patched_deck(kit, cells, ring, folder: Path):
         zarc.runner.DECKS = kept
 
 
+def real_run_decks(kit, cells, ring, folder: Path) -> list[tuple[Deck, float]]:
+    """ring3_li1 at tt set to its stop, set just short, and without its initial conditions, with their stops."""
+    return [ring_deck(kit, ring, cells, PREDICTED_NS), ring_deck(kit, ring, cells, SHORT_NS / 15.5), patched_deck(kit, cells, ring, folder)]
+
+
+def early_ring_decks(build: Path) -> list[Deck]:
+    cells = load_cells()
+    return [deck for deck, _ in real_run_decks(load_kit("sky130hd", "tt"), cells, read_ring(SAMPLE, cells), build.parent / "ring_fault")]
+
+
+EARLY_DECKS = {"real_run": early_ring_decks}
+
+
 @pytest.fixture(scope="module")
-def real_run(kit, cells, ring, tmp_path_factory):
-    """ring3_li1 at tt in ngspice, set to its stop, set just short, and without its initial conditions, side by side."""
-    folder = tmp_path_factory.mktemp("rings")
-    decks = [ring_deck(kit, ring, cells, PREDICTED_NS), ring_deck(kit, ring, cells, SHORT_NS / 15.5), patched_deck(kit, cells, ring, folder)]
+def real_run(kit, cells, ring, tmp_path_factory, shared_runner):
+    """The three runs of ring3_li1, side by side."""
+    decks = real_run_decks(kit, cells, ring, tmp_path_factory.mktemp("rings"))
     began = time.perf_counter()
-    results = Runner(folder / "build", jobs=2).run_many([deck for deck, _ in decks])
+    results = shared_runner.run_many([deck for deck, _ in decks])
     print(f"{len(decks)} runs of up to {decks[0][1]:g} ns in {time.perf_counter() - began:.1f} s")
     return {name: (result.plots[0], stop) for name, result, (_, stop) in zip(("full", "short", "patched"), results, decks)}
 

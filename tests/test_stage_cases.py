@@ -14,7 +14,7 @@ from zarc.cells import load_cells
 from zarc.kit import load_kit, read_subcircuit_ports
 from zarc.measure import MeasureError
 from zarc.raw import Plot
-from zarc.runner import Runner
+from zarc.runner import Deck
 from zarc.thresholds import Thresholds
 from zarc.wire.ladder import WIRE_CLASSES
 
@@ -350,23 +350,44 @@ xflop clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_4
 """
 
 
-def test_receiver_pin_against_a_plain_charge_measurement(tmp_path):
+# the D level and CLK edge of the plain charge measurement
+PLAIN_LEVEL, PLAIN_EDGE = 1, "rise"
+
+
+def receiver_case(cells, level: int) -> StageCase:
+    """The flip-flop case's receiver with D held at a level."""
+    return replace(read_case(FLOP_RECEIVER, cells), receiver_side_pins={"D": level})
+
+
+def receiver_pin_decks(build: Path) -> list[Deck]:
+    cells = load_cells()
+    return [receiver_pin_deck(load_kit("sky130hd", "tt"), [receiver_key(receiver_case(cells, PLAIN_LEVEL), cells)], cells)[0]]
+
+
+EARLY_DECKS = {"test_receiver_pin_against_a_plain_charge_measurement": receiver_pin_decks}
+
+
+def test_receiver_pin_against_a_plain_charge_measurement(tmp_path, shared_runner):
     # The CLK pin's capacitance moves by 0.002% between the D levels, so this
     # checks the figure's size and edges at one level; the state itself is
     # checked on the deck's text.
-    level, edge = 1, "rise"
+    level, edge = PLAIN_LEVEL, PLAIN_EDGE
     kit = load_kit("sky130hd", "tt")
     cells = load_cells()
     cell = cells[FLOP]
-    case = replace(read_case(FLOP_RECEIVER, cells), receiver_side_pins={"D": level})
+    case = receiver_case(cells, level)
 
     # take the pin as the benches do
     deck, keys, times = receiver_pin_deck(kit, [receiver_key(case, cells)], cells)
-    found = receiver_pins(Runner(tmp_path / "build", jobs=1).run(deck).plots[0], keys, times, kit.corner.vdd)[keys[0]]
+    found = receiver_pins(shared_runner.run(deck).plots[0], keys, times, kit.corner.vdd)[keys[0]]
 
     # measure the same pin with ngspice's own integral in a deck of its own
     assert read_subcircuit_ports(kit, FLOP) == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
     (tmp_path / "plain.sp").write_text(plain_charge_deck(kit, cell, level, edge))
+
+    # ngspice reads .spiceinit from the folder it runs in. One thread, as every runner
+    # deck sets, since its default of two spins against other runs sharing the cores.
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout + done.stderr
     measured = {}

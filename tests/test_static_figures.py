@@ -16,7 +16,7 @@ from zarc.liberty.figures import LEAKAGE_SETTLED_SHARE, leakage_powers, pin_capa
 from zarc.liberty.stimulus import LEAKAGE_STOP_NS
 from zarc.measure import MeasureError, charge
 from zarc.raw import Plot, RawError
-from zarc.runner import LOG_NAME, Deck, Runner
+from zarc.runner import LOG_NAME, Deck
 from zarc.stimulus import Schedule, common_values, instance_ports, level, node_name
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -303,14 +303,11 @@ def operating_point_deck(deck: Deck, storage_nodes: int) -> Deck:
     return Deck(f"{deck.name}_operating_point", text)
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory, cell):
-    """The capacitance deck, the leakage deck with and without its gmin and by op, the transient and the leakage deck at ff, in one run."""
+def static_decks(cell) -> tuple[list[Deck], Schedule, list[dict]]:
+    """The capacitance deck, the leakage deck with and without its gmin and by op, the transient and the leakage deck at ff, built as the characteriser builds them."""
     kit = load_kit("sky130hd", "tt")
     fast_kit = load_kit("sky130hd", "ff")
     thresholds = kit.thresholds()
-
-    # build the decks as the characteriser does
     kit_arc = read_kit_arc(kit, CELL, "GCLK", "CLK")
     slew = kit_arc.input_slews[len(kit_arc.input_slews) // 2]
     capacitance, times = stimulus.capacitance_deck(kit, cell, slew, kit_arc.loads[0], thresholds)
@@ -321,11 +318,26 @@ def simulated(tmp_path_factory, cell):
     operating_point = operating_point_deck(stimulus.leakage_deck(kit, cell, [OPERATING_POINT_STATE]), len(cell.storage))
     transient = transient_deck(kit, cell, TRANSIENT_STATE)
     fast = stimulus.leakage_deck(fast_kit, cell, states)
+    return [capacitance, leakage, default_gmin, operating_point, transient, fast], times, states
+
+
+def early_static_decks(build: Path) -> list[Deck]:
+    return static_decks(load_cells()[CELL])[0]
+
+
+EARLY_DECKS = {"simulated": early_static_decks}
+
+
+@pytest.fixture(scope="module")
+def simulated(shared_runner, cell):
+    """The static decks, in one run."""
+    kit = load_kit("sky130hd", "tt")
+    fast_kit = load_kit("sky130hd", "ff")
+    decks, times, states = static_decks(cell)
 
     # run them in parallel
-    runner = Runner(build=tmp_path_factory.mktemp("static") / "build", progress=print)
     started = time.monotonic()
-    results = runner.run_many([capacitance, leakage, default_gmin, operating_point, transient, fast])
+    results = shared_runner.run_many(decks)
     print(f"simulations ran in {time.monotonic() - started:.1f} s")
     return SimpleNamespace(
         kit=kit,
