@@ -96,6 +96,8 @@ Run the tests:
 make test
 ```
 
+The tests share one build folder for the session. A test module lists its long decks in `EARLY_DECKS`, and `tests/conftest.py` runs them at the start on every core, in a process of its own that holds their locks, while the modules without such decks run first. A test that asks the shared runner for one of them finds it cached or waits for it. The runner's own tests keep their fresh build folders.
+
 Build the current-source models of every described cell at every corner into `build/csm/CORNER/`:
 
 ```
@@ -448,7 +450,7 @@ The list is also the only place that leaves a part out. A cell that misses is le
 | path | content |
 |---|---|
 | `src/zarc/` | the package: `kit`, `config`, `pending`, `raw`, `runner`, `measure`, `cells.toml`, `decks/`, `liberty/`, `wire/`, `csm/`, `baseline`, `ring/` (the predictor and its netlist, SPEF, SDF and OpenSTA runs), `export/` (the subcircuit writer), `yosys` (the mapping check), `bench/` (the stages, wires, rings and playback benches, with the readers and references of their cases), `report/`, `cli` |
-| `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/`, the rings in `cases/rings/` and the Yosys design and test library in `cases/yosys/`), `fixtures/` (files from elsewhere), `faults/`, and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
+| `tests/` | pytest tests, `cases/` (the project's own decks, the stage cases in `cases/stages/`, the rings in `cases/rings/` and the Yosys design and test library in `cases/yosys/`), `fixtures/` (files from elsewhere), `faults/`, `conftest.py` and `early_runs.py` (the shared build and the long decks run ahead of their tests), and `benchmark_solve.py`, a timing of the stage solver that CI does not run |
 | `tcl/` | the OpenSTA scripts of the rings |
 | `signoff/` | the configurations, their locked specifications, `pending` |
 | `doc/` | `design_review.rst` |
