@@ -1,6 +1,5 @@
 """Run the tests' long decks ahead of them."""
 
-import concurrent.futures
 import json
 import os
 import sys
@@ -30,15 +29,12 @@ def main(build: str, listing: str) -> None:
     jobs = len(os.sched_getaffinity(0))
     report(f"early runs: {len(decks)} decks on {jobs} cores")
 
-    # the workers are threads, since a process pool's workers inherit the lock files
-    # and would hold every lock until the last deck ends
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as workers:
-        runner = Runner(build, jobs=jobs, executor=workers, progress=report)
-        try:
-            runner.run_many([replace(deck, points=most) for deck in decks])
-        except RunError as failure:
-            # the test that reads a failed deck runs it again and fails on it
-            report(f"early runs: {failure}")
+    runner = Runner(build, jobs=jobs, progress=report)
+    try:
+        runner.run_many([replace(deck, points=most) for deck in decks])
+    except RunError as failure:
+        # the test that reads a failed deck runs it again and fails on it
+        report(f"early runs: {failure}")
     report(f"early runs: {runner.ran} decks ran here")
 
 
