@@ -429,7 +429,14 @@ These are the playback's errors at tt from `zarc playback` with the kit's models
 | dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.20%, -1.40% | 0.21%, +0.70% |
 | dfrtp_2 CLK to Q | 6 | 0.98%, -2.08% | 0.13%, -1.08% | 0.56%, -0.97% |
 
-`delay_ratio` was 0.692 and `slew_ratio` 0.308. The playback decks took 498 s of ngspice analysis against 460 s for the transistor-level references. Each playback deck still holds the upstream cell and the receiver at transistor level, so playing a model back is not faster than simulating the cell.
+`delay_ratio` was 0.692 and `slew_ratio` 0.308. The playback is not yet faster than the transistor level, because each playback deck still holds the upstream cell and the receiver at transistor level. These are the analysis times of both kinds of deck.
+
+| run | cases | references | playback | `speed_ratio` |
+|---|---|---|---|---|
+| `zarc playback` at tt, 2 cores, on 2f937ed | 54 | 409.1 s | 318.4 s | 1.28 |
+| signoff's playback bench in the 2-core CI run of deada71 | 9 | 66.0 s | 65.2 s | 1.01 |
+
+`spec:playback_speed` asks for at least 3, so both configurations list the row in `signoff/pending` with the ratio they measured.
 
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
