@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors.
 
 .. list-table::
    :header-rows: 1
@@ -185,5 +185,20 @@ This table follows each finding of the design reviews to the test or run that co
    * - X5
      - low
      - The plan said that the playback must run 3 times faster than the transistor level but held it in a printed-only row, so a measured 0.68 would have passed.
-     - ``playback_speed`` is a locked row with a minimum of 3. The playback bench prints ``speed_ratio``, the transistor-level decks' analysis time over the playback decks' for the same cases in one run.
-     - ``tests/test_export.py::test_speed_ratio_is_reference_time_over_playback_time`` and ``test_speed_ratio_without_both_times_fails``. The row is not met yet and stands in ``signoff/pending`` as ``zarc:spec:playback_speed`` and ``zarc_full:spec:playback_speed`` with the measured ratio.
+     - ``playback_speed`` is a locked row with a minimum of 3. The playback bench prints ``speed_ratio``, the lowest ratio of analysis CPU times over the pairs of transistor-level and playback decks of the same cases in one run (see Y1).
+     - ``tests/test_export.py::test_speed_ratio_is_the_lowest_pair_of_analysis_times_in_either_order`` and ``test_speed_ratio_without_both_times_of_every_pair_fails``. The row is held in every CI run by the playback bench of ``signoff/zarc.toml``.
+   * - Y1
+     - high
+     - ngspice 45's "Total analysis time" is elapsed time. Two copies of the dlclkp_1_li1_300 reference on one core moved it from 1.05 to 2.04 s with the same 7.1 s of CPU, and one busy loop beside CI's nine playback decks took their ratio from 5.6 to 2.87, below 3, with the same model. Once the row passed, CI would gate on the machine's load.
+     - Each deck's time is the CPU time of its ngspice process, taken from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed. ``speed_ratio`` is the lowest ratio of any pair of decks. The rings bench times its references in the same way against the predictor's process time.
+     - ``tests/test_runner.py::test_timer_charges_cpu_time_and_not_waiting`` (a stand-in that sleeps for a second is charged less than 0.1 s, one that computes for a second between 0.8 and 1.2 s), ``test_deck_cpu_time_against_the_operating_system_s_count_of_its_children`` (one deck's time within 20% of this process's reaped children), ``test_deck_without_analysis_reads_its_circuit_and_runs_nothing``, and ``tests/test_ring.py::test_reference_times_take_the_runs_of_this_call_less_their_model_load``.
+   * - Y2
+     - medium
+     - A known hash returns the cached folder, whose old log still gives an analysis time, so a second ``zarc playback`` printed a ratio with nothing simulated, and after an export change the playback time was divided by a reference time from another run. CI's nine-case sample also chunks its references differently from the stages bench, so one reference run did not serve both benches.
+     - The playback bench runs its references and its playback decks fresh in every invocation, never from the cache and never cached, and the playback decks hold the references' cases in the same order. A ring reference that comes from the cache gives no speed ratio, and the ring's report says that it was not timed.
+     - ``tests/test_export.py::test_run_playback_of_one_case_runs_its_timed_decks_again_on_a_warm_cache`` (an ngspice on PATH that counts its processes sees four in each of two runs on one build), ``tests/test_runner.py::test_fresh_run_neither_reads_nor_writes_the_cache`` and ``tests/test_ring.py::test_ring_text_prints_a_slow_ring_with_a_positive_error``.
+   * - Y3
+     - high
+     - With the subcircuit driven by a PWL at its own input pin, dlclkp_1_li1_300 gave the same fall stage delay (554.18 ps) with the exported Cin multiplied by 0 and by 4, so a deck without transistors driven at the pin would stop checking the pin capacitance that shapes the wire tail.
+     - The wave that the reference recorded at the upstream driver's output pin drives the near end of the upstream ladder as a PWL, thinned to 1 mV, so the subcircuit's input pin loads that wire, and the input slew is a playback figure against ngspice and against zarc's solver of the same wire. The far end is loaded by a receiver subcircuit of the receiving arc's first stage.
+     - ``tests/test_export.py::test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound`` (the file as written passes, and a copy with Cin multiplied by 4 moves the fall stage delay by 7.28% and the input slew by 36%), ``test_recorded_drive_keeps_every_point_past_its_tolerance`` and ``test_receiver_subcircuit_against_zarc_s_receiver`` (a dlxbn_1 D and a dfxtp_4 CLK receiver within 1% of zarc's solver in far-end delay).

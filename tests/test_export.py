@@ -1,6 +1,9 @@
 """Tests of the exported subcircuits and the playback's figures."""
 
 import math
+import os
+import re
+import shutil
 import time
 from dataclasses import replace
 from pathlib import Path
@@ -9,18 +12,38 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zarc.bench.playback import FIGURES, PlaybackRun, edge_sample, playback_ratio, run_playback, speed_ratio, summary_text
-from zarc.bench.stages import BenchError
-from zarc.cases.stages import case_edges, find_arc, load_cases, read_case
+from test_csm_build import model_decks
+from zarc.bench.playback import (
+    DRIVE_TOLERANCE_V,
+    FIGURES,
+    DeckTime,
+    PlaybackRun,
+    edge_sample,
+    export_cases,
+    judge_cases,
+    playback_cases,
+    playback_ratio,
+    read_references,
+    run_playback,
+    speed_ratio,
+    speed_ratios,
+    summary_text,
+    time_text,
+)
+from zarc.bench.stages import BenchError, model_loader, receiver_model
+from zarc.cases.stages import Substitute, case_edges, case_ladders, find_arc, instance, load_cases, read_case, receiver_arc, receiver_levels, reference_decks, substituted
 from zarc.cells import load_cells
-from zarc.csm.build import model_path
+from zarc.csm.build import build_models, model_path
 from zarc.csm.clocked import ClockedModel
 from zarc.csm.fit import Capacitances
 from zarc.csm.middle import Middle, MiddleTable
-from zarc.csm.model import CsmModel
-from zarc.csm.solve import Bilinear, SolveError
-from zarc.export.subcircuit import EXTENSION_V, ExportError, check_ports, export_model, table_name, table_text, write_exported
-from zarc.kit import load_kit
+from zarc.csm.model import CsmModel, simplify, solve_driven_wire
+from zarc.csm.solve import Bilinear, SolveError, Waveform
+from zarc.csm.stages import chain, read_subcircuit
+from zarc.csm.tables import AXES, read_table, table_deck
+from zarc.export.subcircuit import EXTENSION_V, ExportError, check_ports, export_model, export_receiver, table_name, table_text, write_exported
+from zarc.kit import load_kit, read_subcircuit_ports
+from zarc.measure import delay
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow
 from zarc.runner import Deck, RunError, Runner, deck_key
@@ -272,30 +295,51 @@ def test_edge_sample_of_an_arc_on_other_wires_only_fails(cells):
         edge_sample(cases, cells)
 
 
-def timed(reference: float, playback: float) -> PlaybackRun:
+def timed(*pairs: tuple[tuple[float, float], tuple[float, float]], cases: tuple[int, int] = (6, 6)) -> PlaybackRun:
+    """A run whose pairs of decks took (total, without analysis) CPU seconds, references first."""
     run = PlaybackRun()
-    run.reference_seconds, run.playback_seconds = reference, playback
+    for number, (reference, playback) in enumerate(pairs):
+        run.reference_times.append(DeckTime(f"stages.case{number}", cases[0], *reference))
+        run.playback_times.append(DeckTime(f"playback.case{number}", cases[1], *playback))
     return run
 
 
-def test_speed_ratio_is_reference_time_over_playback_time():
-    # the CI run of 9899378: 370.0 s of references against 544.2 s of playback
-    ratio = speed_ratio(timed(370.0, 544.2))
-    print(ratio)
-    assert ratio == pytest.approx(0.6799, abs=1e-4)
-    assert speed_ratio(timed(544.2, 370.0)) == pytest.approx(1.4708, abs=1e-4)
+# the pairs of decks of zarc playback --one-case-per-edge at tt on 8 cores, on the change that timed them by CPU
+SIX_CASES = ((36.78, 13.04), (4.94, 0.04))
+THREE_CASES = ((17.80, 10.13), (1.19, 0.02))
 
 
-@pytest.mark.parametrize("reference, playback", [(370.0, 0.0), (0.0, 544.2), (370.0, -1.0), (float("nan"), 544.2)])
-def test_speed_ratio_without_both_times_fails(reference, playback):
-    with pytest.raises(BenchError, match="no speed ratio"):
-        speed_ratio(timed(reference, playback))
+@pytest.mark.parametrize("order", [1, -1])
+def test_speed_ratio_is_the_lowest_pair_of_analysis_times_in_either_order(order):
+    run = timed(*[SIX_CASES, THREE_CASES][::order])
+    ratio = speed_ratio(run)
+    print(f"{ratio:.4f}\n{time_text(run)}")
+    assert ratio == pytest.approx((36.78 - 13.04) / (4.94 - 0.04), abs=1e-9)
+    assert sorted(speed_ratios(run)) == pytest.approx(sorted([23.74 / 4.90, 7.67 / 1.17]), abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    ("run", "reason"),
+    [
+        (timed(), "0 timed reference decks and 0 timed playback decks"),
+        (PlaybackRun(reference_times=[DeckTime("stages.case0", 6, 36.78, 13.04)]), "1 timed reference decks and 0 timed playback decks"),
+        (timed(SIX_CASES, cases=(6, 3)), "holds 6 cases and playback.case0 3"),
+        (timed(((13.04, 13.04), (4.94, 0.04))), "analysis CPU times of 0 s"),
+        (timed(((36.78, 13.04), (0.04, 4.94))), "analysis CPU times of 23.74 s for stages.case0 and -4.9 s"),
+        (timed(((float("nan"), 13.04), (4.94, 0.04))), "analysis CPU times of nan s"),
+    ],
+    ids=["no_pair", "unpaired_reference", "other_cases", "no_analysis", "negative_playback", "not_a_number"],
+)
+def test_speed_ratio_without_both_times_of_every_pair_fails(run, reason):
+    with pytest.raises(BenchError, match=re.escape(reason)):
+        speed_ratio(run)
+    assert "no ratio" in time_text(run)
 
 
 def both_figures() -> PlaybackRun:
     """Rows of the stage delay and the far-end slew against ngspice and against the solver, with unequal errors."""
     run = PlaybackRun()
-    for figure, errors in (("stage_delay", (2.0, -4.0, 1.0)), ("far_slew", (-0.5, 3.0, 0.25))):
+    for figure, errors in (("stage_delay", (2.0, -4.0, 1.0)), ("far_slew", (-0.5, 3.0, 0.25)), ("input_slew", (2.5, -1.0, 0.5))):
         for number, error in enumerate(errors):
             run.rows.append(ErrorRow(f"case{number}", CLOCK_GATE, "CLK_to_GCLK", "resistive", "playback", "rise", figure, 100.0, 100.0 + error))
             run.solver_rows.append(ErrorRow(f"case{number}", CLOCK_GATE, "CLK_to_GCLK", "resistive", "playback", "rise", figure, 200.0, 200.0 + error))
@@ -310,33 +354,226 @@ def test_summary_text_gives_both_figures_against_ngspice_and_the_solver():
     assert titles == [
         "the playback against ngspice, stage delay",
         "the playback against ngspice, far slew",
+        "the playback against ngspice, input slew",
         "the playback against zarc's own solver, stage delay",
         "the playback against zarc's own solver, far slew",
+        "the playback against zarc's own solver, input slew",
     ]
 
     # the median and the worst of each figure, in % of references of 100 ps and 200 ps
-    expected = [("stage_delay", "2.00", "-4.00", "-4.000"), ("far_slew", "0.50", "+3.00", "+3.000"), ("stage_delay", "1.00", "-2.00", "-4.000"), ("far_slew", "0.25", "+1.50", "+3.000")]
+    expected = [
+        ("stage_delay", "2.00", "-4.00", "-4.000"),
+        ("far_slew", "0.50", "+3.00", "+3.000"),
+        ("input_slew", "1.00", "+2.50", "+2.500"),
+        ("stage_delay", "1.00", "-2.00", "-4.000"),
+        ("far_slew", "0.25", "+1.50", "+3.000"),
+        ("input_slew", "0.50", "+1.25", "+2.500"),
+    ]
     for part, (figure, median, worst, worst_ps) in zip(parts, expected):
         (row,) = [line.split() for line in part.splitlines()[2:]]
         assert row[:3] == ["playback", figure, CLOCK_GATE] and row[5:9] == ["3", median, worst, worst_ps], row
 
 
-def test_run_playback_of_one_case_gives_rows_and_times(cells, tmp_path):
+def counting_ngspice(tmp_path: Path, monkeypatch) -> Path:
+    """An ngspice first on PATH that adds a line to a file for each process and runs the real one."""
+    real = shutil.which("ngspice")
+    folder = tmp_path / "counting"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\necho "$PWD" >> "{folder / "runs"}"\nexec "{real}" "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return folder / "runs"
+
+
+def test_run_playback_of_one_case_runs_its_timed_decks_again_on_a_warm_cache(cells, tmp_path, monkeypatch):
     # one case of a clock gate into its own kind, with a one-resistor model of dlclkp_1 stored where the bench reads it
     kit = load_kit("sky130hd", "tt")
     case = read_case(CASES / "dlclkp_1_li1_100.toml", cells)
     resistor_model(5e3, 5e-15).save(model_path(tmp_path / "models", "tt", CLOCK_GATE, arc_of(cells, CLOCK_GATE)))
     runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
-    began = time.perf_counter()
-    run = run_playback(kit, cells, [case], runner, tmp_path / "report", tmp_path / "models", Pending([]))
-    print(f"run_playback of {case.name} in {time.perf_counter() - began:.1f} s: references {run.reference_seconds:.2f} s, playback {run.playback_seconds:.2f} s of ngspice analysis")
-    for row in run.rows + run.solver_rows:
+    counted = counting_ngspice(tmp_path, monkeypatch)
+    runs = []
+    for attempt in (1, 2):
+        began = time.perf_counter()
+        run = run_playback(kit, cells, [case], runner, tmp_path / "report", tmp_path / "models", Pending([]))
+        processes = counted.read_text().splitlines()
+        counted.unlink()
+        print(f"run {attempt} in {time.perf_counter() - began:.1f} s, {len(processes)} ngspice processes\n{time_text(run)}")
+        runs.append(run)
+
+        # the reference, the playback and both without analysis, each a process of this run
+        assert len(processes) == 4 and len(set(processes)) == 4
+        assert [timing.name for timing in run.reference_times + run.playback_times] == [f"stages.{case.name}", f"playback.{case.name}"]
+        # A one-case reference analyses for about a second, which the CPU time of a
+        # model load on a busy machine can exceed, so its ratio may have no value.
+        reference, playback = run.reference_times[0], run.playback_times[0]
+        if reference.analysis > 0 and playback.analysis > 0:
+            assert speed_ratio(run) == pytest.approx(reference.analysis / playback.analysis)
+        else:
+            with pytest.raises(BenchError, match=re.escape(f"{reference.analysis:g} s for {reference.name}")):
+                speed_ratio(run)
+    for row in runs[0].rows + runs[0].solver_rows:
         print(f"{row.edge} {row.figure}: reference {row.reference_ps:.2f} ps, playback {row.model_ps:.2f} ps")
 
-    # two edges of four figures each, against ngspice and against the solver
+    # two edges of five figures against ngspice and against the solver
+    run = runs[0]
     assert not run.failures
-    assert run.reference_seconds > 0 and run.playback_seconds > 0 and run.seconds > 0
+    assert run.seconds > 0 and all(timing.total > 0 and timing.without_analysis > 0 for timing in run.reference_times + run.playback_times)
     assert sorted((row.edge, row.figure) for row in run.rows) == sorted((edge, figure) for edge in ("rise", "fall") for figure in FIGURES)
-    assert len(run.solver_rows) == 8
+    assert sorted((row.edge, row.figure) for row in run.solver_rows) == sorted((edge, figure) for edge in ("rise", "fall") for figure in FIGURES)
     assert all(row.reference_ps > 0 and row.model_ps > 0 for row in run.rows + run.solver_rows)
     assert (tmp_path / "report" / "errors.csv").is_file()
+    assert sorted(run.receivers) == [(CLOCK_GATE, "CLK")]
+    playback = (tmp_path / "report" / "export").glob("*.sp")
+    assert sorted(path.name for path in playback) == [f"zarc_{CLOCK_GATE}__CLK_receiver__tt.sp", f"zarc_{CLOCK_GATE}__CLK_to_GCLK__tt.sp"]
+
+
+def test_recorded_drive_keeps_every_point_past_its_tolerance(tmp_path):
+    # a recorded RC wave, thinned
+    plot = run_deck(tmp_path, "rc", "vin in 0 pwl(0 0 100p 0 300p 1.8)\nr1 in out 10k\nc1 out 0 20f", ("tran 1p 2n 0 1p", "v(out)"))
+    time, voltage = plot.trace("time"), plot.trace("v(out)")
+    kept_time, kept_voltage = simplify(time, voltage, DRIVE_TOLERANCE_V)
+    line = np.interp(time, kept_time, kept_voltage)
+    worst = float(np.max(np.abs(line - voltage)))
+    print(f"{time.size} samples, {kept_time.size} kept, worst dropped sample {worst * 1e3:.4f} mV off the kept line")
+    assert DRIVE_TOLERANCE_V == 1e-3
+    assert kept_time.size < time.size / 10 and worst <= 1e-3
+
+    # one sample 1.1 mV off a straight line stays, one 0.9 mV off goes
+    straight = np.linspace(0.0, 1.0, 101)
+    for offset, kept in ((1.1e-3, True), (0.9e-3, False)):
+        wave = straight.copy()
+        wave[40] += offset
+        found, _ = simplify(straight * 1e-9, wave, DRIVE_TOLERANCE_V)
+        print(f"{offset * 1e3:.1f} mV off: {found.size} samples kept")
+        assert bool(np.isclose(found, 40e-11, rtol=0, atol=1e-15).any()) == kept
+        assert kept or found.size == 2
+
+
+
+
+SCALED_CASE = "dlclkp_1_li1_300"
+LATCH = "sky130_fd_sc_hd__dlxbn_1"
+RECEIVER_CASES = {LATCH: "dlclkp_1_li1_300_dlxbn_1", FLIP_FLOP: "dlclkp_1_li1_300_dfxtp_4_d0"}
+
+
+def scaled_case_decks(build: Path) -> list[Deck]:
+    """dlclkp_1's model decks and the reference of its case on 300 um of li1."""
+    cells = load_cells()
+    return model_decks(build) + [deck for deck, _, _ in reference_decks(load_kit("sky130hd", "tt"), [read_case(CASES / f"{SCALED_CASE}.toml", cells)], cells)]
+
+
+def receiver_table_decks(build: Path) -> list[Deck]:
+    """The DC table deck of the first stage of the latch's D arc and of the flip-flop's CLK arc."""
+    kit = load_kit("sky130hd", "tt")
+    cells = load_cells()
+    decks = []
+    for name, pin in ((LATCH, "D"), (FLIP_FLOP, "CLK")):
+        cell = cells[name]
+        arc = receiver_arc(cell, pin, name)
+        subcircuit = read_subcircuit(kit.netlist, name)
+        stages = chain(subcircuit, cell, arc)
+        decks.append(table_deck(kit, cell, arc, subcircuit, stages, stages[0], build / "netlists" / "tt"))
+    return decks
+
+
+EARLY_DECKS = {
+    "test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound": scaled_case_decks,
+    "test_receiver_subcircuit_against_zarc_s_receiver": receiver_table_decks,
+}
+
+
+def scaled_input(path: Path, pin: str, factor: float) -> None:
+    """Multiply the input pin's capacitance in a written subcircuit, the first B source from the pin to ground."""
+    text = path.read_text()
+    scaled, count = re.subn(rf"^(b\S+ {pin} VGND i = )", rf"\g<1>{factor:g} * ", text, count=1, flags=re.MULTILINE)
+    assert count == 1, f"no capacitance from {pin} to ground in {path}"
+    path.write_text(scaled)
+
+
+def test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound(cells, tmp_path, shared_runner):
+    kit = load_kit("sky130hd", "tt")
+    cell, arc = cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE)
+    build_models(kit, [(cell, arc)], shared_runner, tmp_path / "models")
+    model_of = model_loader(tmp_path / "models", "tt")
+    case = read_case(CASES / f"{SCALED_CASE}.toml", cells)
+    planned = reference_decks(kit, [case], cells)
+    recorded = read_references(kit, cells, planned, shared_runner.run_many([deck for deck, _, _ in planned]))
+
+    # play the case back with the written file, then with a copy whose Cin is 4 times larger
+    worst = {}
+    for factor in (1, 4):
+        exported, receivers = export_cases(kit, cells, [case], model_of, tmp_path / f"export_{factor}")
+        if factor != 1:
+            scaled_input(exported[(CLOCK_GATE, arc.name)][1], "CLK", factor)
+        decks = playback_cases(kit, cells, planned, recorded, exported, receivers, model_of)
+        run = PlaybackRun()
+        judge_cases(kit, cells, decks, shared_runner.run_many([deck for deck, _, _ in decks]), recorded, model_of, run)
+        assert not run.failures
+        for row in run.rows:
+            if row.figure in ("stage_delay", "input_slew"):
+                print(f"Cin x{factor} {row.edge} {row.figure}: ngspice {row.reference_ps:.2f} ps, playback {row.model_ps:.2f} ps, {(row.model_ps - row.reference_ps) / row.reference_ps * 100:+.2f}%")
+        worst[factor] = max(playback_ratio(run, figure, 5.0, 2.0) for figure in ("stage_delay", "input_slew"))
+    print(f"worst ratio of stage delay and input slew: {worst[1]:.3f} as written, {worst[4]:.3f} with Cin x4")
+    assert worst[1] <= 1.0 < worst[4]
+
+
+def receiver_capacitances(scale: float) -> Capacitances:
+    """Unequal pin, Miller and node capacitances of a two-stage chain, each in its voltage."""
+    shape = np.array([1.0, 1.15, 1.3, 1.2, 1.05])
+    values = lambda femtofarads: tuple(float(value) for value in shape * femtofarads * scale * 1e-15)
+    return Capacitances(values(1.7), (values(0.6), values(0.9)), (values(2.4),), values(3.0), BREAKPOINTS)
+
+
+def receiver_models(tables: dict[str, Bilinear]) -> dict[str, object]:
+    """The latch's D chain and the flip-flop's clocked model, each on its real first-stage table with capacitances of this test."""
+    stages = [{"kind": "receiver", "input": "D", "output": "a", "held": {}}, {"kind": "inner", "input": "a", "output": "b", "held": {}}]
+    latch = CsmModel(LATCH, "D_to_Q", "tt", VDD, stages, [tables[LATCH]] * 2, {"rise": receiver_capacitances(1.0), "fall": receiver_capacitances(1.4)}, False)
+    clocked = flip_flop_model()
+    for output_edge, scale in (("rise", 0.8), ("fall", 1.2)):
+        front = clocked.fronts[output_edge]
+        front.tables = [tables[FLIP_FLOP]]
+        front.capacitances = {edge: replace(receiver_capacitances(scale * (1.0 if edge == "rise" else 1.3)), miller=(receiver_capacitances(scale).miller[0],), node=()) for edge in ("rise", "fall")}
+    return {LATCH: latch, FLIP_FLOP: clocked}
+
+
+def test_receiver_subcircuit_against_zarc_s_receiver(cells, tmp_path, shared_runner):
+    kit = load_kit("sky130hd", "tt")
+    thresholds = kit.thresholds()
+    decks = receiver_table_decks(shared_runner.build)
+    results = shared_runner.run_many(decks)
+    tables = {}
+    for name, result in zip((LATCH, FLIP_FLOP), results):
+        cell = cells[name]
+        arc = receiver_arc(cell, "D" if name == LATCH else "CLK", name)
+        stage = chain(read_subcircuit(kit.netlist, name), cell, arc)[0]
+        found = read_table(result.plots[0], kit, cell, arc, stage)
+        tables[name] = Bilinear(AXES, (found.vin, found.vout), found.current)
+    models = receiver_models(tables)
+
+    # a ramp up and down at the near end of each case's wire, into the receiver subcircuit
+    ramp = [(0.0, 0.0), (0.1e-9, 0.0), (0.3e-9, VDD), (2.5e-9, VDD), (2.7e-9, 0.0), (5.0e-9, 0.0)]
+    windows = {"rise": (0.0, 2.5e-9), "fall": (2.5e-9, 5.0e-9)}
+    for name, case_name in RECEIVER_CASES.items():
+        case = read_case(CASES / f"{case_name}.toml", cells)
+        cell = cells[name]
+        arc = receiver_arc(cell, case.receiver_pin, case.name)
+        exported = export_receiver(models[name], cell, arc, read_subcircuit_ports(kit, name), tmp_path / "export")
+        path = write_exported(exported, tmp_path / "export")
+        wire = case_ladders(kit, case).wire
+        levels = receiver_levels(cell, arc, case.receiver_side_pins, case.name)
+        line = substituted(instance(kit, cell, arc, "rx", "far", "rx_out", levels), Substitute(exported.name))[0]
+        body = "\n".join([f'.include "{path}"', "vvpwr vpwr 0 1.8", "vvgnd vgnd 0 0", f"vnear near 0 pwl({' '.join(f'{moment:g} {value:g}' for moment, value in ramp)})", wire.elements("w", "near", "far").rstrip(), line])
+        plot = run_deck(tmp_path, f"receiver_{case_name}", body, ("tran 1p 5n 0 1p", "v(near) v(far)"))
+        time, near, far = plot.trace("time"), plot.trace("v(near)"), plot.trace("v(far)")
+
+        # the same wire and receiver in zarc's solver, edge by edge
+        receiver = receiver_model(lambda cell, arc: models[name], cells, case)
+        for edge, (start, end) in windows.items():
+            points = [(moment, value) for moment, value in ramp if start <= moment <= end]
+            solved = solve_driven_wire(Waveform(np.array([moment for moment, _ in points]), np.array([value for _, value in points])), end, wire, receiver, edge, thresholds)
+            assert not solved.failed, solved.failure
+            measured = delay(time, near, far, edge, edge, thresholds, VDD, start, min(end, float(time[-1])))
+            print(f"{case_name} {edge}: far-end delay ngspice {measured * 1e12:.3f} ps, zarc {solved.delay * 1e12:.3f} ps")
+            assert solved.delay == pytest.approx(measured, rel=0.01)

@@ -197,8 +197,10 @@ def test_speed_row_of_a_built_bench_stands_with_its_measured_value(configs, cell
         "zarc:spec:playback_speed   not met: the playback is too slow",
         "zarc:spec:playback_speed   not met: delay_ratio 0.88 against at least 3",
         "zarc:spec:csm_stage_delay   not met: csm_delay_ratio 1.2 against at most 1",
+        "zarc:spec:playback_speed   not met: speed_ratio against at least 3 in one run",
+        "zarc:spec:playback_speed   measured again, not met: speed_ratio 0.88 against at least 3",
     ],
-    ids=["not_built", "no_value", "other_figure", "accuracy_row"],
+    ids=["not_built", "no_value", "other_figure", "accuracy_row", "figure_without_value", "not_met_after_other_text"],
 )
 def test_unmet_row_of_a_built_bench_needs_a_speed_figure_and_its_value(configs, cells, line):
     problems = check_rows(rows_of(line), configs, cells)

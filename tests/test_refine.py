@@ -3,6 +3,9 @@
 import numpy as np
 import pytest
 
+from zarc.cells import load_cells
+from zarc.kit import load_kit, read_kit_arc
+from zarc.liberty.characterise import ArcRefiner
 from zarc.liberty.refine import (
     CENTRE_NS,
     CENTRE_PCT,
@@ -15,6 +18,7 @@ from zarc.liberty.refine import (
     choose_splits,
     find_misses,
 )
+from zarc.stimulus import Point
 
 # a 3 by 4 table on an uneven index, every corner of every cell different
 SLEWS = [0.01, 0.05, 0.2]
@@ -287,3 +291,30 @@ def test_axis_one_short_of_full_gets_one_point():
 
     assert new_slews == [pytest.approx((slews[12] + slews[13]) / 2)]
     assert new_loads == []
+
+
+def test_fresh_refiner_asks_for_the_grid_and_every_centre():
+    kit = load_kit("sky130hd", "tt")
+    cell = load_cells()["sky130_fd_sc_hd__dlclkp_1"]
+    arc = next(arc for arc in cell.arcs if arc.name == "CLK_to_GCLK")
+    kit_arc = read_kit_arc(kit, cell.name, "GCLK", "CLK")
+    slews, loads = kit_arc.input_slews, kit_arc.loads
+    print(f"kit index: {len(slews)} slews by {len(loads)} loads")
+
+    # list the grid points and the cell centres
+    grid = {(slew, load) for slew in slews for load in loads}
+    middles = {((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2) for row in range(len(slews) - 1) for column in range(len(loads) - 1)}
+    assert (len(grid), len(middles)) == (49, 36)
+
+    # check the refiner asks for each point once
+    refiner = ArcRefiner(kit, cell, arc)
+    needed = [(point.slew, point.load) for point in refiner.needed()]
+    print(f"needed: {len(needed)} points")
+    assert len(needed) == len(set(needed)) == 85, f"the refiner asks for {len(needed)} points, {len(set(needed))} of them different"
+    assert set(needed) == grid | middles, f"{len(grid - set(needed))} grid points and {len(middles - set(needed))} centres not asked for"
+
+    # check a simulated point is asked for no more
+    first = needed[0]
+    refiner.accept(Point(*first), {"cell_rise": 0.1})
+    left = [(point.slew, point.load) for point in refiner.needed()]
+    assert len(left) == 84 and first not in left

@@ -11,7 +11,7 @@ import pytest
 from test_csm_model import THRESHOLDS, VDD, constant, resistor, table
 
 import zarc.bench.rings
-from zarc.bench.rings import RingResult, RingRun, analysis_seconds, period_error, ring_text, run_rings, stage_ratio
+from zarc.bench.rings import RingResult, RingRun, period_error, reference_times, ring_text, run_rings, stage_ratio
 from zarc.bench.stages import BenchError
 from zarc.cases.ring_reference import RingReference, StageDelay
 from zarc.cases.rings import RingCase, inversions, load_rings, read_ring, stage_arc, start_levels
@@ -25,7 +25,7 @@ from zarc.kit import load_kit
 from zarc.pending import Pending, parse_pending
 from zarc.report.errors import ErrorRow
 from zarc.ring.predictor import DEPARTURE_SHARE, HANDOVER_LEAD, MAX_LAPS, PredictionError, RingPrediction, StageSolve, finish, handover, predict_ring
-from zarc.runner import Runner
+from zarc.runner import Deck, Runner
 from zarc.wire.ladder import Ladder, WIRE_CLASSES
 
 RINGS = Path(__file__).parent / "cases" / "rings"
@@ -260,7 +260,7 @@ def test_a_ring_stage_equals_its_single_stage_solve():
 def ring_result(name: str, stages: int, predicted: float, measured: float) -> RingResult:
     """A ring whose prediction and reference give the periods (s), spread evenly over its stages and edges."""
     ring = RingCase(name, tuple(read_ring(SAMPLE, load_cells()).stages[:1]) * stages)
-    prediction = RingPrediction(name, period=predicted, seconds=1.0)
+    prediction = RingPrediction(name, period=predicted, cpu_seconds=1.0)
     prediction.stage_delays = {(number, edge): predicted / (2 * stages) for number in range(stages) for edge in ("rise", "fall")}
     delays = [StageDelay(number, "nocell", "noarc", edge, edge, measured / (2 * stages)) for number in range(stages) for edge in ("rise", "fall")]
     return RingResult(ring, prediction, RingReference(name, measured, [measured], delays), measured, 2.0)
@@ -291,7 +291,12 @@ def test_ring_text_prints_a_slow_ring_with_a_positive_error():
     assert lines[1] == "  period: zarc 1100.00 ps, ngspice 1000.00 ps, error +10.00%; Req baseline 800.00 ps, error -20.00%"
     stages = lines[3:-1]
     assert len(stages) == 6 and all(line.split()[-2] == "+10.00%" for line in stages)
-    assert lines[-1] == "  time: predictor 1.00 s, ngspice analysis 2.00 s, ratio 2.0"
+    assert lines[-1] == "  time: predictor 1.00 s of CPU, ngspice analysis 2.00 s of CPU, ratio 2.0"
+
+    # a reference from the cache gives no ratio
+    result.reference_seconds = None
+    assert result.speed is None
+    assert ring_text(result, 5.0, 2.0).splitlines()[-1] == "  time: predictor 1.00 s of CPU; the reference came from the cache, so the ring was not timed"
 
 
 def test_stage_ratio_takes_the_worst_stage_in_either_order():
@@ -309,12 +314,17 @@ def test_stage_ratio_takes_the_worst_stage_in_either_order():
         stage_ratio(RingRun(rows=[baseline]), 5.0, 2.0)
 
 
-def test_analysis_seconds_reads_the_log_and_refuses_a_log_without_it(tmp_path):
-    (tmp_path / "ngspice.log").write_text("No. of Data Rows : 18508\nTotal analysis time (seconds) = 14.83\n")
-    assert analysis_seconds(tmp_path, "rings.test") == pytest.approx(14.83)
-    (tmp_path / "ngspice.log").write_text("No. of Data Rows : 18508\n")
-    with pytest.raises(BenchError, match="no 'Total analysis time' line"):
-        analysis_seconds(tmp_path, "rings.test")
+def test_reference_times_take_the_runs_of_this_call_less_their_model_load(tmp_path):
+    # an RC deck of half a million 1 ps steps run here, and the same deck from the cache on a second call
+    runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
+    deck = Deck("rings.rc", (Path(__file__).parent / "cases" / "runner_rc.sp").read_text().replace("tran 10p 5n", "tran 1p 500n 0 1p"))
+    first = runner.run_many([deck])
+    times = reference_times(runner, first, progress=print)
+    print(f"analysis CPU time of a run here: {times}")
+    assert set(times) == {"rings.rc"}
+    assert 0.5 * first[0].cpu_seconds < times["rings.rc"] < first[0].cpu_seconds
+    second = runner.run_many([deck])
+    assert second[0].cached and reference_times(runner, second, progress=print) == {}
 
 
 def test_rings_under_test_keep_the_rings_of_named_cells():

@@ -18,6 +18,7 @@ from zarc.ring.sdf import SdfError, SdfPath, SdfWire, write_sdf, written
 from zarc.ring.spef import SpefError, SpefNet, write_spef
 from zarc.ring.sta import (
     ROUNDING,
+    TCL,
     StaError,
     StaSetting,
     arrival_pins,
@@ -399,6 +400,30 @@ def test_sdf_of_a_ring_starting_at_a_latch_reads_back_as_written(cells, kit, tmp
             expected = sum(prediction.stage_delays[(before, edge)] for before in range(number))
             print(f"{pin} {edge}: OpenSTA {arrival[edge] / NS:.6f} ns, the SDF's sum {expected / NS:.6f} ns")
             assert arrival[edge] == pytest.approx(expected, abs=(2 * number + 1) * ROUNDING), (pin, edge)
+
+
+def test_ring_setup_opens_the_latches_of_a_latch_first_ring_around_time_zero(cells, kit, tmp_path):
+    print("writing the clock and input delay of a ring that starts at dlxbn_1 D to Q_N")
+    netlist = ring_netlist(latch_start_ring(), cells)
+    verilog = tmp_path / "ring.v"
+    verilog.write_text(netlist.verilog())
+
+    # a predicted period of 2.7 ns gives time_ring's low phase of ceil(2 * 2.7 ns) = 6 ns
+    setting = StaSetting(kit.liberty, verilog, netlist, 200 * PS, 150 * PS, 6 * NS)
+
+    # write the constraints as SDC; run_sta takes a script outside tcl/ by its absolute path
+    sdc = tmp_path / "ring.sdc"
+    script = tmp_path / "write_sdc.tcl"
+    script.write_text(f"source {tcl_path(TCL / 'ring_setup.tcl')}\nread_ring_design\nconstrain_ring\nwrite_sdc -digits 6 {tcl_path(sdc)}\nsection done\n")
+    run_sta(setting.variables(), str(script), tmp_path / "sta")
+    lines = sdc.read_text().splitlines()
+    print("\n".join(line for line in lines if line.startswith(("create_clock", "set_input_delay"))))
+
+    # The period is four low phases, 24 ns. GATE_N rises three low phases before zero
+    # (-18 ns) and falls one before (-6 ns), so the latches stay open from -6 to 6 ns, and
+    # stage 0's input launched one low phase (6 ns) after that fall arrives at zero.
+    assert [line for line in lines if line.startswith("create_clock")] == ["create_clock -name GATE_N -period 24.000000 -waveform {-18.000000 -6.000000} [get_ports {GATE_N}]"]
+    assert [line for line in lines if line.startswith("set_input_delay")] == ["set_input_delay 6.000000 -clock [get_clocks {GATE_N}] -clock_fall -add_delay [get_ports {ring_in}]"]
 
 
 def test_sdf_with_rise_and_fall_swapped_fails_the_check(cells, kit, tmp_path):

@@ -3,7 +3,9 @@
 import concurrent.futures
 import fcntl
 import os
+import resource
 import shutil
+import sys
 import time
 from pathlib import Path
 from string import Template
@@ -13,7 +15,7 @@ import pytest
 
 import zarc.runner
 from zarc.measure import crossing
-from zarc.runner import LOG_NAME, Deck, Runner, RunError, deck_key
+from zarc.runner import LOG_NAME, Deck, Runner, RunError, deck_key, run_timed, without_analysis
 
 CASES = Path(__file__).resolve().parent / "cases"
 RC_DECK = (CASES / "runner_rc.sp").read_text()
@@ -436,3 +438,76 @@ def test_a_finished_deck_lets_go_of_its_lock_while_the_others_run(tmp_path):
             print("the quick deck's lock is free while the paused deck still runs")
         future.result()
 
+
+
+BUSY_SECOND = "import time\nbegun = time.process_time()\nwhile time.process_time() - begun < 1.0:\n    pass\n"
+
+
+@pytest.mark.parametrize(
+    ("command", "low", "high"),
+    [(["sleep", "1"], 0.0, 0.1), ([sys.executable, "-c", BUSY_SECOND], 0.8, 1.2)],
+    ids=["sleeping", "computing"],
+)
+def test_timer_charges_cpu_time_and_not_waiting(tmp_path, command, low, high):
+    began = time.monotonic()
+    done = run_timed(command, tmp_path, tmp_path / "log", 30, dict(os.environ))
+    print(f"{command[0]}: {done.cpu_seconds:.3f} s of CPU in {time.monotonic() - began:.3f} s")
+    assert done.code == 0 and not done.stopped
+    assert low <= done.cpu_seconds < high
+
+
+def test_timer_stops_a_run_past_its_limit(tmp_path):
+    done = run_timed(["sleep", "10"], tmp_path, tmp_path / "log", 0.5, dict(os.environ))
+    print(done)
+    assert done.stopped and done.code != 0
+
+
+def test_deck_cpu_time_against_the_operating_system_s_count_of_its_children(tmp_path):
+    # one run in a thread of this process, so this process's reaped children are that ngspice alone
+    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 300n 0 1p"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with concurrent.futures.ThreadPoolExecutor(1) as executor:
+        (result,) = Runner(build=tmp_path / "build", jobs=1, executor=executor).run_many([deck])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"runner {result.cpu_seconds:.3f} s, children of this process {children:.3f} s")
+    assert children > 0.2
+    assert result.cpu_seconds == pytest.approx(children, rel=0.2)
+
+
+def test_fresh_run_neither_reads_nor_writes_the_cache(tmp_path):
+    build = tmp_path / "build"
+    runner = Runner(build=build, jobs=2)
+    deck = Deck("rc", rc_deck())
+    cached = runner.run(deck)
+    assert cached.cpu_seconds is not None and len(done_markers(build)) == 1
+
+    # run fresh twice; each runs ngspice and leaves the cache as it was
+    for attempt in (1, 2):
+        (fresh,) = runner.run_many([deck], fresh=True)
+        print(f"fresh run {attempt}: {fresh.cpu_seconds:.3f} s of CPU in {fresh.folder}")
+        assert not fresh.cached and fresh.cpu_seconds > 0
+        assert fresh.folder.parent == build.resolve() / "runs" / "fresh"
+        assert same_plots(fresh.plots, cached.plots)
+    assert runner.ran == 3
+    assert len(done_markers(build)) == 1
+    assert runner.run(deck).cached and runner.run(deck).cpu_seconds is None
+
+
+def test_deck_without_analysis_reads_its_circuit_and_runs_nothing(tmp_path):
+    runner = Runner(build=tmp_path / "build", jobs=2)
+    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 300n 0 1p"))
+    bare = without_analysis(deck)
+    print(bare.text)
+    assert "tran" not in bare.text and "write" not in bare.text and "quit 0\n.endc" in bare.text
+    assert bare.writes == 0 and bare.name == "rc_long.without_analysis"
+    full, load = runner.run_many([deck, bare], fresh=True)
+    print(f"with analysis {full.cpu_seconds:.3f} s, without {load.cpu_seconds:.3f} s")
+    assert load.plots == [] and load.cpu_seconds < full.cpu_seconds / 2
+
+
+def test_deck_without_an_analysis_to_remove_fails():
+    with pytest.raises(RunError, match="no analysis in a control block"):
+        without_analysis(Deck("bare", rc_deck("tran 10p 5n", "echo nothing")))
+    with pytest.raises(RunError, match="no analysis in a control block"):
+        without_analysis(Deck("no control", "* title\nr1 a 0 1k\n.tran 1p 1n\n.end\n"))

@@ -9,7 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from zarc.baseline import BaselineError
-from zarc.bench.playback import SAMPLE_CLASS, edge_sample, export_arcs, playback_ratio, run_playback, speed_ratio, time_text
+from zarc.bench.playback import SAMPLE_CLASS, edge_sample, export_arcs, export_receivers, playback_ratio, run_playback, speed_ratio, time_text
 from zarc.bench.playback import summary_text as playback_summary_text
 from zarc.bench.ring_timing import TimingError, current_waveforms
 from zarc.bench.rings import period_error, ring_text, run_rings, sta_median, sta_text, stage_ratio
@@ -216,8 +216,12 @@ def command_yosys(arguments) -> int:
 
 
 def command_export(arguments) -> int:
+    cells = load_cells()
     for kit, arcs in modelled_arcs(arguments):
-        written = export_arcs(kit, arcs, model_loader(Path(arguments.models), kit.corner.name), Path(arguments.export) / kit.corner.name)
+        model_of = model_loader(Path(arguments.models), kit.corner.name)
+        folder = Path(arguments.export) / kit.corner.name
+        written = export_arcs(kit, arcs, model_of, folder)
+        written.update(export_receivers(kit, cells, {(cell.name, arc.related_pin) for cell, arc in arcs.values()}, model_of, folder))
         for exported, path in written.values():
             print(f"wrote {path} and {len(exported.tables)} tables")
     return 0
@@ -428,8 +432,11 @@ def command_playback(arguments) -> int:
     if run.rows:
         lines += [playback_summary_text(run), ""]
     lines += [f"subcircuit: {path}" for path in run.exported.values()]
+    lines += [f"receiver: {path}" for path in run.receivers.values()]
     lines += [f"left out: {line}" for line in run.left_out]
     lines += [f"failed point: {line}" for line in run.failures]
+    if run.rows and not run.failures:
+        lines.append(f"input slew at the subcircuit's pin: worst ratio {playback_ratio(run, 'input_slew', bench.error_pct, bench.error_ps):.4f} against ngspice")
     lines.append(time_text(run))
     lines.append(f"playback at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
 

@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,6 +41,10 @@ TABLE_FILE = re.compile(r'\bfile\s*=\s*"([^"]+)"', re.IGNORECASE)
 # the last four are table2D's messages on a table file it cannot read, after which it
 # holds its output and the run goes on
 ERROR_LINE = re.compile(r"^.*\b(error|fatal|aborted|timestep too small|cannot open file|not enough data|too many numbers|not enough numbers)\b.*$", re.IGNORECASE | re.MULTILINE)
+# the control lines that a deck without its analysis leaves out
+ANALYSIS_LINE = re.compile(r"^\s*(tran|ac|dc|op|noise|tf|pz|sens|disto|pss|sp)\b.*$\n?", re.IGNORECASE | re.MULTILINE)
+WRITE_LINE = re.compile(r"^\s*write\b.*$\n?", re.IGNORECASE | re.MULTILINE)
+CONTROL_BLOCK = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 
 class RunError(Exception):
@@ -58,11 +63,30 @@ class Deck:
 
 @dataclass
 class Result:
+    """A deck's plots; cpu_seconds is the CPU time of its ngspice process, where this call ran it."""
+
     deck: Deck
     key: str
     folder: Path
     plots: list[Plot] = field(default_factory=list)
     cached: bool = False
+    cpu_seconds: float | None = None
+
+
+def without_analysis(deck: Deck) -> Deck:
+    """The same deck with the analysis and write commands of its control block removed.
+
+    It still reads its models and parses its circuit, so its CPU time is what the
+    deck costs before its analysis starts.
+    """
+    block = CONTROL_BLOCK.search(deck.text)
+    if block is None or not ANALYSIS_LINE.search(block.group(0)):
+        raise RunError(f"deck {deck.name} has no analysis in a control block to remove")
+    control = WRITE_LINE.sub("", ANALYSIS_LINE.sub("", block.group(0)))
+
+    # ngspice -b exits with 1 on a deck that runs no simulation, unless it quits first
+    control = re.sub(r"^(\s*\.endc\b)", r"quit 0\n\1", control, flags=re.IGNORECASE | re.MULTILINE)
+    return Deck(f"{deck.name}.without_analysis", deck.text[: block.start()] + control + deck.text[block.end() :], points=deck.points, writes=0)
 
 
 def fill(template_name: str, **values) -> str:
@@ -171,35 +195,64 @@ def check_deck(deck: Deck) -> None:
     for pattern, what in REQUIRED_LINES:
         if not pattern.search(deck.text):
             raise RunError(f"deck {deck.name} lacks '{what}'")
-    if "${raw}" not in deck.text:
+    if deck.writes and "${raw}" not in deck.text:
         raise RunError(f"deck {deck.name} writes no raw file")
 
 
-def _execute(text: str, folder: str, seconds: float, environment: dict[str, str]) -> tuple[int, str]:
-    """Run one ngspice in its own folder with the caller's environment; returns its exit code and log."""
+@dataclass(frozen=True)
+class Timed:
+    """A finished command's exit code, the CPU time charged to it, and whether the watchdog stopped it."""
+
+    code: int
+    cpu_seconds: float
+    stopped: bool
+
+
+def run_timed(command: list[str], folder: Path, log: Path, seconds: float, environment: dict[str, str]) -> Timed:
+    """Run a command with its output in log, and take its user and system time from the operating system.
+
+    ngspice's own analysis time is elapsed time, which doubles when another process
+    shares the core, so the time comes from the rusage of the reaped process.
+    """
+    with open(log, "w") as output:
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    stopped = threading.Event()
+
+    def stop():
+        stopped.set()
+        process.kill()
+
+    # wait for the process, or stop it at the watchdog's limit
+    watchdog = threading.Timer(seconds, stop)
+    watchdog.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        watchdog.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return Timed(process.returncode, usage.ru_utime + usage.ru_stime, stopped.is_set())
+
+
+def _execute(text: str, folder: str, seconds: float, environment: dict[str, str]) -> tuple[int, str, float]:
+    """Run one ngspice in its own folder with the caller's environment; returns its exit code, a note and its CPU time."""
     folder_path = Path(folder)
     if folder_path.exists():
         shutil.rmtree(folder_path)
     folder_path.mkdir(parents=True)
     (folder_path / "deck.sp").write_text(text.replace("${raw}", RAW_NAME))
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", "deck.sp"],
-            cwd=folder_path,
-            capture_output=True,
-            text=True,
-            timeout=seconds,
-            stdin=subprocess.DEVNULL,
-            env=environment,
-        )
-    except subprocess.TimeoutExpired as stopped:
-        # the output of a stopped run comes as bytes even in text mode
-        output = stopped.stdout or b""
-        log = output.decode(errors="replace") if isinstance(output, bytes) else output
-        (folder_path / LOG_NAME).write_text(log + f"\nwatchdog: stopped after {seconds:.0f} s\n")
-        return -1, "watchdog"
-    (folder_path / LOG_NAME).write_text(done.stdout + done.stderr)
-    return done.returncode, ""
+    log = folder_path / LOG_NAME
+    done = run_timed(["ngspice", "-b", "deck.sp"], folder_path, log, seconds, environment)
+    if done.stopped:
+        with open(log, "a") as output:
+            output.write(f"\nwatchdog: stopped after {seconds:.0f} s\n")
+        return -1, "watchdog", done.cpu_seconds
+    return done.code, "", done.cpu_seconds
+
+
+def release(handle) -> None:
+    """Let go of a deck's lock; a fresh run holds none."""
+    if handle is not None:
+        handle.close()
 
 
 class Runner:
@@ -226,6 +279,8 @@ class Runner:
         error = ERROR_LINE.search(log)
         if error:
             raise RunError(f"{where}: {error.group(0).strip()}")
+        if not deck.writes:
+            return []
         try:
             plots = read_raw(folder / RAW_NAME)
         except (RawError, OSError) as failure:
@@ -238,8 +293,13 @@ class Runner:
                     raise RunError(f"{where}: trace {trace} of plot {plot.title} holds NaN or infinity")
         return plots
 
-    def run_many(self, decks: list[Deck]) -> list[Result]:
-        """Run decks, from the cache where their hash is known; any failure raises."""
+    def run_many(self, decks: list[Deck], fresh: bool = False) -> list[Result]:
+        """Run decks, from the cache where their hash is known; any failure raises.
+
+        A fresh call runs every deck itself, neither from the cache nor from another
+        process's run, and keeps its results out of the cache, so each result has
+        the CPU time of its own ngspice process.
+        """
         keys = []
         for deck in decks:
             check_deck(deck)
@@ -253,7 +313,7 @@ class Runner:
         repeats = []
         for position, (deck, key) in enumerate(zip(decks, keys)):
             folder = self.cache / key
-            if (folder / "done").is_file():
+            if not fresh and (folder / "done").is_file():
                 try:
                     plots = read_raw(folder / RAW_NAME)
                 except (RawError, OSError) as failure:
@@ -265,14 +325,18 @@ class Runner:
                 first_position[key] = position
                 to_run.append(position)
         if decks:
-            self.progress(f"runner: {len(decks)} decks, {len(decks) - len(to_run)} from the cache, {len(to_run)} to run")
-
+            kind = "fresh decks, none from the cache" if fresh else f"decks, {len(decks) - len(to_run)} from the cache"
+            self.progress(f"runner: {len(decks)} {kind}, {len(to_run)} to run")
 
         # Another process that runs the same deck holds its lock, as signoff's benches
         # do when they start together; its decks are taken from the cache once it ends.
+        # A fresh run takes no lock, since it neither reads nor writes the cache.
         self.locks.mkdir(parents=True, exist_ok=True)
         held, waiting = {}, []
         for position in to_run:
+            if fresh:
+                held[position] = None
+                continue
             handle = open(self.locks / f"{keys[position]}.lock", "w")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -285,7 +349,7 @@ class Runner:
         # every lock until the batch ends, so they start from a fork server instead.
         executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs, mp_context=multiprocessing.get_context("forkserver"))
         try:
-            failures = self._run_held(decks, keys, results, held, executor)
+            failures = self._run_held(decks, keys, results, held, executor, fresh)
 
             # wait for the other process, then run what it left
             later = {}
@@ -303,12 +367,12 @@ class Runner:
                     later[position] = handle
             if waiting:
                 self.progress(f"runner: {len(waiting) - len(later)} decks from another process's runs, {len(later)} left to run")
-            failures += self._run_held(decks, keys, results, later, executor)
+            failures += self._run_held(decks, keys, results, later, executor, fresh)
             if failures:
                 raise RunError("; ".join(failures))
             for position in repeats:
                 first = results[first_position[keys[position]]]
-                results[position] = Result(decks[position], first.key, first.folder, first.plots, cached=True)
+                results[position] = Result(decks[position], first.key, first.folder, first.plots, cached=first.cached, cpu_seconds=first.cpu_seconds)
         finally:
             for _, handle in waiting:
                 handle.close()
@@ -316,45 +380,48 @@ class Runner:
                 executor.shutdown()
         return results  # type: ignore[return-value]
 
-    def _run_held(self, decks: list[Deck], keys: list[str], results: list, held: dict, executor) -> list[str]:
+    def _run_held(self, decks: list[Deck], keys: list[str], results: list, held: dict, executor, fresh: bool = False) -> list[str]:
         """Run the decks whose locks this process holds, releasing each lock once its result is cached; returns the failures.
 
         Decks of the most points start first, so that a long deck does not start
-        last and keep one worker busy while the others wait.
+        last and keep one worker busy while the others wait. A fresh run stays in a
+        folder of this process's own and is not cached.
         """
         # a worker of a fork server holds the environment of its start, so each run takes this one
         environment = dict(os.environ, OMP_NUM_THREADS="1")
+        folders = {position: self.runs / "fresh" / f"{keys[position]}.{os.getpid()}" if fresh else self.runs / keys[position] for position in held}
         futures = {}
         for position in sorted(held, key=lambda position: -decks[position].points):
             deck = decks[position]
-            folder = self.runs / keys[position]
             seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
-            futures[executor.submit(_execute, deck.text, str(folder), seconds, environment)] = position
+            futures[executor.submit(_execute, deck.text, str(folders[position]), seconds, environment)] = position
         failures = []
         try:
             for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):
                 position = futures[future]
-                deck, key = decks[position], keys[position]
-                folder = self.runs / key
+                deck, key, folder = decks[position], keys[position], folders[position]
                 try:
-                    code, note = future.result()
+                    code, note, cpu_seconds = future.result()
                     plots = self._validate(deck, folder, code, note)
                 except RunError as failure:
                     failures.append(str(failure))
-                    held[position].close()
+                    release(held[position])
                     continue
-                cached = self.cache / key
-                if cached.exists():
-                    shutil.rmtree(cached)
-                shutil.move(str(folder), str(cached))
-                (cached / "done").write_text(deck.name + "\n")
-                held[position].close()
-                results[position] = Result(deck, key, cached, plots)
+                if fresh:
+                    results[position] = Result(deck, key, folder, plots, cpu_seconds=cpu_seconds)
+                else:
+                    cached = self.cache / key
+                    if cached.exists():
+                        shutil.rmtree(cached)
+                    shutil.move(str(folder), str(cached))
+                    (cached / "done").write_text(deck.name + "\n")
+                    release(held[position])
+                    results[position] = Result(deck, key, cached, plots, cpu_seconds=cpu_seconds)
                 self.ran += 1
                 self.progress(f"runner: {done_count}/{len(futures)} done ({deck.name})")
         finally:
             for handle in held.values():
-                handle.close()
+                release(handle)
         return failures
 
     def run(self, deck: Deck) -> Result:

@@ -1,6 +1,5 @@
 """Rings against their transistor-level references."""
 
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,13 +21,10 @@ from zarc.ring.predictor import PredictionError, RingPrediction, predict_ring
 from zarc.ring.sdf import SdfError
 from zarc.ring.spef import SpefError
 from zarc.ring.sta import CALCULATORS, StaError
-from zarc.runner import Runner
+from zarc.runner import Runner, without_analysis
 from zarc.wire.ladder import Ladder, ladder
 
 EDGES = ("rise", "fall")
-
-# ngspice prints this line for the deck's rusage command
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.MULTILINE)
 
 
 def ring_key(ring: str, corner: str) -> str:
@@ -44,7 +40,7 @@ class RingResult:
     prediction: RingPrediction
     reference: RingReference
     baseline_period: float
-    reference_seconds: float
+    reference_seconds: float | None
 
     @property
     def period_error_pct(self) -> float:
@@ -55,9 +51,11 @@ class RingResult:
         return (self.baseline_period - self.reference.period) / self.reference.period * 100
 
     @property
-    def speed(self) -> float:
-        """The reference's analysis time over the predictor's."""
-        return self.reference_seconds / self.prediction.seconds
+    def speed(self) -> float | None:
+        """The reference's analysis CPU time over the predictor's, or None where the reference was not timed."""
+        if self.reference_seconds is None:
+            return None
+        return self.reference_seconds / self.prediction.cpu_seconds
 
 
 @dataclass
@@ -86,13 +84,17 @@ def receiver_keys(ring: RingCase, cells: dict[str, Cell]) -> list[tuple]:
     return keys
 
 
-def analysis_seconds(folder: Path, deck: str) -> float:
-    """The analysis time that ngspice printed in a run's log."""
-    log = Path(folder) / "ngspice.log"
-    found = ANALYSIS_TIME.search(log.read_text()) if log.is_file() else None
-    if found is None:
-        raise BenchError(f"{deck}: {log} holds no 'Total analysis time' line")
-    return float(found.group(1))
+def reference_times(runner: Runner, results, progress=print) -> dict[str, float]:
+    """The analysis CPU time of each reference that ran in this call: its ngspice CPU time less that of its deck without analysis.
+
+    A reference from the cache has no time of this run, so it is not timed.
+    """
+    ran = [result for result in results if result.cpu_seconds is not None]
+    if not ran:
+        return {}
+    progress(f"rings: {len(ran)} references ran here, so their decks run again without analysis to time the model load")
+    bare = runner.run_many([without_analysis(result.deck) for result in ran], fresh=True)
+    return {result.deck.name: result.cpu_seconds - load.cpu_seconds for result, load in zip(ran, bare)}
 
 
 def baseline_period(ring: RingCase, keys: list[tuple], baselines: dict[tuple[str, str], ArcBaseline], ladders: list[Ladder], pins: dict, thresholds) -> tuple[float, dict]:
@@ -161,7 +163,7 @@ def run_rings(
             run.failures.append(str(failure))
             continue
         found = predictions[ring.name]
-        progress(f"rings: {ring.name} predicted in {found.laps} laps, period {found.period * 1e12:.2f} ps, {found.seconds:.1f} s")
+        progress(f"rings: {ring.name} predicted in {found.laps} laps, period {found.period * 1e12:.2f} ps, {found.cpu_seconds:.1f} s of CPU")
 
     # references of the predicted rings, baseline decks of their arcs and the pins they drive
     decks, owners = [], []
@@ -177,6 +179,7 @@ def run_rings(
     progress(f"rings: {len(chosen)} rings, {len(decks) + len(plan.decks) + 1} decks")
     results = runner.run_many(decks + [pin_deck] + plan.decks)
     pins = receiver_pins(results[len(decks)].plots[0], pin_keys, pin_times, kit.corner.vdd)
+    analysis = reference_times(runner, results[: len(decks)], progress)
     plan.read(results[len(decks) + 1 :])
     baselines = plan.baselines(model_of)
 
@@ -190,7 +193,7 @@ def run_rings(
         prediction = predictions[ring.name]
         reference_delays = {(delay.stage, delay.edge): delay.delay for delay in reference.delays}
         period, delays = baseline_period(ring, receivers[ring.name], baselines, ladders[ring.name], pins, thresholds)
-        run.results.append(RingResult(ring, prediction, reference, period, analysis_seconds(result.folder, result.deck.name)))
+        run.results.append(RingResult(ring, prediction, reference, period, analysis.get(result.deck.name)))
         run.references[ring.name] = reference
         for number, stage in enumerate(ring.stages):
             for edge in EDGES:
@@ -246,7 +249,10 @@ def ring_text(result: RingResult, error_pct: float, error_ps: float) -> str:
             model, measured = prediction.stage_delays[(number, edge)] * 1e12, measured_delays[(number, edge)] * 1e12
             ratio = bound_ratio(measured, model, error_pct, error_ps)
             lines.append(f"  {number:5d} {stage.cell:28} {stage.arc:12} {edge:5} {model:9.2f} {measured:11.2f} {(model - measured) / measured * 100:+7.2f}% {ratio:6.3f}")
-    lines.append(f"  time: predictor {prediction.seconds:.2f} s, ngspice analysis {result.reference_seconds:.2f} s, ratio {result.speed:.1f}")
+    if result.speed is None:
+        lines.append(f"  time: predictor {prediction.cpu_seconds:.2f} s of CPU; the reference came from the cache, so the ring was not timed")
+    else:
+        lines.append(f"  time: predictor {prediction.cpu_seconds:.2f} s of CPU, ngspice analysis {result.reference_seconds:.2f} s of CPU, ratio {result.speed:.1f}")
     return "\n".join(lines)
 
 

@@ -22,6 +22,8 @@ LEAD_NS = 0.1
 SETTLE_NS = 1.5
 SETTLE_NS_PER_PF = 25.0
 CASES_PER_DECK = 6
+# a playback's PWL source gives this many time and value pairs on each line
+PAIRS_PER_LINE = 8
 SETTLED_SHARE = 0.1
 
 FIGURES = ("cell_delay", "wire_delay", "stage_delay", "output_slew", "far_slew")
@@ -329,16 +331,13 @@ def reference_decks(
     cells: dict[str, Cell],
     header: Path | None = None,
     netlist: Path | None = None,
-    substitutes: dict[str, Substitute] | None = None,
-    includes: tuple[Path, ...] = (),
 ) -> list[tuple[Deck, list[StageCase], Schedule]]:
     """Decks of whole cases at a 2 ps maximum step, CASES_PER_DECK cases each.
 
-    With substitutes, each case's cell under test is the subcircuit named for the
-    case, read from includes, and the decks are playback decks.
+    Each case also records the upstream driver's output pin, which drives the
+    case's playback.
     """
     vdd = kit.corner.vdd
-    reads = device_lines(kit, header, netlist) + "".join(f'\n.include "{Path(path).resolve()}"' for path in includes)
     thresholds = kit.thresholds()
     built = []
     for first in range(0, len(cases), CASES_PER_DECK):
@@ -347,28 +346,19 @@ def reference_decks(
         circuits, initial_conditions, traces = [], [], []
         for number, case in enumerate(chunk):
             node = nodes(number)
-            ladders = case_ladders(kit, case)
             rise = full_ramp(case.input_slew, thresholds, "rise")
             fall = full_ramp(case.input_slew, thresholds, "fall")
             ramp = [(0.0, 0.0), (times.rise_start, 0.0), (times.rise_start + rise, vdd), (times.fall_start, vdd), (times.fall_start + fall, 0.0), (times.stop, 0.0)]
             upstream = cells[case.upstream_cell]
-            under_test = cells[case.cell]
-            receiver = cells[case.receiver_cell]
             lines = [f"* case {case.name}", f"vsrc{number} {node['source']} 0 pwl({pwl(ramp)})"]
             lines += instance(kit, upstream, find_arc(upstream, case.upstream_arc, case.name), f"c{number}up", node["source"], node["driver"])
-            lines.append(ladders.upstream.elements(f"c{number}u", node["driver"], node["input"]).rstrip())
-            tested = instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
-            lines += tested if substitutes is None else substituted(tested, substitutes[case.name])
-            lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
-            receiving = receiver_arc(receiver, case.receiver_pin, case.name)
-            levels = receiver_levels(receiver, receiving, case.receiver_side_pins, case.name)
-            lines += instance(kit, receiver, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}", levels)
+            lines += case_circuit(kit, case, cells, number)
             circuits += [line for line in lines if not line.startswith(".ic")]
             initial_conditions += [line for line in lines if line.startswith(".ic")]
-            traces += [f"v({node['input']})", f"v({node['output']})", f"v({node['far']})"]
+            traces += [f"v({node[role]})" for role in ("driver", "input", "output", "far")]
         text = fill(
             "stage_cases.sp",
-            device_lines=reads,
+            device_lines=device_lines(kit, header, netlist),
             vdd=f"{vdd:g}",
             names=", ".join(case.name for case in chunk),
             circuits="\n".join(circuits),
@@ -377,8 +367,73 @@ def reference_decks(
             stop=f"{times.stop:.12g}n",
             traces=" ".join(traces),
         )
-        kind = "stages" if substitutes is None else "playback"
-        built.append((Deck(f"{kind}.{chunk[0].name}", text, points=len(chunk)), chunk, times))
+        built.append((Deck(f"stages.{chunk[0].name}", text, points=len(chunk)), chunk, times))
+    return built
+
+
+def case_circuit(kit: Kit, case: StageCase, cells: dict[str, Cell], number: int, substitute: Substitute | None = None, receiver: Substitute | None = None) -> list[str]:
+    """A case from its driver's output pin on: the upstream wire, the cell under test, its wire and the receiver, with their .ic lines.
+
+    A substitute stands in for the cell under test, and another for the receiver.
+    """
+    node = nodes(number)
+    ladders = case_ladders(kit, case)
+    under_test = cells[case.cell]
+    receiver_cell = cells[case.receiver_cell]
+    lines = [ladders.upstream.elements(f"c{number}u", node["driver"], node["input"]).rstrip()]
+    tested = instance(kit, under_test, find_arc(under_test, case.arc, case.name), f"c{number}dut", node["input"], node["output"], case.side_pins)
+    lines += tested if substitute is None else substituted(tested, substitute)
+    lines.append(ladders.wire.elements(f"c{number}w", node["output"], node["far"]).rstrip())
+    receiving = receiver_arc(receiver_cell, case.receiver_pin, case.name)
+    levels = receiver_levels(receiver_cell, receiving, case.receiver_side_pins, case.name)
+    received = instance(kit, receiver_cell, receiving, f"c{number}rx", node["far"], f"c{number}rx_{receiving.pin.lower()}", levels)
+    return lines + (received if receiver is None else substituted(received, receiver))
+
+
+def drive_source(name: str, node: str, time: np.ndarray, voltage: np.ndarray) -> str:
+    """A PWL voltage source from sampled times in s, a few pairs a line."""
+    pairs = [f"{moment:.12g} {value:.6g}" for moment, value in zip(time, voltage)]
+    lines = [f"{name} {node} 0 pwl("] + ["+ " + " ".join(pairs[first : first + PAIRS_PER_LINE]) for first in range(0, len(pairs), PAIRS_PER_LINE)]
+    return "\n".join(lines) + ")"
+
+
+def playback_decks(
+    kit: Kit,
+    planned: list[tuple[Deck, list[StageCase], Schedule]],
+    cells: dict[str, Cell],
+    substitutes: dict[str, Substitute],
+    receivers: dict[str, Substitute],
+    drives: dict[str, tuple[np.ndarray, np.ndarray]],
+    includes: tuple[Path, ...],
+) -> list[tuple[Deck, list[StageCase], Schedule]]:
+    """Playback decks of the reference decks' cases in the same order, with no transistor and no device model.
+
+    Each case's driver output pin follows the wave that its reference recorded
+    there, so the subcircuit's input pin loads the upstream wire as the cell did,
+    and a receiver subcircuit loads the far end.
+    """
+    vdd = kit.corner.vdd
+    built = []
+    for _, chunk, times in planned:
+        circuits, traces = [], []
+        for number, case in enumerate(chunk):
+            if case.name not in drives:
+                raise CaseError(f"case {case.name} has no recorded drive to play back")
+            node = nodes(number)
+            circuits += [f"* case {case.name}", drive_source(f"vdrv{number}", node["driver"], *drives[case.name])]
+            circuits += case_circuit(kit, case, cells, number, substitutes[case.name], receivers[case.name])
+            traces += [f"v({node[role]})" for role in ("input", "output", "far")]
+        text = fill(
+            "playback_cases.sp",
+            includes="\n".join(f'.include "{Path(path).resolve()}"' for path in includes),
+            vdd=f"{vdd:g}",
+            names=", ".join(case.name for case in chunk),
+            circuits="\n".join(circuits),
+            max_step=f"{MAX_STEP_NS:g}n",
+            stop=f"{times.stop:.12g}n",
+            traces=" ".join(traces),
+        )
+        built.append((Deck(f"playback.{chunk[0].name}", text, points=len(chunk)), chunk, times))
     return built
 
 
@@ -442,6 +497,11 @@ def case_waveforms(plot: Plot, number: int) -> dict[str, np.ndarray]:
     """Time and the cell-under-test's input, output and far-end waveforms of one case in a deck."""
     node = nodes(number)
     return {"time": plot.trace("time"), **{role: plot.trace(f"v({node[role]})") for role in ("input", "output", "far")}}
+
+
+def recorded_drive(plot: Plot, number: int) -> tuple[np.ndarray, np.ndarray]:
+    """Time and the upstream driver's output pin of one case in a reference deck."""
+    return plot.trace("time"), plot.trace(f"v({nodes(number)['driver']})")
 
 
 def edge_window(times: Schedule, input_edge: str) -> tuple[float, float]:

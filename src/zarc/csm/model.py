@@ -67,6 +67,96 @@ def far_waveform(solution, node: int) -> Waveform:
     return Waveform(*simplify(time, voltage))
 
 
+def receiver_stage(receiver: "CsmModel", far_edge: str, far: int, inner: int) -> tuple[list[Varying], TableSource]:
+    """A receiver's first stage from the far end to its inner node: its pin, Miller and node capacitances, and its table."""
+    values = receiver.capacitances[far_edge]
+    breakpoints = np.array(values.breakpoints)
+    varying = [
+        Varying(far, GROUND, far, breakpoints, np.array(values.input)),
+        Varying(inner, far, inner, breakpoints, np.array(values.miller[0])),
+        Varying(inner, GROUND, inner, breakpoints, np.array(values.node[0] if values.node else values.output)),
+    ]
+
+    # The receiver's next coupling goes to a node that is not solved here, which
+    # stays near its rail while the far end swings, so it counts to ground.
+    if values.node:
+        varying.append(Varying(inner, GROUND, inner, breakpoints, np.array(values.miller[1])))
+    return varying, TableSource(receiver.tables[0], (far, inner), inner)
+
+
+def driven_wire(ladder: Ladder, receiver: "CsmModel", input_edge: str) -> tuple[Network, np.ndarray, int]:
+    """A ladder whose near end is the input itself, into a receiver's first stage; returns the network, a guess and the far end's index.
+
+    The first segment's resistor joins the input to a node, which a table source of
+    (u - v) / R does, and a bilinear lookup holds that current exactly.
+    """
+    segments = ladder.segments
+    size = segments + 1
+    capacitance = np.zeros((size, size))
+    conductance = np.zeros((size, size))
+    node_capacitances = ladder.node_capacitances()
+    conductive = 1.0 / ladder.segment_resistance
+
+    # place the ladder's nodes after the near end
+    for node in range(segments):
+        capacitance[node, node] = node_capacitances[node + 1]
+    for near in range(segments - 1):
+        conductance[np.ix_([near, near + 1], [near, near + 1])] += conductive * np.array([[1.0, -1.0], [-1.0, 1.0]])
+    reach = np.array([-2.0 * receiver.vdd, 2.0 * receiver.vdd])
+    resistor = Bilinear(AXES, (reach, reach), conductive * (reach[:, None] - reach[None, :]))
+
+    # add the receiver's first stage at the far end
+    far, inner = segments - 1, segments
+    varying, source = receiver_stage(receiver, input_edge, far, inner)
+    level = 0.0 if input_edge == "rise" else receiver.vdd
+    names = [f"ladder{position}" for position in range(1, segments + 1)] + [f"receiver.{receiver.stages[0]['output']}"]
+    network = Network(names, capacitance, np.zeros(size), conductance, [TableSource(resistor, (INPUT, 0), 0), source], varying)
+    return network, np.array([level] * segments + [receiver.vdd - level]), far
+
+
+@dataclass(frozen=True)
+class WireResult:
+    """The delay from a driven near end to the far end and the far end's slew in s, or the reason there are none."""
+
+    delay: float = math.nan
+    far_slew: float = math.nan
+    failure: str = ""
+
+    @property
+    def failed(self) -> bool:
+        return bool(self.failure)
+
+
+def solve_driven_wire(waveform: Waveform, stop: float, ladder: Ladder, receiver: "CsmModel", input_edge: str, thresholds: Thresholds) -> WireResult:
+    """A wire's near end driven by a sampled waveform, into a receiver's first stage: delay and far-end slew of one edge."""
+    network, guess, far = driven_wire(ladder, receiver, input_edge)
+    vdd = receiver.vdd
+    sense = 1 if input_edge == "rise" else -1
+    lower, upper = (share / 100 * vdd for share in thresholds.slew_pct(input_edge))
+    events = [
+        Event(INPUT, thresholds.input_pct(input_edge) / 100 * vdd, sense),
+        Event(far, thresholds.output_pct(input_edge) / 100 * vdd, sense),
+        Event(far, lower, sense),
+        Event(far, upper, sense),
+    ]
+    try:
+        near, middle, lows, highs = solve(network, waveform, guess, stop, events).crossings
+    except SolveError as failure:
+        return WireResult(failure=f"solve of a {ladder.segments}-segment ladder into {receiver.cell}, input {input_edge}, failed: {failure}")
+    if not near:
+        return WireResult(failure=f"the near end does not cross its threshold on its {input_edge}")
+    started, ended = (lows, highs) if input_edge == "rise" else (highs, lows)
+    if not (middle and ended):
+        return WireResult(failure=f"the far end does not finish its {input_edge}")
+    before = [moment for moment in started if moment <= ended[0]]
+    if not before:
+        return WireResult(failure=f"the far end does not start its {input_edge} before it ends")
+    delay_found = middle[0] - near[0]
+    if not delay_found > 0:
+        return WireResult(failure=f"the wire's delay of {delay_found * 1e12:.3f} ps is not positive")
+    return WireResult(delay_found, (ended[0] - before[-1]) / thresholds.slew_derate_from_library)
+
+
 @dataclass(frozen=True)
 class StageResult:
     """Figures of one solved point in s, or the reason it failed."""
@@ -244,20 +334,9 @@ class CsmModel:
         # add the receiver's first stage at the far end
         far = ladder_nodes[-1]
         inner = size - 1
-        far_edge = self.output_edge(input_edge)
-        values = receiver.capacitances[far_edge]
-        breakpoints = np.array(values.breakpoints)
-        varying = varying + [
-            Varying(far, GROUND, far, breakpoints, np.array(values.input)),
-            Varying(inner, far, inner, breakpoints, np.array(values.miller[0])),
-            Varying(inner, GROUND, inner, breakpoints, np.array(values.node[0] if values.node else values.output)),
-        ]
-
-        # The receiver's next coupling goes to a node that is not solved here, which
-        # stays near its rail while the far end swings, so it counts to ground.
-        if values.node:
-            varying.append(Varying(inner, GROUND, inner, breakpoints, np.array(values.miller[1])))
-        sources = sources + [TableSource(receiver.tables[0], (far, inner), inner)]
+        received, source = receiver_stage(receiver, self.output_edge(input_edge), far, inner)
+        varying = varying + received
+        sources = sources + [source]
         output_level = guess[-1]
         guess = guess + [output_level] * segments + [receiver.vdd - output_level]
         names = names + [f"ladder{position}" for position in range(1, segments + 1)] + [f"receiver.{receiver.stages[0]['output']}"]

@@ -15,7 +15,6 @@ ${initial_conditions}
 .control
 set num_threads=1
 tran ${max_step} ${stop} 0 ${max_step}
-rusage time
 write ${raw} ${traces}
 .endc
 .end

@@ -16,6 +16,5 @@ ${initial_conditions}
 set num_threads=1
 tran ${max_step} ${stop} 0 ${max_step}
 write ${raw} ${traces}
-rusage time
 .endc
 .end

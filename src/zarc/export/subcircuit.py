@@ -76,6 +76,10 @@ def subcircuit_name(cell: str, arc: str, corner: str) -> str:
     return f"zarc_{cell}__{arc}__{corner}"
 
 
+def receiver_name(cell: str, pin: str, corner: str) -> str:
+    return f"zarc_{cell}__{pin}_receiver__{corner}"
+
+
 def extended(axis: np.ndarray) -> np.ndarray:
     return np.concatenate(([axis[0] - EXTENSION_V], axis, [axis[-1] + EXTENSION_V]))
 
@@ -254,8 +258,8 @@ def deciding_pin(arc: Arc) -> tuple[str, int]:
     return differing[0], int(rise[differing[0]])
 
 
-def clocked_body(writer: Writer, model: ClockedModel, cell: Cell, arc: Arc) -> dict[str, float]:
-    """The CLK stage, the middle and the chain after it; returns the middle's parameters at a mid-table slew."""
+def clocked_front(writer: Writer, model: ClockedModel, arc: Arc) -> None:
+    """A flip-flop's CLK stage into node middle_in, with the capacitances of the side state that its deciding pin gives."""
     pin, level = deciding_pin(arc)
     vdd = model.vdd
     rising = f"v({pin}, {GROUND}) / {vdd:g}" if level == 1 else f"(1 - v({pin}, {GROUND}) / {vdd:g})"
@@ -273,6 +277,12 @@ def clocked_body(writer: Writer, model: ClockedModel, cell: Cell, arc: Arc) -> d
     writer.table(fronts["rise"].tables[0], arc.related_pin, "middle_in", f"{model.cell} {model.arc} receiver")
     for element in front_elements(fronts, arc.related_pin, weights):
         writer.capacitance(element)
+
+
+def clocked_body(writer: Writer, model: ClockedModel, cell: Cell, arc: Arc) -> dict[str, float]:
+    """The CLK stage, the middle and the chain after it; returns the middle's parameters at a mid-table slew."""
+    vdd = model.vdd
+    clocked_front(writer, model, arc)
 
     # the middle: a held trigger at the clock edge, an ideal delay and a lag
     middle = model.middle
@@ -329,6 +339,56 @@ def front_elements(fronts: dict[str, CsmModel], pin: str, weights: list[tuple[st
         control = pin if name == "input" else "middle_in"
         found.append(Weighted(first, second, control, breakpoints, tuple(sets)))
     return found
+
+
+def chain_receiver(writer: Writer, model: CsmModel, pin: str) -> None:
+    """A chain's first stage from its input pin into node stage0, as zarc's solver loads a far end with it.
+
+    The stage after it is not written, so its Miller coupling counts to ground, where
+    that stage's node stays near its rail while the pin swings.
+    """
+    writer.direction(pin, "direction", model.vdd)
+    weights = [("v(direction, VGND)", "rise"), ("(1 - v(direction, VGND))", "fall")]
+    breakpoints = tuple(model.capacitances["rise"].breakpoints)
+    if tuple(model.capacitances["fall"].breakpoints) != breakpoints:
+        raise ExportError(f"{model.cell} {model.arc}: the capacitances of both edges must share their breakpoints")
+
+    # take each edge's pin, Miller and node capacitances
+    inputs, millers, nodes = [], [], []
+    for weight, edge in weights:
+        values = model.capacitances[edge]
+        own = np.add(values.node[0], values.miller[1]) if values.node else np.asarray(values.output)
+        inputs.append((weight, tuple(values.input)))
+        millers.append((weight, tuple(values.miller[0])))
+        nodes.append((weight, tuple(float(value) for value in own)))
+    writer.table(model.tables[0], pin, "stage0", f"{model.cell} {model.arc} receiver")
+    for element in (Weighted(pin, GROUND, pin, breakpoints, tuple(inputs)), Weighted("stage0", pin, "stage0", breakpoints, tuple(millers)), Weighted("stage0", GROUND, "stage0", breakpoints, tuple(nodes))):
+        writer.capacitance(element)
+
+
+def export_receiver(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Path) -> Exported:
+    """A subcircuit with the cell's own ports that holds only the first stage of the arc that starts at its input pin.
+
+    It loads a wire's far end as the receiver of zarc's solver does. A flip-flop's
+    CLK stage takes the capacitances of the side state that its D pin gives.
+    """
+    for pin in (arc.related_pin, GROUND):
+        if pin not in ports:
+            raise ExportError(f"{cell.name}: port {pin} is not among the cell's ports {' '.join(ports)}")
+    name = receiver_name(cell.name, arc.related_pin, model.corner)
+    writer = Writer(name, table_folder)
+    if isinstance(model, ClockedModel):
+        clocked_front(writer, model, arc)
+    elif isinstance(model, CsmModel):
+        chain_receiver(writer, model, arc.related_pin)
+    else:
+        raise ExportError(f"{cell.name} {arc.name}: a model of kind {type(model).__name__} has no receiver")
+    header = [
+        f"* {cell.name} pin {arc.related_pin} at {model.corner}, the first stage of {arc.name} as a receiver, written by {PROGRAM}",
+        f".subckt {name} {' '.join(ports)}",
+    ]
+    text = "\n".join(header + writer.lines + [f".ends {name}"]) + "\n"
+    return Exported(name, tuple(ports), text, writer.tables)
 
 
 SUBCKT_LINE = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)(?:\s+params:.*)?$", re.IGNORECASE | re.MULTILINE)

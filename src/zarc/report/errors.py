@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
-FIGURES = ("cell_delay", "wire_delay", "stage_delay", "output_slew", "far_slew")
+FIGURES = ("cell_delay", "wire_delay", "stage_delay", "output_slew", "far_slew", "input_slew")
 EDGES = ("rise", "fall")
 COLUMNS = ("case", "cell", "arc", "wire_class", "model", "edge", "figure",
            "reference_ps", "model_ps", "error_ps", "error_pct")

@@ -53,7 +53,7 @@ class StageSolve:
 
 @dataclass
 class RingPrediction:
-    """The laps of a ring up to convergence, its period, and each stage's delays and far-end slew by output edge."""
+    """The laps of a ring up to convergence, its period, each stage's delays and far-end slew by output edge, and the CPU time of the prediction."""
 
     ring: str
     solves: list[StageSolve] = field(default_factory=list)
@@ -62,7 +62,7 @@ class RingPrediction:
     stage_delays: dict[tuple[int, str], float] = field(default_factory=dict)
     cell_delays: dict[tuple[int, str], float] = field(default_factory=dict)
     far_slews: dict[tuple[int, str], float] = field(default_factory=dict)
-    seconds: float = 0.0
+    cpu_seconds: float = 0.0
 
     @property
     def laps(self) -> int:
@@ -98,7 +98,7 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
     count = len(ring.stages)
     if not (len(models) == count and len(ladders) == count):
         raise PredictionError(f"ring {ring.name}: {len(models)} models and {len(ladders)} ladders for {count} stages")
-    began = clock.perf_counter()
+    began = clock.process_time()
     vdd = models[0].vdd
     prediction = RingPrediction(ring.name)
     waveform = first_input(vdd, thresholds)
@@ -135,7 +135,7 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
             prediction.movements.append(movement)
             if movement < SETTLED_PS * 1e-12:
                 finish(prediction, count)
-                prediction.seconds = clock.perf_counter() - began
+                prediction.cpu_seconds = clock.process_time() - began
                 return prediction
     last = f"{prediction.movements[-1] * 1e12:.3f} ps" if prediction.movements else "not measured"
     raise PredictionError(f"ring {ring.name}: the lap time still moves by {last} after {max_laps} laps, more than {SETTLED_PS} ps")

@@ -297,7 +297,7 @@ The predictor (`src/zarc/ring/`) starts stage 0 with a rising ramp and solves on
 
 The reference (`src/zarc/cases/ring_reference.py`) runs the whole ring in ngspice at a 2 ps maximum step, with the same ladders, for 15 predicted periods plus one lap, rounded up to a whole ns. Every storage node and stage 0's input are set by `.ic`. A latch's stored value follows its statetable at the levels it starts with, and a value that the statetable keeps is the arc's held value. The run fails unless every storage node is within 10% of its rail at time zero and every stage input crosses vdd/2 at least 24 times. A run too short for that says so in its own message. The first 4 periods are dropped, and the rest must agree within 0.5%. Each stage delay runs from its input's 50% crossing to the next stage's input, for each edge, on the same run.
 
-The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/report/rings/tt/`. For each ring it prints the periods from zarc, from ngspice and from the Req baseline, each stage delay beside ngspice's, and the predictor's time beside ngspice's analysis time. Its two figures are these.
+The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/report/rings/tt/`. For each ring it prints the periods from zarc, from ngspice and from the Req baseline, each stage delay beside ngspice's, and the predictor's CPU time beside the reference's analysis CPU time. The predictor's time is the process time of its solves. The reference's is the CPU time of its ngspice process less that of the same deck without its analysis, which runs beside it. A reference that comes from the cache was not run in this call, so its ring prints that it was not timed instead of a ratio. Its two figures are these.
 
 | figure | definition | judged by |
 |---|---|---|
@@ -306,13 +306,15 @@ The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/repor
 
 A ring that does not converge, or whose reference fails, leaves both figures without a value. A ring is left out only where `signoff/pending` lists `rings:RING/CORNER` with its measured error.
 
-These are the rings at tt from `zarc rings` with the kit's models, on the change that added them.
+These are the rings at tt from `zarc rings` with the kit's models, on the change that timed the rings by CPU, run on 8 cores with nothing in the cache.
 
-| ring | laps | zarc period | ngspice period | error | Req baseline error | worst stage ratio | predictor | ngspice analysis |
-|---|---|---|---|---|---|---|---|---|
-| ring3_li1 | 4 | 2367.48 ps | 2386.61 ps | -0.80% | -60.19% | 0.627 | 6.6 s | 14.8 s |
-| ring5_met1 | 4 | 4969.59 ps | 5010.90 ps | -0.82% | -29.89% | 0.727 | 8.9 s | 58.8 s |
-| ring7_met3 | 4 | 7877.53 ps | 7959.97 ps | -1.04% | -26.68% | 0.580 | 11.2 s | 128.2 s |
+| ring | laps | zarc period | ngspice period | error | Req baseline error | worst stage ratio | predictor CPU | ngspice analysis CPU | speed ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| ring3_li1 | 4 | 2367.42 ps | 2386.61 ps | -0.80% | -60.19% | 0.628 | 5.18 s | 9.70 s | 1.9 |
+| ring5_met1 | 4 | 4969.37 ps | 5010.90 ps | -0.83% | -29.89% | 0.728 | 6.92 s | 60.05 s | 8.7 |
+| ring7_met3 | 4 | 7877.39 ps | 7959.97 ps | -1.04% | -26.68% | 0.578 | 10.69 s | 141.85 s | 13.3 |
+
+The architecture asks the predictor to be at least 20 times faster than the transistor-level ring. No ring meets that yet, and `signoff/pending` lists it under `budget:ring-speed`.
 
 The model runs about 1% fast on every ring. Most of it comes from the falling output of dlxbn_1 D to Q_N, which is 2.2% to 3.6% fast, as on the single stages.
 
@@ -392,51 +394,56 @@ Write every current-source model as an ngspice subcircuit:
 make export
 ```
 
-It writes `build/export/tt/zarc_CELL__ARC__tt.sp` for each arc, with the table files beside it. The subcircuit has the cell's own ports, so it drops into a deck in place of the cell. Its parts follow the model.
+It writes `build/export/tt/zarc_CELL__ARC__tt.sp` for each arc, and `build/export/tt/zarc_CELL__PIN_receiver__tt.sp` for each input pin that starts a modelled arc, with the table files beside them. Each subcircuit has the cell's own ports, so it drops into a deck in place of the cell. Its parts follow the model.
 
 - Each stage's current I(vin, vout) is an XSPICE `table2D` source that reads its table file. table2D interpolates bilinearly, as zarc does, but holds its last output where an input leaves the table, so each axis gains a point 1.8 V out on both sides, extended linearly as zarc's own lookup extends its edge cells. A table file is named by a hash of its contents, so a changed table changes every deck that reads it.
 - Each capacitance is a B source of current C(v) dv/dt, with C piecewise linear at the model's breakpoints. ngspice integrates dv/dt itself, as the current of a copy of the voltage into a 1 fF capacitor, because `ddt()` in a B source held the solver at steps of 1e-24 s.
 - A chain takes the capacitances of the input edge in progress. A node of the subcircuit follows the direction of the input's last edge, and holds it between edges.
 - A flip-flop's side pin D picks the output edge, as its level picks the stored values of the cell. Its CLK stage drives the middle, a step between the stored levels that is triggered where the CLK stage's output crosses vdd/2 and held after the clock edge. The step passes through an ideal delay line and a first-order lag, one of each for each output edge. Their values at one slew are the parameters `delay_rise`, `lag_rise`, `delay_fall` and `lag_fall`, which default to the middle table's median slew.
+- A receiver subcircuit holds only the first stage of the arc that starts at its pin, with its table, its pin and Miller capacitances and the capacitance of its output node. The Miller coupling of the stage after it counts to ground, as in zarc's solver. It loads the far end of a wire as the receiving cell does in zarc's own stage solves. A flip-flop's CLK receiver takes the capacitances of the side state that its D pin gives.
 
-The playback bench runs every stage case with the exported subcircuit in place of the cell under test:
+The playback bench runs every stage case with no transistor in it:
 
 ```
 make playback
 ```
 
-Its references are the stages bench's decks, so one run serves both. A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints three figures.
+Each case first runs at transistor level, as in the stages bench. The wave that this reference records at the upstream driver's output pin then drives the near end of the upstream wire as a PWL source, in a deck that holds the upstream ladder, the exported subcircuit in place of the cell under test, its wire and the receiver subcircuit of the far end's pin. The PWL keeps only the samples that a line between their neighbours would miss by more than 1 mV, because ngspice cuts its step at every corner of a PWL. The subcircuit's input pin loads the upstream wire as the cell did, so its pin capacitance stays under test, and the slew at that pin is a playback figure beside the delays and slews. A playback deck includes no device model.
+
+A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and on the upstream wire from the recorded drive into the cell's first stage, so the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints three figures and the input slew's worst ratio against ngspice.
 
 | figure | definition | judged by |
 |---|---|---|
 | `delay_ratio` | the largest stage delay error of the playback against ngspice, over its bound (5% or 2 ps) | `spec:playback_delay`, at most 1 |
 | `slew_ratio` | the same for the far-end slew | `spec:playback_slew`, at most 1 |
-| `speed_ratio` | the transistor-level decks' ngspice analysis time over the playback decks' for the same cases in the same run | `spec:playback_speed`, at least 3 |
+| `speed_ratio` | the lowest, over the pairs of decks of the same cases, of the transistor-level deck's analysis CPU time over the playback deck's | `spec:playback_speed`, at least 3 |
 
-A case whose playback cannot be measured leaves both error figures without a value, and `speed_ratio` has none unless both analysis times are positive. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
+A deck's analysis CPU time is the user and system time of its ngspice process, read from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed, which still reads its models and its circuit. ngspice's own "Total analysis time" is elapsed time, which doubles when another process shares the core. The reference and playback decks and their copies without analysis run afresh in every invocation of the bench, never from the cache, so a second `make playback` simulates everything again and its ratio is of its own runs.
+
+A case whose playback cannot be measured leaves both error figures without a value, and `speed_ratio` has none unless every pair of decks has positive analysis times. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
 
 `--one-case-per-edge` plays back one case for each arc and output edge, the first in name order on a resistive wire. A clock gate's or the latch's case measures both output edges, and a flip-flop's case one, so the stage cases of today give nine. CI plays back this sample, and `make playback` and `make release` play back every case.
 
-These are the playback's errors at tt from `zarc playback` with the kit's models, on the change that added it. Each cell gives the median and the worst error over every case and edge of the arc.
+These are the playback's errors at tt from `zarc playback --config signoff/zarc_full.toml` with the kit's models, over all 54 cases, on the change that took the transistors out of the playback decks. Each cell gives the median and the worst error over every case and edge of the arc.
 
-| arc | points | stage delay against ngspice | far-end slew against ngspice | stage delay against zarc's solver |
-|---|---|---|---|---|
-| dlclkp_1 CLK to GCLK | 26 | 0.28%, -1.41% | 0.07%, -0.39% | 0.11%, +1.14% |
-| dlclkp_4 CLK to GCLK | 24 | 0.43%, -1.52% | 0.21%, -1.54% | 0.21%, +0.96% |
-| sdlclkp_2 CLK to GCLK | 12 | 0.34%, -1.09% | 0.14%, -1.09% | 0.07%, +0.57% |
-| dlxbn_1 D to Q | 10 | 0.94%, -3.46% | 0.12%, +0.36% | 0.43%, +1.07% |
-| dlxbn_1 D to Q_N | 8 | 0.65%, -2.47% | 0.06%, -0.78% | 0.47%, +1.40% |
-| dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.20%, -1.40% | 0.21%, +0.70% |
-| dfrtp_2 CLK to Q | 6 | 0.98%, -2.08% | 0.13%, -1.08% | 0.56%, -0.97% |
+| arc | points | stage delay against ngspice | far-end slew against ngspice | input slew against ngspice | stage delay against zarc's solver | input slew against zarc's solver |
+|---|---|---|---|---|---|---|
+| dlclkp_1 CLK to GCLK | 26 | 0.33%, -1.67% | 0.25%, +1.42% | 0.24%, +2.49% | 0.10%, +0.81% | 0.04%, -0.80% |
+| dlclkp_4 CLK to GCLK | 24 | 0.44%, -1.69% | 0.37%, -1.50% | 0.09%, +0.66% | 0.16%, +0.99% | 0.04%, -0.96% |
+| sdlclkp_2 CLK to GCLK | 12 | 0.35%, -1.06% | 0.18%, -0.99% | 0.12%, +1.66% | 0.06%, +0.59% | 0.04%, -0.63% |
+| dlxbn_1 D to Q | 10 | 0.96%, -3.56% | 0.17%, +0.60% | 0.13%, +0.97% | 0.31%, +0.88% | 0.04%, +0.30% |
+| dlxbn_1 D to Q_N | 8 | 0.71%, -2.49% | 0.24%, +1.55% | 0.57%, +1.43% | 0.42%, +1.49% | 0.08%, -0.51% |
+| dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.26%, +1.81% | 0.13%, +0.24% | 0.28%, +0.72% | 0.01%, +0.05% |
+| dfrtp_2 CLK to Q | 6 | 0.98%, -2.04% | 0.18%, -0.96% | 0.14%, +0.22% | 0.39%, -0.93% | 0.00%, +0.05% |
 
-`delay_ratio` was 0.692 and `slew_ratio` 0.308. The playback is not yet faster than the transistor level, because each playback deck still holds the upstream cell and the receiver at transistor level. These are the analysis times of both kinds of deck.
+`delay_ratio` was 0.712, `slew_ratio` 0.363 and the input slew's worst ratio 0.499. These are the CPU times of the same run on 8 cores, and of the nine-case sample in a run of its own.
 
-| run | cases | references | playback | `speed_ratio` |
-|---|---|---|---|---|
-| `zarc playback` at tt, 2 cores, on 2f937ed | 54 | 409.1 s | 318.4 s | 1.28 |
-| signoff's playback bench in the 2-core CI run of deada71 | 9 | 66.0 s | 65.2 s | 1.01 |
+| run | pairs of decks | references less their model load | playback less its load | `speed_ratio`, lowest pair | highest pair |
+|---|---|---|---|---|---|
+| all 54 cases | 9 | 50.46 to 69.08 s a deck | 4.77 to 11.22 s a deck | 4.59 | 14.03 |
+| nine-case sample | 2 | 23.74 and 7.67 s | 4.90 and 1.17 s | 4.85 | 6.59 |
 
-`spec:playback_speed` asks for at least 3, so both configurations list the row in `signoff/pending` with the ratio they measured.
+The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using.
 
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
