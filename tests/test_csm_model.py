@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from zarc.csm.fit import BREAKPOINTS, Capacitances
-from zarc.csm.model import SIMPLIFY_VOLTS, CsmModel, LadderLoad, LumpedLoad, ModelError, simplify
+from zarc.csm.model import SIMPLIFY_VOLTS, CsmModel, LadderLoad, LumpedLoad, ModelError, simplify, solve_driven_wire
 from zarc.csm.solve import EVALUATION_LIMIT, Bilinear, Network, Waveform
 from zarc.csm.tables import AXES, grid
 from zarc.thresholds import Thresholds
@@ -337,3 +337,37 @@ def test_output_timing_times_a_node_that_leads_its_input():
     # a model of no current has no timing, and says why
     silent = chain_model([table(lambda vin, vout: np.zeros_like(vin))] * 2)
     assert "does not finish its rise" in silent.output_timing("rise", ramp(10e-12, 50e-12, True), 0.5e-9, load, THRESHOLDS)
+
+
+def pin_only(pin: float) -> Capacitances:
+    """A receiver whose pin has a constant capacitance and whose inner node does not couple back to it."""
+    return Capacitances(flat(pin), (flat(0.0), flat(0.0)), (flat(1e-15),), flat(1e-15), BREAKPOINT_VOLTS)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_driven_wire_of_one_segment_by_hand(edge):
+    # one 10 kOhm segment of 20 fF into a pin of 2 fF on a rise and 5 fF on a fall
+    wire = Ladder("resistive", "li1", 100.0, 1, 10e3, 20e-15)
+    pins = {"rise": 2e-15, "fall": 5e-15}
+    receiver = chain_model([inverter(0.1e-3), inverter(0.1e-3)], {name: pin_only(farads) for name, farads in pins.items()})
+    tau = wire.resistance * (wire.capacitance / 2 + pins[edge])
+
+    # step the near end with a 1 fs ramp
+    result = solve_driven_wire(ramp(20e-12, 1e-15, edge == "rise"), 20e-12 + 15 * tau, wire, receiver, edge, THRESHOLDS)
+    assert not result.failed, f"{edge}: {result.failure}"
+    print(f"{edge}: delay {result.delay * 1e12:.4f} ps against ln(2) RC {math.log(2) * tau * 1e12:.4f} ps, 20-80% {result.far_slew * 1e12:.4f} ps against ln(4) RC {math.log(4) * tau * 1e12:.4f} ps")
+    assert result.delay == pytest.approx(math.log(2) * tau, rel=0.01)
+    assert result.far_slew == pytest.approx(math.log(4) * tau, rel=0.01)
+
+
+def test_driven_wire_fails_without_a_crossing_or_a_finished_edge():
+    wire = Ladder("resistive", "li1", 100.0, 8, 10e3, 20e-15)
+    receiver = chain_model([inverter(0.1e-3), inverter(0.1e-3)], {edge: pin_only(2e-15) for edge in ("rise", "fall")})
+
+    # hold the near end low, then stop a rise long before the far end finishes
+    flat_input = Waveform(np.array([0.0, 1e-9]), np.array([0.0, 0.0]))
+    for waveform, stop, reason in ((flat_input, 1e-9, "the near end does not cross"), (ramp(10e-12, 1e-12, True), 20e-12, "the far end does not finish its rise")):
+        result = solve_driven_wire(waveform, stop, wire, receiver, "rise", THRESHOLDS)
+        print(result)
+        assert result.failed and reason in result.failure
+        assert math.isnan(result.delay) and math.isnan(result.far_slew)

@@ -386,47 +386,57 @@ def counting_ngspice(tmp_path: Path, monkeypatch) -> Path:
     return folder / "runs"
 
 
-def test_run_playback_of_one_case_runs_its_timed_decks_again_on_a_warm_cache(cells, tmp_path, monkeypatch):
+WARM_CASE = "dlclkp_1_li1_100"
+
+
+def warm_case_decks(build: Path) -> list[Deck]:
+    """The reference deck of the one case that the warm-cache test plays back."""
+    cells = load_cells()
+    return [deck for deck, _, _ in reference_decks(load_kit("sky130hd", "tt"), [read_case(CASES / f"{WARM_CASE}.toml", cells)], cells)]
+
+
+def test_run_playback_on_a_warm_cache_runs_its_timed_decks_again(cells, tmp_path, monkeypatch, shared_runner):
     # one case of a clock gate into its own kind, with a one-resistor model of dlclkp_1 stored where the bench reads it
     kit = load_kit("sky130hd", "tt")
-    case = read_case(CASES / "dlclkp_1_li1_100.toml", cells)
+    case = read_case(CASES / f"{WARM_CASE}.toml", cells)
     resistor_model(5e3, 5e-15).save(model_path(tmp_path / "models", "tt", CLOCK_GATE, arc_of(cells, CLOCK_GATE)))
-    runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
-    counted = counting_ngspice(tmp_path, monkeypatch)
-    runs = []
-    for attempt in (1, 2):
-        began = time.perf_counter()
-        run = run_playback(kit, cells, [case], runner, tmp_path / "report", tmp_path / "models", Pending([]))
-        processes = counted.read_text().splitlines()
-        counted.unlink()
-        print(f"run {attempt} in {time.perf_counter() - began:.1f} s, {len(processes)} ngspice processes\n{time_text(run)}")
-        runs.append(run)
 
-        # the reference, the playback and both without analysis, each a process of this run
-        assert len(processes) == 4 and len(set(processes)) == 4
-        assert [timing.name for timing in run.reference_times + run.playback_times] == [f"stages.{case.name}", f"playback.{case.name}"]
-        # A one-case reference analyses for about a second, which the CPU time of a
-        # model load on a busy machine can exceed, so its ratio may have no value.
-        reference, playback = run.reference_times[0], run.playback_times[0]
-        if reference.analysis > 0 and playback.analysis > 0:
-            assert speed_ratio(run) == pytest.approx(reference.analysis / playback.analysis)
-        else:
-            with pytest.raises(BenchError, match=re.escape(f"{reference.analysis:g} s for {reference.name}")):
-                speed_ratio(run)
-    for row in runs[0].rows + runs[0].solver_rows:
-        print(f"{row.edge} {row.figure}: reference {row.reference_ps:.2f} ps, playback {row.model_ps:.2f} ps")
+    # warm the cache with the case's reference
+    (warm,) = shared_runner.run_many(warm_case_decks(shared_runner.build))
+    assert shared_runner.run_many([warm.deck])[0].cached
+
+    # play back, counting the ngspice processes
+    counted = counting_ngspice(tmp_path, monkeypatch)
+    began = time.perf_counter()
+    run = run_playback(kit, cells, [case], shared_runner, tmp_path / "report", tmp_path / "models", Pending([]))
+    processes = counted.read_text().splitlines()
+    print(f"run_playback in {time.perf_counter() - began:.1f} s, {len(processes)} ngspice processes\n{time_text(run)}")
+
+    # the reference, the playback and both without analysis, each a process of this run
+    assert len(processes) == 4 and len(set(processes)) == 4
+    assert [timing.name for timing in run.reference_times + run.playback_times] == [warm.deck.name, f"playback.{case.name}"]
+    assert run.seconds > 0 and all(timing.total > 0 and timing.without_analysis > 0 for timing in run.reference_times + run.playback_times)
+
+    # A one-case reference analyses for about a second, which the CPU time of a
+    # model load on a busy machine can exceed, so its ratio may have no value.
+    reference, playback = run.reference_times[0], run.playback_times[0]
+    if reference.analysis > 0 and playback.analysis > 0:
+        assert speed_ratio(run) == pytest.approx(reference.analysis / playback.analysis)
+    else:
+        with pytest.raises(BenchError, match=re.escape(f"{reference.analysis:g} s for {reference.name}")):
+            speed_ratio(run)
 
     # two edges of five figures against ngspice and against the solver
-    run = runs[0]
+    for row in run.rows + run.solver_rows:
+        print(f"{row.edge} {row.figure}: reference {row.reference_ps:.2f} ps, playback {row.model_ps:.2f} ps")
     assert not run.failures
-    assert run.seconds > 0 and all(timing.total > 0 and timing.without_analysis > 0 for timing in run.reference_times + run.playback_times)
     assert sorted((row.edge, row.figure) for row in run.rows) == sorted((edge, figure) for edge in ("rise", "fall") for figure in FIGURES)
     assert sorted((row.edge, row.figure) for row in run.solver_rows) == sorted((edge, figure) for edge in ("rise", "fall") for figure in FIGURES)
     assert all(row.reference_ps > 0 and row.model_ps > 0 for row in run.rows + run.solver_rows)
     assert (tmp_path / "report" / "errors.csv").is_file()
     assert sorted(run.receivers) == [(CLOCK_GATE, "CLK")]
-    playback = (tmp_path / "report" / "export").glob("*.sp")
-    assert sorted(path.name for path in playback) == [f"zarc_{CLOCK_GATE}__CLK_receiver__tt.sp", f"zarc_{CLOCK_GATE}__CLK_to_GCLK__tt.sp"]
+    written = (tmp_path / "report" / "export").glob("*.sp")
+    assert sorted(path.name for path in written) == [f"zarc_{CLOCK_GATE}__CLK_receiver__tt.sp", f"zarc_{CLOCK_GATE}__CLK_to_GCLK__tt.sp"]
 
 
 def test_recorded_drive_keeps_every_point_past_its_tolerance(tmp_path):
@@ -479,6 +489,7 @@ def receiver_table_decks(build: Path) -> list[Deck]:
 
 
 EARLY_DECKS = {
+    "test_run_playback_on_a_warm_cache_runs_its_timed_decks_again": warm_case_decks,
     "test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound": scaled_case_decks,
     "test_receiver_subcircuit_against_zarc_s_receiver": receiver_table_decks,
 }

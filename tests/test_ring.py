@@ -315,9 +315,9 @@ def test_stage_ratio_takes_the_worst_stage_in_either_order():
 
 
 def test_reference_times_take_the_runs_of_this_call_less_their_model_load(tmp_path):
-    # an RC deck of half a million 1 ps steps run here, and the same deck from the cache on a second call
+    # an RC deck of 200,000 steps of 1 ps run here, and the same deck from the cache on a second call
     runner = Runner(tmp_path / "build", jobs=2, progress=lambda message: None)
-    deck = Deck("rings.rc", (Path(__file__).parent / "cases" / "runner_rc.sp").read_text().replace("tran 10p 5n", "tran 1p 500n 0 1p"))
+    deck = Deck("rings.rc", (Path(__file__).parent / "cases" / "runner_rc.sp").read_text().replace("tran 10p 5n", "tran 1p 200n 0 1p"))
     first = runner.run_many([deck])
     times = reference_times(runner, first, progress=print)
     print(f"analysis CPU time of a run here: {times}")

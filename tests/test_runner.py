@@ -464,7 +464,7 @@ def test_timer_stops_a_run_past_its_limit(tmp_path):
 
 def test_deck_cpu_time_against_the_operating_system_s_count_of_its_children(tmp_path):
     # one run in a thread of this process, so this process's reaped children are that ngspice alone
-    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 300n 0 1p"))
+    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 100n 0 1p"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with concurrent.futures.ThreadPoolExecutor(1) as executor:
         (result,) = Runner(build=tmp_path / "build", jobs=1, executor=executor).run_many([deck])
@@ -496,7 +496,7 @@ def test_fresh_run_neither_reads_nor_writes_the_cache(tmp_path):
 
 def test_deck_without_analysis_reads_its_circuit_and_runs_nothing(tmp_path):
     runner = Runner(build=tmp_path / "build", jobs=2)
-    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 300n 0 1p"))
+    deck = Deck("rc_long", rc_deck("tran 10p 5n", "tran 1p 100n 0 1p"))
     bare = without_analysis(deck)
     print(bare.text)
     assert "tran" not in bare.text and "write" not in bare.text and "quit 0\n.endc" in bare.text
