@@ -190,8 +190,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - Y1
      - high
      - ngspice 45's "Total analysis time" is elapsed time. Two copies of the dlclkp_1_li1_300 reference on one core moved it from 1.05 to 2.04 s with the same 7.1 s of CPU, and one busy loop beside CI's nine playback decks took their ratio from 5.6 to 2.87, below 3, with the same model. Once the row passed, CI would gate on the machine's load.
-     - Each deck's time is the CPU time of its ngspice process, taken from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed. ``speed_ratio`` is the lowest ratio of any pair of decks. The rings bench times its references in the same way against the predictor's process time.
-     - ``tests/test_runner.py::test_timer_charges_cpu_time_and_not_waiting`` (a stand-in that sleeps for a second is charged less than 0.1 s, one that computes for a second between 0.8 and 1.2 s), ``test_deck_cpu_time_against_the_operating_system_s_count_of_its_children`` (one deck's time within 20% of this process's reaped children), ``test_deck_without_analysis_reads_its_circuit_and_runs_nothing``, and ``tests/test_ring.py::test_reference_times_take_the_runs_of_this_call_less_their_model_load``.
+     - Each deck's time is the CPU time of its ngspice process, taken from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed. CPU time still moved between 1.21 and 2.10 s for one playback deck on this project's shared host, so each timed deck and its copy run three times and the least time of each counts. ``speed_ratio`` is the lowest ratio of any pair of decks. The rings bench times its references in the same way, once, against the predictor's process time.
+     - ``tests/test_export.py::test_timed_runs_take_each_deck_s_least_time_in_either_order``, ``tests/test_runner.py::test_timer_charges_cpu_time_and_not_waiting`` (a stand-in that sleeps for a second is charged less than 0.1 s, one that computes for a second between 0.8 and 1.2 s), ``test_deck_cpu_time_against_the_operating_system_s_count_of_its_children`` (one deck's time within 20% of this process's reaped children), ``test_deck_without_analysis_reads_its_circuit_and_runs_nothing``, and ``tests/test_ring.py::test_reference_times_take_the_runs_of_this_call_less_their_model_load``.
    * - Y2
      - medium
      - A known hash returns the cached folder, whose old log still gives an analysis time, so a second ``zarc playback`` printed a ratio with nothing simulated, and after an export change the playback time was divided by a reference time from another run. CI's nine-case sample also chunks its references differently from the stages bench, so one reference run did not serve both benches.

@@ -11,8 +11,9 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-
 from test_csm_build import model_decks
+
+import zarc.bench.playback
 from zarc.bench.playback import (
     DRIVE_TOLERANCE_V,
     FIGURES,
@@ -29,6 +30,7 @@ from zarc.bench.playback import (
     speed_ratios,
     summary_text,
     time_text,
+    timed_runs,
 )
 from zarc.bench.stages import BenchError, model_loader, receiver_model
 from zarc.cases.stages import Substitute, case_edges, case_ladders, find_arc, instance, load_cases, read_case, receiver_arc, receiver_levels, reference_decks, substituted
@@ -46,7 +48,7 @@ from zarc.kit import load_kit, read_subcircuit_ports
 from zarc.measure import delay
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow
-from zarc.runner import Deck, RunError, Runner, deck_key
+from zarc.runner import Deck, Result, RunError, Runner, deck_key
 
 VDD = 1.8
 BREAKPOINTS = (0.0, 0.45, 0.9, 1.35, 1.8)
@@ -374,6 +376,32 @@ def test_summary_text_gives_both_figures_against_ngspice_and_the_solver():
         assert row[:3] == ["playback", figure, CLOCK_GATE] and row[5:9] == ["3", median, worst, worst_ps], row
 
 
+class TimedStandIn:
+    """A runner that gives each deck the next of its CPU times, run by run, and counts its calls."""
+
+    def __init__(self, seconds: dict[str, list[float]]):
+        self.seconds = {name: list(values) for name, values in seconds.items()}
+        self.calls = 0
+
+    def run_many(self, decks, fresh=False):
+        assert fresh, "a timed run must be fresh"
+        self.calls += 1
+        return [Result(deck, deck.name, Path("."), [], cpu_seconds=self.seconds[deck.name].pop(0)) for deck in decks]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_timed_runs_take_each_deck_s_least_time_in_either_order(order):
+    deck = Deck("stages.case0", f"* deck\n{HEADER}\n.control\nset num_threads=1\ntran 1p 1n\nwrite ${{raw}} v(a)\n.endc\n.end\n", points=6)
+    times = {"stages.case0": [30.0, 24.0, 27.0][::order], "stages.case0.without_analysis": [11.0, 12.5, 10.0][::order]}
+    runner = TimedStandIn(times)
+    first, (timing,) = timed_runs(runner, [deck], runs=3)
+    print(timing)
+    assert runner.calls == 3 and first[0].cpu_seconds == times["stages.case0"][0]
+    assert (timing.name, timing.cases, timing.total, timing.without_analysis) == ("stages.case0", 6, 24.0, 10.0)
+    with pytest.raises(BenchError, match="0 timed runs"):
+        timed_runs(TimedStandIn(times), [deck], runs=0)
+
+
 def counting_ngspice(tmp_path: Path, monkeypatch) -> Path:
     """An ngspice first on PATH that adds a line to a file for each process and runs the real one."""
     real = shutil.which("ngspice")
@@ -405,7 +433,8 @@ def test_run_playback_on_a_warm_cache_runs_its_timed_decks_again(cells, tmp_path
     (warm,) = shared_runner.run_many(warm_case_decks(shared_runner.build))
     assert shared_runner.run_many([warm.deck])[0].cached
 
-    # play back, counting the ngspice processes
+    # play back once, counting the ngspice processes; the repeats are another test's
+    monkeypatch.setattr(zarc.bench.playback, "TIMED_RUNS", 1)
     counted = counting_ngspice(tmp_path, monkeypatch)
     began = time.perf_counter()
     run = run_playback(kit, cells, [case], shared_runner, tmp_path / "report", tmp_path / "models", Pending([]))

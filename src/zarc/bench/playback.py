@@ -36,6 +36,10 @@ FIGURES = ("stage_delay", "cell_delay", "output_slew", "far_slew", "input_slew")
 # the wire class whose cases the sample of one case an arc and output edge draws from
 SAMPLE_CLASS = "resistive"
 
+# On a shared host the CPU time of one playback deck moved between 1.21 and 2.10 s
+# from run to run, so each timed deck runs this many times and its least time counts.
+TIMED_RUNS = 3
+
 # Every corner of a PWL source is a breakpoint at which ngspice cuts its step, so the
 # recorded drive keeps only the samples that a line between its neighbours misses by more.
 DRIVE_TOLERANCE_V = 1e-3
@@ -75,15 +79,23 @@ class PlaybackRun:
     seconds: float = 0.0
 
 
-def timed_runs(runner: Runner, decks: list[Deck]) -> tuple[list, list[DeckTime]]:
-    """Run decks fresh beside their copies without analysis; returns the decks' results and their CPU times.
+def timed_runs(runner: Runner, decks: list[Deck], runs: int) -> tuple[list, list[DeckTime]]:
+    """Run decks fresh beside their copies without analysis, runs times over; returns the first run's results and each deck's least CPU times.
 
     Nothing comes from the cache, so each time is of a process that ran in this call.
     """
-    results = runner.run_many(decks + [without_analysis(deck) for deck in decks], fresh=True)
-    ran, bare = results[: len(decks)], results[len(decks) :]
-    times = [DeckTime(deck.name, deck.points, full.cpu_seconds, load.cpu_seconds) for deck, full, load in zip(decks, ran, bare)]
-    return ran, times
+    if runs < 1:
+        raise BenchError(f"{runs} timed runs of each deck give no time")
+    bare = [without_analysis(deck) for deck in decks]
+    first, totals, loads = None, [], []
+    for _ in range(runs):
+        results = runner.run_many(decks + bare, fresh=True)
+        if first is None:
+            first = results[: len(decks)]
+        totals.append([result.cpu_seconds for result in results[: len(decks)]])
+        loads.append([result.cpu_seconds for result in results[len(decks) :]])
+    times = [DeckTime(deck.name, deck.points, min(run[position] for run in totals), min(run[position] for run in loads)) for position, deck in enumerate(decks)]
+    return first, times
 
 
 def export_arcs(kit: Kit, arcs: dict[tuple[str, str], tuple[Cell, Arc]], model_of, folder: Path) -> dict[tuple[str, str], tuple[Exported, Path]]:
@@ -159,8 +171,9 @@ def run_playback(
 ) -> PlaybackRun:
     """Every stage case with the exported subcircuits in place of its cells, against the transistor-level references.
 
-    The references run afresh in this call, each beside its copy without analysis,
-    and so do the playback decks, which hold the same cases in the same order. zarc's
+    The references run afresh in this call, each beside its copy without analysis
+    and TIMED_RUNS times over, and so do the playback decks, which hold the same
+    cases in the same order. zarc's
     own solver runs on the same input waveforms, for the report.
     """
     started = time.monotonic()
@@ -180,8 +193,8 @@ def run_playback(
 
     # run the references
     planned = reference_decks(kit, chosen, cells, header, netlist)
-    progress(f"playback: {len(chosen)} cases, {len(planned)} reference decks, each run beside its copy without analysis")
-    results, run.reference_times = timed_runs(runner, [deck for deck, _, _ in planned])
+    progress(f"playback: {len(chosen)} cases, {len(planned)} reference decks, each run {TIMED_RUNS} times beside its copy without analysis")
+    results, run.reference_times = timed_runs(runner, [deck for deck, _, _ in planned], TIMED_RUNS)
     recorded = read_references(kit, cells, planned, results)
 
     # export the arcs and the receivers, and play each case back
@@ -189,8 +202,8 @@ def run_playback(
     run.exported = {key: path for key, (_, path) in exported.items()}
     run.receivers = {key: path for key, (_, path) in receivers.items()}
     decks = playback_cases(kit, cells, planned, recorded, exported, receivers, model_of)
-    progress(f"playback: {len(decks)} playback decks of {len(exported)} subcircuits and {len(receivers)} receivers, each run beside its copy without analysis")
-    played, run.playback_times = timed_runs(runner, [deck for deck, _, _ in decks])
+    progress(f"playback: {len(decks)} playback decks of {len(exported)} subcircuits and {len(receivers)} receivers, each run {TIMED_RUNS} times beside its copy without analysis")
+    played, run.playback_times = timed_runs(runner, [deck for deck, _, _ in decks], TIMED_RUNS)
     judge_cases(kit, cells, decks, played, recorded, model_of, run)
     run.seconds = time.monotonic() - started
     write_reports(run, folder)
@@ -340,7 +353,7 @@ def speed_ratio(run: PlaybackRun) -> float:
 
 def time_text(run: PlaybackRun) -> str:
     """The CPU times of each pair of decks, with and without analysis, and their ratio."""
-    lines = ["ngspice CPU time of each pair of decks, less the same deck without its analysis"]
+    lines = [f"ngspice CPU time of each pair of decks, less the same deck without its analysis, the least of {TIMED_RUNS} runs of each"]
     try:
         ratios = speed_ratios(run)
     except BenchError as failure:

@@ -418,7 +418,7 @@ A flip-flop's middle parameters are taken at the slew that zarc's solver gives t
 | `slew_ratio` | the same for the far-end slew | `spec:playback_slew`, at most 1 |
 | `speed_ratio` | the lowest, over the pairs of decks of the same cases, of the transistor-level deck's analysis CPU time over the playback deck's | `spec:playback_speed`, at least 3 |
 
-A deck's analysis CPU time is the user and system time of its ngspice process, read from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed, which still reads its models and its circuit. ngspice's own "Total analysis time" is elapsed time, which doubles when another process shares the core. The reference and playback decks and their copies without analysis run afresh in every invocation of the bench, never from the cache, so a second `make playback` simulates everything again and its ratio is of its own runs.
+A deck's analysis CPU time is the user and system time of its ngspice process, read from the operating system when the runner reaps it, less that of the same deck with its analysis and write commands removed, which still reads its models and its circuit. ngspice's own "Total analysis time" is elapsed time, which doubles when another process shares the core. CPU time moves too on a shared host. One 3-case playback deck took between 1.21 and 2.10 s of CPU in repeated runs on an idle machine, and three runs of the nine-case bench pinned to 2 cores gave its pair of decks ratios of 4.71, 2.88 and 3.90, each deck timed once. So each deck and its copy without analysis run three times, and the least CPU time of each counts. The reference and playback decks and their copies without analysis run afresh in every invocation of the bench, never from the cache, so a second `make playback` simulates everything again and its ratio is of its own runs.
 
 A case whose playback cannot be measured leaves both error figures without a value, and `speed_ratio` has none unless every pair of decks has positive analysis times. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
 
@@ -436,12 +436,13 @@ These are the playback's errors at tt from `zarc playback --config signoff/zarc_
 | dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.26%, +1.81% | 0.13%, +0.24% | 0.28%, +0.72% | 0.01%, +0.05% |
 | dfrtp_2 CLK to Q | 6 | 0.98%, -2.04% | 0.18%, -0.96% | 0.14%, +0.22% | 0.39%, -0.93% | 0.00%, +0.05% |
 
-`delay_ratio` was 0.712, `slew_ratio` 0.363 and the input slew's worst ratio 0.499. These are the CPU times of the same run on 8 cores, and of the nine-case sample in a run of its own.
+`delay_ratio` was 0.712, `slew_ratio` 0.363 and the input slew's worst ratio 0.499. These are the CPU times of that run, on 8 cores, and of two runs of the nine-case sample pinned to 2 cores, each the least of three runs of every deck.
 
 | run | pairs of decks | references less their model load | playback less its load | `speed_ratio`, lowest pair | highest pair |
 |---|---|---|---|---|---|
-| all 54 cases | 9 | 50.46 to 69.08 s a deck | 4.77 to 11.22 s a deck | 4.59 | 14.03 |
-| nine-case sample | 2 | 23.74 and 7.67 s | 4.90 and 1.17 s | 4.85 | 6.59 |
+| all 54 cases, 8 cores | 9 | 42.48 to 60.49 s a deck | 4.17 to 9.39 s a deck | 5.72 | 11.15 |
+| nine-case sample, 2 cores | 2 | 19.68 and 6.88 s | 4.00 and 1.02 s | 4.92 | 6.71 |
+| nine-case sample, 2 cores, again | 2 | 20.07 and 7.09 s | 3.62 and 0.99 s | 5.55 | 7.13 |
 
 The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using.
 
