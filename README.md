@@ -18,9 +18,9 @@ make test
 | command | time on this machine, 2 cores, empty cache |
 |---|---|
 | `make run` | 12.4 min (743 s) |
-| `make test` | 3.1 min (185 s), and 30 s more to install where `make run` has not |
+| `make test` | 5.1 min (303 s), and 44 s more to install where `make run` has not |
 
-Both were timed pinned to 2 of this machine's cores with `taskset`, `make run` on a fresh clone of 2f937ed and `make test` on one of 0c80d3f. The library took 331 s of that and the rings 205 s. A second `make run` takes its ngspice results from `build/cache/` and runs only what changed.
+Both were timed pinned to 2 of this machine's cores with `taskset`, `make run` on a fresh clone of 2f937ed and `make test` in the CI run of aba6c4a, in which `make ci-models` took 1.5 times as long as in the CI run of 90631bb. The library took 331 s of that and the rings 205 s. A second `make run` takes its ngspice results from `build/cache/` and runs only what changed.
 
 ## Design
 
