@@ -129,3 +129,40 @@ def early_runs(request, shared_build):
         print("early runs: stopping the decks no test asked for")
         os.killpg(process.pid, signal.SIGTERM)
         process.wait()
+
+
+def modelled_tt_arcs():
+    """The kit at tt and every arc of signoff/zarc_full.toml's cells that has a current-source model."""
+    from argparse import Namespace
+
+    from zarc.cli import modelled_arcs
+
+    ((kit, arcs),) = modelled_arcs(Namespace(config="signoff/zarc_full.toml", corner="tt", cells=None))
+    return kit, arcs
+
+
+def tt_model_decks(build: Path) -> list[Deck]:
+    """The decks of every modelled arc's build at tt, for a module's EARLY_DECKS."""
+    from zarc.csm.build import build_decks
+
+    kit, arcs = modelled_tt_arcs()
+    return build_decks(kit, list(arcs.values()), build / "netlists" / kit.corner.name)[1]
+
+
+@pytest.fixture(scope="session")
+def tt_models(shared_runner, tmp_path_factory):
+    """Every modelled arc's current-source model at tt, built once for the session; model_of(cell, arc) loads one."""
+    from zarc.csm.build import build_models, model_path
+    from zarc.csm.clocked import load_model
+
+    folder = tmp_path_factory.mktemp("tt_models")
+    kit, arcs = modelled_tt_arcs()
+    build_models(kit, list(arcs.values()), shared_runner, folder)
+    loaded = {}
+
+    def model_of(cell: str, arc: str):
+        if (cell, arc) not in loaded:
+            loaded[(cell, arc)] = load_model(model_path(folder, kit.corner.name, cell, arcs[(cell, arc)][1]))
+        return loaded[(cell, arc)]
+
+    return model_of

@@ -1,12 +1,13 @@
 """Tests of the current-source model build in ngspice."""
 
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zarc.cells import load_cells
-from zarc.csm.build import build_models, model_path
+from zarc.csm.build import ArcCost, build_models, cost_text, count_runs, model_path
 from zarc.csm.fit import fitting_deck, fitting_ramps
 from zarc.csm.model import CsmModel, LumpedLoad
 from zarc.csm.solve import INPUT, Event, Waveform, solve
@@ -14,7 +15,7 @@ from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import table_deck
 from zarc.kit import load_kit, read_kit_arc
 from zarc.liberty import figures, stimulus
-from zarc.runner import Deck
+from zarc.runner import Deck, Result
 from zarc.stimulus import Schedule
 
 CELL = "sky130_fd_sc_hd__dlclkp_1"
@@ -113,3 +114,49 @@ def test_fitted_pin_against_charge_over_swing(built, edge):
     share = fitted / measured - 1
     print(f"CLK {edge}: fitted {fitted * 1e3:.4f} fF, charge over swing {measured * 1e3:.4f} fF, {share:+.2%}")
     assert abs(share) <= PIN_TOLERANCE
+
+
+def test_build_report_counts_every_deck_once(built):
+    report = json.loads((built["folder"] / "tt" / "report.json").read_text())
+    print("\n".join(report["summary"]))
+
+    # two tables and the fitting ramps, each run here or taken from the cache
+    (arc,) = report["arcs"]
+    assert report["ngspice_runs"] + report["decks_from_cache"] == 3
+    assert report["model_loads"] == report["ngspice_runs"] == arc["ngspice_runs"]
+    assert arc["core_seconds"] == pytest.approx(arc["ngspice_seconds"] + arc["python_seconds"], abs=0.11)
+    assert report["core_seconds"] == pytest.approx(arc["core_seconds"] + report["shared_python_seconds"], abs=0.11)
+    assert arc["python_seconds"] > 0
+
+
+def ran(name: str, key: str, seconds: float | None, cached: bool = False) -> Result:
+    return Result(Deck(name, ""), key, Path(name), cached=cached, cpu_seconds=seconds)
+
+
+def test_count_runs_adds_a_shared_deck_to_its_first_arc_only():
+    costs = [ArcCost("first", "A_to_Y"), ArcCost("second", "A_to_Y")]
+    results = [ran("table", "k1", 2.0), ran("fitting", "k2", 3.0), ran("table again", "k1", 2.0), ran("cached", "k3", None, cached=True), ran("own", "k4", 1.5)]
+    count_runs(costs, [0, 0, 1, 1, 1], results)
+    print(costs)
+    assert (costs[0].decks, costs[0].ngspice_seconds) == (2, 5.0)
+    assert (costs[1].decks, costs[1].ngspice_seconds) == (1, 1.5)
+
+
+def test_count_runs_refuses_a_run_without_a_time_and_unequal_lists():
+    costs = [ArcCost("first", "A_to_Y")]
+    with pytest.raises(ValueError, match="deck table ran without a CPU time"):
+        count_runs(costs, [0], [ran("table", "k1", None)])
+    with pytest.raises(ValueError, match="2 owners for 1 results"):
+        count_runs(costs, [0, 0], [ran("table", "k1", 1.0)])
+
+
+def test_cost_text_by_hand():
+    costs = [ArcCost("first", "A_to_Y", 2, 10.0, 4.0), ArcCost("second", "A_to_Y", 1, 6.0, 2.0)]
+    lines = cost_text("tt", 15.0, 3.0, costs, 3, 1)
+    print("\n".join(lines))
+
+    # 10 + 4 + 6 + 2 + 3 = 25 core-seconds over two arcs
+    assert lines[0].startswith("csm: 2 arcs at tt in 15.0 s of wall time and 25.0 core-seconds, 12.5 an arc: 16.0 in 3 ngspice runs")
+    assert "(1 decks from the cache), 6.0 fitting and confirming, 3.0 building and reading decks" in lines[0]
+    assert lines[1] == "csm: first A_to_Y: 14.0 core-seconds, 10.0 in 2 ngspice runs, 4.0 fitting and confirming"
+    assert lines[2] == "csm: second A_to_Y: 8.0 core-seconds, 6.0 in 1 ngspice runs, 2.0 fitting and confirming"

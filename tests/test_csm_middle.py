@@ -10,7 +10,6 @@ import pytest
 from zarc.cases.stages import device_lines
 from zarc.cells import load_cells
 from zarc.csm.middle import (
-    CIRCUITS_PER_DECK,
     LOAD_POSITION,
     SETTLED_SHARE,
     Measurement,
@@ -90,9 +89,9 @@ def runs(kit, shared_runner):
     """Each flip-flop's decks and plots, both flip-flops side by side."""
     built = {cell: middle_decks(kit, flip_flop) for cell, flip_flop in FLIP_FLOPS.items()}
     for cell, entries in built.items():
-        print(f"{cell}: running {len(entries)} decks of {sum(len(entry.ramps) for entry in entries)} circuits")
+        print(f"{cell}: running {len(entries)} decks of {sum(len(entry.ramps) for entry in entries)} transients")
     results = iter(shared_runner.run_many([entry.deck for entries in built.values() for entry in entries]))
-    return {cell: [(entry, next(results).plots[0]) for entry in entries] for cell, entries in built.items()}
+    return {cell: [(entry, next(results).plots) for entry in entries] for cell, entries in built.items()}
 
 
 def synthetic_table() -> Middle:
@@ -166,26 +165,35 @@ def test_decks_set_every_stored_value_and_tie_side_pins(kit):
         built = middle_decks(kit, flip_flop)
         arc = read_kit_arc(kit, cell, "Q", "CLK")
         ramps = [ramp for entry in built for ramp in entry.ramps]
-        print(f"{cell}: {len(built)} decks, {len(ramps)} circuits, Q load {arc.loads[LOAD_POSITION]:g} pF")
+        print(f"{cell}: {len(built)} decks, {len(ramps)} transients, Q load {arc.loads[LOAD_POSITION]:g} pF")
         assert len(ramps) == 2 * len(arc.input_slews)
         assert sorted((ramp.edge, ramp.slew) for ramp in ramps) == sorted((edge, slew) for edge in ("rise", "fall") for slew in arc.input_slews)
         for entry in built:
             text = entry.deck.text
-            assert len(entry.ramps) <= CIRCUITS_PER_DECK
+            edges = {ramp.edge for ramp in entry.ramps}
+            assert len(edges) == 1, f"a deck holds the edges {sorted(edges)}"
+            edge = edges.pop()
             assert ".meas" not in text.lower()
-            assert "tran 0.002n" in text and "set num_threads=1" in text and "seed=1" in text
-            assert text.count(f"\n.lib \"{kit.models}\"") == 1
-            for number, ramp in enumerate(entry.ramps):
-                for node, value in flip_flop.storage[ramp.edge].items():
-                    assert f".ic v(xm{number}.{node})={VDD if value else 0:g}\n" in text + "\n"
-                write = next(line for line in text.splitlines() if line.startswith("write "))
-                for trace in circuit_traces(flip_flop, number):
+            assert "set num_threads=1" in text and "seed=1" in text and "set appendwrite" in text
+            assert text.count(kit.model_lines()) == 1
+
+            # one flip-flop, its stored values and side pins
+            for node, value in flip_flop.storage[edge].items():
+                assert f".ic v(xm.{node})={VDD if value else 0:g}\n" in text + "\n"
+            instance = next(line for line in text.splitlines() if line.startswith("xm "))
+            ports = dict(zip(read_subcircuit_ports(kit, cell), instance.split()[1:-1]))
+            for pin, value in flip_flop.side_pins[edge].items():
+                assert ports[pin] == ("vpwr" if value else "vgnd")
+            assert f"cload q 0 {arc.loads[LOAD_POSITION] * 1e-12:.6g}" in text
+
+            # a transient and a write for each ramp, each stopping at its own stop
+            runs = [line for line in text.splitlines() if line.startswith("tran ")]
+            writes = [line for line in text.splitlines() if line.startswith("write ")]
+            assert len(runs) == len(writes) == len(entry.ramps) == len(entry.stops) == entry.deck.writes
+            for run, write, stop in zip(runs, writes, entry.stops):
+                assert run == f"tran 0.002n {stop:.12g}n 0 0.002n"
+                for trace in circuit_traces(flip_flop):
                     assert trace in write.split()
-                instance = next(line for line in text.splitlines() if line.startswith(f"xm{number} "))
-                ports = dict(zip(read_subcircuit_ports(kit, cell), instance.split()[1:-1]))
-                for pin, value in flip_flop.side_pins[ramp.edge].items():
-                    assert ports[pin] == ("vpwr" if value else "vgnd")
-                assert f"cload{number} m{number}_q 0 {arc.loads[LOAD_POSITION] * 1e-12:.6g}" in text
 
 
 def test_decks_refuse_a_missing_node(kit):
@@ -204,11 +212,10 @@ def test_decks_refuse_a_load_off_the_index(kit):
 @pytest.mark.parametrize("cell", sorted(FLIP_FLOPS))
 def test_transients_start_from_stored_levels_and_cross_once(runs, kit, cell):
     flip_flop = FLIP_FLOPS[cell]
-    for entry, plot in runs[cell]:
-        time = plot.trace("time")
-        before = time <= entry.ramp_start * NS
-        for number, ramp in enumerate(entry.ramps):
-            _, output_trace = circuit_traces(flip_flop, number)
+    _, output_trace = circuit_traces(flip_flop)
+    for entry, plots in runs[cell]:
+        for ramp, plot in zip(entry.ramps, plots):
+            before = plot.trace("time") <= entry.ramp_start * NS
             output_wave = plot.trace(output_trace)
             stored = VDD if flip_flop.storage[ramp.edge][flip_flop.output] else 0.0
             farthest = float(np.max(np.abs(output_wave[before] - stored)))
@@ -220,7 +227,7 @@ def test_transients_start_from_stored_levels_and_cross_once(runs, kit, cell):
             assert abs(output_wave[-1] - (VDD - stored)) <= SETTLED_SHARE * VDD
 
     # measure and tabulate
-    measurements = [found for entry, plot in runs[cell] for found in measure_deck(entry, plot, kit)]
+    measurements = [found for entry, plots in runs[cell] for found in measure_deck(entry, plots, kit)]
     middle = middle_model(flip_flop, measurements)
     for edge in ("rise", "fall"):
         table = middle.table(edge)
@@ -233,7 +240,7 @@ def test_transients_start_from_stored_levels_and_cross_once(runs, kit, cell):
 
 def test_characterise_middle_takes_the_cached_runs(runs, kit, shared_runner):
     middle, measurements = characterise_middle(kit, DFXTP_4, shared_runner)
-    direct = middle_model(DFXTP_4, [found for entry, plot in runs[DFXTP_4.cell] for found in measure_deck(entry, plot, kit)])
+    direct = middle_model(DFXTP_4, [found for entry, plots in runs[DFXTP_4.cell] for found in measure_deck(entry, plots, kit)])
     print(f"{len(measurements)} measurements, model {'equal' if middle == direct else 'different'}")
     assert middle == direct
     assert Middle.from_json(middle.to_json()) == middle
@@ -242,7 +249,7 @@ def test_characterise_middle_takes_the_cached_runs(runs, kit, shared_runner):
 def test_hand_check_dfxtp_4_between_grid_points(runs, kit, shared_runner):
     thresholds = kit.thresholds()
     assert thresholds.output_pct("rise") == thresholds.output_pct("fall") == 50.0
-    measurements = [found for entry, plot in runs[DFXTP_4.cell] for found in measure_deck(entry, plot, kit)]
+    measurements = [found for entry, plots in runs[DFXTP_4.cell] for found in measure_deck(entry, plots, kit)]
     middle = middle_model(DFXTP_4, measurements)
     load = read_kit_arc(kit, DFXTP_4.cell, "Q", "CLK").loads[LOAD_POSITION]
 
@@ -401,13 +408,27 @@ def test_reader_refuses_an_output_that_never_moves():
 def test_reader_refuses_a_missing_node(kit):
     time, input_wave, output_wave = synthetic_edge("rise")
     ramp = MiddleRamp("rise", 0.05, 0.01)
-    entry = MiddleDeck(Deck("synthetic", ""), DFXTP_4, (ramp,), SYNTHETIC_RAMP_START / NS, SYNTHETIC_STOP / NS)
-    input_trace, _ = circuit_traces(DFXTP_4, 0)
+    entry = MiddleDeck(Deck("synthetic", ""), DFXTP_4, (ramp,), SYNTHETIC_RAMP_START / NS, (SYNTHETIC_STOP / NS,))
+    input_trace, _ = circuit_traces(DFXTP_4)
     data = {"time": time, input_trace: input_wave}
     plot = Plot("synthetic", "transient", frozenset({"real"}), [(name, "voltage") for name in data], data, Path("synthetic.raw"))
-    with pytest.raises(MiddleError, match=r"has no trace 'v\(xm0.a_891_413#\)'") as failure:
-        measure_deck(entry, plot, kit)
+    with pytest.raises(MiddleError, match=r"has no trace 'v\(xm.a_891_413#\)'") as failure:
+        measure_deck(entry, [plot], kit)
     print(failure.value)
+
+
+def test_reader_refuses_a_plot_count_other_than_the_ramps(kit):
+    time, input_wave, output_wave = synthetic_edge("rise")
+    ramp = MiddleRamp("rise", 0.05, 0.01)
+    entry = MiddleDeck(Deck("synthetic", ""), DFXTP_4, (ramp,), SYNTHETIC_RAMP_START / NS, (SYNTHETIC_STOP / NS,))
+    input_trace, output_trace = circuit_traces(DFXTP_4)
+    data = {"time": time, input_trace: input_wave, output_trace: output_wave}
+    plot = Plot("synthetic", "transient", frozenset({"real"}), [(name, "voltage") for name in data], data, Path("synthetic.raw"))
+    assert len(measure_deck(entry, [plot], kit)) == 1
+    for plots in ([], [plot, plot]):
+        with pytest.raises(MiddleError, match=f"{len(plots)} plots for 1 ramps") as failure:
+            measure_deck(entry, plots, kit)
+        print(failure.value)
 
 
 def test_reader_refuses_arrays_of_unequal_length():

@@ -11,6 +11,7 @@ from zarc.kit import (
     KitError,
     liberty_header,
     load_kit,
+    model_section,
     read_cell_size,
     read_kit_arc,
     read_subcircuit_ports,
@@ -365,3 +366,97 @@ def test_real_kit_at_pdk_root():
     # read the macro and the subcircuit
     assert read_cell_size(kit, cell) == pytest.approx((6.44, 2.72))
     assert read_subcircuit_ports(kit, cell) == ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]
+
+
+def models_file(folder: Path, sections: str) -> Path:
+    """A models file of made-up sections beside two included files."""
+    (folder / "corner").mkdir(exist_ok=True)
+    (folder / "corner" / "fast.spice").write_text(".param speed=2\n")
+    (folder / "shared.spice").write_text(".param shared=1\n")
+    path = folder / "models.lib.spice"
+    path.write_text(sections)
+    return path
+
+
+SECTIONS = """* made-up models
+.lib slow
+.param speed=1
+.endl slow
+
+.lib fast
+* the fast corner
+.param corner_factor=1
++ other_factor=2
+.option scale=1.0u
+.include corner/fast.spice
+.include "{shared}"
+.endl fast
+"""
+
+
+def test_model_section_takes_one_section_with_absolute_includes(tmp_path):
+    path = models_file(tmp_path, SECTIONS.format(shared=tmp_path / "shared.spice"))
+    text = model_section(path, "fast")
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == f"* the fast section of {path}"
+    assert lines[1:5] == ["* the fast corner", ".param corner_factor=1", "+ other_factor=2", ".option scale=1.0u"]
+    assert lines[5:] == [f'.include "{tmp_path / "corner" / "fast.spice"}"', f'.include "{tmp_path / "shared.spice"}"']
+    assert "speed=1" not in text
+
+
+@pytest.mark.parametrize(
+    "sections, message",
+    [
+        (".lib slow\n.endl slow\n", "0 sections named fast"),
+        (".lib fast\n.endl fast\n.lib fast\n.endl fast\n", "2 sections named fast"),
+        (".lib fast\n.param speed=2\n", "the section fast has no .endl"),
+        (".lib fast\n.include corner/none.spice\n.endl fast\n", "none.spice does not exist"),
+        (".lib fast\n.lib other.spice slow\n.endl fast\n", "line 2: the section fast holds a line zarc cannot take: .lib other.spice slow"),
+        (".lib fast\nm1 d g s b nmos\n.endl fast\n", "line 2: the section fast holds a line zarc cannot take: m1 d g s b nmos"),
+    ],
+)
+def test_model_section_refuses(tmp_path, sections, message):
+    path = models_file(tmp_path, sections)
+    with pytest.raises(KitError, match=message) as failure:
+        model_section(path, "fast")
+    print(failure.value)
+
+
+def test_model_section_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(KitError, match="models file .*absent.spice does not exist"):
+        model_section(tmp_path / "absent.spice", "tt")
+
+
+def test_model_section_runs_as_the_library_section(tmp_path):
+    from zarc.raw import read_raw
+    from zarc.runner import Deck, Runner
+
+    # the same inverter edge, its models read through .lib and as the section's lines
+    kit = load_kit("sky130hd", "tt")
+    body = [
+        f'.include "{kit.netlist}"',
+        ".option seed=1 itl1=200 itl2=100 itl4=50",
+        ".temp 25",
+        "vvpwr vpwr 0 1.8",
+        "vin a 0 pwl(0 0 0.1n 0 0.2n 1.8)",
+        "x1 a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1",
+        "vvgnd vgnd 0 0",
+        "cload y 0 5f",
+        ".control",
+        "set num_threads=1",
+        "tran 2p 0.6n 0 2p",
+        "write ${raw} v(y) i(vvpwr)",
+        ".endc",
+        ".end",
+    ]
+    through_library = Deck("library", "\n".join(["* inverter through .lib", f'.lib "{kit.models}" {kit.corner.process}', *body]))
+    through_section = Deck("section", "\n".join(["* inverter through the section's lines", kit.model_lines(), *body]))
+    results = Runner(tmp_path / "build").run_many([through_library, through_section], fresh=True)
+
+    # compare every sample
+    library, section = (result.plots[0] for result in results)
+    print(f"CPU {results[0].cpu_seconds:.2f} s through .lib, {results[1].cpu_seconds:.2f} s through the section")
+    for trace in ("time", "v(y)", "i(vvpwr)"):
+        assert library.trace(trace).tolist() == section.trace(trace).tolist(), f"{trace} differs"
+    assert library.trace("v(y)")[-1] < 0.1

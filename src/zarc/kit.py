@@ -66,6 +66,10 @@ class Kit:
     def thresholds(self) -> Thresholds:
         return read_thresholds(self.liberty)
 
+    def model_lines(self) -> str:
+        """The lines of the models file's section of this corner's process, each file by its absolute path."""
+        return model_section(self.models, self.corner.process)
+
 
 def load_kit(name: str = "sky130hd", corner: str = "tt", pdk_root: str | None = None) -> Kit:
     """Find the kit's files for a corner; every file must exist."""
@@ -85,6 +89,57 @@ def load_kit(name: str = "sky130hd", corner: str = "tt", pdk_root: str | None = 
         if not path.is_file():
             raise KitError(f"kit '{name}' at corner '{corner}': missing file {path}")
     return kit
+
+
+# lines that a process section of the models file may hold
+SECTION_LINE = re.compile(r"^\s*(\*.*|\+.*|\.param\b.*|\.options?\b.*|)$", re.IGNORECASE)
+SECTION_INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+_sections: dict[tuple[str, str], str] = {}
+
+
+def model_section(path: Path | str, process: str) -> str:
+    """The section of a process in a models file, its included files named by absolute path.
+
+    ngspice 45 reads the files of every section of a .lib file before it takes the
+    one named, about 10 s of a core for sky130's combined models, while the lines of
+    one section alone load in under a second and give the same results. A section
+    may hold only comments, parameters, options and includes.
+    """
+    path = Path(path)
+    key = (str(path), process)
+    if key in _sections:
+        return _sections[key]
+    if not path.is_file():
+        raise KitError(f"models file {path} does not exist")
+
+    # find the section
+    lines = path.read_text().splitlines()
+    opening = re.compile(r"^\s*\.lib\s+" + re.escape(process) + r"\s*$", re.IGNORECASE)
+    closing = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+    starts = [number for number, line in enumerate(lines) if opening.match(line)]
+    if len(starts) != 1:
+        raise KitError(f"{path}: {len(starts)} sections named {process}, where one was expected")
+    ends = [number for number in range(starts[0] + 1, len(lines)) if closing.match(lines[number])]
+    if not ends:
+        raise KitError(f"{path}: the section {process} has no .endl")
+
+    # name each included file by its absolute path
+    kept = [f"* the {process} section of {path}"]
+    for number in range(starts[0] + 1, ends[0]):
+        line = lines[number]
+        include = SECTION_INCLUDE.match(line)
+        if include:
+            included = Path(include.group(1))
+            included = included if included.is_absolute() else path.parent / included
+            if not included.is_file():
+                raise KitError(f"{path}, line {number + 1}: the included file {included} does not exist")
+            kept.append(f'.include "{included}"')
+        elif SECTION_LINE.match(line):
+            kept.append(line)
+        else:
+            raise KitError(f"{path}, line {number + 1}: the section {process} holds a line zarc cannot take: {line.strip()}")
+    _sections[key] = "\n".join(kept)
+    return _sections[key]
 
 
 def liberty_header(text: str, source: str) -> dict[str, str]:

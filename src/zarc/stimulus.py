@@ -110,8 +110,7 @@ def common_values(kit: Kit, cell: str) -> dict:
     """Template values of every deck: the cell, the kit's files and the corner."""
     return {
         "cell": cell,
-        "models": kit.models,
-        "process": kit.corner.process,
+        "models": kit.model_lines(),
         "netlist": kit.netlist,
         "temp": f"{kit.corner.temp:g}",
         "vdd": f"{kit.corner.vdd:g}",

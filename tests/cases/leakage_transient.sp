@@ -1,5 +1,5 @@
 * ${cell} leakage in one state, from a transient
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option seed=1 itl1=200 itl2=100 itl4=50 gmin=1e-15
 .temp ${temp}

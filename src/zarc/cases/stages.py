@@ -306,7 +306,7 @@ def device_lines(kit: Kit, header: Path | None = None, netlist: Path | None = No
             if not Path(path).is_file():
                 raise CaseError(f"{path} does not exist")
         return f'.include "{Path(header).resolve()}"\n.include "{Path(netlist).resolve()}"'
-    return f'.lib "{kit.models}" {kit.corner.process}\n.include "{kit.netlist}"\n.temp {kit.corner.temp:g}'
+    return f'{kit.model_lines()}\n.include "{kit.netlist}"\n.temp {kit.corner.temp:g}'
 
 
 @dataclass(frozen=True)

@@ -3,6 +3,7 @@
 import concurrent.futures
 import json
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from zarc.cells import Arc, Cell
@@ -35,10 +36,18 @@ def fit_line(kit: Kit, model) -> str:
     return f"csm: {model.cell} {model.arc} at {kit.corner.name}: worst confirming error {worst:.2f}% over {len(model.fit_report)} fitting edges, {len(failed)} failed"
 
 
-def finish_model(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path) -> tuple[Path, str]:
-    """Fit, confirm and store one arc's model; returns its file and a line on its fit."""
+def finish_model(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, measurements: list, folder: Path) -> tuple[Path, str, float]:
+    """Fit, confirm and store one arc's model; returns its file, a line on its fit and the CPU time it took."""
+    began = time.process_time()
     if arc.clocked:
-        return build_clocked(kit, cell, arc, stages, lookups, points, measurements, folder)
+        path, line = build_clocked(kit, cell, arc, stages, lookups, points, measurements, folder)
+    else:
+        path, line = build_chain(kit, cell, arc, stages, lookups, points, folder)
+    return path, line, time.process_time() - began
+
+
+def build_chain(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict, folder: Path) -> tuple[Path, str]:
+    """Fit, confirm and store the model of an arc that is one chain of stages."""
     thresholds = kit.thresholds()
     chosen = points[None]
     capacitances = fit_capacitances(chosen, lookups, len(stages))
@@ -68,11 +77,54 @@ def build_clocked(kit: Kit, cell: Cell, arc: Arc, stages, lookups, points: dict,
     return model.save(model_path(folder, kit.corner.name, cell.name, arc)), fit_line(kit, model)
 
 
-def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder: Path, progress=print) -> list[Path]:
-    """Tables, fits and a confirming solve for each arc at the kit's corner; returns the model files."""
-    started = time.monotonic()
-    thresholds = kit.thresholds()
-    netlists = runner.build / "netlists" / kit.corner.name
+@dataclass
+class ArcCost:
+    """The CPU time that one arc's build took, in core-seconds."""
+
+    cell: str
+    arc: str
+    decks: int = 0
+    ngspice_seconds: float = 0.0
+    python_seconds: float = 0.0
+
+    @property
+    def core_seconds(self) -> float:
+        return self.ngspice_seconds + self.python_seconds
+
+
+def count_runs(costs: list[ArcCost], owners: list[int], results: list) -> None:
+    """Add each ngspice run of this call to the first arc that asks for its deck; a deck from the cache adds nothing."""
+    if len(owners) != len(results):
+        raise ValueError(f"{len(owners)} owners for {len(results)} results")
+    counted = set()
+    for number, result in zip(owners, results):
+        if result.cached or result.key in counted:
+            continue
+        if result.cpu_seconds is None:
+            raise ValueError(f"deck {result.deck.name} ran without a CPU time")
+        counted.add(result.key)
+        costs[number].decks += 1
+        costs[number].ngspice_seconds += result.cpu_seconds
+
+
+def cost_text(corner: str, wall: float, shared: float, costs: list[ArcCost], runs: int, cached: int) -> list[str]:
+    """The build's cost, then each arc's, as the command prints them."""
+    total = shared + sum(cost.core_seconds for cost in costs)
+    ngspice = sum(cost.ngspice_seconds for cost in costs)
+    lines = [
+        f"csm: {len(costs)} arcs at {corner} in {wall:.1f} s of wall time and {total:.1f} core-seconds, {total / len(costs):.1f} an arc: "
+        f"{ngspice:.1f} in {runs} ngspice runs of one model load each ({cached} decks from the cache), "
+        f"{total - ngspice - shared:.1f} fitting and confirming, {shared:.1f} building and reading decks"
+    ]
+    for cost in costs:
+        lines.append(
+            f"csm: {cost.cell} {cost.arc}: {cost.core_seconds:.1f} core-seconds, {cost.ngspice_seconds:.1f} in {cost.decks} ngspice runs, {cost.python_seconds:.1f} fitting and confirming"
+        )
+    return lines
+
+
+def build_decks(kit: Kit, arcs: list[tuple[Cell, Arc]], netlists: Path) -> tuple[list, list, list]:
+    """Each arc's chain and fitting ramps, the decks of every arc, and the arc and kind of each deck."""
     decks, owners = [], []
     plans = []
     for cell, arc in arcs:
@@ -98,8 +150,25 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
         else:
             decks.append(fitting_deck(kit, cell, arc, stages, ramps))
             owners.append((number, "fitting", None))
+    return plans, decks, owners
+
+
+def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder: Path, progress=print) -> list[Path]:
+    """Tables, fits and a confirming solve for each arc at the kit's corner; returns the model files.
+
+    The report beside the models gives the build's wall time and its CPU time: each
+    ngspice run of this call, counted once for the first arc that asks for its deck,
+    and each arc's fit and confirming solves, apart from the time spent building
+    and reading the decks. A deck taken from the cache costs nothing here.
+    """
+    started, began = time.monotonic(), time.process_time()
+    thresholds = kit.thresholds()
+    plans, decks, owners = build_decks(kit, arcs, runner.build / "netlists" / kit.corner.name)
     progress(f"csm: {len(arcs)} arcs at {kit.corner.name}, {len(decks)} decks")
     results = runner.run_many(decks)
+
+    costs = [ArcCost(cell.name, arc.name) for cell, arc, _, _ in plans]
+    count_runs(costs, [number for number, _, _ in owners], results)
 
     # gather each arc's tables, fitting points and middle measurements
     tables: dict[int, dict] = {}
@@ -112,19 +181,51 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
         elif kind == "fitting":
             points.setdefault(number, {})[detail] = [point for ramp, plot in zip(ramps, result.plots) for point in read_fitting(plot, ramp, stages, thresholds)]
         else:
-            measurements.setdefault(number, []).extend(measure_deck(detail, result.plots[0], kit))
+            measurements.setdefault(number, []).extend(measure_deck(detail, result.plots, kit))
 
-    # fit, confirm and store each model, the arcs side by side
-    jobs = []
+    # fit, confirm and store each model, the arcs side by side, those of most fitting edges first
+    jobs = {}
     for number, (cell, arc, stages, ramps) in enumerate(plans):
         ordered = [tables[number][stage.output] for stage in stages]
         lookups = [Bilinear(AXES, (table.vin, table.vout), table.current) for table in ordered]
-        jobs.append((kit, cell, arc, stages, lookups, points[number], measurements.get(number, []), Path(folder)))
-    written = []
+        jobs[number] = (kit, cell, arc, stages, lookups, points[number], measurements.get(number, []), Path(folder))
     with concurrent.futures.ProcessPoolExecutor(max_workers=runner.jobs) as pool:
-        for path, message in pool.map(finish_model, *zip(*jobs)):
+        order = sorted(jobs, key=lambda number: -sum(len(found) for found in points[number].values()))
+        futures = {number: pool.submit(finish_model, *jobs[number]) for number in order}
+        finished = {}
+        for number in order:
+            path, message, seconds = futures[number].result()
             progress(message)
-            written.append(path)
+            finished[number] = path
+            costs[number].python_seconds += seconds
+    written = [finished[number] for number in range(len(plans))]
+
+    # report the cost
+    wall, shared = time.monotonic() - started, time.process_time() - began
+    runs = sum(cost.decks for cost in costs)
+    lines = cost_text(kit.corner.name, wall, shared, costs, runs, sum(result.cached for result in results))
+    for line in lines:
+        progress(line)
     report = Path(folder) / kit.corner.name / "report.json"
-    report.write_text(json.dumps({"corner": kit.corner.name, "seconds": round(time.monotonic() - started, 1), "models": [str(path) for path in written]}, indent=1) + "\n")
+    report.write_text(
+        json.dumps(
+            {
+                "corner": kit.corner.name,
+                "wall_seconds": round(wall, 1),
+                "core_seconds": round(shared + sum(cost.core_seconds for cost in costs), 1),
+                "shared_python_seconds": round(shared, 1),
+                "ngspice_runs": runs,
+                "model_loads": runs,
+                "decks_from_cache": sum(result.cached for result in results),
+                "arcs": [
+                    {"cell": cost.cell, "arc": cost.arc, "core_seconds": round(cost.core_seconds, 1), "ngspice_seconds": round(cost.ngspice_seconds, 1), "ngspice_runs": cost.decks, "python_seconds": round(cost.python_seconds, 1)}
+                    for cost in costs
+                ],
+                "summary": lines,
+                "models": [str(path) for path in written],
+            },
+            indent=1,
+        )
+        + "\n"
+    )
     return written

@@ -192,14 +192,26 @@ def bounded_fit(matrix: np.ndarray, target: np.ndarray, what: str) -> np.ndarray
     return result.x
 
 
+def table_values(table, x: np.ndarray, y: np.ndarray) -> np.ndarray:
+    """A bilinear table's values at many points at once, as its evaluate gives them one by one."""
+    x_axis, y_axis = table.axes
+    row = np.clip(np.searchsorted(x_axis, x, side="right") - 1, 0, x_axis.size - 2)
+    column = np.clip(np.searchsorted(y_axis, y, side="right") - 1, 0, y_axis.size - 2)
+    x_share = (x - x_axis[row]) / (x_axis[row + 1] - x_axis[row])
+    y_share = (y - y_axis[column]) / (y_axis[column + 1] - y_axis[column])
+    values = table.values
+    return (
+        (1 - x_share) * (1 - y_share) * values[row, column]
+        + x_share * (1 - y_share) * values[row + 1, column]
+        + (1 - x_share) * y_share * values[row, column + 1]
+        + x_share * y_share * values[row + 1, column + 1]
+    )
+
+
 def stage_currents(tables, point: FittingPoint) -> list[np.ndarray]:
     """Each stage's table current along the point's waveforms."""
     controls = [point.input] + point.nodes
-    currents = []
-    for position, table in enumerate(tables):
-        inputs, outputs = controls[position], controls[position + 1]
-        currents.append(np.array([table.evaluate(float(x), float(y))[0] for x, y in zip(inputs, outputs)]))
-    return currents
+    return [table_values(table, controls[position], controls[position + 1]) for position, table in enumerate(tables)]
 
 
 def fit_capacitances(points: list[FittingPoint], tables, stage_count: int, loaded: bool = True, driven: bool = True, vdd: float | None = None) -> dict[str, Capacitances]:

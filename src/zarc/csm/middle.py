@@ -20,8 +20,6 @@ from zarc.thresholds import Thresholds
 MAX_STEP_NS = 0.002
 LEAD_NS = 0.2
 SETTLE_NS = 1.0
-# both output edges at the seven slews of the index load the models once
-CIRCUITS_PER_DECK = 14
 
 # Q is loaded by this load of the arc's index, the middle one of seven
 LOAD_POSITION = 3
@@ -99,23 +97,23 @@ class MiddleRamp:
 
 @dataclass(frozen=True)
 class MiddleDeck:
-    """A deck of middle circuits, with the CLK ramps' common start and the stop, in ns."""
+    """A deck of one output edge: a transient for each ramp, with CLK's common start and each run's stop, in ns."""
 
     deck: Deck
     flip_flop: FlipFlopMiddle
     ramps: tuple
     ramp_start: float
-    stop: float
+    stops: tuple
 
 
-def circuit_traces(flip_flop: FlipFlopMiddle, number: int) -> tuple[str, str]:
-    """Trace names of the middle input and output of one circuit in a deck."""
-    return f"v(xm{number}.{flip_flop.input})", f"v(xm{number}.{flip_flop.output})"
+def circuit_traces(flip_flop: FlipFlopMiddle) -> tuple[str, str]:
+    """Trace names of the middle input and output of a deck's flip-flop."""
+    return f"v(xm.{flip_flop.input})", f"v(xm.{flip_flop.output})"
 
 
-def _circuit(flip_flop: FlipFlopMiddle, ramp: MiddleRamp, number: int, ports: list[str], clock_ramp: list, vdd: float) -> tuple[list[str], list[str]]:
-    """Element lines and .ic lines of one circuit; clock_ramp holds CLK's (ns, V) corners."""
-    clock_node, pin_node = f"m{number}_{flip_flop.clock.lower()}", f"m{number}_{flip_flop.pin.lower()}"
+def _circuit(flip_flop: FlipFlopMiddle, ramp: MiddleRamp, ports: list[str], clock_ramp: list, vdd: float) -> tuple[list[str], list[str]]:
+    """Element lines and .ic lines of a deck's flip-flop at its first ramp; clock_ramp holds CLK's (ns, V) corners."""
+    clock_node, pin_node = flip_flop.clock.lower(), flip_flop.pin.lower()
     sides = flip_flop.side_pins[ramp.edge]
 
     # connect each port
@@ -134,22 +132,26 @@ def _circuit(flip_flop: FlipFlopMiddle, ramp: MiddleRamp, number: int, ports: li
 
     # ramp CLK and load Q
     elements = [
-        f"* {ramp.edge} edge, CLK slew {ramp.slew:g} ns",
-        f"xm{number} {' '.join(nodes)} {flip_flop.cell}",
-        f"vclk{number} {clock_node} 0 pwl({pwl(clock_ramp)})",
-        f"cload{number} {pin_node} 0 {ramp.load * 1e-12:.6g}",
+        f"xm {' '.join(nodes)} {flip_flop.cell}",
+        f"vclk {clock_node} 0 pwl({pwl(clock_ramp)})",
+        f"cload {pin_node} 0 {ramp.load * 1e-12:.6g}",
     ]
-    initial_conditions = [f".ic v(xm{number}.{node})={level(value, vdd)}" for node, value in flip_flop.storage[ramp.edge].items()]
+    initial_conditions = [f".ic v(xm.{node})={level(value, vdd)}" for node, value in flip_flop.storage[ramp.edge].items()]
     return elements, initial_conditions
 
 
 def middle_decks(kit: Kit, flip_flop: FlipFlopMiddle, load_position: int = LOAD_POSITION) -> list[MiddleDeck]:
-    """Decks of CLK ramps at the kit's index slews of CLK to Q, both output edges, CIRCUITS_PER_DECK circuits each."""
+    """A deck for each output edge: one flip-flop, whose CLK ramps at each of the kit's index slews of CLK to Q in a transient of its own.
+
+    Flip-flops side by side in one transient cost several times more CPU than the
+    same runs one after the other, so each deck holds one and changes its ramp.
+    """
     arc = read_kit_arc(kit, flip_flop.cell, flip_flop.pin, flip_flop.clock)
     if not 0 <= load_position < len(arc.loads):
         raise MiddleError(f"{flip_flop.cell} middle: load position {load_position} is not on the index of {len(arc.loads)} loads")
     load = arc.loads[load_position]
     thresholds = kit.thresholds()
+    vdd = kit.corner.vdd
 
     # check the nodes
     try:
@@ -163,38 +165,41 @@ def middle_decks(kit: Kit, flip_flop: FlipFlopMiddle, load_position: int = LOAD_
     if missing:
         raise MiddleError(f"{flip_flop.cell} middle: the kit's netlist has no node {missing[0]}")
 
-    # fill one deck for each chunk of ramps
+    # fill one deck for each output edge
     ports = read_subcircuit_ports(kit, flip_flop.cell)
-    ramps = [MiddleRamp(edge, slew, load) for edge in EDGES for slew in arc.input_slews]
+    ramp_start = on_step(LEAD_NS, MAX_STEP_NS)
     built = []
-    for first in range(0, len(ramps), CIRCUITS_PER_DECK):
-        chunk = tuple(ramps[first : first + CIRCUITS_PER_DECK])
-        ramp_start = on_step(LEAD_NS, MAX_STEP_NS)
-        longest = max(full_ramp(ramp.slew, thresholds, "rise") for ramp in chunk)
-        stop = on_step(ramp_start + longest + SETTLE_NS, MAX_STEP_NS)
-        circuits, initial_conditions, traces = [], [], []
-        for number, ramp in enumerate(chunk):
+    for edge in EDGES:
+        ramps = tuple(MiddleRamp(edge, slew, load) for slew in arc.input_slews)
+        stops, runs = [], []
+        for ramp in ramps:
             ramp_end = ramp_start + full_ramp(ramp.slew, thresholds, "rise")
-            clock_ramp = [(0.0, 0.0), (ramp_start, 0.0), (ramp_end, kit.corner.vdd), (stop, kit.corner.vdd)]
-            elements, conditions = _circuit(flip_flop, ramp, number, ports, clock_ramp, kit.corner.vdd)
-            circuits += elements
-            initial_conditions += conditions
-            traces += circuit_traces(flip_flop, number)
+            stop = on_step(ramp_end + SETTLE_NS, MAX_STEP_NS)
+            clock_ramp = [(0.0, 0.0), (ramp_start, 0.0), (ramp_end, vdd), (stop, vdd)]
+            stops.append(stop)
+            runs += [
+                f"* CLK slew {ramp.slew:g} ns",
+                f"alter @vclk[pwl] = [ {pwl(clock_ramp)} ]",
+                f"tran {MAX_STEP_NS:g}n {stop:.12g}n 0 {MAX_STEP_NS:g}n",
+                f"write ${{raw}} {' '.join(circuit_traces(flip_flop))}",
+            ]
+        first_ramp = [(0.0, 0.0), (ramp_start, 0.0), (ramp_start + full_ramp(ramps[0].slew, thresholds, "rise"), vdd), (stops[0], vdd)]
+        elements, initial_conditions = _circuit(flip_flop, ramps[0], ports, first_ramp, vdd)
         text = fill(
             "middle_ramps.sp",
             cell=flip_flop.cell,
             input=flip_flop.input,
             output=flip_flop.output,
+            edge=edge,
             device_lines=device_lines(kit),
-            vdd=f"{kit.corner.vdd:g}",
-            circuits="\n".join(circuits),
+            vdd=f"{vdd:g}",
+            circuit="\n".join(elements),
             initial_conditions="\n".join(initial_conditions),
             max_step=f"{MAX_STEP_NS:g}n",
-            stop=f"{stop:.12g}n",
-            traces=" ".join(traces),
+            runs="\n".join(runs),
         )
-        deck = Deck(f"{flip_flop.cell}.middle.{first // CIRCUITS_PER_DECK}", text, points=len(chunk))
-        built.append(MiddleDeck(deck, flip_flop, chunk, ramp_start, stop))
+        deck = Deck(f"{flip_flop.cell}.middle.{edge}", text, points=len(ramps), writes=len(ramps))
+        built.append(MiddleDeck(deck, flip_flop, ramps, ramp_start, tuple(stops)))
     return built
 
 
@@ -264,12 +269,14 @@ def measure_edge(time, input_wave, output_wave, flip_flop: FlipFlopMiddle, ramp:
     return Measurement(ramp.edge, ramp.slew, float(input_slew), float(input_time), float(delay), float(lag), start, float(output_wave[-1]))
 
 
-def measure_deck(built: MiddleDeck, plot: Plot, kit: Kit) -> list[Measurement]:
-    """Every circuit of a deck's plot, in the order of its ramps."""
+def measure_deck(built: MiddleDeck, plots: list[Plot], kit: Kit) -> list[Measurement]:
+    """Every ramp of a deck, one plot each, in the order of its ramps."""
     thresholds = kit.thresholds()
+    if len(plots) != len(built.ramps):
+        raise MiddleError(f"{built.flip_flop.cell} middle: {len(plots)} plots for {len(built.ramps)} ramps")
+    input_trace, output_trace = circuit_traces(built.flip_flop)
     found = []
-    for number, ramp in enumerate(built.ramps):
-        input_trace, output_trace = circuit_traces(built.flip_flop, number)
+    for ramp, plot in zip(built.ramps, plots):
         try:
             time, input_wave, output_wave = plot.trace("time"), plot.trace(input_trace), plot.trace(output_trace)
         except RawError as failure:
@@ -461,5 +468,5 @@ def characterise_middle(kit: Kit, flip_flop: FlipFlopMiddle, runner: Runner, loa
     results = runner.run_many([entry.deck for entry in built])
     measurements = []
     for entry, result in zip(built, results):
-        measurements += measure_deck(entry, result.plots[0], kit)
+        measurements += measure_deck(entry, result.plots, kit)
     return middle_model(flip_flop, measurements), measurements

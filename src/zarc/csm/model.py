@@ -22,6 +22,7 @@ FORMAT = "zarc-csm-1"
 # a sampled input keeps only the samples that a straight line between its neighbours
 # would miss by more than this, so the solver meets tens of intervals, not thousands
 SIMPLIFY_VOLTS = 0.5e-3
+SIMPLIFY_WINDOW = 256
 
 
 class ModelError(Exception):
@@ -198,16 +199,37 @@ def opposite(edge: str) -> str:
 
 
 def simplify(time: np.ndarray, voltage: np.ndarray, tolerance: float = SIMPLIFY_VOLTS) -> tuple[np.ndarray, np.ndarray]:
-    """Samples of a waveform that keep every other sample within tolerance of the line through them."""
+    """Samples of a waveform that keep every other sample within tolerance of the line through them.
+
+    From each kept sample the line is stretched to later samples until one sample
+    between would leave the tolerance, and the sample before that end is kept. A
+    line from the kept sample misses no sample by more than the tolerance while
+    its slope lies between every sample's lowest and highest allowed slope, so the
+    first end whose slope leaves that running interval is found without a loop.
+    """
     kept = [0]
     anchor = 0
-    for position in range(2, time.size):
-        span = slice(anchor + 1, position)
-        line = voltage[anchor] + (voltage[position] - voltage[anchor]) * (time[span] - time[anchor]) / (time[position] - time[anchor])
-        if np.max(np.abs(line - voltage[span])) > tolerance:
-            anchor = position - 1
+    count = time.size
+    window = SIMPLIFY_WINDOW
+    while anchor + 2 < count:
+        last = min(anchor + window, count)
+        span = time[anchor + 1 : last] - time[anchor]
+        rise = voltage[anchor + 1 : last] - voltage[anchor]
+
+        # find the first end whose line leaves the slopes allowed before it
+        lowest = np.maximum.accumulate((rise - tolerance) / span)
+        highest = np.minimum.accumulate((rise + tolerance) / span)
+        slopes = rise[1:] / span[1:]
+        failing = np.flatnonzero((slopes < lowest[:-1]) | (slopes > highest[:-1]))
+        if failing.size:
+            anchor += int(failing[0]) + 1
             kept.append(anchor)
-    kept.append(time.size - 1)
+            window = SIMPLIFY_WINDOW
+        elif last == count:
+            break
+        else:
+            window *= 2
+    kept.append(count - 1)
     return time[kept], voltage[kept]
 
 

@@ -1,5 +1,5 @@
 * ${cell} ${related_pin} to ${pin}, ramps into lumped loads with every path node probed
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
 .temp ${temp}

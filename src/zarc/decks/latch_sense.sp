@@ -1,5 +1,5 @@
 * ${cell} transparent, one instance for each D level
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option seed=1 itl1=200 itl2=100 itl4=50
 .temp ${temp}

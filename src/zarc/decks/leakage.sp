@@ -1,6 +1,6 @@
 * ${cell} leakage in every state, read at the end of a short transient
 * gmin at its default of 1e-12 S adds more current than the devices leak
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option seed=1 itl1=200 itl2=100 itl4=50 gmin=1e-15
 .temp ${temp}

@@ -1,4 +1,4 @@
-* ${cell} middle ${input} to ${output}, one circuit for each CLK ramp, at a ${max_step} maximum step
+* ${cell} middle ${input} to ${output}, ${edge} edge, a transient for each CLK ramp at a ${max_step} maximum step
 ${device_lines}
 .option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
 
@@ -6,15 +6,15 @@ ${device_lines}
 vvpwr vpwr 0 ${vdd}
 vvgnd vgnd 0 0
 
-* one flip-flop for each ramp, with its CLK source and its Q load
-${circuits}
+* flip-flop with its CLK source and its Q load
+${circuit}
 
 * stored values at time zero
 ${initial_conditions}
 
 .control
 set num_threads=1
-tran ${max_step} ${stop} 0 ${max_step}
-write ${raw} ${traces}
+set appendwrite
+${runs}
 .endc
 .end

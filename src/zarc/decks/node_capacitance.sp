@@ -1,5 +1,5 @@
 * ${cell} node capacitances from the small-signal admittance, one instance a bias point
-.lib "${models}" ${process}
+${models}
 .include "${exposed}"
 .option seed=1 itl1=200 itl2=100 itl4=50
 .temp ${temp}

@@ -1,5 +1,5 @@
 * ${cell} input pins, charge over swing
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
 .temp ${temp}

@@ -1,5 +1,5 @@
 * ${cell} ${stage} DC table, internal nodes brought out as ports
-.lib "${models}" ${process}
+${models}
 .include "${exposed}"
 .option seed=1 itl1=200 itl2=100 itl4=50
 .temp ${temp}
