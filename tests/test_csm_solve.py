@@ -7,11 +7,15 @@ import time as clock
 import numpy as np
 import pytest
 from scipy.integrate import quad
+from scipy.linalg import expm
+from scipy.optimize import brentq
 
 from zarc.csm.solve import (
+    ATOL,
     EVALUATION_LIMIT,
     GROUND,
     INPUT,
+    RTOL,
     Bilinear,
     Event,
     Network,
@@ -434,12 +438,13 @@ def test_check_refuses_ground_or_input_where_a_node_is_needed(first, second, con
     item = Varying(first, second, control, np.array([0.0, 0.9, 1.8]), 1e-15 * np.array([1.0, 2.0, 3.0]))
     network = Network(["a", "b", "c"], 1e-15 * np.eye(3), np.zeros(3), np.zeros((3, 3)), [], [item])
 
-    # assemble at distinct node voltages
-    matrix, coupling = network.capacitance_at(np.array([0.3, 0.6, 1.5]))
-    print(f"({first}, {second}, {control}): matrix {matrix * 1e15} fF, coupling {coupling * 1e15} fF")
-
-    with pytest.raises(SolveError):
+    # assemble at distinct node voltages, then check
+    with pytest.raises(SolveError) as assembly:
+        network.capacitance_at(np.array([0.3, 0.6, 1.5]))
+    print(f"({first}, {second}, {control}) assembled: {assembly.value}")
+    with pytest.raises(SolveError) as checked:
         network.check()
+    print(f"({first}, {second}, {control}) checked: {checked.value}")
 
 
 @pytest.mark.parametrize(
@@ -533,3 +538,184 @@ def test_solve_stops_at_its_evaluation_limit():
     reached = re.search(r"at (\S+) s, in the interval from 2e-11 s to 1e-06 s$", str(failure.value))
     assert reached, f"no time in the last interval in: {failure.value}"
     assert 20e-12 < float(reached.group(1)) < 1e-6, f"time reached {reached.group(1)} s"
+
+
+def driven_ladder(segments: int = 3, resistance: float = 10e3, capacitance: float = 30e-15) -> tuple[Network, np.ndarray, np.ndarray]:
+    """A linear RC ladder whose first resistor joins the input to node 0; returns the network and its A and B of dv/dt = A v + B u."""
+    segment = resistance / segments
+    reach = np.array([-2 * VDD, 2 * VDD])
+    resistor = Bilinear(NAMES, (reach, reach.copy()), (reach[:, None] - reach[None, :]) / segment)
+    conductance = np.zeros((segments, segments))
+    for near in range(segments - 1):
+        conductance[near : near + 2, near : near + 2] += np.array([[1.0, -1.0], [-1.0, 1.0]]) / segment
+    matrix = np.diag(np.full(segments, capacitance / segments))
+    network = Network([f"ladder{node}" for node in range(segments)], matrix, np.zeros(segments), conductance, [TableSource(resistor, (INPUT, 0), 0)])
+
+    # write the same equations by hand
+    drive = np.zeros(segments)
+    drive[0] = 1 / segment
+    inverse = np.linalg.inv(matrix)
+    return network, -inverse @ (conductance + np.diag(drive)), inverse @ drive
+
+
+def exact_linear(system: np.ndarray, drive: np.ndarray, waveform: Waveform, state: np.ndarray, times: np.ndarray) -> np.ndarray:
+    """States of dv/dt = A v + B u(t) at sorted times, u piecewise linear, by the matrix exponential of each stretch."""
+    size = state.size
+
+    # carry v, u and du/dt, which is constant within each sample interval
+    augmented = np.zeros((size + 2, size + 2))
+    augmented[:size, :size] = system
+    augmented[:size, size] = drive
+    augmented[size, size + 1] = 1.0
+    marks = np.unique(np.concatenate([waveform.time[(waveform.time > times[0]) & (waveform.time < times[-1])], times]))
+    carried = np.concatenate([state, [float(waveform.value(marks[0])), float(waveform.slope(marks[0]))]])
+    found = {float(marks[0]): carried[:size].copy()}
+    for low, high in zip(marks[:-1], marks[1:]):
+        carried = expm(augmented * (high - low)) @ carried
+        carried[size + 1] = float(waveform.slope(high))
+        found[float(high)] = carried[:size].copy()
+    return np.array([found[float(time)] for time in times]).T
+
+
+def test_a_linear_rc_ladder_follows_its_exact_solution():
+    network, system, drive = driven_ladder()
+    waveform = Waveform(np.array([0.0, 10e-12, 60e-12, 80e-12, 400e-12]), np.array([0.0, 0.0, VDD, 0.9 * VDD, 0.9 * VDD]))
+    result = solve(network, waveform, np.zeros(3), 2e-9, [Event(2, 0.5 * VDD, 1)])
+
+    # compare the dense output at many times, and the step ends, with the exact states
+    times = np.linspace(0.0, 2e-9, 401)
+    exact = exact_linear(system, drive, waveform, np.zeros(3), times)
+    solved = result.solution(times)
+    dense_error = float(np.max(np.abs(solved - exact)))
+    steps = np.asarray(result.solution.ts)
+    step_error = float(np.max(np.abs(result.solution(steps) - exact_linear(system, drive, waveform, np.zeros(3), steps))))
+    bound = 2 * (ATOL + RTOL * VDD)
+    print(f"{steps.size - 1} steps, {result.evaluations} evaluations: largest error {dense_error * 1e6:.2f} uV on the dense output, {step_error * 1e6:.2f} uV at step ends, bound {bound * 1e6:.0f} uV")
+    assert solved.shape == (3, times.size), f"dense output of shape {solved.shape}"
+    assert np.asarray(result.solution(1e-9)).shape == (3,), "one time gives one state"
+    assert dense_error < bound, f"dense output off by {dense_error * 1e6:.2f} uV"
+    assert step_error < bound, f"step ends off by {step_error * 1e6:.2f} uV"
+
+    # time the far node's half swing against the exact one
+    (crossing,) = result.crossings[0]
+    exact_crossing = brentq(lambda t: exact_linear(system, drive, waveform, np.zeros(3), np.array([0.0, t]))[2, 1] - 0.5 * VDD, 60e-12, 2e-9, xtol=1e-18)
+    print(f"far node at half swing {crossing * 1e12:.4f} ps, exactly {exact_crossing * 1e12:.4f} ps")
+    assert abs(crossing - exact_crossing) < 0.1e-12, f"crossing {crossing * 1e12:.4f} ps against {exact_crossing * 1e12:.4f} ps"
+
+
+def test_steps_end_on_every_sample_time_without_a_restart():
+    network, _, _ = driven_ladder()
+    events = [Event(2, share * VDD, 1) for share in (0.2, 0.5, 0.8)]
+
+    # Samples on the straight ramp and on the flat tail leave the input unchanged,
+    # so each may cost the step it cuts, and no more.
+    plain = Waveform(np.array([0.0, 10e-12, 60e-12]), np.array([0.0, 0.0, VDD]))
+    extra = np.array([13e-12, 31e-12, 47e-12, 150e-12, 777e-12, 1.3e-9])
+    time = np.concatenate([plain.time, extra])
+    sampled = Waveform(np.sort(time), plain.value(np.sort(time)))
+    first = solve(network, plain, np.zeros(3), 2e-9, events)
+    second = solve(network, sampled, np.zeros(3), 2e-9, events)
+
+    # find every sample time among the step ends
+    steps = np.asarray(second.solution.ts)
+    missing = [float(sample) for sample in sampled.time[1:] if sample not in steps]
+    added = (steps.size - 1) - (np.asarray(first.solution.ts).size - 1)
+    print(f"{np.asarray(first.solution.ts).size - 1} steps with 3 samples, {steps.size - 1} with {sampled.time.size}: {added} more; sample times not ending a step: {missing}")
+    assert not missing, f"sample times {missing} end no step"
+    assert added <= 2 * extra.size, f"{added} more steps for {extra.size} samples that change nothing"
+
+    # compare the crossings
+    for share, plain_times, sampled_times in zip((20, 50, 80), first.crossings, second.crossings):
+        gap = abs(plain_times[0] - sampled_times[0])
+        print(f"far end {share}%: {plain_times[0] * 1e12:.4f} ps against {sampled_times[0] * 1e12:.4f} ps, gap {gap * 1e15:.3f} fs")
+        assert gap < 0.01e-12, f"far end {share}% moved by {gap * 1e15:.3f} fs"
+
+
+def test_solve_fails_just_past_its_evaluation_limit(monkeypatch):
+    network, _, _ = driven_ladder()
+    waveform = Waveform(np.array([0.0, 10e-12, 60e-12]), np.array([0.0, 0.0, VDD]))
+    needed = solve(network, waveform, np.zeros(3), 1e-9, []).evaluations
+
+    # allow exactly what the solve takes, then one evaluation less
+    monkeypatch.setattr("zarc.csm.solve.EVALUATION_LIMIT", needed)
+    at_limit = solve(network, waveform, np.zeros(3), 1e-9, [])
+    print(f"limit {needed}: solved with {at_limit.evaluations} evaluations")
+    assert at_limit.evaluations == needed
+    monkeypatch.setattr("zarc.csm.solve.EVALUATION_LIMIT", needed - 1)
+    with pytest.raises(SolveError, match=f"passed {needed - 1} right-hand side evaluations") as failure:
+        solve(network, waveform, np.zeros(3), 1e-9, [])
+    print(f"limit {needed - 1}: {failure.value}")
+
+
+def dense_rates(network: Network, state: np.ndarray, u: float, slope: float) -> np.ndarray:
+    """dv/dt assembled by hand: each table read alone, each capacitance interpolated, the full matrix solved."""
+    size = len(network.names)
+    total = -network.conductance @ state
+    for source in network.sources:
+        first, second = source.controls
+        x = u if first == INPUT else state[first]
+        y = u if second == INPUT else state[second]
+        total[source.node] += source.table.evaluate(x, y)[0]
+    matrix = network.capacitance.copy()
+    coupling = network.input_coupling.copy()
+    for item in network.varying:
+        value = float(np.interp(state[item.control], item.voltages, item.values))
+        matrix[item.first, item.first] += value
+        if item.second == INPUT:
+            coupling[item.first] += value
+        elif item.second != GROUND:
+            matrix[item.second, item.second] += value
+            matrix[item.first, item.second] -= value
+            matrix[item.second, item.first] -= value
+    assert matrix.shape == (size, size)
+    return np.linalg.solve(matrix, coupling * slope + total)
+
+
+@pytest.mark.parametrize("reach", [1, 2], ids=["tridiagonal", "banded"])
+def test_rates_match_a_dense_assembly_by_hand(reach):
+    network = two_stage(segments=6, receiver=True)
+    size = len(network.names)
+    breakpoints = np.array([0.0, 0.45, 0.9, 1.35, 1.8])
+
+    # couple to the input, across one node or two, and to ground
+    network.varying = [
+        Varying(0, INPUT, 0, breakpoints, 1e-15 * np.array([0.4, 0.9, 0.3, 0.7, 0.5])),
+        Varying(1, 1 + reach, 1, breakpoints, 1e-15 * np.array([0.8, 0.2, 0.6, 0.1, 0.9])),
+        Varying(size - 1, GROUND, size - 1, breakpoints, 1e-15 * np.array([2.0, 3.5, 1.0, 2.5, 3.0])),
+    ]
+
+    # read inside, on and outside the breakpoints and the table grid
+    state = np.linspace(-0.5, 2.3, size)
+    state[2] = 0.9
+    for u, slope in ((0.7, 2e10), (-0.1, -3e10), (1.9, 0.0)):
+        found = rates(network, state, u, slope)
+        expected = dense_rates(network, state, u, slope)
+        worst = float(np.max(np.abs(found - expected)) / np.max(np.abs(expected)))
+        print(f"matrix of bandwidth {network.plan().band}, u {u} V, slope {slope:.0e} V/s: largest difference {worst:.2e} of the largest rate")
+        assert network.plan().band == reach, f"bandwidth {network.plan().band} where the capacitances reach {reach}"
+        assert worst < 1e-12, f"rates differ by {worst:.2e} of the largest"
+
+
+class ShiftedTable(Bilinear):
+    """A table read its own way: its bilinear lookup plus a fixed 2 uA, with a gradient of its own."""
+
+    def evaluate(self, x: float, y: float) -> tuple[float, float, float]:
+        value, along_x, along_y = super().evaluate(x, y)
+        return value + 2e-6, along_x + 1e-6, along_y - 3e-6
+
+
+def test_a_table_that_reads_its_own_way_is_read_through_it():
+    plain = two_stage(segments=4)
+    table = plain.sources[1].table
+    shifted = two_stage(segments=4)
+    shifted.sources[1] = TableSource(ShiftedTable(table.names, table.axes, table.values), (0, 1), 1)
+
+    # compare currents and Jacobians at one state
+    state = np.linspace(0.2, 1.6, len(plain.names))
+    (plain_total, plain_jacobian), (shifted_total, shifted_jacobian) = plain.currents(state, 0.7), shifted.currents(state, 0.7)
+    current = shifted_total - plain_total
+    gradient = shifted_jacobian - plain_jacobian
+    print(f"current added {current[:3]} A, gradient added to node 1 {gradient[1, :3]} A/V")
+    assert current == pytest.approx([0.0, 2e-6] + [0.0] * (state.size - 2), abs=1e-18)
+    assert gradient[1, :2] == pytest.approx([1e-6, -3e-6], abs=1e-18)
+    assert np.count_nonzero(gradient) == 2, f"gradient changed at {np.argwhere(gradient).tolist()}"

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import tt_model_decks
 from test_csm_model import THRESHOLDS, VDD, constant, resistor, table
 
 import zarc.bench.rings
-from zarc.bench.rings import RingResult, RingRun, period_error, reference_times, ring_text, run_rings, stage_ratio
+from zarc.bench.rings import RingResult, RingRun, period_error, reference_times, ring_ladders, ring_text, run_rings, stage_ratio
 from zarc.bench.stages import BenchError
 from zarc.cases.ring_reference import RingReference, StageDelay
 from zarc.cases.rings import RingCase, inversions, load_rings, read_ring, stage_arc, start_levels
@@ -24,9 +25,12 @@ from zarc.csm.solve import Waveform
 from zarc.kit import load_kit
 from zarc.pending import Pending, parse_pending
 from zarc.report.errors import ErrorRow
-from zarc.ring.predictor import DEPARTURE_SHARE, HANDOVER_LEAD, MAX_LAPS, PredictionError, RingPrediction, StageSolve, finish, handover, predict_ring
+from zarc.ring.predictor import DEPARTURE_SHARE, HANDOVER_LEAD, MAX_LAPS, SETTLE, SETTLE_PER_FARAD, SETTLED_SHARE, WINDOW_MARGIN, WINDOW_STRETCH, PredictionError, RingPrediction, StageSolve, finish, handover, input_crossing, predict_ring, settled_time
 from zarc.runner import Deck, Runner
 from zarc.wire.ladder import Ladder, WIRE_CLASSES
+
+# the seven models' decks start in the early runs
+EARLY_DECKS = {"tt_models": tt_model_decks}
 
 RINGS = Path(__file__).parent / "cases" / "rings"
 SAMPLE = RINGS / "ring3_li1.toml"
@@ -255,6 +259,217 @@ def test_a_ring_stage_equals_its_single_stage_solve():
     # a resistor into the wire and the next pin, lumped, is within a factor of 1.5 of ln 2 RC
     lumped = math.log(2) * 5e3 * (3e-15 + 6e-15 + 1e-15)
     assert 0.67 < last.stage_delay / lumped < 1.5, f"{last.stage_delay * 1e12:.3f} ps against {lumped * 1e12:.3f} ps lumped"
+
+
+# the settling stage's far end: its ramp, and the share of vdd short of its rail where the ramp ends
+RAMP = 100e-12
+TAIL_SHARE = 0.01
+
+
+class SettlingStage(DelayStage):
+    """A stage whose far end ramps over RAMP, centred its delay after the input's crossing, to within TAIL_SHARE of vdd of its rail, then creeps onto the rail over a tail.
+
+    Each new input takes the next (delay, tail) of shapes, the last one for ever
+    after, and a second solve of the same input keeps its shape. A solve stopped
+    before the ramp ends fails as a real one does. Each far end is kept with its stop.
+    """
+
+    def __init__(self, name: str, inverting: bool, shapes: list[tuple[float, float]]):
+        super().__init__(name, {}, inverting)
+        self.shapes, self.inputs, self.fars = shapes, [], []
+
+    def solve_stage(self, input_edge, waveform, stop, load, thresholds, output_edge):
+        if not (self.inputs and self.inputs[-1] is waveform):
+            self.inputs.append(waveform)
+        delay, tail = self.shapes[min(len(self.inputs), len(self.shapes)) - 1]
+        begin, end = (0.0, VDD) if output_edge == "rise" else (VDD, 0.0)
+        middle = input_crossing(waveform, input_edge, thresholds, VDD, "settling stage") + delay
+        time = np.array([waveform.time[0], middle - RAMP / 2, middle + RAMP / 2, middle + RAMP / 2 + tail])
+        voltage = np.array([begin, begin, end + (begin - end) * TAIL_SHARE, end])
+        if stop < time[2]:
+            return StageResult(failure=f"the far node does not finish its {output_edge}"), None
+        kept = time < stop
+        far = Waveform(np.append(time[kept], stop), np.append(voltage[kept], np.interp(stop, time, voltage)))
+        self.fars.append((stop, far))
+        return StageResult(delay, delay, 10e-12, 10e-12, 0.0), far
+
+
+def settling_ring(shapes: list[list[tuple[float, float]]]) -> list[SettlingStage]:
+    """The 3-stage ring of settling stages, the last one inverting, each with its list of shapes."""
+    return [SettlingStage(f"stage{number}", number == 2, shape) for number, shape in enumerate(shapes)]
+
+
+def settling_window(delay: float, tail: float) -> float:
+    """The window that a settling stage's solve teaches, from its input's crossing to a later lap's stop."""
+    settled = delay + RAMP / 2 + tail * (1 - SETTLED_SHARE / TAIL_SHARE)
+    return settled * (1 + WINDOW_STRETCH) + WINDOW_MARGIN
+
+
+def last_threshold_crossing(far: Waveform, edge: str) -> float:
+    """The time at which a far end crosses the last slew threshold of its edge for the last time."""
+    level = THRESHOLDS.slew_pct(edge)[1 if edge == "rise" else 0] / 100 * VDD
+    beyond = far.voltage >= level if edge == "rise" else far.voltage <= level
+    index = int(np.flatnonzero(~beyond[:-1] & beyond[1:])[-1])
+    return float(np.interp(level, sorted(far.voltage[index : index + 2]), far.time[index : index + 2] if edge == "rise" else far.time[index : index + 2][::-1]))
+
+
+def test_a_learned_stop_is_past_the_far_ends_last_threshold_and_the_margin():
+    # tails that change from one input to the next, within what the stretch allows
+    ring = synthetic_ring()
+    shapes = [[(300e-12, tail) for tail in (200e-12, 150e-12, 240e-12)], [(400e-12, tail) for tail in (300e-12, 250e-12, 180e-12)], [(500e-12, tail) for tail in (100e-12, 200e-12, 130e-12)]]
+    stages = settling_ring(shapes)
+    prediction = predict_ring(ring, stages, ladders(3), THRESHOLDS)
+    print(f"period {prediction.period * 1e12:.3f} ps after {prediction.laps} laps, fallbacks {prediction.fallbacks}")
+    assert not prediction.fallbacks
+
+    # every stop of every solve, cold or learned, against its own far end
+    gaps = []
+    for solve in prediction.solves:
+        stop, far = stages[solve.stage].fars[solve.lap]
+        assert stop == solve.stop
+        gaps.append((solve.lap, solve.stage, stop - last_threshold_crossing(far, solve.output_edge)))
+    print("stop less the far end's last threshold crossing:", [(lap, stage, round(gap * 1e12, 3)) for lap, stage, gap in gaps], "ps")
+    assert all(gap >= WINDOW_MARGIN for _, _, gap in gaps)
+
+    # the last lap stops where the first like lap taught it
+    cold = [solve for solve in prediction.solves if solve.stop == pytest.approx(solve.input_crossing + SETTLE + SETTLE_PER_FARAD * 1e-15, abs=1e-18)]
+    learned = [solve for solve in prediction.solves if solve.lap == 2]
+    assert len(cold) == 6 and len(learned) == 3
+    for solve in learned:
+        delay, tail = shapes[solve.stage][0]
+        assert solve.stop - solve.input_crossing == pytest.approx(settling_window(delay, tail), rel=1e-9)
+
+
+@pytest.mark.parametrize("share, fallbacks", [(1 - 1e-6, 0), (1 + 1e-6, 1)], ids=["just inside", "just past"])
+def test_a_far_end_that_settles_too_late_for_its_learned_stop_is_solved_cold(share, fallbacks):
+    # stage 1's third input settles this share of the latest tail that its learned stop allows
+    delay, tail = 400e-12, 300e-12
+    allowed = (settling_window(delay, tail) - WINDOW_MARGIN - delay - RAMP / 2) / (1 - SETTLED_SHARE / TAIL_SHARE)
+    shapes = [[(300e-12, 200e-12)], [(delay, tail), (delay, tail), (delay, allowed * share)], [(500e-12, 100e-12)]]
+    messages = []
+    stages = settling_ring(shapes)
+    warm = predict_ring(synthetic_ring(), stages, ladders(3), THRESHOLDS, progress=messages.append)
+    cold = predict_ring(synthetic_ring(), settling_ring(shapes), ladders(3), THRESHOLDS, warm=False)
+    stop, far = stages[1].fars[2]
+    print(f"a tail of {allowed * share * 1e12:.6f} ps where {allowed * 1e12:.6f} ps is allowed: settled {(stop - settled_time(far, 'rise', THRESHOLDS, VDD)) * 1e12:.6f} ps before the learned stop; {warm.fallbacks}")
+    assert stop - settled_time(far, "rise", THRESHOLDS, VDD) == pytest.approx(WINDOW_MARGIN, rel=1e-5)
+    print(f"period warm {warm.period * 1e12:.3f} ps, cold {cold.period * 1e12:.3f} ps")
+    assert len(warm.fallbacks) == fallbacks and not cold.fallbacks
+    assert warm.period == cold.period
+    if fallbacks:
+        (message,) = warm.fallbacks
+        assert message in messages
+        assert re.fullmatch(r"ring ring3_li1, lap 2, stage 1 \(stage1 noarc, input rise\): the learned stop at [\d.]+ ns was not enough \(its far end settles at [\d.]+ ns, less than 0.100 ns before the stop\), so it was solved again to the cold stop at [\d.]+ ns", message)
+        (second,) = [solve for solve in warm.solves if solve.lap == 2 and solve.stage == 1]
+        assert second.stop == pytest.approx(second.input_crossing + SETTLE + SETTLE_PER_FARAD * 1e-15, abs=1e-18)
+
+
+def test_a_learned_stop_that_cuts_the_far_ends_ramp_is_solved_cold():
+    # stage 1's delay grows by 600 ps from its third input on, past its learned stop
+    shapes = [[(300e-12, 200e-12)], [(400e-12, 300e-12), (400e-12, 300e-12), (1000e-12, 300e-12)], [(500e-12, 100e-12)]]
+    messages = []
+    prediction = predict_ring(synthetic_ring(), settling_ring(shapes), ladders(3), THRESHOLDS, progress=messages.append)
+    print("\n".join(prediction.fallbacks))
+    print(f"period {prediction.period * 1e12:.3f} ps after {prediction.laps} laps")
+    assert [message.split(": the learned stop at ")[0] for message in prediction.fallbacks] == [
+        "ring ring3_li1, lap 2, stage 1 (stage1 noarc, input rise)",
+        "ring ring3_li1, lap 3, stage 1 (stage1 noarc, input fall)",
+    ]
+    assert "(the far node does not finish its rise)" in prediction.fallbacks[0] and "(the far node does not finish its fall)" in prediction.fallbacks[1]
+    assert prediction.fallbacks == [message for message in messages if "learned stop" in message]
+    assert prediction.stage_delays[(1, "rise")] == 1000e-12
+
+
+def test_a_far_end_that_does_not_settle_in_the_cold_window_teaches_no_stop():
+    # stage 2's tail of 2 ns outlasts its cold window, so its far end ends outside the band
+    shapes = [[(300e-12, 200e-12)], [(400e-12, 300e-12)], [(500e-12, 2e-9)]]
+    prediction = predict_ring(synthetic_ring(), settling_ring(shapes), ladders(3), THRESHOLDS)
+    print("\n".join(prediction.fallbacks))
+    left = TAIL_SHARE * VDD * (1 - (SETTLE + SETTLE_PER_FARAD * 1e-15 - 500e-12 - RAMP / 2) / 2e-9)
+    assert prediction.fallbacks == [
+        f"ring ring3_li1, lap 2, stage 2 (stage2 noarc, input rise): solved to the cold stop, since the last solve of this edge learned no window: the far end ends {left * 1e3:.4f} mV from its fall rail, more than 1.8000 mV",
+    ]
+    (last,) = [solve for solve in prediction.solves if solve.lap == 2 and solve.stage == 2]
+    assert last.stop == pytest.approx(last.input_crossing + SETTLE + SETTLE_PER_FARAD * 1e-15, abs=1e-18)
+
+
+def test_a_stage_that_fails_in_its_cold_window_too_fails_the_ring():
+    # stage 1's delay of 2 ns from its third input on outlasts even its cold window
+    shapes = [[(300e-12, 200e-12)], [(400e-12, 300e-12), (400e-12, 300e-12), (2e-9, 300e-12)], [(500e-12, 100e-12)]]
+    with pytest.raises(PredictionError) as failure:
+        predict_ring(synthetic_ring(), settling_ring(shapes), ladders(3), THRESHOLDS)
+    print(failure.value)
+    assert str(failure.value) == "ring ring3_li1, lap 2, stage 1 (stage1 noarc, input rise): the far node does not finish its rise"
+
+
+def tail_far(ends: list[float], edge: str = "rise") -> Waveform:
+    """A far end that ramps from its starting rail across the swing by 1 ns, then lies at each distance from its rail (V) a ns apart."""
+    distances = np.array([VDD, VDD / 2, 0.0, *ends])
+    voltage = VDD - distances if edge == "rise" else distances
+    return Waveform(np.arange(distances.size) * 1e-9, voltage)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("share, settles", [(1 - 1e-9, True), (1 + 1e-9, False)], ids=["just inside", "just past"])
+def test_a_far_end_settles_only_if_it_ends_inside_its_band(share, settles, edge):
+    band = SETTLED_SHARE * VDD
+    found = settled_time(tail_far([0.01 * VDD, band * share], edge), edge, THRESHOLDS, VDD)
+    print(f"{edge}, ending at {share:.9f} of the {band * 1e3:.1f} mV band: {found}")
+    if settles:
+        assert found == pytest.approx(3e-9 + (0.01 * VDD - band) / (0.01 * VDD - band * share) * 1e-9, rel=1e-12)
+    else:
+        assert found == f"the far end ends {band * share * 1e3:.4f} mV from its {edge} rail, more than {band * 1e3:.4f} mV"
+
+
+def test_a_far_end_settles_where_it_last_enters_its_band():
+    # a bounce out of the band and back, the larger one first and then the smaller one first
+    band = SETTLED_SHARE * VDD
+    for bounces in ([3 * band, 0.0, 2 * band, 0.0], [2 * band, 0.0, 3 * band, 0.0]):
+        found = settled_time(tail_far(bounces), "rise", THRESHOLDS, VDD)
+        print(f"bounces of {[round(value * 1e3, 1) for value in bounces]} mV: settled at {found * 1e9:.4f} ns")
+        assert found == pytest.approx(5e-9 + (1 - band / bounces[2]) * 1e-9, rel=1e-12)
+
+
+def test_a_far_end_that_misses_its_last_threshold_does_not_settle():
+    # inside the band all along, and a fall that stops at half swing
+    band = SETTLED_SHARE * VDD
+    flat = settled_time(Waveform(np.array([0.0, 1e-9]), np.array([VDD, VDD - band / 2])), "rise", THRESHOLDS, VDD)
+    half = settled_time(Waveform(np.array([0.0, 1e-9]), np.array([VDD, 0.5 * VDD])), "fall", THRESHOLDS, VDD)
+    print(f"{flat}; {half}")
+    assert flat == "the far end has no rise crossing of 1.440 V"
+    assert half == "the far end has no fall crossing of 0.360 V"
+
+
+def test_a_warm_predictor_gives_the_period_of_a_cold_one_on_ring3_li1(tt_models):
+    kit = load_kit("sky130hd", "tt")
+    thresholds = kit.thresholds()
+    ring = [ring for ring in load_rings(RINGS, load_cells()) if ring.name == "ring3_li1"][0]
+    models = [tt_models(stage.cell, stage.arc) for stage in ring.stages]
+    wires = ring_ladders(kit, ring)
+    cold = predict_ring(ring, models, wires, thresholds, warm=False)
+    messages = []
+    warm = predict_ring(ring, models, wires, thresholds, progress=messages.append)
+    difference = (warm.period - cold.period) / cold.period * 100
+    print(f"period cold {cold.period * 1e12:.3f} ps in {cold.laps} laps and {cold.cpu_seconds:.2f} s of CPU, warm {warm.period * 1e12:.3f} ps in {warm.laps} laps and {warm.cpu_seconds:.2f} s of CPU, {difference:+.5f}%")
+    print("\n".join(message for message in messages if "lap" in message and ": lap " not in message))
+    assert abs(difference) < 0.01
+
+    # the solves that stopped on what they learned
+    learned = [solve for solve in warm.solves if solve.stop < solve.input_crossing + SETTLE + SETTLE_PER_FARAD * wires[solve.stage].capacitance]
+    print(f"{len(learned)} of {len(warm.solves)} solves stopped on what they learned, {len(warm.fallbacks)} fell back")
+    assert learned
+
+    # each receiver's inner node settled by the learned stop
+    for solve in learned:
+        model, receiver = models[solve.stage], models[(solve.stage + 1) % len(models)]
+        result, solution, _ = model.solved(solve.input_edge, solve.input, solve.stop, LadderLoad(wires[solve.stage], receiver), thresholds, solve.output_edge)
+        assert not result.failed, result.failure
+        steps = np.asarray(solution.solution.ts, dtype=float)
+        inner = np.asarray(solution.solution(steps), dtype=float)[-1]
+        rail = 0.0 if solve.output_edge == "rise" else model.vdd
+        outside = np.flatnonzero(np.abs(inner - rail) > SETTLED_SHARE * model.vdd)
+        print(f"lap {solve.lap} stage {solve.stage}: receiver inside its band from {steps[outside[-1] + 1] * 1e9:.4f} ns, stop {solve.stop * 1e9:.4f} ns")
+        assert outside.size and outside[-1] + 1 < steps.size
 
 
 def ring_result(name: str, stages: int, predicted: float, measured: float) -> RingResult:

@@ -347,7 +347,7 @@ def command_stages(arguments) -> int:
     lines += [f"failed point: {line}" for line in run.failures]
     solves = sorted(run.solve_seconds)
     if solves:
-        lines.append(f"current-source solves: {len(solves)}, median {solves[len(solves) // 2]:.3f} s, longest {solves[-1]:.3f} s")
+        lines.append(f"current-source solves: {len(solves)}, median {solves[len(solves) // 2]:.3f} s of CPU, longest {solves[-1]:.3f} s")
     lines.append(f"stages at {corner}: {run.seconds:.1f} s, reports in {bench.folder}")
 
     # a failed point leaves its figure without a value

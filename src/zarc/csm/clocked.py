@@ -90,29 +90,29 @@ class ClockedModel:
         middle_edge = front.output_edge(input_edge)
         if thresholds.output_pct(middle_edge) != thresholds.input_pct(middle_edge):
             raise ModelError("the middle is timed from its input's input threshold, which the library sets apart from its output threshold")
-        began = clock.perf_counter()
+        began = clock.process_time()
 
         # time the middle's input, loaded by the middle as the fit saw it
         timing = front.output_timing(input_edge, waveform, stop, LumpedLoad(0.0), thresholds)
         if isinstance(timing, str):
-            return StageResult(seconds=clock.perf_counter() - began, failure=f"before the middle: {timing}")
+            return StageResult(seconds=clock.process_time() - began, failure=f"before the middle: {timing}")
         crossing, input_slew = timing
         sense = 1 if input_edge == "rise" else -1
         clock_crossings = waveform_crossings(waveform, Event(INPUT, thresholds.input_pct(input_edge) / 100 * self.vdd, sense), float(waveform.time[0]), stop)
         if not clock_crossings:
-            return StageResult(seconds=clock.perf_counter() - began, failure="the clock does not cross its input threshold")
+            return StageResult(seconds=clock.process_time() - began, failure="the clock does not cross its input threshold")
 
         # drive the chain after the middle with its waveform
         try:
             time, voltage = self.middle.waveform(output_edge, crossing, input_slew, stop)
         except MiddleError as failure:
-            return StageResult(seconds=clock.perf_counter() - began, failure=f"middle: {failure}")
+            return StageResult(seconds=clock.process_time() - began, failure=f"middle: {failure}")
         start = float(waveform.time[0])
         if time[0] > start:
             time, voltage = np.concatenate(([start], time)), np.concatenate(([voltage[0]], voltage))
         driven = Waveform(time, voltage)
         result = self.back.solve_point(output_edge, driven, stop, load, thresholds)
-        seconds = clock.perf_counter() - began
+        seconds = clock.process_time() - began
         if result.failed:
             return StageResult(seconds=seconds, failure=f"after the middle: {result.failure}")
 

@@ -29,6 +29,16 @@ SETTLE_PER_FARAD = 25.0e3
 DEPARTURE_SHARE = 0.001
 HANDOVER_LEAD = 0.02e-9
 
+# A far end has settled where it last enters a band of this share of vdd about
+# the rail it ends on, a band that the cold stop leaves the far ends of the
+# committed rings inside. A later lap's solve of the same
+# stage and edge stops that long after its own input's crossing, stretched by a
+# share and lengthened by a margin for the drift between laps, and the solve
+# stands only where its far end settles at least the margin before its stop.
+SETTLED_SHARE = 0.001
+WINDOW_STRETCH = 0.1
+WINDOW_MARGIN = 0.1e-9
+
 
 class PredictionError(Exception):
     pass
@@ -53,7 +63,7 @@ class StageSolve:
 
 @dataclass
 class RingPrediction:
-    """The laps of a ring up to convergence, its period, each stage's delays and far-end slew by output edge, and the CPU time of the prediction."""
+    """The laps of a ring up to convergence, its period, each stage's delays and far-end slew by output edge, the CPU time of the prediction, and each solve that stopped cold where a warm one would have stopped on what it learned, with the reason."""
 
     ring: str
     solves: list[StageSolve] = field(default_factory=list)
@@ -63,6 +73,7 @@ class RingPrediction:
     cell_delays: dict[tuple[int, str], float] = field(default_factory=dict)
     far_slews: dict[tuple[int, str], float] = field(default_factory=dict)
     cpu_seconds: float = 0.0
+    fallbacks: list[str] = field(default_factory=list)
 
     @property
     def laps(self) -> int:
@@ -86,7 +97,7 @@ def handover(waveform: Waveform, vdd: float, where: str) -> Waveform:
     return Waveform(np.concatenate(([begin], waveform.time[kept])), np.concatenate(([float(waveform.value(begin))], waveform.voltage[kept])))
 
 
-def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], thresholds: Thresholds, max_laps: int = MAX_LAPS, progress=None) -> RingPrediction:
+def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], thresholds: Thresholds, max_laps: int = MAX_LAPS, progress=None, warm: bool = True) -> RingPrediction:
     """Solve the ring stage by stage and lap by lap until stage 0's lap time settles.
 
     Each stage drives its ladder into the next stage's receiver, and its far end's
@@ -94,6 +105,16 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
     lap n - 1, so the crossing measured from it is lap n - 1's time. The loop stops
     when that moves by less than SETTLED_PS between laps n and n + 2, since like
     edges are two laps apart, and fails with the last movement after max_laps laps.
+
+    Every solve starts where its input is handed over. Cold, each one stops at
+    SETTLE plus SETTLE_PER_FARAD of its wire after its input's crossing. Warm, the
+    first solve of each stage and edge stops cold, and each later one stops where
+    the last like solve's far end settled (learned_window), or cold if that is
+    sooner. A warm solve that fails, or whose far end settles later than
+    WINDOW_MARGIN before its stop, is solved again to the cold stop, and a solve
+    whose last like solve learned no window stops cold; each such fallback goes to
+    progress and to the prediction's fallbacks. Only the far end is watched, so
+    the receiver's inner node counts only through its pull on the far end.
     """
     count = len(ring.stages)
     if not (len(models) == count and len(ladders) == count):
@@ -104,19 +125,35 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
     waveform = first_input(vdd, thresholds)
     input_edge = "rise"
     lap_starts: list[float] = []
+    windows: dict[tuple[int, str], float | str] = {}
     for lap in range(max_laps):
         for number, model in enumerate(models):
             receiver = models[(number + 1) % count]
             ladder = ladders[number]
-
-            # solve the stage into its ladder and the next stage's receiver
+            load = LadderLoad(ladder, receiver)
             where = f"ring {ring.name}, lap {lap}, stage {number} ({model.cell} {model.arc}, input {input_edge})"
             crossing = input_crossing(waveform, input_edge, thresholds, vdd, where)
-            stop = crossing + SETTLE + SETTLE_PER_FARAD * ladder.capacitance
             output_edge = model.output_edge(input_edge)
-            result, far = model.solve_stage(input_edge, waveform, stop, LadderLoad(ladder, receiver), thresholds, output_edge)
+
+            # choose the stop
+            cold = crossing + SETTLE + SETTLE_PER_FARAD * ladder.capacitance
+            learned = windows.get((number, input_edge)) if warm else None
+            if isinstance(learned, str):
+                note(prediction, progress, f"{where}: solved to the cold stop, since the last solve of this edge learned no window: {learned}")
+            stop = min(crossing + learned, cold) if isinstance(learned, float) else cold
+
+            # solve the stage into its ladder and the next stage's receiver
+            result, far = model.solve_stage(input_edge, waveform, stop, load, thresholds, output_edge)
+            settled = result.failure if result.failed else settled_time(far, output_edge, thresholds, vdd)
+            if stop < cold and not (isinstance(settled, float) and settled <= stop - WINDOW_MARGIN):
+                reason = settled if isinstance(settled, str) else f"its far end settles at {settled * 1e9:.4f} ns, less than {WINDOW_MARGIN * 1e9:.3f} ns before the stop"
+                note(prediction, progress, f"{where}: the learned stop at {stop * 1e9:.4f} ns was not enough ({reason}), so it was solved again to the cold stop at {cold * 1e9:.4f} ns")
+                stop = cold
+                result, far = model.solve_stage(input_edge, waveform, stop, load, thresholds, output_edge)
+                settled = result.failure if result.failed else settled_time(far, output_edge, thresholds, vdd)
             if result.failed:
                 raise PredictionError(f"{where}: {result.failure}")
+            windows[(number, input_edge)] = learned_window(settled, crossing)
             prediction.solves.append(StageSolve(lap, number, input_edge, output_edge, waveform, crossing, stop, result.stage_delay, result.cell_delay, result.far_slew, result.seconds))
             if number == 0:
                 lap_starts.append(crossing)
@@ -139,6 +176,42 @@ def predict_ring(ring: RingCase, models: list[CsmModel], ladders: list[Ladder], 
                 return prediction
     last = f"{prediction.movements[-1] * 1e12:.3f} ps" if prediction.movements else "not measured"
     raise PredictionError(f"ring {ring.name}: the lap time still moves by {last} after {max_laps} laps, more than {SETTLED_PS} ps")
+
+
+def note(prediction: RingPrediction, progress, message: str) -> None:
+    """Keep a fallback to the cold stop and tell progress of it."""
+    prediction.fallbacks.append(message)
+    if progress:
+        progress(message)
+
+
+def settled_time(far: Waveform, edge: str, thresholds: Thresholds, vdd: float) -> float | str:
+    """Where a far end last enters the band of SETTLED_SHARE of vdd about the rail of its edge, or why it has no such time.
+
+    The far end must cross its last slew threshold and end inside the band. The band
+    lies inside that threshold, so the far end settles after the crossing.
+    """
+    rail = vdd if edge == "rise" else 0.0
+    band = SETTLED_SHARE * vdd
+    distance = np.abs(far.voltage - rail)
+
+    # check the last slew threshold and the end
+    level = thresholds.slew_pct(edge)[1 if edge == "rise" else 0] / 100 * vdd
+    if not np.any((distance[:-1] > abs(rail - level)) & (distance[1:] <= abs(rail - level))):
+        return f"the far end has no {edge} crossing of {level:.3f} V"
+    if not distance[-1] <= band:
+        return f"the far end ends {distance[-1] * 1e3:.4f} mV from its {edge} rail, more than {band * 1e3:.4f} mV"
+
+    # find where it last enters the band
+    index = int(np.flatnonzero(distance > band)[-1])
+    return float(np.interp(band, distance[index : index + 2][::-1], far.time[index : index + 2][::-1]))
+
+
+def learned_window(settled: float | str, crossing: float) -> float | str:
+    """The time from an input's crossing to a later lap's stop, from where the far end settled; a reason for none passes through."""
+    if isinstance(settled, str):
+        return settled
+    return (settled - crossing) * (1 + WINDOW_STRETCH) + WINDOW_MARGIN
 
 
 def input_crossing(waveform: Waveform, edge: str, thresholds: Thresholds, vdd: float, where: str) -> float:
