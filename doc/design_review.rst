@@ -71,7 +71,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - A stage solve with a general interpolator at tight tolerances took about 1 s.
      - Own bilinear lookup with an exact Jacobian, rtol 1e-4 and atol 1e-5 V.
-     - ``tests/test_csm_solve.py::test_jacobian_matches_finite_difference``, ``test_crossings_hold_at_tighter_tolerance``; ``tests/benchmark_solve.py`` and the solve times that the stages bench prints. The solve of a stage case takes longer than the 0.1 s budget: ``budget:csm-solve``
+     - ``tests/test_csm_solve.py::test_jacobian_matches_finite_difference``, ``test_crossings_hold_at_tighter_tolerance``; ``tests/test_csm_solve_models.py``, which holds every arc's stage delay against the scipy integration that the own Radau stepper replaced; ``tests/benchmark_solve.py`` and the median solve CPU time that the stages bench prints against the 0.1 s budget.
    * - B3
      - medium
      - An ideal middle driving dlxbn_1's output stage gives a slew error past the bound before any fit error.
@@ -176,7 +176,7 @@ This table follows each finding of the design reviews to the test or run that co
      - medium
      - The 1.00 V ring runs 16.7 ns a period, so its reference at 2 ps takes about 114 s of analysis, and the fitting ramps run about 7 times longer there. At 75 s an arc, twelve model builds cost 900 core-seconds, and the total passed 60 minutes with no rule to cut it.
      - Supply references take a step scaled with the predicted period, checked at 1.00 V by halving it. The model build must reach 20 s an arc at 1.80 V in a 2-core CI run before the sweep enters CI, and a third drop rule takes dlclkp_1's Liberty at ff out of CI.
-     - not built yet: ``supply:sweep`` and ``zarc:spec:supply_ring_period``. The step test at 1.00 V will cover the step. The 2-core CI time in every closing note covers the budget.
+     - not built yet: ``supply:sweep`` and ``zarc:spec:supply_ring_period``. The step test at 1.00 V will cover the step. ``make ci-models`` prints the model build's core-seconds for each arc and writes them to ``build/csm/tt/report.json``, which ``tests/test_csm_build.py::test_build_report_counts_every_deck_once`` and ``test_cost_text_by_hand`` cover. The 2-core CI time in every closing note covers the budget.
    * - X4
      - medium
      - signoff runs the supply bench once a supply in an emptied folder, so no run could write the table of period against supply, and the power check at 1.80 V, which is not in the ``at`` list, never ran.

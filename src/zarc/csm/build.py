@@ -167,6 +167,7 @@ def build_models(kit: Kit, arcs: list[tuple[Cell, Arc]], runner: Runner, folder:
     progress(f"csm: {len(arcs)} arcs at {kit.corner.name}, {len(decks)} decks")
     results = runner.run_many(decks)
 
+    # count the ngspice runs
     costs = [ArcCost(cell.name, arc.name) for cell, arc, _, _ in plans]
     count_runs(costs, [number for number, _, _ in owners], results)
 

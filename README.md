@@ -29,6 +29,7 @@ Data moves in one direction.
 1. `kit.py` finds the kit's netlist, device models and Liberty file for a corner. It reads the nine measurement thresholds from the header of the kit's Liberty file, and the table index and `max_capacitance` of each arc.
 2. Deck templates in `src/zarc/decks/` are filled in and handed to the runner.
 3. The runner (`runner.py`) runs each deck in batch mode in its own folder, one single-threaded ngspice at a time per worker. It hashes the expanded deck with every file the deck reads and the ngspice version, and keeps results in `build/cache/`. A failed run raises an error that names the deck and its log, and is never cached.
+   Each deck reads the kit's device models as the lines of the corner's section of `sky130.lib.spice`, every included file named by its absolute path, and not through a `.lib` line. ngspice 45 reads the files of every section of a `.lib` file before it takes the one named. On dlclkp_1's fitting deck at tt that load took 10.0 s of the run's 10.4 s, against 0.77 s for the section's own lines, with every sample of the nine transients the same. `tests/test_kit.py` runs an inverter both ways and compares every sample. signoff's model header reads the section the same way.
 4. `raw.py` reads ngspice's binary raw files. `measure.py` finds crossings, delays, slews and charges on the waveforms.
 5. The Liberty characteriser (`liberty/`) simulates the kit's index, checks the centre of every table cell and refines the index where bilinear interpolation misses ngspice by more than 2.5% or 1 ps.
 6. The writer produces the Liberty file. A cell or arc whose tables still miss after refinement is left out only where `signoff/pending` names it with its measured error. Any other miss fails the build, and no library is written.
@@ -40,8 +41,8 @@ The stage cases and the two stage models use four more parts.
 1. `wire/ladder.py` builds a uniform RC ladder for a wire class and length. R and C per um come from the kit's nominal technology LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and the layer's `WIDTH`).
 2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. For dlxbn_1 D to Q_N it is the D inverter, the clocked inverter, two inverters and the driver, with no middle. D to Q leaves one inverter earlier. A gate that the side state sets through an inverter, such as a latch's internal clock, is held at the level that inverter gives. The feedback gate of the open latch is held low, because it sits in series with a clock device that is off. For the flip-flops the chain is the CLK inverter, then a middle, then the inverter that drives the output stage's gate, and the driver. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
-4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with scipy's Radau, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
-   A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The CLK inverter's capacitances are fitted once for each D level, on the fitting runs of that level, and the level of the output edge picks them. The capacitances after the middle are fitted on the runs of both levels, without an input current, since no source drives the slave's node.
+4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with its own Radau IIA of order 5, which takes scipy's Newton iteration, error estimate and step control, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. Each step ends on the next sample time of the input, where its slope jumps, and the step size, Jacobian and factorisations carry across it. `tests/test_csm_solve_models.py` holds a copy of the scipy integration that this replaced, one `solve_ivp` for each sample interval, and finds every arc's stage delay within 15 fs of it. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
+   A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. Each Q edge has a deck of one flip-flop, with a transient for each of the kit's seven CLK slews. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The CLK inverter's capacitances are fitted once for each D level, on the fitting runs of that level, and the level of the output edge picks them. The capacitances after the middle are fitted on the runs of both levels, without an input current, since no source drives the slave's node.
 5. `wire/reduce.py` reduces a ladder, with the receiver's pin capacitance at its far end, by the moments y1, y2 and y3 of its driving-point admittance and the first two moments of its far end's transfer. The pi (O'Brien and Savarino) has C2 = y2²/y3 at the far end, C1 = y1 - C2 at the near end and R = -y3²/y2³ between them. The Elmore lump puts all of y1 at the driver. For the pi, the far end follows the near end through 1 / (1 + a1 s + a2 s²), with a1 = -m1 and a2 = m1² - m2 matched to the transfer moments. For the Elmore lump it follows through one pole at the Elmore delay. The solver carries this transfer as two extra states that draw no current from the near end.
 
 ## Requirements
@@ -122,6 +123,33 @@ Build the current-source models of every described cell at every corner into `bu
 make csm
 ```
 
+The build runs a deck for each stage's DC sweep, one for each arc's fitting ramps (a flip-flop has one for each D level) and one for each Q edge of a flip-flop's middle. Each deck holds one copy of its cell and changes its stimulus between transients. A deck that two arcs share, such as the D inverter of dlxbn_1's two arcs, runs once. The confirming solves of the arcs run side by side, those with the most fitting edges first.
+
+The build prints its cost and writes it to `build/csm/CORNER/report.json`: its wall time, the CPU time of each ngspice run it made, each arc's fit and confirming solves, and the time it spent building and reading decks. Each ngspice run loads the models once. A deck shared by two arcs counts for the first, and a deck taken from the cache counts nothing. This is `zarc csm` at tt on 2 cores of this machine with nothing in the cache, on the change that gave the solver its own Radau stepper.
+
+| arc | core-seconds | ngspice runs | of which ngspice | fitting and confirming |
+|---|---|---|---|---|
+| dlclkp_1 CLK to GCLK | 8.0 | 3 | 6.7 | 1.2 |
+| dlclkp_4 CLK to GCLK | 9.9 | 3 | 9.1 | 0.9 |
+| sdlclkp_2 CLK to GCLK | 8.5 | 3 | 7.1 | 1.4 |
+| dlxbn_1 D to Q_N | 16.0 | 6 | 10.8 | 5.3 |
+| dlxbn_1 D to Q | 9.8 | 2 | 6.3 | 3.6 |
+| dfrtp_2 CLK to Q | 26.4 | 7 | 22.2 | 4.2 |
+| dfxtp_4 CLK to Q | 28.5 | 7 | 25.4 | 3.1 |
+
+With 3.8 s of building and reading decks the build took 111.0 core-seconds, 15.9 an arc, in 60.9 s of wall time. At the start of this change, the same command took 226 s of wall time on the same 2 cores.
+
+The architecture asks for every DC sweep of a corner in one deck, and for the fitting ramps of several arcs to share decks, so that one model load serves them all. Once the models load in 0.77 s, copies of a cell side by side in one deck cost more CPU than the loads they save. These runs at tt compare the two layouts:
+
+| decks | CPU |
+|---|---|
+| the corner's 18 distinct DC sweeps in one deck | 51.4 s |
+| the same 18 sweeps, a deck each | 27.6 s |
+| dfxtp_4's middle, 14 flip-flops in one transient | 20.5 s of analysis and 6.0 s of expansion |
+| dfxtp_4's middle, one flip-flop in one transient | 0.67 s of analysis and 0.24 s of expansion |
+
+The shared sweep's tables also differed from those of a deck each by up to 7.9e-4 of each table's largest current, at ngspice's default tolerances. The build therefore keeps one copy of a cell to a deck.
+
 Run the stage cases against them and against the baseline at tt. `make stages` builds the models of its corner first:
 
 ```
@@ -199,7 +227,7 @@ The same command gave these figures at each corner, with the kit's device models
 | ss | 36 | 0.769 | 0.365 | 15.2 | 0.26 s |
 | ff | 36 | 0.633 | 0.647 | 15.8 | 0.25 s |
 
-A solve takes longer than the 0.1 s budget of one core, as `signoff/pending` lists under `budget:csm-solve`.
+Those solve times came from scipy's Radau. With the solver's own Radau stepper, `zarc stages` at tt on 2 cores gave a median of 0.077 s of CPU over 94 solves and 0.172 s at the longest, with `csm_delay_ratio` 0.761 and `csm_slew_ratio` 0.310, within the 0.1 s budget of one core.
 
 Eight of the cases at tt end at the CLK pin of a flip-flop, each wire class with both D levels among them. A clock gate or dlxbn_1 D to Q drives the wire. These are their errors from `zarc stages` and `zarc wires` at tt on the change that added them. Each point is one case and one edge.
 
@@ -306,15 +334,17 @@ The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/repor
 
 A ring that does not converge, or whose reference fails, leaves both figures without a value. A ring is left out only where `signoff/pending` lists `rings:RING/CORNER` with its measured error.
 
-These are the rings at tt from `zarc rings` with the kit's models, on the change that timed the rings by CPU, run on 8 cores with nothing in the cache.
+These are the rings at tt from `zarc rings` with the kit's models, on the change that gave the solver its own Radau stepper, run on 4 cores with nothing in the cache while other work shared the machine.
 
 | ring | laps | zarc period | ngspice period | error | Req baseline error | worst stage ratio | predictor CPU | ngspice analysis CPU | speed ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ring3_li1 | 4 | 2367.42 ps | 2386.61 ps | -0.80% | -60.19% | 0.628 | 5.18 s | 9.70 s | 1.9 |
-| ring5_met1 | 4 | 4969.37 ps | 5010.90 ps | -0.83% | -29.89% | 0.728 | 6.92 s | 60.05 s | 8.7 |
-| ring7_met3 | 4 | 7877.39 ps | 7959.97 ps | -1.04% | -26.68% | 0.578 | 10.69 s | 141.85 s | 13.3 |
+| ring3_li1 | 4 | 2367.57 ps | 2386.61 ps | -0.80% | -60.19% | 0.627 | 1.17 s | 14.68 s | 12.6 |
+| ring5_met1 | 4 | 4970.02 ps | 5010.90 ps | -0.82% | -29.89% | 0.715 | 1.85 s | 57.11 s | 30.9 |
+| ring7_met3 | 6 | 7877.44 ps | 7959.97 ps | -1.04% | -26.68% | 0.579 | 4.39 s | 116.80 s | 26.6 |
 
-The architecture asks the predictor to be at least 20 times faster than the transistor-level ring. No ring meets that yet, and `signoff/pending` lists it under `budget:ring-speed`.
+The architecture asks the predictor to be at least 20 times faster than the transistor-level ring. ring5_met1 and ring7_met3 meet that, and ring3_li1, whose reference is the shortest, does not, so `signoff/pending` lists it under `budget:ring-speed`.
+
+From the third lap on, each stage's solve stops where the far end of the last solve of the same stage and edge settled within 0.1% of vdd of its rail, stretched by 10% and 0.1 ns, and not later than the cold stop. A solve whose far end settles later than 0.1 ns before that stop is solved again to the cold stop, and the prediction keeps a message of each such fallback. On the same inputs the learned stops save 0.5% to 3.2% of the solver's evaluations, because the integrator takes a few long steps once the far end has settled. The lap count weighs more. With the learned stops turned off, lap times still moved by up to 0.33 ps between like laps, from the solver's tolerance alone, which is the size of the 0.1 ps convergence limit, so a small change can move a ring between 4 and 6 laps.
 
 The model runs about 1% fast on every ring. Most of it comes from the falling output of dlxbn_1 D to Q_N, which is 2.2% to 3.6% fast, as on the single stages.
 
