@@ -5,6 +5,7 @@ import fcntl
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -511,3 +512,13 @@ def test_deck_without_an_analysis_to_remove_fails():
         without_analysis(Deck("bare", rc_deck("tran 10p 5n", "echo nothing")))
     with pytest.raises(RunError, match="no analysis in a control block"):
         without_analysis(Deck("no control", "* title\nr1 a 0 1k\n.tran 1p 1n\n.end\n"))
+
+
+def test_importing_zarc_gives_numpy_one_thread_unless_told_otherwise():
+    command = [sys.executable, "-c", "import zarc, os; print(os.environ['OPENBLAS_NUM_THREADS'], os.environ['OMP_NUM_THREADS'])"]
+    unset = {name: value for name, value in os.environ.items() if name not in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")}
+    found = subprocess.run(command, capture_output=True, text=True, env=unset, check=True).stdout.split()
+    told = subprocess.run(command, capture_output=True, text=True, env=dict(unset, OPENBLAS_NUM_THREADS="3"), check=True).stdout.split()
+    print(f"unset: {found}, told 3: {told}")
+    assert found == ["1", "1"]
+    assert told == ["3", "1"]
