@@ -18,9 +18,9 @@ make test
 | command | time on this machine, 2 cores, empty cache |
 |---|---|
 | `make run` | 12.4 min (743 s) |
-| `make test` | 5.1 min (303 s), and 44 s more to install where `make run` has not |
+| `make test` | 3.0 min (177 s), and 36 s more to install where `make run` has not |
 
-Both were timed pinned to 2 of this machine's cores with `taskset`, `make run` on a fresh clone of 2f937ed and `make test` in the CI run of aba6c4a, in which `make ci-models` took 1.5 times as long as in the CI run of 90631bb. The library took 331 s of that and the rings 205 s. A second `make run` takes its ngspice results from `build/cache/` and runs only what changed.
+Both were timed pinned to 2 of this machine's cores with `taskset`, `make run` on a fresh clone of 2f937ed and `make test` (971 tests) in the CI run of 36c2a5d. The library took 331 s of that `make run` and the rings 205 s, before the decks read the models as the lines of their section. A second `make run` takes its ngspice results from `build/cache/` and runs only what changed.
 
 ## Design
 
@@ -125,19 +125,19 @@ make csm
 
 The build runs a deck for each stage's DC sweep, one for each arc's fitting ramps (a flip-flop has one for each D level) and one for each Q edge of a flip-flop's middle. Each deck holds one copy of its cell and changes its stimulus between transients. A deck that two arcs share, such as the D inverter of dlxbn_1's two arcs, runs once. The confirming solves of the arcs run side by side, those with the most fitting edges first.
 
-The build prints its cost and writes it to `build/csm/CORNER/report.json`: its wall time, the CPU time of each ngspice run it made, each arc's fit and confirming solves, and the time it spent building and reading decks. Each ngspice run loads the models once. A deck shared by two arcs counts for the first, and a deck taken from the cache counts nothing. This is `zarc csm` at tt on 2 cores of this machine with nothing in the cache, on the change that gave the solver its own Radau stepper.
+The build prints its cost and writes it to `build/csm/CORNER/report.json`: its wall time, the CPU time of each ngspice run it made, each arc's fit and confirming solves, and the time it spent building and reading decks. Each ngspice run loads the models once. A deck shared by two arcs counts for the first, and a deck taken from the cache counts nothing. This is `make ci-models` in the CI run of 36c2a5d, on 2 cores with nothing in the cache.
 
 | arc | core-seconds | ngspice runs | of which ngspice | fitting and confirming |
 |---|---|---|---|---|
-| dlclkp_1 CLK to GCLK | 8.0 | 3 | 6.7 | 1.2 |
-| dlclkp_4 CLK to GCLK | 9.9 | 3 | 9.1 | 0.9 |
-| sdlclkp_2 CLK to GCLK | 8.5 | 3 | 7.1 | 1.4 |
-| dlxbn_1 D to Q_N | 16.0 | 6 | 10.8 | 5.3 |
-| dlxbn_1 D to Q | 9.8 | 2 | 6.3 | 3.6 |
-| dfrtp_2 CLK to Q | 26.4 | 7 | 22.2 | 4.2 |
-| dfxtp_4 CLK to Q | 28.5 | 7 | 25.4 | 3.1 |
+| dlclkp_1 CLK to GCLK | 6.2 | 3 | 5.5 | 0.7 |
+| dlclkp_4 CLK to GCLK | 9.6 | 3 | 8.7 | 0.9 |
+| sdlclkp_2 CLK to GCLK | 7.1 | 3 | 6.4 | 0.7 |
+| dlxbn_1 D to Q_N | 14.6 | 6 | 12.7 | 1.9 |
+| dlxbn_1 D to Q | 6.6 | 2 | 5.3 | 1.3 |
+| dfrtp_2 CLK to Q | 24.9 | 7 | 22.9 | 2.0 |
+| dfxtp_4 CLK to Q | 25.9 | 7 | 24.3 | 1.5 |
 
-With 3.8 s of building and reading decks the build took 111.0 core-seconds, 15.9 an arc, in 60.9 s of wall time. At the start of this change, the same command took 226 s of wall time on the same 2 cores.
+With 3.8 s of building and reading decks the build took 98.6 core-seconds, 14.1 an arc, in 54.8 s of wall time. At the start of this change, `zarc csm` at tt took 226 s of wall time on 2 cores of this machine.
 
 The architecture asks for every DC sweep of a corner in one deck, and for the fitting ramps of several arcs to share decks, so that one model load serves them all. Once the models load in 0.77 s, copies of a cell side by side in one deck cost more CPU than the loads they save. These runs at tt compare the two layouts:
 
@@ -227,7 +227,7 @@ The same command gave these figures at each corner, with the kit's device models
 | ss | 36 | 0.769 | 0.365 | 15.2 | 0.26 s |
 | ff | 36 | 0.633 | 0.647 | 15.8 | 0.25 s |
 
-Those solve times came from scipy's Radau. With the solver's own Radau stepper, `zarc stages` at tt on 2 cores gave a median of 0.077 s of CPU over 94 solves and 0.172 s at the longest, with `csm_delay_ratio` 0.761 and `csm_slew_ratio` 0.310, within the 0.1 s budget of one core.
+Those solve times came from scipy's Radau. With the solver's own Radau stepper, signoff's stages bench at tt in the CI run of 36c2a5d gave a median of 0.049 s of CPU over 94 solves and 0.112 s at the longest, with `csm_delay_ratio` 0.761 and `csm_slew_ratio` 0.310, within the 0.1 s budget of one core.
 
 Eight of the cases at tt end at the CLK pin of a flip-flop, each wire class with both D levels among them. A clock gate or dlxbn_1 D to Q drives the wire. These are their errors from `zarc stages` and `zarc wires` at tt on the change that added them. Each point is one case and one edge.
 
@@ -334,15 +334,15 @@ The command writes `errors.csv`, `histograms/` and `summary.txt` to `build/repor
 
 A ring that does not converge, or whose reference fails, leaves both figures without a value. A ring is left out only where `signoff/pending` lists `rings:RING/CORNER` with its measured error.
 
-These are the rings at tt from `zarc rings` with the kit's models, on the change that gave the solver its own Radau stepper, run on 4 cores with nothing in the cache while other work shared the machine.
+These are the rings at tt from signoff's rings bench in the CI run of 36c2a5d, on 2 cores with nothing in the cache.
 
 | ring | laps | zarc period | ngspice period | error | Req baseline error | worst stage ratio | predictor CPU | ngspice analysis CPU | speed ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| ring3_li1 | 4 | 2367.57 ps | 2386.61 ps | -0.80% | -60.19% | 0.627 | 1.17 s | 14.68 s | 12.6 |
-| ring5_met1 | 4 | 4970.02 ps | 5010.90 ps | -0.82% | -29.89% | 0.715 | 1.85 s | 57.11 s | 30.9 |
-| ring7_met3 | 6 | 7877.44 ps | 7959.97 ps | -1.04% | -26.68% | 0.579 | 4.39 s | 116.80 s | 26.6 |
+| ring3_li1 | 4 | 2367.53 ps | 2386.61 ps | -0.80% | -60.19% | 0.630 | 0.75 s | 13.61 s | 18.3 |
+| ring5_met1 | 4 | 4969.73 ps | 5010.90 ps | -0.82% | -29.89% | 0.722 | 1.50 s | 66.56 s | 44.4 |
+| ring7_met3 | 4 | 7877.79 ps | 7959.97 ps | -1.03% | -26.68% | 0.575 | 2.39 s | 142.03 s | 59.3 |
 
-The architecture asks the predictor to be at least 20 times faster than the transistor-level ring. ring5_met1 and ring7_met3 meet that, and ring3_li1, whose reference is the shortest, does not, so `signoff/pending` lists it under `budget:ring-speed`.
+The architecture asks the predictor to be at least 20 times faster than the transistor-level ring. ring5_met1 and ring7_met3 meet that. ring3_li1, whose reference is the shortest, does not, and `signoff/pending` lists it under `budget:ring-speed`. Its ratio moves with both CPU times: the CI run of fbedba0 gave 25.8, from 0.67 s against 17.30 s.
 
 From the third lap on, each stage's solve stops where the far end of the last solve of the same stage and edge settled within 0.1% of vdd of its rail, stretched by 10% and 0.1 ns, and not later than the cold stop. A solve whose far end settles later than 0.1 ns before that stop is solved again to the cold stop, and the prediction keeps a message of each such fallback. On the same inputs the learned stops save 0.5% to 3.2% of the solver's evaluations, because the integrator takes a few long steps once the far end has settled. The lap count weighs more. With the learned stops turned off, lap times still moved by up to 0.33 ps between like laps, from the solver's tolerance alone, which is the size of the 0.1 ps convergence limit, so a small change can move a ring between 4 and 6 laps.
 
@@ -473,8 +473,10 @@ These are the playback's errors at tt from `zarc playback --config signoff/zarc_
 | all 54 cases, 8 cores | 9 | 42.48 to 60.49 s a deck | 4.17 to 9.39 s a deck | 5.72 | 11.15 |
 | nine-case sample, 2 cores | 2 | 19.68 and 6.88 s | 4.00 and 1.02 s | 4.92 | 6.71 |
 | nine-case sample, 2 cores, again | 2 | 20.07 and 7.09 s | 3.62 and 0.99 s | 5.55 | 7.13 |
+| nine-case sample, 2 cores, CI run of fbedba0 | 2 | 21.58 and 7.54 s | 5.71 and 1.83 s | 3.78 | 4.13 |
+| nine-case sample, 2 cores, CI run of 36c2a5d | 2 | 23.50 and 6.15 s | 4.54 and 1.45 s | 4.23 | 5.17 |
 
-The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using.
+The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using. In the two CI runs of the change that gave the solver its own Radau stepper, the playback decks took 1.3 to 1.8 times the CPU of the earlier runs of the same cases, with the references about where they were. The cause is not found, and the lowest ratio, 3.78, is the least margin over the bound of 3 so far.
 
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
