@@ -41,7 +41,7 @@ The stage cases and the two stage models use four more parts.
 1. `wire/ladder.py` builds a uniform RC ladder for a wire class and length. R and C per um come from the kit's nominal technology LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST`, `EDGECAPACITANCE` and the layer's `WIDTH`).
 2. `csm/stages.py` splits a cell's netlist into channel-connected components and finds the chain of an arc. For a clock gate this is the NAND on CLK (with M0 held) and the output inverter. For dlxbn_1 D to Q_N it is the D inverter, the clocked inverter, two inverters and the driver, with no middle. D to Q leaves one inverter earlier. A gate that the side state sets through an inverter, such as a latch's internal clock, is held at the level that inverter gives. The feedback gate of the open latch is held low, because it sits in series with a clock device that is off. For the flip-flops the chain is the CLK inverter, then a middle, then the inverter that drives the output stage's gate, and the driver. `csm/tables.py` takes each stage's DC table I(vin, vout) by a nested `.dc` sweep in a copy of the netlist whose internal nodes are brought out as ports, written to `build/netlists/`. Every other gate input is forced, and a sweep fails when a held node leaves its rail by more than 10% of vdd.
 3. `baseline.py` is the first-order analysis of "Digital Integrated Circuits", Section 5.4.2. Each stage's Req is the average of V/I of its switching network over the half swing, read from its DC table. Its C is the small-signal capacitance of its output node, averaged over the half swing, with the gate-drain coupling to its input counted twice. The load at the output pin is the wire's capacitance plus the receiver's pin capacitance, lumped. The stage delay is 0.69 Req C summed over the stages, and the output slew is ln(4) Req C of the last stage.
-4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with its own Radau IIA of order 5, which takes scipy's Newton iteration, error estimate and step control, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. Each step ends on the next sample time of the input, where its slope jumps, and the step size, Jacobian and factorisations carry across it. `tests/test_csm_solve_models.py` holds a copy of the scipy integration that this replaced, one `solve_ivp` for each sample interval, and finds every arc's stage delay within 15 fs of it. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
+4. `csm/` is the current-source model. `build.py` takes each stage's DC table from `tables.py` and runs nine fitting ramps (three slews by three loads of the kit's index) with every path node probed. `fit.py` fits the capacitances of each input edge by bounded linear least squares on the node currents and the input source's current, with no ODE solved. Each capacitance is piecewise linear in a node voltage at five breakpoints from 0 to vdd: the input pin's and each node's in its own voltage, and each Miller coupling in the voltage of its stage's output. One confirming solve of each fitting edge is stored with the model. `solve.py` integrates a stage against a sampled input with its own Radau IIA of order 5, which takes scipy's Newton iteration, error estimate and step control, the project's own bilinear lookup and its exact Jacobian, at rtol 1e-4 and atol 1e-5 V, and takes crossings from the dense output. Each step ends on the next sample time of the input, where its slope jumps, and the step size, Jacobian and factorisations carry across it. `tests/test_csm_solve_models.py` holds a copy of the scipy integration that this replaced, one `solve_ivp` for each sample interval, and in a run on 5d6ef41 found every arc's stage delay within 22.3 fs of it, each solve 2.5 to 4.4 times faster. `model.py` stores a model as an `.npz` file with a JSON header, reads it once and solves many points. The load of a stage case is the RC ladder with the receiver stage of the next cell at its far end.
    A flip-flop's middle (`middle.py`: the second clock inverter and the slave latch) has no DC table. Ramp transients with every storage node set by `.ic` give its output as a step between the stored levels with a delay and a first-order lag, tabulated for each Q edge against the slew of the CLK inverter's output. Each Q edge has a deck of one flip-flop, with a transient for each of the kit's seven CLK slews. The lag is matched from the 50% crossing to 90% of the swing, where the next stage switches. `clocked.py` solves the CLK inverter first, builds the middle's waveform from its crossing and slew, and drives the rest of the chain with it. The CLK inverter's capacitances are fitted once for each D level, on the fitting runs of that level, and the level of the output edge picks them. The capacitances after the middle are fitted on the runs of both levels, without an input current, since no source drives the slave's node.
 5. `wire/reduce.py` reduces a ladder, with the receiver's pin capacitance at its far end, by the moments y1, y2 and y3 of its driving-point admittance and the first two moments of its far end's transfer. The pi (O'Brien and Savarino) has C2 = y2²/y3 at the far end, C1 = y1 - C2 at the near end and R = -y3²/y2³ between them. The Elmore lump puts all of y1 at the driver. For the pi, the far end follows the near end through 1 / (1 + a1 s + a2 s²), with a1 = -m1 and a2 = m1² - m2 matched to the transfer moments. For the Elmore lump it follows through one pole at the Elmore delay. The solver carries this transfer as two extra states that draw no current from the near end.
 
