@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors. Finding Z1 comes from an issue on the exported flip-flops.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ This table follows each finding of the design reviews to the test or run that co
    * - X2
      - medium
      - The first resistive case of each arc is a ``q_fall`` case for both flip-flops, so a subcircuit whose middle has its rise and fall delays swapped passed CI's playback.
-     - CI plays back one case for each arc and output edge, nine cases, the first in name order on a resistive wire. ``make release`` plays back every case.
-     - ``tests/test_export.py::test_edge_sample_holds_both_edges_of_each_flip_flop`` (the sample of the committed cases is nine cases, every arc plays back both output edges, and each flip-flop takes a ``q_rise`` and a ``q_fall`` case), ``test_edge_sample_takes_the_first_case_in_name_order_in_either_order`` and ``test_edge_sample_without_a_resistive_case_of_an_edge_fails``. The playback bench of ``signoff/zarc.toml`` runs this sample in every CI run.
+     - CI plays back one case for each arc and output edge, nine cases, the first in name order on a resistive wire, or a flip-flop's case of the largest upstream capacitance. ``make release`` plays back every case.
+     - ``tests/test_export.py::test_edge_sample_holds_both_edges_of_each_flip_flop`` (the sample of the committed cases is nine cases, every arc plays back both output edges, and each flip-flop takes a ``q_rise`` and a ``q_fall`` case), ``test_edge_sample_takes_the_first_case_in_name_order_in_either_order`` and ``test_edge_sample_without_a_case_of_a_flip_flop_edge_fails``. The playback bench of ``signoff/zarc.toml`` runs this sample in every CI run.
    * - X3
      - medium
      - The 1.00 V ring runs 16.7 ns a period, so its reference at 2 ps takes about 114 s of analysis, and the fitting ramps run about 7 times longer there. At 75 s an arc, twelve model builds cost 900 core-seconds, and the total passed 60 minutes with no rule to cut it.
@@ -202,3 +202,8 @@ This table follows each finding of the design reviews to the test or run that co
      - With the subcircuit driven by a PWL at its own input pin, dlclkp_1_li1_300 gave the same fall stage delay (554.18 ps) with the exported Cin multiplied by 0 and by 4, so a deck without transistors driven at the pin would stop checking the pin capacitance that shapes the wire tail.
      - The wave that the reference recorded at the upstream driver's output pin drives the near end of the upstream ladder as a PWL, thinned to 1 mV, so the subcircuit's input pin loads that wire, and the input slew is a playback figure against ngspice and against zarc's solver of the same wire. The far end is loaded by a receiver subcircuit of the receiving arc's first stage.
      - ``tests/test_export.py::test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound`` (the file as written passes, and a copy with Cin multiplied by 4 moves the fall stage delay by 7.28% and the input slew by 36%), ``test_recorded_drive_keeps_every_point_past_its_tolerance`` and ``test_receiver_subcircuit_against_zarc_s_receiver`` (a dlxbn_1 D and a dfxtp_4 CLK receiver within 1% of zarc's solver in far-end delay).
+   * - Z1
+     - high
+     - Exported flip-flops held their middle delays at one slew, so dfxtp_4_q_fall_met1_900 played back 7.7% fast.
+     - The subcircuit times its CLK stage's slew and reads the middle table there.
+     - ``test_flip_flop_middle_follows_its_clock_stage_slew``, CI's playback sample and its fault.

@@ -6,6 +6,7 @@ from zarc import cli
 from zarc.bench.playback import PlaybackRun, edge_sample
 from zarc.cases.stages import load_cases
 from zarc.cells import load_cells
+from zarc.kit import load_kit
 from test_pending import CELL, NOT_BUILT, project_copy, result_with
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +39,7 @@ def test_playback_plays_back_every_case(monkeypatch, tmp_path):
 
 def test_playback_of_one_case_per_edge_plays_back_the_edge_sample(monkeypatch, tmp_path):
     cells = load_cells()
-    sample = edge_sample(load_cases(CASES, cells), cells)
+    sample = edge_sample(load_cases(CASES, cells), cells, load_kit("sky130hd", "tt"))
     given = played_back(monkeypatch, tmp_path, "--one-case-per-edge")
     assert len(given) == 9, f"{len(given)} cases played back"
     assert given == [case.name for case in sample]

@@ -45,10 +45,11 @@ from zarc.csm.stages import chain, read_subcircuit
 from zarc.csm.tables import AXES, read_table, table_deck
 from zarc.export.subcircuit import EXTENSION_V, ExportError, check_ports, export_model, export_receiver, table_name, table_text, write_exported
 from zarc.kit import load_kit, read_subcircuit_ports
-from zarc.measure import delay
+from zarc.measure import crossing, delay
 from zarc.pending import Pending
 from zarc.report.errors import ErrorRow
 from zarc.runner import Deck, Result, RunError, Runner, deck_key
+from zarc.thresholds import Thresholds
 
 VDD = 1.8
 BREAKPOINTS = (0.0, 0.45, 0.9, 1.35, 1.8)
@@ -58,6 +59,7 @@ FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_4"
 FLIP_FLOP_PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 CASES = Path(__file__).parent / "cases" / "stages"
 HEADER = ".option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4"
+THRESHOLDS = Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0)
 
 
 @pytest.fixture(scope="module")
@@ -120,7 +122,7 @@ def test_table2d_matches_the_bilinear_lookup_off_the_grid(tmp_path):
 def test_resistor_stage_into_its_capacitance_delays_by_ln2_rc(cells, tmp_path):
     print("stepping a 10 kohm, 20 fF stage written as a subcircuit")
     resistance, capacitance = 10e3, 20e-15
-    exported = export_model(resistor_model(resistance, capacitance), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path / "export")
+    exported = export_model(resistor_model(resistance, capacitance), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path / "export", THRESHOLDS)
     path = write_exported(exported, tmp_path / "export")
     body = "\n".join(
         [
@@ -139,51 +141,96 @@ def test_resistor_stage_into_its_capacitance_delays_by_ln2_rc(cells, tmp_path):
 
 
 def flip_flop_model() -> ClockedModel:
-    """A CLK inverter, a middle of unequal rise and fall, and a non-inverting driver."""
+    """A CLK inverter, a middle of unequal rise and fall, and a non-inverting driver.
+
+    The rise's delays end after its input's edge and the fall's before it.
+    """
     inverter = table(lambda x, y: 1e-4 * ((VDD - x) - y))
     follower = table(lambda x, y: 1e-4 * (x - y))
     front = {edge: CsmModel(FLIP_FLOP, "CLK_to_Q", "tt", VDD, [{"kind": "receiver", "input": "CLK", "output": "a", "held": {}}], [inverter], {e: capacitances(2e-15) for e in ("rise", "fall")}, True) for edge in ("rise", "fall")}
     back = CsmModel(FLIP_FLOP, "CLK_to_Q", "tt", VDD, [{"kind": "driver", "input": "b", "output": "Q", "held": {}}], [follower], {e: capacitances(5e-15) for e in ("rise", "fall")}, False)
-    slews = (10e-12, 100e-12)
-    middle = Middle("a", "b", "fall", MiddleTable(slews, (50e-12, 60e-12), (20e-12, 30e-12), 0.0, VDD), MiddleTable(slews, (80e-12, 90e-12), (10e-12, 15e-12), VDD, 0.0))
+    slews = (10e-12, 200e-12)
+    middle = Middle("a", "b", "fall", MiddleTable(slews, (40e-12, 100e-12), (20e-12, 30e-12), 0.0, VDD), MiddleTable(slews, (2e-12, 12e-12), (10e-12, 15e-12), VDD, 0.0))
     return ClockedModel(FLIP_FLOP, "CLK_to_Q", "tt", VDD, "rise", front, middle, back)
 
 
+@pytest.mark.parametrize("ramp_ps", [20, 200])
 @pytest.mark.parametrize("level, edge", [(1, "rise"), (0, "fall")])
-def test_flip_flop_steps_once_by_its_d_level_and_holds(cells, tmp_path, level, edge):
-    print(f"clocking the synthetic flip-flop with D at {level}, both clock edges")
+def test_flip_flop_middle_follows_its_clock_stage_slew(cells, tmp_path, level, edge, ramp_ps):
+    print(f"clocking the synthetic flip-flop with D at {level} by a CLK ramp of {ramp_ps} ps, both clock edges")
+    model = flip_flop_model()
     arc = cells[FLIP_FLOP].arcs[0]
-    exported = export_model(flip_flop_model(), cells[FLIP_FLOP], arc, FLIP_FLOP_PORTS, tmp_path / "export")
+    exported = export_model(model, cells[FLIP_FLOP], arc, FLIP_FLOP_PORTS, tmp_path / "export", THRESHOLDS)
     path = write_exported(exported, tmp_path / "export")
-    delay = exported.parameters[f"delay_{edge}"]
+    assert "params:" not in exported.text
     body = "\n".join(
         [
             f'.include "{path}"',
             "vvpwr vpwr 0 1.8",
-            "vclk clk 0 pwl(0 0 200p 0 350p 1.8 600p 1.8 750p 0)",
+            f"vclk clk 0 pwl(0 0 200p 0 {200 + ramp_ps}p 1.8 1000p 1.8 {1000 + ramp_ps}p 0)",
             f"x1 clk {'vpwr' if level else '0'} 0 0 vpwr vpwr q {exported.name}",
         ]
     )
-    plot = run_deck(tmp_path, f"flip_flop_{edge}", body, ("tran 2p 1.2n 0 2p", "v(clk) v(x1.middle_in) v(x1.middle_out) v(q)"))
+    plot = run_deck(tmp_path, f"flip_flop_{edge}_{ramp_ps}", body, ("tran 0.2p 1.6n 0 0.2p", "v(clk) v(x1.middle_in) v(x1.middle_out) v(x1.slew) v(q)"))
     time, q = plot.trace("time"), plot.trace("v(q)")
-    start, settled, end = (float(np.interp(moment, time, q)) for moment in (150e-12, 599e-12, 1.15e-9))
-    print(f"Q: {start:.3f} V before the clock, {settled:.3f} V after its rise, {end:.3f} V after its fall; middle delay {delay * 1e12:.2f} ps")
+    start, settled, end = (float(np.interp(moment, time, q)) for moment in (150e-12, 999e-12, 1.55e-9))
+    print(f"Q: {start:.3f} V before the clock, {settled:.3f} V after its rise, {end:.3f} V after its fall")
     stored = VDD if edge == "rise" else 0.0
     assert start == pytest.approx(VDD - stored, abs=0.01)
-    assert settled == pytest.approx(stored, abs=0.05) and end == pytest.approx(stored, abs=0.01)
+    assert settled == pytest.approx(stored, abs=0.01) and end == pytest.approx(stored, abs=0.01)
 
-    # the middle stays between its stored levels and steps the parameter's delay after its input crosses vdd/2
-    inner, middle = plot.trace("v(x1.middle_in)"), plot.trace("v(x1.middle_out)")
-    print(f"middle from {middle.min():.4f} V to {middle.max():.4f} V")
+    # the slew node against the middle input's slew measured on its wave
+    inner, middle, slew_node = plot.trace("v(x1.middle_in)"), plot.trace("v(x1.middle_out)"), plot.trace("v(x1.slew)")
+    upper, trigger, lower = (crossing(time, inner, share * VDD, "fall", 200e-12) for share in (0.8, 0.5, 0.2))
+    whole, early = lower - upper, 2 * (trigger - upper)
+    written = float(np.interp(990e-12, time, slew_node)) * 1e-9
+    print(f"middle input: slew {whole * 1e12:.2f} ps, early part scaled {early * 1e12:.2f} ps, slew node {written * 1e12:.2f} ps")
+    assert written == pytest.approx(whole, rel=0.005)
+
+    # The middle's 50% comes ln 2 lags after its delay. A delay that ends before
+    # the edge reads the slew from the edge's early part, so the table's delays at
+    # the slew and at the early part's estimate bound it.
+    stepped = crossing(time, middle, VDD / 2, edge, trigger)
+    lag = model.middle.lag(edge, whole)
+    bounds = sorted(model.middle.delay(edge, value) for value in (whole, early))
+    found = stepped - trigger - lag * math.log(2)
+    print(f"middle delay {found * 1e12:.2f} ps, the table gives {bounds[0] * 1e12:.2f} to {bounds[1] * 1e12:.2f} ps")
+    assert bounds[0] - 0.5e-12 <= found <= bounds[1] + 0.5e-12
     assert -0.001 < middle.min() and middle.max() < VDD + 0.001
-    falling = float(np.interp(VDD / 2, inner[::-1][(time[::-1] > 200e-12) & (time[::-1] < 500e-12)], time[::-1][(time[::-1] > 200e-12) & (time[::-1] < 500e-12)]))
-    moved = time[(time > falling) & (np.abs(middle - middle[0]) > 1e-3)]
-    assert moved[0] - falling == pytest.approx(delay, abs=2e-12)
+
+
+@pytest.mark.parametrize(
+    ("thresholds", "reason"),
+    [
+        (Thresholds(80, 80, 50, 50, 20, 20, 80, 80, 1.0), "timed from 1.44 V, which must lie between its slew thresholds 0.36 V and 1.44 V"),
+        (Thresholds(20, 20, 50, 50, 20, 20, 80, 80, 1.0), "timed from 0.36 V, which must lie between"),
+        (Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 0.0), "positive slew derate, not 0"),
+    ],
+    ids=["trigger_at_upper", "trigger_at_lower", "no_derate"],
+)
+def test_flip_flop_export_with_its_trigger_off_the_slew_span_fails(cells, tmp_path, thresholds, reason):
+    with pytest.raises(ExportError, match=re.escape(reason)):
+        export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, thresholds)
+    export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, replace(thresholds, input_threshold_pct_rise=50, input_threshold_pct_fall=50, slew_derate_from_library=0.5))
+
+
+def test_middle_slews_that_write_alike_fail(cells, tmp_path):
+    model = flip_flop_model()
+    rise = model.middle.rise
+    for gap, fails in ((1e-22, True), (1e-19, False)):
+        print(f"two slews {gap:g} s apart")
+        close = replace(rise, slews=(rise.slews[0], rise.slews[0] + gap, rise.slews[1]), delays=(*rise.delays[:1], *rise.delays), lags=(*rise.lags[:1], *rise.lags))
+        changed = replace(model, middle=replace(model.middle, rise=close))
+        if fails:
+            with pytest.raises(ExportError, match="do not ascend as written"):
+                export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, THRESHOLDS)
+        else:
+            export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, THRESHOLDS)
 
 
 def test_changed_table_changes_the_file_name_and_the_deck_key(cells, tmp_path):
-    first = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path)
-    second = export_model(resistor_model(10.001e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path)
+    first = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
+    second = export_model(resistor_model(10.001e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
     assert set(first.tables) != set(second.tables)
     keys = []
     for number, exported in enumerate((first, second)):
@@ -195,7 +242,7 @@ def test_changed_table_changes_the_file_name_and_the_deck_key(cells, tmp_path):
 
 
 def test_missing_table_file_fails(cells, tmp_path):
-    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path)
+    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
     path = write_exported(exported, tmp_path)
     (tmp_path / next(iter(exported.tables))).unlink()
     with pytest.raises(RunError, match=r"\.table, which does not exist"):
@@ -221,12 +268,12 @@ def test_table_extends_its_edge_cells_linearly():
 
 
 def test_pin_list_that_differs_from_the_cell_fails(cells, tmp_path):
-    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path)
+    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
     check_ports(exported.text, exported.name, CLOCK_GATE_PORTS)
     with pytest.raises(ExportError, match="has ports CLK GATE VGND VNB VPB VPWR GCLK, where the cell has CLK VGND GATE"):
         check_ports(exported.text, exported.name, ["CLK", "VGND", "GATE", "VNB", "VPB", "VPWR", "GCLK"])
     with pytest.raises(ExportError, match="port GCLK is not among"):
-        export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], tmp_path)
+        export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], tmp_path, THRESHOLDS)
     with pytest.raises(ExportError, match="no subcircuit"):
         check_ports(exported.text, "zarc_other", CLOCK_GATE_PORTS)
 
@@ -264,37 +311,58 @@ def sample_edges(cells, sample) -> dict[tuple[str, str], set[str]]:
 
 def test_edge_sample_holds_both_edges_of_each_flip_flop(cells):
     cases = load_cases(CASES, cells)
-    sample = edge_sample(cases, cells)
+    sample = edge_sample(cases, cells, load_kit("sky130hd", "tt"))
     print(len(sample), "of", len(cases), [case.name for case in sample])
     edges = sample_edges(cells, sample)
     print(edges)
     assert len(sample) == 9
     assert set(edges) == {(case.cell, case.arc) for case in cases}
     assert all(found == {"rise", "fall"} for found in edges.values())
-    for flip_flop in FLIP_FLOPS:
-        chosen = [case.name for case in sample if case.cell == flip_flop]
-        assert len(chosen) == 2 and any("q_rise" in name for name in chosen) and any("q_fall" in name for name in chosen)
-    assert all(case.wire.wire_class == "resistive" for case in sample)
+    assert all(case.wire.wire_class == "resistive" for case in sample if case.cell not in FLIP_FLOPS)
+
+    # each flip-flop edge on its slowest clock
+    assert [case.name for case in sample if case.cell in FLIP_FLOPS] == ["dfrtp_2_q_fall_met1_300", "dfrtp_2_q_rise_met1_300", "dfxtp_4_q_fall_met1_900", "dfxtp_4_q_rise_met1_800"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_edge_sample_takes_the_first_case_in_name_order_in_either_order(cells, order):
     cases = [case for case in load_cases(CASES, cells) if case.cell == CLOCK_GATE][::order]
-    sample = edge_sample(cases, cells)
+    sample = edge_sample(cases, cells, load_kit("sky130hd", "tt"))
     print([case.name for case in cases], "->", [case.name for case in sample])
     assert [case.name for case in sample] == ["dlclkp_1_li1_100"]
 
 
-def test_edge_sample_without_a_resistive_case_of_an_edge_fails(cells):
-    cases = [case for case in load_cases(CASES, cells) if not (case.cell == FLIP_FLOP and "q_rise" in case.name and case.wire.wire_class == "resistive")]
-    with pytest.raises(BenchError, match="dfxtp_4 CLK_to_Q \\(rise\\)"):
-        edge_sample(cases, cells)
+SLOW_CLOCK_CASES = ("dfxtp_4_q_fall_li1_300", "dfxtp_4_q_rise_li1_300", "dfxtp_4_q_fall_met1_800", "dfxtp_4_q_fall_met1_900")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_sample_takes_a_flip_flop_s_largest_upstream_capacitance_in_either_order(cells, order):
+    kit = load_kit("sky130hd", "tt")
+    cases = [read_case(CASES / f"{name}.toml", cells) for name in SLOW_CLOCK_CASES][::order]
+    for case in cases:
+        print(f"{case.name}: upstream {case_ladders(kit, case).upstream.capacitance * 1e15:.1f} fF")
+    sample = [case.name for case in edge_sample(cases, cells, kit)]
+    print(sample)
+    assert sample == ["dfxtp_4_q_fall_met1_900", "dfxtp_4_q_rise_li1_300"]
+
+    # of two equal upstream wires the first in name order counts
+    (longest,) = [case for case in cases if case.name.endswith("met1_900")]
+    twins = [replace(longest, name="twin_b"), replace(longest, name="twin_a")][::order]
+    sample = [case.name for case in edge_sample([case for case in cases if "met1" not in case.name] + twins, cells, kit)]
+    print(sample)
+    assert sample == ["dfxtp_4_q_rise_li1_300", "twin_a"]
+
+
+def test_edge_sample_without_a_case_of_a_flip_flop_edge_fails(cells):
+    cases = [case for case in load_cases(CASES, cells) if not (case.cell == FLIP_FLOP and "q_rise" in case.name)]
+    with pytest.raises(BenchError, match="no case of sky130_fd_sc_hd__dfxtp_4 CLK_to_Q \\(rise\\)"):
+        edge_sample(cases, cells, load_kit("sky130hd", "tt"))
 
 
 def test_edge_sample_of_an_arc_on_other_wires_only_fails(cells):
     cases = [case for case in load_cases(CASES, cells) if case.cell != CLOCK_GATE or case.wire.wire_class != "resistive"]
-    with pytest.raises(BenchError, match="dlclkp_1 CLK_to_GCLK \\(fall, rise\\)"):
-        edge_sample(cases, cells)
+    with pytest.raises(BenchError, match="dlclkp_1 CLK_to_GCLK \\(fall, rise\\).*only resistive cases"):
+        edge_sample(cases, cells, load_kit("sky130hd", "tt"))
 
 
 def timed(*pairs: tuple[tuple[float, float], tuple[float, float]], cases: tuple[int, int] = (6, 6)) -> PlaybackRun:
@@ -547,7 +615,7 @@ def test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound(cell
         exported, receivers = export_cases(kit, cells, [case], model_of, tmp_path / f"export_{factor}")
         if factor != 1:
             scaled_input(exported[(CLOCK_GATE, arc.name)][1], "CLK", factor)
-        decks = playback_cases(kit, cells, planned, recorded, exported, receivers, model_of)
+        decks = playback_cases(kit, cells, planned, recorded, exported, receivers)
         run = PlaybackRun()
         judge_cases(kit, cells, decks, shared_runner.run_many([deck for deck, _, _ in decks]), recorded, model_of, run)
         assert not run.failures

@@ -6,6 +6,7 @@ from pathlib import Path
 from zarc.bench.playback import edge_sample
 from zarc.cases.stages import load_cases
 from zarc.cells import load_cells
+from zarc.kit import load_kit
 
 CASES = Path(__file__).parent / "cases" / "stages"
 
@@ -23,6 +24,6 @@ def test_edge_sample_orders_arcs_by_their_first_case():
     assert len(cases) == len(RENAMED), f"found {[case.name for case in cases]}"
 
     # the flip-flop's first case leads, so both of its cases come before the clock gate's
-    sample = [case.name for case in edge_sample(cases, cells)]
+    sample = [case.name for case in edge_sample(cases, cells, load_kit("sky130hd", "tt"))]
     print(sorted(case.name for case in cases), "->", sample)
     assert sample == ["case_1_flip_flop_fall", "case_3_flip_flop_rise", "case_2_clock_gate"]

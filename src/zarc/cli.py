@@ -423,8 +423,8 @@ def command_playback(arguments) -> int:
     corner = bench.kit.corner.name
     cases = bench.cases
     if arguments.one_case_per_edge:
-        cases = edge_sample(cases, bench.cells)
-        print(f"cases played back: {len(cases)} of {len(bench.cases)}, the first {SAMPLE_CLASS} case in name order for each arc and output edge")
+        cases = edge_sample(cases, bench.cells, bench.kit)
+        print(f"cases played back: {len(cases)} of {len(bench.cases)}, for each arc and output edge the first {SAMPLE_CLASS} case in name order, or a flip-flop's case of the largest upstream capacitance")
     run = run_playback(bench.kit, bench.cells, cases, bench.runner, bench.folder, Path(arguments.models), bench.pending, bench.header, bench.netlist, progress=progress)
 
     # print the error summaries, the times and the bench's figures
@@ -483,7 +483,7 @@ def main(argv=None) -> int:
     add_bench_arguments(commands.add_parser("wires", help="solve the current-source models into the pi and Elmore reductions of the stage cases' wires"), "wires")
     playback = commands.add_parser("playback", help="play the exported subcircuits back in ngspice on the stage cases")
     add_bench_arguments(playback, "playback")
-    playback.add_argument("--one-case-per-edge", action="store_true", help=f"play back only the first {SAMPLE_CLASS} case in name order for each arc and output edge")
+    playback.add_argument("--one-case-per-edge", action="store_true", help=f"play back only one case for each arc and output edge: the first {SAMPLE_CLASS} case in name order, or a flip-flop's case of the largest upstream capacitance")
     rings = commands.add_parser("rings", help="predict the rings from the current-source models, run the whole rings in ngspice and time them in OpenSTA")
     add_bench_arguments(rings, "rings", "tests/cases/rings")
     rings.add_argument("--liberty", help=f"zarc's Liberty to time the rings with beside the kit's (default: the library of {OWN_LIBRARY_CONFIG} at the corner)")

@@ -21,10 +21,9 @@ from zarc.cases.stages import (
 )
 from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel
-from zarc.csm.middle import MiddleError
 from zarc.csm.model import LadderLoad, LumpedLoad, simplify, solve_driven_wire
 from zarc.csm.solve import Waveform
-from zarc.export.subcircuit import Exported, ExportError, check_ports, export_model, export_receiver, write_exported
+from zarc.export.subcircuit import Exported, check_ports, export_model, export_receiver, write_exported
 from zarc.kit import Kit, read_subcircuit_ports
 from zarc.measure import MeasureError
 from zarc.pending import Pending
@@ -103,7 +102,7 @@ def export_arcs(kit: Kit, arcs: dict[tuple[str, str], tuple[Cell, Arc]], model_o
     written = {}
     for key, (cell, arc) in sorted(arcs.items()):
         ports = read_subcircuit_ports(kit, cell.name)
-        exported = export_model(model_of(cell, arc), cell, arc, ports, folder)
+        exported = export_model(model_of(cell, arc), cell, arc, ports, folder, kit.thresholds())
         check_ports(exported.text, exported.name, ports)
         written[key] = (exported, write_exported(exported, folder))
     return written
@@ -122,39 +121,42 @@ def export_receivers(kit: Kit, cells: dict[str, Cell], pins: set[tuple[str, str]
     return written
 
 
-def edge_sample(cases: list[StageCase], cells: dict[str, Cell]) -> list[StageCase]:
-    """One case for each modelled arc and output edge, the first in name order on a resistive wire.
+def edge_sample(cases: list[StageCase], cells: dict[str, Cell], kit: Kit) -> list[StageCase]:
+    """One case for each modelled arc and output edge: a flip-flop's slowest clock, and the first resistive case of any other arc.
 
-    A clock gate's or the latch's case measures both output edges, while a
-    flip-flop's case measures the one edge that its D level gives, so a flip-flop
-    arc takes two cases.
+    A clock gate's or the latch's case measures both output edges, and its first
+    case in name order on a resistive wire serves. A flip-flop's case measures the
+    one edge that its D level gives, so a flip-flop arc takes two cases. Its middle
+    follows the slew of its CLK stage, so each of its output edges plays back on
+    the case whose upstream wire has the most capacitance, the first in name order
+    among equals.
     """
-    wanted = {}
+    wanted, slowest = {}, {}
     for case in sorted(cases, key=lambda case: case.name):
         arc = find_arc(cells[case.cell], case.arc, case.name)
         edges = {output for _, output in case_edges(arc, case)}
         covered = wanted.setdefault((case.cell, case.arc), (set(), []))
-        if case.wire.wire_class == SAMPLE_CLASS and not edges <= covered[0]:
+
+        # keep a flip-flop's first case of the largest upstream capacitance
+        if arc.clocked:
+            capacitance = case_ladders(kit, case).upstream.capacitance
+            for edge in edges:
+                if edge not in slowest.get((case.cell, case.arc), {}) or capacitance > slowest[(case.cell, case.arc)][edge][0]:
+                    slowest.setdefault((case.cell, case.arc), {})[edge] = (capacitance, case)
+        elif case.wire.wire_class == SAMPLE_CLASS and not edges <= covered[0]:
             covered[0].update(edges)
             covered[1].append(case)
+    for key, chosen in slowest.items():
+        for edge, (_, case) in sorted(chosen.items(), key=lambda item: item[1][1].name):
+            wanted[key][0].add(edge)
+            if case not in wanted[key][1]:
+                wanted[key][1].append(case)
 
     # every arc of the cases keeps both output edges
     missing = [f"{cell} {arc} ({', '.join(sorted({'rise', 'fall'} - edges))})" for (cell, arc), (edges, _) in sorted(wanted.items()) if edges != {"rise", "fall"}]
     if missing:
-        raise BenchError(f"no {SAMPLE_CLASS} case plays back {'; '.join(missing)}")
+        raise BenchError(f"the sample has no case of {'; '.join(missing)}, where an arc other than a flip-flop's takes only {SAMPLE_CLASS} cases")
     return [case for _, chosen in sorted(wanted.values(), key=lambda item: item[1][0].name) for case in chosen]
-
-
-def middle_parameters(model: ClockedModel, case: StageCase, edge: str, input_edge: str, waveform, stop: float, thresholds) -> dict[str, float]:
-    """A flip-flop's middle delay and lag at the slew that zarc's solver gives its receiver for this case."""
-    timing = model.receiver(edge).output_timing(input_edge, waveform, stop, LumpedLoad(0.0), thresholds)
-    if isinstance(timing, str):
-        raise ExportError(f"case {case.name}: the receiver before the middle fails: {timing}")
-    _, slew = timing
-    try:
-        return {f"delay_{edge}": model.middle.delay(edge, slew), f"lag_{edge}": model.middle.lag(edge, slew)}
-    except MiddleError as failure:
-        raise ExportError(f"case {case.name}: {failure}") from None
 
 
 def run_playback(
@@ -201,7 +203,7 @@ def run_playback(
     exported, receivers = export_cases(kit, cells, chosen, model_of, Path(folder) / "export")
     run.exported = {key: path for key, (_, path) in exported.items()}
     run.receivers = {key: path for key, (_, path) in receivers.items()}
-    decks = playback_cases(kit, cells, planned, recorded, exported, receivers, model_of)
+    decks = playback_cases(kit, cells, planned, recorded, exported, receivers)
     progress(f"playback: {len(decks)} playback decks of {len(exported)} subcircuits and {len(receivers)} receivers, each run {TIMED_RUNS} times beside its copy without analysis")
     played, run.playback_times = timed_runs(runner, [deck for deck, _, _ in decks], TIMED_RUNS)
     judge_cases(kit, cells, decks, played, recorded, model_of, run)
@@ -239,22 +241,12 @@ def export_cases(kit: Kit, cells: dict[str, Cell], cases: list[StageCase], model
     return exported, receivers
 
 
-def playback_cases(kit: Kit, cells: dict[str, Cell], planned, recorded: Recorded, exported: dict, receivers: dict, model_of) -> list:
-    """The playback decks of the reference decks' cases, with a flip-flop's middle set at its case's slew."""
-    thresholds = kit.thresholds()
+def playback_cases(kit: Kit, cells: dict[str, Cell], planned, recorded: Recorded, exported: dict, receivers: dict) -> list:
+    """The playback decks of the reference decks' cases, each subcircuit used as written."""
     substitutes, received = {}, {}
     for _, chunk, _ in planned:
         for case in chunk:
-            cell = cells[case.cell]
-            arc = find_arc(cell, case.arc, case.name)
-            model = model_of(cell, arc)
-            parameters = {}
-            if isinstance(model, ClockedModel):
-                (reference,) = recorded.references[case.name]
-                waves, times = recorded.windows[case.name]
-                waveform, stop = case_input(waves, *edge_window(times, reference.input_edge))
-                parameters = middle_parameters(model, case, reference.edge, reference.input_edge, waveform, stop, thresholds)
-            substitutes[case.name] = Substitute(exported[(case.cell, case.arc)][0].name, parameters)
+            substitutes[case.name] = Substitute(exported[(case.cell, case.arc)][0].name)
             received[case.name] = Substitute(receivers[(case.receiver_cell, case.receiver_pin)][0].name)
     includes = tuple(sorted(path for _, path in list(exported.values()) + list(receivers.values())))
     return playback_decks(kit, planned, cells, substitutes, received, recorded.drives, includes)

@@ -311,17 +311,15 @@ def device_lines(kit: Kit, header: Path | None = None, netlist: Path | None = No
 
 @dataclass(frozen=True)
 class Substitute:
-    """A subcircuit with the cell's ports that stands in for a case's cell under test, with its parameters."""
+    """A subcircuit with the cell's ports that stands in for a case's cell under test."""
 
     name: str
-    parameters: dict = field(default_factory=dict)
 
 
 def substituted(lines: list[str], substitute: Substitute) -> list[str]:
-    """An instance's line with its subcircuit swapped and parameters added; the substitute holds no stored node to set."""
+    """An instance's line with its subcircuit swapped; the substitute holds no stored node to set."""
     words = lines[0].split()
     words[-1] = substitute.name
-    words += [f"{name}={value:.9g}" for name, value in substitute.parameters.items()]
     return [" ".join(words)]
 
 

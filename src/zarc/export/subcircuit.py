@@ -10,9 +10,15 @@ import numpy as np
 
 from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel
+from zarc.csm.middle import Middle
 from zarc.csm.model import EDGES, CsmModel
+from zarc.thresholds import Thresholds
 
 GROUND = "VGND"
+
+# Nodes that hold a state of the model, not a voltage of the cell, are read
+# against the deck's ground, since a B source pays for every node it reads.
+STATE = "0"
 PROGRAM = "zarc export (src/zarc/export/subcircuit.py)"
 
 # Table2D holds its last output where an input leaves the table, where zarc's own
@@ -39,7 +45,11 @@ TRIGGER_WIDTH_V = 0.005
 HOLD_CAPACITANCE = 1e-15
 HOLD_GAIN = 0.1
 HOLD_RESISTANCE = 1e12
-LINE_IMPEDANCE = 1e3
+
+# Timers hold a time in ns as a voltage: a current of TIMER_CAPACITANCE * 1e9 A
+# while they run, into a capacitor of that size with the detector's leak.
+TIMER_CAPACITANCE = 1e-15
+TIMER_CURRENT = TIMER_CAPACITANCE * 1e9
 
 
 class ExportError(Exception):
@@ -63,13 +73,12 @@ class Weighted:
 
 @dataclass
 class Exported:
-    """A subcircuit's text, its name, ports and parameters, and its table files by name."""
+    """A subcircuit's text, its name and ports, and its table files by name."""
 
     name: str
     ports: tuple[str, ...]
     text: str
     tables: dict[str, str] = field(default_factory=dict)
-    parameters: dict[str, float] = field(default_factory=dict)
 
 
 def subcircuit_name(cell: str, arc: str, corner: str) -> str:
@@ -209,13 +218,13 @@ def chain_elements(model: CsmModel, input_pin: str, nodes: list[str], weights: l
     return sources, elements
 
 
-def export_model(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Path) -> Exported:
+def export_model(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Path, thresholds: Thresholds) -> Exported:
     """A subcircuit with the cell's own ports, and the table files it reads from table_folder.
 
     A chain's capacitances follow the direction of its input's last edge. A
     flip-flop's front and back follow the output edge that its side pins give, and
-    its middle steps through an ideal delay and a first-order lag, whose values at
-    one slew are parameters.
+    its middle steps through a delay and a first-order lag that follow the slew of
+    the CLK stage's output, read at the library's thresholds.
     """
     for pin in (arc.related_pin, arc.pin, GROUND):
         if pin not in ports:
@@ -223,18 +232,17 @@ def export_model(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Pa
     name = subcircuit_name(cell.name, arc.name, model.corner)
     writer = Writer(name, table_folder)
     if isinstance(model, ClockedModel):
-        parameters = clocked_body(writer, model, cell, arc)
+        clocked_body(writer, model, arc, thresholds)
     elif isinstance(model, CsmModel):
-        parameters = {}
         chain_body(writer, model, arc)
     else:
         raise ExportError(f"{cell.name} {arc.name}: a model of kind {type(model).__name__} has no export")
     header = [
         f"* {cell.name} {arc.name} at {model.corner}, the current-source model as a behavioural subcircuit, written by {PROGRAM}",
-        f".subckt {name} {' '.join(ports)}" + (" params: " + " ".join(f"{key}={value:.6g}" for key, value in parameters.items()) if parameters else ""),
+        f".subckt {name} {' '.join(ports)}",
     ]
     text = "\n".join(header + writer.lines + [f".ends {name}"]) + "\n"
-    return Exported(name, tuple(ports), text, writer.tables, parameters)
+    return Exported(name, tuple(ports), text, writer.tables)
 
 
 def chain_body(writer: Writer, model: CsmModel, arc: Arc) -> None:
@@ -263,8 +271,8 @@ def clocked_front(writer: Writer, model: ClockedModel, arc: Arc) -> None:
     pin, level = deciding_pin(arc)
     vdd = model.vdd
     rising = f"v({pin}, {GROUND}) / {vdd:g}" if level == 1 else f"(1 - v({pin}, {GROUND}) / {vdd:g})"
-    writer.lines.append(f"brising rising {GROUND} v = {rising}")
-    writer.lines.append(f"rrising rising {GROUND} 1e9")
+    writer.lines.append(f"brising rising {STATE} v = {rising}")
+    writer.lines.append(f"rrising rising {STATE} 1e9")
 
     # the receiver of each output edge's side state, by the clock's direction
     fronts = {edge: model.receiver(edge) for edge in EDGES}
@@ -272,56 +280,117 @@ def clocked_front(writer: Writer, model: ClockedModel, arc: Arc) -> None:
         raise ExportError(f"{model.cell} {model.arc}: the receivers of both output edges have different tables")
     writer.direction(arc.related_pin, "direction", vdd)
     weights = []
-    for output_edge, side in (("rise", "v(rising, VGND)"), ("fall", "(1 - v(rising, VGND))")):
+    for output_edge, side in (("rise", "v(rising)"), ("fall", "(1 - v(rising))")):
         weights += [(f"{side} * v(direction, VGND)", (output_edge, "rise")), (f"{side} * (1 - v(direction, VGND))", (output_edge, "fall"))]
     writer.table(fronts["rise"].tables[0], arc.related_pin, "middle_in", f"{model.cell} {model.arc} receiver")
     for element in front_elements(fronts, arc.related_pin, weights):
         writer.capacitance(element)
 
 
-def clocked_body(writer: Writer, model: ClockedModel, cell: Cell, arc: Arc) -> dict[str, float]:
-    """The CLK stage, the middle and the chain after it; returns the middle's parameters at a mid-table slew."""
+def clocked_body(writer: Writer, model: ClockedModel, arc: Arc, thresholds: Thresholds) -> None:
+    """The CLK stage, the middle and the chain after it."""
     vdd = model.vdd
     clocked_front(writer, model, arc)
 
-    # the middle: a held trigger at the clock edge, an ideal delay and a lag
+    # the middle: a trigger held from the clock edge, a timer from it, and the slew of its input
     middle = model.middle
-    threshold = vdd / 2
-    sense = f"({threshold:g} - v(middle_in, {GROUND}))" if middle.input_edge == "fall" else f"(v(middle_in, {GROUND}) - {threshold:g})"
-    parameters = {}
-    for edge in EDGES:
-        table = middle.table(edge)
-        slew = float(np.median(table.slews))
-        parameters[f"delay_{edge}"] = middle.delay(edge, slew)
-        parameters[f"lag_{edge}"] = middle.lag(edge, slew)
-    writer.lines += [
-        f"btrigger trigger {GROUND} v = 0.5 * (1 + tanh({sense} / {TRIGGER_WIDTH_V:g}))",
-        f"chold held {GROUND} {HOLD_CAPACITANCE:g}",
-        f"rhold held {GROUND} {HOLD_RESISTANCE:g}",
-        f"bhold {GROUND} held i = {HOLD_GAIN:g} * max(v(trigger, {GROUND}) - v(held, {GROUND}), 0)",
-        f"bsend send {GROUND} v = 2 * min(v(held, {GROUND}), 1)",
-    ]
-    for edge in EDGES:
-        writer.lines += [
-            f"rsend_{edge} send line_{edge} {LINE_IMPEDANCE:g}",
-            f"tline_{edge} line_{edge} {GROUND} delayed_{edge} {GROUND} z0={LINE_IMPEDANCE:g} td={{delay_{edge}}}",
-            f"rline_{edge} delayed_{edge} {GROUND} {LINE_IMPEDANCE:g}",
-            f"elag_{edge} lag_{edge} {GROUND} delayed_{edge} {GROUND} 1",
-            f"rlag_{edge} lag_{edge} lagged_{edge} 1",
-            f"clag_{edge} lagged_{edge} {GROUND} {{lag_{edge}}}",
-        ]
-    step = {edge: f"({middle.table(edge).start:.9g} + {middle.table(edge).end - middle.table(edge).start:.9g} * v(lagged_{edge}, {GROUND}))" for edge in EDGES}
-    writer.lines.append(f"bmiddle middle_out {GROUND} v = v(rising, {GROUND}) * {step['rise']} + (1 - v(rising, {GROUND})) * {step['fall']}")
+    edge = middle.input_edge
+    trigger = thresholds.input_pct(edge) / 100 * vdd
+    writer.lines += held_lines("held", passed("middle_in", trigger, edge))
+    writer.lines += timer_lines("age", "min(v(held), 1)")
+    slew_lines(writer, middle, thresholds, vdd)
+
+    # rise along each edge's lag once its delay has passed
+    levels = {}
+    for output_edge in EDGES:
+        table = middle.table(output_edge)
+        delay = slew_pwl(table.slews, table.delays, f"{model.cell} {model.arc} middle delay, output {output_edge}")
+        lag = slew_pwl(table.slews, table.lags, f"{model.cell} {model.arc} middle lag, output {output_edge}")
+        lagged = f"(1 - exp(-max(v(age) - {delay}, 0) / max({lag}, {min(table.lags) * 1e9:.9g})))"
+        levels[output_edge] = f"({table.start:.9g} + {table.end - table.start:.9g} * {lagged})"
+    writer.lines.append(f"bmiddle middle_out {GROUND} v = v(rising) * {levels['rise']} + (1 - v(rising)) * {levels['fall']}")
 
     # the chain after the middle, by the output edge
     back = model.back
     nodes = [f"stage{position}" for position in range(len(back.stages) - 1)] + [arc.pin]
-    sources, elements = chain_elements(back, "middle_out", nodes, [("v(rising, VGND)", "rise"), ("(1 - v(rising, VGND))", "fall")])
+    sources, elements = chain_elements(back, "middle_out", nodes, [("v(rising)", "rise"), ("(1 - v(rising))", "fall")])
     for position, before, node in sources:
         writer.table(back.tables[position], before, node, f"{model.cell} {model.arc} stage {position + 2}")
     for element in elements[1:]:
         writer.capacitance(element)
-    return parameters
+
+
+def passed(node: str, level: float, edge: str) -> str:
+    """An expression that steps from 0 to 1 within about 10 mV as the node passes level in the direction of edge."""
+    sense = f"({level:g} - v({node}, {GROUND}))" if edge == "fall" else f"(v({node}, {GROUND}) - {level:g})"
+    return f"0.5 * (1 + tanh({sense} / {TRIGGER_WIDTH_V:g}))"
+
+
+def held_lines(node: str, source: str) -> list[str]:
+    """A peak detector that follows source up and holds it."""
+    return [
+        f"c{node} {node} {STATE} {HOLD_CAPACITANCE:g}",
+        f"r{node} {node} {STATE} {HOLD_RESISTANCE:g}",
+        f"b{node} {STATE} {node} i = {HOLD_GAIN:g} * max({source} - v({node}), 0)",
+    ]
+
+
+def timer_lines(node: str, running: str) -> list[str]:
+    """A timer whose voltage grows by 1 V a ns while the expression running is 1."""
+    return [
+        f"c{node} {node} {STATE} {TIMER_CAPACITANCE:g}",
+        f"r{node} {node} {STATE} {HOLD_RESISTANCE:g}",
+        f"b{node} {STATE} {node} i = {TIMER_CURRENT:g} * {running}",
+    ]
+
+
+def window(node: str, low: float, high: float) -> str:
+    """A pwl() that is 1 while the node lies between two levels and 0 outside, ramping from TRIGGER_WIDTH_V below each level to TRIGGER_WIDTH_V above it."""
+    half = TRIGGER_WIDTH_V
+    points = [(low - 10.0, 0.0), (low - half, 0.0), (low + half, 1.0), (high - half, 1.0), (high + half, 0.0), (high + 10.0, 0.0)]
+    return f"pwl(v({node}, {GROUND}), {', '.join(f'{level:.9g}, {value:g}' for level, value in points)})"
+
+
+def slew_lines(writer: Writer, middle: Middle, thresholds: Thresholds, vdd: float) -> None:
+    """Node slew, the slew of the middle's input in ns as far as the edge has shown it.
+
+    Timer span runs while the input lies between the slew thresholds. Until the
+    input passes its last slew threshold, span less the timer from the trigger is
+    the early part of the edge, from its first slew threshold to the trigger, and
+    the slew is span, or the early part scaled to the whole span, whichever is
+    larger. A short delay can end before the edge does. On the middle decks of both
+    flip-flops at tt, the early part scaled to the span came within 16% of the
+    whole slew, where the span at the trigger is about half of it.
+
+    Once the middle has stepped and settled, nothing reads the slew, so span need
+    not stop when the clock falls.
+    """
+    edge = middle.input_edge
+    lower, upper = (share / 100 * vdd for share in thresholds.slew_pct(edge))
+    trigger = thresholds.input_pct(edge) / 100 * vdd
+    derate = thresholds.slew_derate_from_library
+    if not (lower < trigger < upper and derate > 0):
+        raise ExportError(f"the middle is timed from {trigger:g} V, which must lie between its slew thresholds {lower:g} V and {upper:g} V, with a positive slew derate, not {derate:g}")
+    first, last = (upper, lower) if edge == "fall" else (lower, upper)
+    scale = (upper - lower) / abs(trigger - first)
+    before = window("middle_in", last, 2 * vdd) if edge == "fall" else window("middle_in", -vdd, last)
+    writer.lines += [
+        *timer_lines("span", window("middle_in", lower, upper)),
+        f"bslew slew {STATE} v = (v(span) + {before} * max({scale:.9g} * (v(span) - v(age)) - v(span), 0)) / {derate:g}",
+    ]
+
+
+def slew_pwl(slews: tuple, values: tuple, what: str) -> str:
+    """A B source's pwl() of a middle table's values in ns against the slew node in ns.
+
+    It holds the fastest slew's value down to 0, as the model does, and extends
+    the last interval past the slowest slew, where the model has no value.
+    """
+    points = [(0.0, values[0] * 1e9)] + [(slew * 1e9, value * 1e9) for slew, value in zip(slews, values)]
+    written = [(f"{slew:.9g}", f"{value:.9g}") for slew, value in points]
+    if not all(float(later[0]) > float(earlier[0]) for earlier, later in zip(written, written[1:])):
+        raise ExportError(f"{what}: slews {', '.join(slew for slew, _ in written[1:])} ns do not ascend as written")
+    return f"pwl(v(slew), {', '.join(f'{slew}, {value}' for slew, value in written)})"
 
 
 def front_elements(fronts: dict[str, CsmModel], pin: str, weights: list[tuple[str, tuple[str, str]]]) -> list[Weighted]:

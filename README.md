@@ -429,7 +429,7 @@ It writes `build/export/tt/zarc_CELL__ARC__tt.sp` for each arc, and `build/expor
 - Each stage's current I(vin, vout) is an XSPICE `table2D` source that reads its table file. table2D interpolates bilinearly, as zarc does, but holds its last output where an input leaves the table, so each axis gains a point 1.8 V out on both sides, extended linearly as zarc's own lookup extends its edge cells. A table file is named by a hash of its contents, so a changed table changes every deck that reads it.
 - Each capacitance is a B source of current C(v) dv/dt, with C piecewise linear at the model's breakpoints. ngspice integrates dv/dt itself, as the current of a copy of the voltage into a 1 fF capacitor, because `ddt()` in a B source held the solver at steps of 1e-24 s.
 - A chain takes the capacitances of the input edge in progress. A node of the subcircuit follows the direction of the input's last edge, and holds it between edges.
-- A flip-flop's side pin D picks the output edge, as its level picks the stored values of the cell. Its CLK stage drives the middle, a step between the stored levels that is triggered where the CLK stage's output crosses vdd/2 and held after the clock edge. The step passes through an ideal delay line and a first-order lag, one of each for each output edge. Their values at one slew are the parameters `delay_rise`, `lag_rise`, `delay_fall` and `lag_fall`, which default to the middle table's median slew.
+- A flip-flop's side pin D picks the output edge, as its level picks the stored values of the cell. Its CLK stage drives the middle, a step between the stored levels that is triggered where the CLK stage's output crosses its input threshold and held after the clock edge. Once the output edge's delay has passed, the middle rises along that edge's first-order lag. The subcircuit reads the delay and the lag from the middle table at the slew of the CLK stage's output, which it times itself between the library's slew thresholds, so it takes no parameter. A delay can end before the CLK stage's output has passed its last slew threshold. Until then, the slew is the larger of the span so far and the early part of the edge, from its first slew threshold to the trigger, scaled to the whole span. Past the table's slowest slew the delay and lag extend its last interval, where zarc's solver stops with an error.
 - A receiver subcircuit holds only the first stage of the arc that starts at its pin, with its table, its pin and Miller capacitances and the capacitance of its output node. The Miller coupling of the stage after it counts to ground, as in zarc's solver. It loads the far end of a wire as the receiving cell does in zarc's own stage solves. A flip-flop's CLK receiver takes the capacitances of the side state that its D pin gives.
 
 The playback bench runs every stage case with no transistor in it:
@@ -440,7 +440,7 @@ make playback
 
 Each case first runs at transistor level, as in the stages bench. The wave that this reference records at the upstream driver's output pin then drives the near end of the upstream wire as a PWL source, in a deck that holds the upstream ladder, the exported subcircuit in place of the cell under test, its wire and the receiver subcircuit of the far end's pin. The PWL keeps only the samples that a line between their neighbours would miss by more than 1 mV, because ngspice cuts its step at every corner of a PWL. The subcircuit's input pin loads the upstream wire as the cell did, so its pin capacitance stays under test, and the slew at that pin is a playback figure beside the delays and slews. A playback deck includes no device model.
 
-A flip-flop's middle parameters are taken at the slew that zarc's solver gives the CLK stage's output for the case's input. zarc's own solver also runs on each case's input, and on the upstream wire from the recorded drive into the cell's first stage, so the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints three figures and the input slew's worst ratio against ngspice.
+Every subcircuit plays back as it is written, with nothing set for the case. zarc's own solver also runs on each case's input, and on the upstream wire from the recorded drive into the cell's first stage, so the report gives the playback's error against ngspice and against the solver, by arc and wire class. The bench prints three figures and the input slew's worst ratio against ngspice.
 
 | figure | definition | judged by |
 |---|---|---|
@@ -452,31 +452,41 @@ A deck's analysis CPU time is the user and system time of its ngspice process, r
 
 A case whose playback cannot be measured leaves both error figures without a value, and `speed_ratio` has none unless every pair of decks has positive analysis times. An arc is left out only where `signoff/pending` lists `playback:CELL/CORNER/ARC` with its measured error.
 
-`--one-case-per-edge` plays back one case for each arc and output edge, the first in name order on a resistive wire. A clock gate's or the latch's case measures both output edges, and a flip-flop's case one, so the stage cases of today give nine. CI plays back this sample, and `make playback` and `make release` play back every case.
+`--one-case-per-edge` plays back one case for each arc and output edge, the first in name order on a resistive wire. A flip-flop's middle follows the slew of its CLK stage, so each output edge of a flip-flop plays back instead on its case whose upstream wire has the most capacitance. A clock gate's or the latch's case measures both output edges, and a flip-flop's case one, so the stage cases of today give nine. CI plays back this sample, and `make playback` and `make release` play back every case.
 
-These are the playback's errors at tt from `zarc playback --config signoff/zarc_full.toml` with the kit's models, over all 54 cases, on the change that took the transistors out of the playback decks. Each cell gives the median and the worst error over every case and edge of the arc.
+These are the playback's errors at tt from `zarc playback --config signoff/zarc_full.toml` with the kit's models, over all 55 cases, on the change that let the exported flip-flops time their own CLK stage. Each cell gives the median and the worst error over every case and edge of the arc.
 
 | arc | points | stage delay against ngspice | far-end slew against ngspice | input slew against ngspice | stage delay against zarc's solver | input slew against zarc's solver |
 |---|---|---|---|---|---|---|
-| dlclkp_1 CLK to GCLK | 26 | 0.33%, -1.67% | 0.25%, +1.42% | 0.24%, +2.49% | 0.10%, +0.81% | 0.04%, -0.80% |
-| dlclkp_4 CLK to GCLK | 24 | 0.44%, -1.69% | 0.37%, -1.50% | 0.09%, +0.66% | 0.16%, +0.99% | 0.04%, -0.96% |
-| sdlclkp_2 CLK to GCLK | 12 | 0.35%, -1.06% | 0.18%, -0.99% | 0.12%, +1.66% | 0.06%, +0.59% | 0.04%, -0.63% |
-| dlxbn_1 D to Q | 10 | 0.96%, -3.56% | 0.17%, +0.60% | 0.13%, +0.97% | 0.31%, +0.88% | 0.04%, +0.30% |
-| dlxbn_1 D to Q_N | 8 | 0.71%, -2.49% | 0.24%, +1.55% | 0.57%, +1.43% | 0.42%, +1.49% | 0.08%, -0.51% |
-| dfxtp_4 CLK to Q | 8 | 0.20%, -0.74% | 0.26%, +1.81% | 0.13%, +0.24% | 0.28%, +0.72% | 0.01%, +0.05% |
-| dfrtp_2 CLK to Q | 6 | 0.98%, -2.04% | 0.18%, -0.96% | 0.14%, +0.22% | 0.39%, -0.93% | 0.00%, +0.05% |
+| dlclkp_1 CLK to GCLK | 26 | 0.33%, -1.67% | 0.24%, +1.42% | 0.24%, +2.48% | 0.10%, +0.81% | 0.04%, -0.80% |
+| dlclkp_4 CLK to GCLK | 24 | 0.43%, -1.69% | 0.36%, -1.50% | 0.08%, +0.64% | 0.16%, +0.99% | 0.04%, -0.95% |
+| sdlclkp_2 CLK to GCLK | 12 | 0.34%, -1.06% | 0.18%, -0.99% | 0.12%, +1.69% | 0.07%, +0.60% | 0.04%, -0.62% |
+| dlxbn_1 D to Q | 10 | 0.95%, -3.56% | 0.17%, +0.60% | 0.12%, +0.97% | 0.31%, +0.88% | 0.04%, +0.31% |
+| dlxbn_1 D to Q_N | 8 | 0.72%, -2.49% | 0.24%, +1.55% | 0.57%, +1.43% | 0.42%, +1.48% | 0.08%, -0.51% |
+| dfxtp_4 CLK to Q | 9 | 0.19%, -1.16% | 0.26%, +1.81% | 0.07%, +0.24% | 0.23%, +0.74% | 0.00%, +0.06% |
+| dfrtp_2 CLK to Q | 6 | 0.95%, -2.07% | 0.18%, -0.96% | 0.14%, +0.22% | 0.37%, -0.96% | 0.00%, +0.04% |
 
-`delay_ratio` was 0.712, `slew_ratio` 0.363 and the input slew's worst ratio 0.499. These are the CPU times of that run, on 8 cores, and of two runs of the nine-case sample pinned to 2 cores, each the least of three runs of every deck.
+`delay_ratio` was 0.711, `slew_ratio` 0.361 and the input slew's worst ratio 0.496. The same command with `--corner ss` and `--corner ff`, on the 15 flip-flop cases alone, played back every flip-flop case within the bound. This table gives the worst stage delay error of each flip-flop over its bound at each corner, and the case with the longest clock wire.
+
+| corner | dfxtp_4, 9 points | dfrtp_2, 6 points | dfxtp_4_q_fall_met1_900 in ngspice | the same played back |
+|---|---|---|---|---|
+| tt | 0.23 | 0.41 | 391.64 ps | 387.11 ps |
+| ss | 0.21 | 0.36 | 665.98 ps | 659.11 ps |
+| ff | 0.26 | 0.46 | 270.47 ps | 266.97 ps |
+
+These are the CPU times of the playback's runs. Each row names its run, and each time is the least of three runs of every deck.
 
 | run | pairs of decks | references less their model load | playback less its load | `speed_ratio`, lowest pair | highest pair |
 |---|---|---|---|---|---|
-| all 54 cases, 8 cores | 9 | 42.48 to 60.49 s a deck | 4.17 to 9.39 s a deck | 5.72 | 11.15 |
+| all 54 cases, 8 cores, the change that took the transistors out | 9 | 42.48 to 60.49 s a deck | 4.17 to 9.39 s a deck | 5.72 | 11.15 |
 | nine-case sample, 2 cores | 2 | 19.68 and 6.88 s | 4.00 and 1.02 s | 4.92 | 6.71 |
 | nine-case sample, 2 cores, again | 2 | 20.07 and 7.09 s | 3.62 and 0.99 s | 5.55 | 7.13 |
 | nine-case sample, 2 cores, CI run of fbedba0 | 2 | 21.58 and 7.54 s | 5.71 and 1.83 s | 3.78 | 4.13 |
 | nine-case sample, 2 cores, CI run of 36c2a5d | 2 | 23.50 and 6.15 s | 4.54 and 1.45 s | 4.23 | 5.17 |
+| all 55 cases, 6 decks at once on 8 cores, the change that let the flip-flops time their CLK stage | 10 | 9.30 to 13.31 s a deck | 2.62 to 4.63 s a deck | 2.54 | 4.77 |
+| nine-case sample under signoff, 2 cores, the same change | 2 | 11.05 and 2.90 s | 3.21 and 0.87 s | 3.33 | 3.45 |
 
-The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using. In the two CI runs of the change that gave the solver its own Radau stepper, the playback decks took 1.3 to 1.8 times the CPU of the earlier runs of the same cases, with the references about where they were. The cause is not found, and the lowest ratio, 3.78, is the least margin over the bound of 3 so far.
+The playback decks that kept the upstream cell and the receiver at transistor level had given ratios of 1.01 and 1.28, so taking the transistors out is what makes the subcircuits worth using. In the run of all 55 cases, the deck of the latch's six cases and the two decks of flip-flop cases miss the bound of 3, so `make release` does not sign off `playback_speed`, and `signoff/pending` lists it with their ratios. In the two CI runs of the change that gave the solver its own Radau stepper, the playback decks took 1.3 to 1.8 times the CPU of the earlier runs of the same cases, with the references about where they were. The cause is not found.
 
 `JOBS=N` sets how many ngspice runs go at once (the default is the core count). Every build shares `build/cache/`, so a second build runs only what changed.
 
