@@ -21,7 +21,7 @@ from zarc.cases.stages import (
 )
 from zarc.cells import Arc, Cell
 from zarc.csm.clocked import ClockedModel
-from zarc.csm.model import LadderLoad, LumpedLoad, simplify, solve_driven_wire
+from zarc.csm.model import LadderLoad, simplify, solve_driven_wire
 from zarc.csm.solve import Waveform
 from zarc.export.subcircuit import Exported, check_ports, export_model, export_receiver, write_exported
 from zarc.kit import Kit, read_subcircuit_ports
@@ -141,16 +141,17 @@ def edge_sample(cases: list[StageCase], cells: dict[str, Cell], kit: Kit) -> lis
         if arc.clocked:
             capacitance = case_ladders(kit, case).upstream.capacitance
             for edge in edges:
-                if edge not in slowest.get((case.cell, case.arc), {}) or capacitance > slowest[(case.cell, case.arc)][edge][0]:
-                    slowest.setdefault((case.cell, case.arc), {})[edge] = (capacitance, case)
+                key = (case.cell, case.arc, edge)
+                if key not in slowest or capacitance > slowest[key][0]:
+                    slowest[key] = (capacitance, case)
         elif case.wire.wire_class == SAMPLE_CLASS and not edges <= covered[0]:
             covered[0].update(edges)
             covered[1].append(case)
-    for key, chosen in slowest.items():
-        for edge, (_, case) in sorted(chosen.items(), key=lambda item: item[1][1].name):
-            wanted[key][0].add(edge)
-            if case not in wanted[key][1]:
-                wanted[key][1].append(case)
+    for (cell, arc, edge), (_, case) in sorted(slowest.items(), key=lambda item: item[1][1].name):
+        covered = wanted[(cell, arc)]
+        covered[0].add(edge)
+        if case not in covered[1]:
+            covered[1].append(case)
 
     # every arc of the cases keeps both output edges
     missing = [f"{cell} {arc} ({', '.join(sorted({'rise', 'fall'} - edges))})" for (cell, arc), (edges, _) in sorted(wanted.items()) if edges != {"rise", "fall"}]
