@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors. Finding Z1 comes from an issue on the exported flip-flops.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors. Findings Z1 and Z2 come from issues on the exported flip-flops and on the release library at ss.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ This table follows each finding of the design reviews to the test or run that co
      - Exported flip-flops held their middle delays at one slew, so dfxtp_4_q_fall_met1_900 played back 7.7% fast.
      - The subcircuit times its CLK stage's slew and reads the middle table there.
      - ``test_flip_flop_middle_follows_its_clock_stage_slew``, CI's playback sample and its fault.
+   * - Z2
+     - medium
+     - The release library at ss held dlxbn_1 and dfxtp_4, which no run had judged there, at a kit median of 28.64%.
+     - Each cell that misses at ss is left out by its row.
+     - signoff's reference item of ``signoff/zarc_full.toml``, run by ``make release`` only.

@@ -2,7 +2,7 @@
 
 zarc characterises sky130_fd_sc_hd sequential cells from its own ngspice runs of the kit's transistor netlists. It is built for ring oscillators whose stages are joined by long metal runs, where NLDM tables, ramp-based effective capacitance and tp = 0.69 Req CL all fail. Every number zarc writes comes from a simulation it ran itself. No table is copied from a shipped library.
 
-Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The clock gates are built at the tt, ss and ff corners. At ss, dlclkp_1 misses the kit-median bound and is left out, as `signoff/pending` records. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto zarc's library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
+Today zarc characterises the clock gates sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__dlclkp_4, the latch sky130_fd_sc_hd__dlxbn_1 and the flip-flop sky130_fd_sc_hd__dfxtp_4 into NLDM Liberty libraries. The tt and ff libraries hold all four. At ss, dlclkp_1, dlxbn_1 and dfxtp_4 miss the kit-median bound, so the ss library holds dlclkp_4 alone and `signoff/pending` lists the other three. It also builds a current-source model of every arc of the six cells: CLK to GCLK of dlclkp_1, dlclkp_4 and sdlclkp_2, D to Q_N and D to Q of dlxbn_1, and CLK to Q of dfxtp_4 and dfrtp_2. It holds each model and the first-order Req baseline against stage cases in ngspice. It reduces each wire to a pi and to the Elmore lump by moments and solves the current-source models into them. It chains the models around rings of 3, 5 and 7 stages and holds their periods and stage delays against the whole rings in ngspice. It writes each ring's wires as SPEF and its stage delays as SDF, and times the rings in OpenSTA beside the models. It writes each model as an ngspice subcircuit and plays it back against the transistor netlists. Yosys maps a small design onto zarc's library. The Liberty views of sdlclkp_2 and dfrtp_2, and the constraints and internal power of every cell, are planned. `signoff/pending` lists every part that is not built yet.
 
 ## Getting started
 
@@ -70,6 +70,16 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 | `make run` | `zarc_full.toml` | every cell whose Liberty view cells.toml describes, at `CORNER` (default tt), then the three rings from the current-source models of every arc | `build/liberty/`, `build/csm/`, `build/report/rings/` |
 | `make ci` | `zarc.toml`, `zarc_corners.toml` | the CI sample: dlclkp_1 and dlxbn_1 at tt, dlclkp_1 at ff (at ss it is left out and not characterised); the current-source models of every arc at tt, and of dlclkp_1, dlclkp_4 and dlxbn_1 at ss and ff; the Yosys mapping of the latch | `build/ci/liberty/`, `build/csm/`, `build/ci/yosys/` |
 | `make release` | `zarc_full.toml` | every cell at every corner and the current-source models, then `signoff run --release` | `build/liberty/`, `build/csm/` |
+
+`make release` writes one library for each corner. A cell that misses at a corner is left out of that corner's library, and `signoff/pending` gives its measured error. The kit medians are from `signoff run signoff/zarc_full.toml --only reference` on the libraries that `zarc lib` built at 023f647, with dlclkp_1, dlxbn_1 and dfxtp_4 left out at ss.
+
+| corner | library | cells | kit median |
+|---|---|---|---|
+| tt | `zarc_tt_025C_1v80.lib` | dlclkp_1, dlclkp_4, dlxbn_1, dfxtp_4 | 16.52% |
+| ss | `zarc_ss_100C_1v60.lib` | dlclkp_4 | 24.69% |
+| ff | `zarc_ff_n40C_1v95.lib` | dlclkp_1, dlclkp_4, dlxbn_1, dfxtp_4 | 11.46% |
+
+At ss every arc of the four cells passes signoff's arcs check, and every delay and slew table runs faster than the kit's ss table at its median. So the kit's ss tables and the transistor netlists at ss disagree, by 23.7% to 43.4% at the median for the delays of dlxbn_1 and dfxtp_4. A cell that misses stays out of the ss library until it passes.
 
 Build the default library at tt and predict the rings with it:
 
@@ -510,7 +520,7 @@ signoff run signoff/zarc_corners.toml
 | not written yet | `signoff/zarc_extracted.limits.toml` | tt | dlclkp_1 on Magic-extracted netlists, listed as `extracted:magic` |
 | not written yet | `signoff/zarc_full_extracted.limits.toml` | tt, ss, ff | all six on Magic-extracted netlists, listed as `extracted:magic` |
 
-The CI sample at tt was dlclkp_1, dlxbn_1 and dfxtp_4 until two CI runs with all three, both pinned to 2 cores, took 44.7 and 47.4 minutes (6539e9c and 6bb73c6). The second passes the 45 minutes of the drop rule in the architecture's Budgets section, so dfxtp_4 left the CI sample's Liberty at tt. Its current-source model and stage cases stay in CI, and `make release` still builds and signs off its Liberty view.
+The CI sample at tt was dlclkp_1, dlxbn_1 and dfxtp_4 until two CI runs with all three, both pinned to 2 cores, took 44.7 and 47.4 minutes (6539e9c and 6bb73c6). The second passes the 45 minutes of the drop rule in the architecture's Budgets section, so dfxtp_4 left the CI sample's Liberty at tt. Its current-source model and stage cases stay in CI, and `make release` still builds its Liberty view at every corner and keeps it at tt and ff.
 
 The `*.limits.toml` files are exact copies of the locked specification and are never edited here. When the lock changes, copy its files again with `cp`.
 
