@@ -79,7 +79,7 @@ Each build follows a sign-off configuration in `signoff/`, which names the cells
 | ss | `zarc_ss_100C_1v60.lib` | dlclkp_4 | 24.69% |
 | ff | `zarc_ff_n40C_1v95.lib` | dlclkp_1, dlclkp_4, dlxbn_1, dfxtp_4 | 11.46% |
 
-At ss every arc of the four cells passes signoff's arcs check, and every delay and slew table runs faster than the kit's ss table at its median. So the kit's ss tables and the transistor netlists at ss disagree, by 23.7% to 43.4% at the median for the delays of dlxbn_1 and dfxtp_4. A cell that misses stays out of the ss library until it passes.
+At ss every arc of the four cells passes signoff's arcs check, and every delay and slew table runs faster than the kit's ss table at its median. So the kit's ss tables and the transistor netlists at ss disagree, by 23.7% to 43.4% at the median for the delays of dlxbn_1 and dfxtp_4.
 
 Build the default library at tt and predict the rings with it:
 
