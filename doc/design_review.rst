@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors. Findings Z1 and Z2 come from issues on the exported flip-flops and on the release library at ss.
+This table follows each finding of the design reviews to the test or run that covers it. Where the part is not built yet, the last column names its row in ``signoff/pending``. Findings R, L and B come from the first review of the architecture. Findings S come from the second review of the plan. Findings V come from the review of the changed sign-off, constraint search and budget. Findings W come from the review of the receivers, the ring reference, the SDF round trip and the budget. Findings X come from the review of extraction, the supply sweep, short-circuit energy and the budget. Findings Y come from the review of playback decks without transistors. Findings Z1, Z2 and Z3 come from issues on the exported flip-flops, on the release library at ss and on the exported subcircuits' table names and start.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ This table follows each finding of the design reviews to the test or run that co
      - The release library at ss held dlxbn_1 and dfxtp_4, which no run had judged there, at a kit median of 28.64%.
      - Each cell that misses at ss is left out by its row.
      - signoff's reference item of ``signoff/zarc_full.toml``, run by ``make release`` only.
+   * - Z3
+     - low
+     - Subcircuits named tables by absolute path, and exported ring7_met3 at ss found no operating point from ``.ic``.
+     - Tables are named without a folder. Internal table nodes leak 1 Gohm to VGND.
+     - ``test_every_written_subcircuit_names_its_tables_beside_it``, ``test_exported_ring7_met3_at_ss_starts_from_its_initial_condition``.

@@ -11,6 +11,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from conftest import modelled_tt_arcs, tt_model_decks
 from test_csm_build import model_decks
 
 import zarc.bench.playback
@@ -20,7 +21,9 @@ from zarc.bench.playback import (
     DeckTime,
     PlaybackRun,
     edge_sample,
+    export_arcs,
     export_cases,
+    export_receivers,
     judge_cases,
     playback_cases,
     playback_ratio,
@@ -33,9 +36,11 @@ from zarc.bench.playback import (
     timed_runs,
 )
 from zarc.bench.stages import BenchError, model_loader, receiver_model
+from zarc.cases.ring_reference import measure_ring, ring_deck
+from zarc.cases.rings import RingCase, read_ring, stage_arc
 from zarc.cases.stages import Substitute, case_edges, case_ladders, find_arc, instance, load_cases, read_case, receiver_arc, receiver_levels, reference_decks, substituted
 from zarc.cells import load_cells
-from zarc.csm.build import build_models, model_path
+from zarc.csm.build import build_decks, build_models, model_path
 from zarc.csm.clocked import ClockedModel
 from zarc.csm.fit import Capacitances
 from zarc.csm.middle import Middle, MiddleTable
@@ -122,7 +127,7 @@ def test_table2d_matches_the_bilinear_lookup_off_the_grid(tmp_path):
 def test_resistor_stage_into_its_capacitance_delays_by_ln2_rc(cells, tmp_path):
     print("stepping a 10 kohm, 20 fF stage written as a subcircuit")
     resistance, capacitance = 10e3, 20e-15
-    exported = export_model(resistor_model(resistance, capacitance), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path / "export", THRESHOLDS)
+    exported = export_model(resistor_model(resistance, capacitance), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, THRESHOLDS)
     path = write_exported(exported, tmp_path / "export")
     body = "\n".join(
         [
@@ -160,7 +165,7 @@ def test_flip_flop_middle_follows_its_clock_stage_slew(cells, tmp_path, level, e
     print(f"clocking the synthetic flip-flop with D at {level} by a CLK ramp of {ramp_ps} ps, both clock edges")
     model = flip_flop_model()
     arc = cells[FLIP_FLOP].arcs[0]
-    exported = export_model(model, cells[FLIP_FLOP], arc, FLIP_FLOP_PORTS, tmp_path / "export", THRESHOLDS)
+    exported = export_model(model, cells[FLIP_FLOP], arc, FLIP_FLOP_PORTS, THRESHOLDS)
     path = write_exported(exported, tmp_path / "export")
     assert "params:" not in exported.text
     body = "\n".join(
@@ -210,8 +215,8 @@ def test_flip_flop_middle_follows_its_clock_stage_slew(cells, tmp_path, level, e
 )
 def test_flip_flop_export_with_its_trigger_off_the_slew_span_fails(cells, tmp_path, thresholds, reason):
     with pytest.raises(ExportError, match=re.escape(reason)):
-        export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, thresholds)
-    export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, replace(thresholds, input_threshold_pct_rise=50, input_threshold_pct_fall=50, slew_derate_from_library=0.5))
+        export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, thresholds)
+    export_model(flip_flop_model(), cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, replace(thresholds, input_threshold_pct_rise=50, input_threshold_pct_fall=50, slew_derate_from_library=0.5))
 
 
 def test_middle_slews_that_write_alike_fail(cells, tmp_path):
@@ -223,14 +228,14 @@ def test_middle_slews_that_write_alike_fail(cells, tmp_path):
         changed = replace(model, middle=replace(model.middle, rise=close))
         if fails:
             with pytest.raises(ExportError, match="do not ascend as written"):
-                export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, THRESHOLDS)
+                export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, THRESHOLDS)
         else:
-            export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, tmp_path, THRESHOLDS)
+            export_model(changed, cells[FLIP_FLOP], cells[FLIP_FLOP].arcs[0], FLIP_FLOP_PORTS, THRESHOLDS)
 
 
 def test_changed_table_changes_the_file_name_and_the_deck_key(cells, tmp_path):
-    first = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
-    second = export_model(resistor_model(10.001e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
+    first = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, THRESHOLDS)
+    second = export_model(resistor_model(10.001e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, THRESHOLDS)
     assert set(first.tables) != set(second.tables)
     keys = []
     for number, exported in enumerate((first, second)):
@@ -242,7 +247,7 @@ def test_changed_table_changes_the_file_name_and_the_deck_key(cells, tmp_path):
 
 
 def test_missing_table_file_fails(cells, tmp_path):
-    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
+    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, THRESHOLDS)
     path = write_exported(exported, tmp_path)
     (tmp_path / next(iter(exported.tables))).unlink()
     with pytest.raises(RunError, match=r"\.table, which does not exist"):
@@ -268,12 +273,12 @@ def test_table_extends_its_edge_cells_linearly():
 
 
 def test_pin_list_that_differs_from_the_cell_fails(cells, tmp_path):
-    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, tmp_path, THRESHOLDS)
+    exported = export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), CLOCK_GATE_PORTS, THRESHOLDS)
     check_ports(exported.text, exported.name, CLOCK_GATE_PORTS)
     with pytest.raises(ExportError, match="has ports CLK GATE VGND VNB VPB VPWR GCLK, where the cell has CLK VGND GATE"):
         check_ports(exported.text, exported.name, ["CLK", "VGND", "GATE", "VNB", "VPB", "VPWR", "GCLK"])
     with pytest.raises(ExportError, match="port GCLK is not among"):
-        export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], tmp_path, THRESHOLDS)
+        export_model(resistor_model(10e3, 20e-15), cells[CLOCK_GATE], arc_of(cells, CLOCK_GATE), ["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"], THRESHOLDS)
     with pytest.raises(ExportError, match="no subcircuit"):
         check_ports(exported.text, "zarc_other", CLOCK_GATE_PORTS)
 
@@ -585,11 +590,91 @@ def receiver_table_decks(build: Path) -> list[Deck]:
     return decks
 
 
+RING = Path(__file__).parent / "cases" / "rings" / "ring7_met3.toml"
+RING_CORNER = "ss"
+
+# This sets only the length of both ring runs, at about 15 periods of the transistor
+# ring at ss; measure_ring fails a run that holds too few crossings.
+RING_PERIOD_NS = 12.5
+RING_PERIOD_SHARE = 0.1
+
+
+def ring_arcs(cells) -> tuple[RingCase, dict]:
+    """ring7_met3 and the cell and arc of each of its stages."""
+    ring = read_ring(RING, cells)
+    return ring, {(stage.cell, stage.arc): (cells[stage.cell], stage_arc(cells, stage, ring.name)) for stage in ring.stages}
+
+
+def ring_decks(build: Path) -> list[Deck]:
+    """The model decks of ring7_met3's arcs at ss and the deck of the transistor ring."""
+    kit, cells = load_kit("sky130hd", RING_CORNER), load_cells()
+    ring, arcs = ring_arcs(cells)
+    return build_decks(kit, list(arcs.values()), build / "netlists" / kit.corner.name)[1] + [ring_deck(kit, ring, cells, RING_PERIOD_NS)[0]]
+
+
 EARLY_DECKS = {
     "test_run_playback_on_a_warm_cache_runs_its_timed_decks_again": warm_case_decks,
     "test_input_capacitance_scaled_by_four_moves_the_playback_past_its_bound": scaled_case_decks,
     "test_receiver_subcircuit_against_zarc_s_receiver": receiver_table_decks,
+    "tt_models": tt_model_decks,
+    "test_exported_ring7_met3_at_ss_starts_from_its_initial_condition": ring_decks,
 }
+
+
+TABLE_LINE = re.compile(r'^\.model (\S+) table2d \(.*\bfile="([^"]*)"\)$', re.MULTILINE)
+SOURCE_LINE = re.compile(r"^a\d+ %vd\(\S+ VGND\) %vd\((\S+) VGND\) %id\(VGND (\S+)\) (\S+)$", re.MULTILINE)
+SUBCKT = re.compile(r"^\.subckt \S+ (.*)$", re.MULTILINE)
+
+
+def test_every_written_subcircuit_names_its_tables_beside_it(cells, tmp_path, tt_models):
+    kit, arcs = modelled_tt_arcs()
+    model_of = lambda cell, arc: tt_models(cell.name, arc.name)
+    folder = tmp_path / "export"
+    written = export_arcs(kit, arcs, model_of, folder)
+    written.update(export_receivers(kit, cells, {(cell.name, arc.related_pin) for cell, arc in arcs.values()}, model_of, folder))
+    print(f"reading the {len(written)} subcircuits that the export of every modelled arc at tt wrote")
+
+    # check each table's name and each driven node's leak
+    for exported, path in written.values():
+        text = path.read_text()
+        ports = SUBCKT.search(text).group(1).split()
+        tables = dict(TABLE_LINE.findall(text))
+        sources = SOURCE_LINE.findall(text)
+        print(f"{path.name}: {len(tables)} tables, {sum(node not in ports for node, _, _ in sources)} internal nodes driven by a table")
+        assert tables and len(sources) == len(tables) == len(exported.tables)
+        for model, file in tables.items():
+            assert Path(file).name == file and not Path(file).is_absolute(), f"{path.name}: {model} names {file}"
+            assert (folder / file).read_text() == exported.tables[file]
+        for node, into, model in sources:
+            assert into == node and model in tables
+            if node not in ports:
+                assert re.search(rf"^r\S+ {node} VGND 1e\+?0?9$", text, re.MULTILINE), f"{path.name}: node {node} has no leak to VGND"
+
+
+def test_exported_ring7_met3_at_ss_starts_from_its_initial_condition(cells, tmp_path, shared_runner):
+    kit = load_kit("sky130hd", RING_CORNER)
+    ring, arcs = ring_arcs(cells)
+    build_models(kit, list(arcs.values()), shared_runner, tmp_path / "models")
+    exported = export_arcs(kit, arcs, model_loader(tmp_path / "models", RING_CORNER), tmp_path / "export")
+
+    # every stage a subcircuit, started as the transistor ring is
+    substitutes = {number: Substitute(exported[(stage.cell, stage.arc)][0].name) for number, stage in enumerate(ring.stages)}
+    includes = tuple(sorted(path for _, path in exported.values()))
+    transistors, stop = ring_deck(kit, ring, cells, RING_PERIOD_NS)
+    played, played_stop = ring_deck(kit, ring, cells, RING_PERIOD_NS, substitutes=substitutes, includes=includes)
+    starts = [line for line in played.text.splitlines() if line.startswith(".ic")]
+    print(f"{played.name}: {len(includes)} subcircuits, started by {' '.join(starts)}, run to {played_stop:g} ns")
+    assert starts == [".ic v(s0_in)=0"] and stop == played_stop
+    reads = [line for line in played.text.splitlines() if line.startswith((".include", ".lib", ".temp"))]
+    assert reads == [f'.include "{path.resolve()}"' for path in includes]
+
+    # both rings' periods
+    results = shared_runner.run_many([transistors, played])
+    reference = measure_ring(results[0].plots[0], ring, cells, kit, stop)
+    found = measure_ring(results[1].plots[0], ring, cells, kit, stop, frozenset(substitutes))
+    error = (found.period - reference.period) / reference.period
+    print(f"ring7_met3 at ss: transistor ring {reference.period * 1e9:.4f} ns, exported subcircuits {found.period * 1e9:.4f} ns, {error * 100:+.2f}%")
+    assert abs(error) <= RING_PERIOD_SHARE
 
 
 def scaled_input(path: Path, pin: str, factor: float) -> None:
@@ -667,7 +752,7 @@ def test_receiver_subcircuit_against_zarc_s_receiver(cells, tmp_path, shared_run
         case = read_case(CASES / f"{case_name}.toml", cells)
         cell = cells[name]
         arc = receiver_arc(cell, case.receiver_pin, case.name)
-        exported = export_receiver(models[name], cell, arc, read_subcircuit_ports(kit, name), tmp_path / "export")
+        exported = export_receiver(models[name], cell, arc, read_subcircuit_ports(kit, name))
         path = write_exported(exported, tmp_path / "export")
         wire = case_ladders(kit, case).wire
         levels = receiver_levels(cell, arc, case.receiver_side_pins, case.name)

@@ -13,7 +13,7 @@ import pytest
 import zarc.runner
 from zarc.cases.ring_reference import CROSSINGS, DROPPED_PERIODS, crossings, input_trace, measure_ring, ring_deck, storage_trace
 from zarc.cases.rings import read_ring, stage_arc, start_levels
-from zarc.cases.stages import CaseError
+from zarc.cases.stages import CaseError, Substitute
 from zarc.cells import load_cells
 from zarc.kit import load_kit
 from zarc.measure import MeasureError, crossing
@@ -179,6 +179,55 @@ def test_measure_ring_refuses_a_short_run_and_a_ring_that_does_not_start(kit, ce
     plot.data[input_trace(1)][:] = 0.0
     with pytest.raises(MeasureError, match="ring ring3_li1: the ring did not start: stage 1's input crosses vdd/2 0 times in 47 ns"):
         measure_ring(plot, ring, cells, kit, STOP)
+
+
+def test_ring_deck_with_one_stage_substituted_keeps_the_others_at_transistor_level(kit, cells, ring, tmp_path):
+    include = tmp_path / "played.sp"
+    include.write_text("* a stand-in\n")
+    deck, _ = ring_deck(kit, ring, cells, PREDICTED_NS, substitutes={1: Substitute("played_gate")}, includes=(include,))
+    lines = deck.text.splitlines()
+    print(f"{deck.name}: stage 1 played by played_gate")
+
+    # check the instances and the models read
+    assert deck.name == "rings.ring3_li1"
+    assert [line.split()[-1] for line in lines if line.startswith("xs")] == [ring.stages[0].cell, "played_gate", ring.stages[2].cell]
+    assert lines.count(f'.include "{include.resolve()}"') == 1
+    assert f'.include "{kit.netlist}"' in lines
+
+    # check that stage 1 sets and writes no stored value
+    assert [line for line in lines if line.startswith(".ic v(xs1.")] == []
+    assert "xs1." not in next(line for line in lines if line.startswith("write "))
+    assert any(line.startswith(".ic v(xs0.") for line in lines) and any(line.startswith(".ic v(xs2.") for line in lines)
+
+
+def test_ring_deck_of_subcircuits_alone_reads_no_device_model(kit, cells, ring, tmp_path):
+    include = tmp_path / "played.sp"
+    include.write_text("* a stand-in\n")
+    substitutes = {number: Substitute(f"played_{number}") for number in range(len(ring.stages))}
+    deck, _ = ring_deck(kit, ring, cells, PREDICTED_NS, substitutes=substitutes, includes=(include,))
+    lines = deck.text.splitlines()
+    print(f"{deck.name}: {lines[0]}")
+    assert deck.name == "playback.ring3_li1" and "behavioural subcircuits" in lines[0]
+    assert [line for line in lines if line.startswith((".include", ".lib", ".temp"))] == [f'.include "{include.resolve()}"']
+    assert [line for line in lines if line.startswith(".ic")] == [".ic v(s0_in)=0"]
+
+
+@pytest.mark.parametrize("stage", [3, -1])
+def test_ring_deck_refuses_a_substitute_for_a_stage_it_lacks(kit, cells, ring, stage):
+    with pytest.raises(CaseError, match=rf"ring ring3_li1: a substitute for stage {stage}, where the stages are 0 to 2"):
+        ring_deck(kit, ring, cells, PREDICTED_NS, substitutes={stage: Substitute("played")})
+
+
+def test_measure_ring_skips_the_storage_check_of_a_played_stage_only(kit, cells, ring):
+    plot = ring_plot(ring, cells, STOP)
+    plot.data[storage_trace(1, cells["sky130_fd_sc_hd__dlclkp_4"], "M0")][0] = 1.55
+
+    # stage 1 played, then stage 0 played instead
+    found = measure_ring(plot, ring, cells, kit, STOP, frozenset({1}))
+    print(f"stage 1 played: period {found.period / NS:.4f} ns")
+    assert found.period == pytest.approx(PERIOD * NS, rel=1e-4)
+    with pytest.raises(MeasureError, match=r"start-up failed: stage 1 "):
+        measure_ring(plot, ring, cells, kit, STOP, frozenset({0}))
 
 
 @pytest.mark.parametrize("predicted", [0.0, -1.0, math.nan, math.inf])

@@ -16,7 +16,7 @@ import pytest
 
 import zarc.runner
 from zarc.measure import crossing
-from zarc.runner import LOG_NAME, Deck, Runner, RunError, deck_key, run_timed, without_analysis
+from zarc.runner import LOG_NAME, Deck, Runner, RunError, deck_key, run_timed, table_folder, without_analysis
 
 CASES = Path(__file__).resolve().parent / "cases"
 RC_DECK = (CASES / "runner_rc.sp").read_text()
@@ -194,6 +194,112 @@ def test_missing_included_file_fails(tmp_path):
 
     with pytest.raises(RunError, match="which does not exist"):
         deck_key(deck, tmp_path)
+
+
+LOOKUP_SUBCIRCUIT = """.subckt lookup x y out
+a1 %vd(x 0) %vd(y 0) %id(0 out) lookup_table
+.model lookup_table table2d (offset=0 gain=1 order=2 file="lookup.table")
+.ends
+"""
+# Corners in mA at (x, y) = (0, 0), (1, 0), (0, 1), (1, 1), read at x = 0.25, y = 0.6,
+# where the bilinear value is 0.75 * 0.4 * a + 0.25 * 0.4 * b + 0.75 * 0.6 * c + 0.25 * 0.6 * d.
+FIRST_CORNERS, FIRST_VOLTS = (1, 2, 3, 5), 0.3 + 0.2 + 1.35 + 0.75
+SECOND_CORNERS, SECOND_VOLTS = (6, 8, 7, 10), 1.8 + 0.8 + 3.15 + 1.5
+
+
+def lookup_table(corners: tuple[int, int, int, int]) -> str:
+    """A 2 by 2 table2D file of corners in mA; table2D reads the x points, the y points, then one row over x for each y."""
+    low_low, high_low, low_high, high_high = corners
+    return f"* lookup\n2\n2\n0 1\n0 1\n{low_low}e-3 {high_low}e-3\n{low_high}e-3 {high_high}e-3\n"
+
+
+def write_lookup(folder: Path, corners: tuple[int, int, int, int]) -> Path:
+    """A subcircuit whose table2D names its table without a folder, the table beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lookup.table").write_text(lookup_table(corners))
+    (folder / "lookup.sp").write_text(LOOKUP_SUBCIRCUIT)
+    return folder / "lookup.sp"
+
+
+def lookup_deck(name: str, *subcircuits: Path) -> Deck:
+    """The RC deck with its input driven by the table's current into 1k, so v(in) in V is that current in mA."""
+    includes = "".join(f'.include "{subcircuit}"\n' for subcircuit in subcircuits)
+    return Deck(name, rc_deck("vin in 0 pwl(0 0 1n 0 1.1n 1)", f"{includes}vx x 0 0.25\nvy y 0 0.6\nx1 x y in lookup\nrload in 0 1k"))
+
+
+def test_deck_reads_the_table_beside_its_subcircuit(tmp_path):
+    subcircuit = write_lookup(tmp_path / "first", FIRST_CORNERS)
+    runner = Runner(tmp_path / "build", jobs=1, progress=lambda message: None)
+
+    # run the deck
+    print(f"running a deck that includes {subcircuit.name} from {subcircuit.parent.name}")
+    volts = runner.run(lookup_deck("first", subcircuit)).plots[0].trace("v(in)")[-1]
+    print(f"v(in) {volts:.6f} V, by hand {FIRST_VOLTS:.6f} V")
+    assert volts == pytest.approx(FIRST_VOLTS, rel=1e-6)
+
+
+def test_deck_reads_the_table_of_the_copy_it_includes(tmp_path):
+    first = write_lookup(tmp_path / "first", FIRST_CORNERS)
+
+    # copy the subcircuit and its table, then change the copy's values
+    second_folder = tmp_path / "second"
+    second_folder.mkdir()
+    second = Path(shutil.copy(first, second_folder))
+    table = Path(shutil.copy(first.parent / "lookup.table", second_folder))
+    table.write_text(lookup_table(SECOND_CORNERS))
+
+    # run a deck on each
+    print("running a deck on the first subcircuit and one on its copy")
+    runner = Runner(tmp_path / "build", jobs=1, progress=lambda message: None)
+    results = runner.run_many([lookup_deck("first", first), lookup_deck("second", second)])
+    volts = [result.plots[0].trace("v(in)")[-1] for result in results]
+    print(f"v(in) {volts[0]:.6f} V and {volts[1]:.6f} V, by hand {FIRST_VOLTS:.6f} V and {SECOND_VOLTS:.6f} V")
+    assert volts == pytest.approx([FIRST_VOLTS, SECOND_VOLTS], rel=1e-6)
+
+
+def test_tables_named_without_a_folder_in_two_folders_are_refused(tmp_path):
+    first = write_lookup(tmp_path / "first", FIRST_CORNERS)
+    second = write_lookup(tmp_path / "second", SECOND_CORNERS)
+    build = tmp_path / "build"
+    runner = Runner(build, jobs=1, progress=lambda message: None)
+
+    print("running a deck that includes subcircuits from two folders")
+    with pytest.raises(RunError, match="one folder only") as failure:
+        runner.run(lookup_deck("both", first, second))
+    print(failure.value)
+    assert runner.ran == 0
+    assert not (build / "runs").exists()
+
+
+def test_caller_s_ngspice_input_dir_does_not_hide_the_table_beside_the_subcircuit(tmp_path, monkeypatch):
+    subcircuit = write_lookup(tmp_path / "first", FIRST_CORNERS)
+    decoy = write_lookup(tmp_path / "decoy", SECOND_CORNERS)
+    monkeypatch.setenv("NGSPICE_INPUT_DIR", str(decoy.parent))
+
+    # run the deck
+    print(f"running with NGSPICE_INPUT_DIR set to {decoy.parent.name}")
+    runner = Runner(tmp_path / "build", jobs=1, progress=lambda message: None)
+    volts = runner.run(lookup_deck("first", subcircuit)).plots[0].trace("v(in)")[-1]
+    print(f"v(in) {volts:.6f} V, by hand {FIRST_VOLTS:.6f} V beside the subcircuit, {SECOND_VOLTS:.6f} V in the decoy")
+    assert volts == pytest.approx(FIRST_VOLTS, rel=1e-6)
+
+
+def test_missing_table_beside_the_subcircuit_fails(tmp_path):
+    subcircuit = write_lookup(tmp_path / "first", FIRST_CORNERS)
+    (subcircuit.parent / "lookup.table").unlink()
+    runner = Runner(tmp_path / "build", jobs=1, progress=lambda message: None)
+
+    print("running a deck whose table is missing")
+    with pytest.raises(RunError, match="which does not exist") as failure:
+        runner.run(lookup_deck("missing", subcircuit))
+    print(failure.value)
+    assert runner.ran == 0
+
+
+def test_deck_without_tables_has_no_table_folder():
+    folder = table_folder(rc_deck())
+    print(f"table folder of the RC deck: {folder}")
+    assert folder is None
 
 
 def test_cached_result_does_not_run_ngspice(tmp_path, monkeypatch):

@@ -116,18 +116,19 @@ def ngspice_version() -> str:
 
 
 SETTLED_NANOSECONDS = 2_000_000_000
-_file_digests: dict[tuple[str, int, int], tuple[str, list[Path]]] = {}
+_file_digests: dict[tuple[str, int, int], tuple[str, list[Path], bool]] = {}
 
 
-def _file_digest(path: Path) -> tuple[str, list[Path]]:
-    """Digest of a file and the files it reads in turn."""
+def _file_digest(path: Path) -> tuple[str, list[Path], bool]:
+    """Digest of a file, the files it reads in turn, and whether it names a table file without a folder."""
     stat = path.stat()
     key = (str(path), stat.st_mtime_ns, stat.st_size)
     if key in _file_digests:
         return _file_digests[key]
     data = path.read_bytes()
     text = data.decode("latin-1")
-    digest = (hashlib.sha256(data).hexdigest(), _read_files(text, path.parent))
+    bare = any(not Path(match.group(1)).is_absolute() for match in TABLE_FILE.finditer(text))
+    digest = (hashlib.sha256(data).hexdigest(), _read_files(text, path.parent), bare)
 
     # a file written within the last clock tick can be written again without a new
     # mtime on file systems with coarse timestamps, so its digest is kept only once settled
@@ -166,6 +167,21 @@ def deck_files(text: str, base: Path) -> list[Path]:
         seen[resolved] = None
         pending.extend(_file_digest(resolved)[1])
     return sorted(seen)
+
+
+def table_folder(text: str, base: Path | None = None) -> Path | None:
+    """The folder of the files that a deck includes and that name their table files without a folder, or None.
+
+    ngspice looks for such a table file in the folder of the deck it runs, then in
+    NGSPICE_INPUT_DIR, then in its working folder. A deck runs in a folder of its
+    own, so the runner sets NGSPICE_INPUT_DIR to this folder, where the deck's key
+    found the table beside the file that names it. There is one such variable, so
+    the files must share one folder.
+    """
+    folders = sorted({path.parent for path in deck_files(text, base or Path.cwd()) if _file_digest(path)[2]})
+    if len(folders) > 1:
+        raise RunError(f"deck includes files in {folders[0]} and in {folders[1]} that name table files without a folder; ngspice finds them in one folder only")
+    return folders[0] if folders else None
 
 
 def deck_key(deck: Deck, base: Path | None = None, build: Path | None = None) -> str:
@@ -300,10 +316,11 @@ class Runner:
         process's run, and keeps its results out of the cache, so each result has
         the CPU time of its own ngspice process.
         """
-        keys = []
+        keys, tables = [], []
         for deck in decks:
             check_deck(deck)
             keys.append(deck_key(deck, build=self.build))
+            tables.append(table_folder(deck.text))
 
         results: list[Result | None] = [None] * len(decks)
         to_run = []
@@ -349,7 +366,7 @@ class Runner:
         # every lock until the batch ends, so they start from a fork server instead.
         executor = self.executor or concurrent.futures.ProcessPoolExecutor(max_workers=self.jobs, mp_context=multiprocessing.get_context("forkserver"))
         try:
-            failures = self._run_held(decks, keys, results, held, executor, fresh)
+            failures = self._run_held(decks, keys, tables, results, held, executor, fresh)
 
             # wait for the other process, then run what it left
             later = {}
@@ -367,7 +384,7 @@ class Runner:
                     later[position] = handle
             if waiting:
                 self.progress(f"runner: {len(waiting) - len(later)} decks from another process's runs, {len(later)} left to run")
-            failures += self._run_held(decks, keys, results, later, executor, fresh)
+            failures += self._run_held(decks, keys, tables, results, later, executor, fresh)
             if failures:
                 raise RunError("; ".join(failures))
             for position in repeats:
@@ -380,7 +397,7 @@ class Runner:
                 executor.shutdown()
         return results  # type: ignore[return-value]
 
-    def _run_held(self, decks: list[Deck], keys: list[str], results: list, held: dict, executor, fresh: bool = False) -> list[str]:
+    def _run_held(self, decks: list[Deck], keys: list[str], tables: list[Path | None], results: list, held: dict, executor, fresh: bool = False) -> list[str]:
         """Run the decks whose locks this process holds, releasing each lock once its result is cached; returns the failures.
 
         Decks of the most points start first, so that a long deck does not start
@@ -389,12 +406,14 @@ class Runner:
         """
         # a worker of a fork server holds the environment of its start, so each run takes this one
         environment = dict(os.environ, OMP_NUM_THREADS="1")
+        environment.pop("NGSPICE_INPUT_DIR", None)
         folders = {position: self.runs / "fresh" / f"{keys[position]}.{os.getpid()}" if fresh else self.runs / keys[position] for position in held}
         futures = {}
         for position in sorted(held, key=lambda position: -decks[position].points):
             deck = decks[position]
             seconds = WATCHDOG_BASE_SECONDS + WATCHDOG_SECONDS_PER_POINT * deck.points
-            futures[executor.submit(_execute, deck.text, str(folders[position]), seconds, environment)] = position
+            own = environment if tables[position] is None else dict(environment, NGSPICE_INPUT_DIR=str(tables[position]))
+            futures[executor.submit(_execute, deck.text, str(folders[position]), seconds, own)] = position
         failures = []
         try:
             for done_count, future in enumerate(concurrent.futures.as_completed(futures), start=1):

@@ -102,7 +102,7 @@ def export_arcs(kit: Kit, arcs: dict[tuple[str, str], tuple[Cell, Arc]], model_o
     written = {}
     for key, (cell, arc) in sorted(arcs.items()):
         ports = read_subcircuit_ports(kit, cell.name)
-        exported = export_model(model_of(cell, arc), cell, arc, ports, folder, kit.thresholds())
+        exported = export_model(model_of(cell, arc), cell, arc, ports, kit.thresholds())
         check_ports(exported.text, exported.name, ports)
         written[key] = (exported, write_exported(exported, folder))
     return written
@@ -115,7 +115,7 @@ def export_receivers(kit: Kit, cells: dict[str, Cell], pins: set[tuple[str, str]
         cell = cells[name]
         arc = receiver_arc(cell, pin, name)
         ports = read_subcircuit_ports(kit, name)
-        exported = export_receiver(model_of(cell, arc), cell, arc, ports, folder)
+        exported = export_receiver(model_of(cell, arc), cell, arc, ports)
         check_ports(exported.text, exported.name, ports)
         written[(name, pin)] = (exported, write_exported(exported, folder))
     return written

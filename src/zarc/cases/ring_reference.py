@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from zarc.cases.rings import RingCase, StartLevels, stage_arc, start_levels
-from zarc.cases.stages import MAX_STEP_NS, CaseError, device_lines, instance
+from zarc.cases.stages import MAX_STEP_NS, CaseError, Substitute, device_lines, instance, substituted
 from zarc.cells import Cell
 from zarc.kit import Kit
 from zarc.measure import EDGES, MeasureError, crossing
@@ -63,14 +63,30 @@ def storage_trace(number: int, cell: Cell, name: str) -> str:
     return f"v(x{stage_nodes(number)['instance']}.{cell.storage[name]})"
 
 
-def ring_deck(kit: Kit, ring: RingCase, cells: dict[str, Cell], predicted_period: float, header: Path | None = None, netlist: Path | None = None) -> tuple[Deck, float]:
+def ring_deck(
+    kit: Kit,
+    ring: RingCase,
+    cells: dict[str, Cell],
+    predicted_period: float,
+    header: Path | None = None,
+    netlist: Path | None = None,
+    substitutes: dict[int, Substitute] | None = None,
+    includes: tuple[Path, ...] = (),
+) -> tuple[Deck, float]:
     """A deck of the whole ring at a 2 ps maximum step, and its stop in ns.
 
     The predicted period is in ns. The stop is rounded up to a whole ns, so that a
     small change of the prediction leaves the deck's text and its cache key alone.
+    A substitute from the subcircuit files of includes stands in for a stage's
+    cell and holds no stored value to set. A ring whose every stage has one reads
+    no device model, and is named as a playback.
     """
     if not (math.isfinite(predicted_period) and predicted_period > 0):
         raise CaseError(f"ring {ring.name}: predicted period {predicted_period} ns must be positive")
+    substitutes = substitutes or {}
+    strays = sorted(set(substitutes) - set(range(len(ring.stages))))
+    if strays:
+        raise CaseError(f"ring {ring.name}: a substitute for stage {strays[0]}, where the stages are 0 to {len(ring.stages) - 1}")
     vdd = kit.corner.vdd
     stop = float(math.ceil(round((RUN_PERIODS + LAP_SHARE) * predicted_period, 6)))
     starts = start_levels(ring, cells)
@@ -84,16 +100,25 @@ def ring_deck(kit: Kit, ring: RingCase, cells: dict[str, Cell], predicted_period
         following = stage_nodes((number + 1) % len(ring.stages))
         wire = ladder(kit.technology_lef, stage.wire.wire_class, stage.wire.length_um, stage.wire.segments)
         lines = instance(kit, cell, stage_arc(cells, stage, ring.name), node["instance"], node["input"], node["output"], stage.side_pins)
+        stored = starts[number].stored
+        if number in substitutes:
+            lines, stored = substituted(lines, substitutes[number]), {}
         circuits.append(f"* stage {number}: {stage.cell} {stage.arc}, {stage.wire.wire_class} {stage.wire.length_um:g} um in {stage.wire.segments} segments")
         circuits += [line for line in lines if not line.startswith(".ic")]
         circuits.append(wire.elements(node["wire"], node["output"], following["input"]).rstrip())
-        initial_conditions += [f".ic {storage_trace(number, cell, name)}={level(value, vdd)}" for name, value in starts[number].stored.items()]
-        traces += [input_trace(number)] + [storage_trace(number, cell, name) for name in starts[number].stored]
+        initial_conditions += [f".ic {storage_trace(number, cell, name)}={level(value, vdd)}" for name, value in stored.items()]
+        traces += [input_trace(number)] + [storage_trace(number, cell, name) for name in stored]
+
+    # read the device models unless every stage is a subcircuit
+    played = len(substitutes) == len(ring.stages)
+    reads = [] if played else [device_lines(kit, header, netlist)]
+    reads += [f'.include "{Path(path).resolve()}"' for path in includes]
 
     # fill the template
     text = fill(
         "ring.sp",
-        device_lines=device_lines(kit, header, netlist),
+        device_lines="\n".join(reads),
+        level="behavioural subcircuits" if played else "transistor level",
         vdd=f"{vdd:g}",
         name=ring.name,
         stages=len(ring.stages),
@@ -105,7 +130,7 @@ def ring_deck(kit: Kit, ring: RingCase, cells: dict[str, Cell], predicted_period
     )
 
     # count each stage as a watchdog point
-    return Deck(f"rings.{ring.name}", text, points=len(ring.stages)), stop
+    return Deck(f"{'playback' if played else 'rings'}.{ring.name}", text, points=len(ring.stages)), stop
 
 
 def crossings(time: np.ndarray, voltage: np.ndarray, threshold: float, edge: str) -> np.ndarray:
@@ -144,9 +169,11 @@ def _time(plot: Plot, stop: float, where: str) -> np.ndarray:
     return time
 
 
-def _check_start(plot: Plot, ring: RingCase, cells: dict[str, Cell], starts: list[StartLevels], size: int, vdd: float, where: str) -> None:
-    """Every storage node within RAIL_SHARE of vdd of its .ic rail at time zero."""
+def _check_start(plot: Plot, ring: RingCase, cells: dict[str, Cell], starts: list[StartLevels], size: int, vdd: float, where: str, played_stages: frozenset[int]) -> None:
+    """Every storage node of a stage at transistor level within RAIL_SHARE of vdd of its .ic rail at time zero."""
     for number, (stage, start) in enumerate(zip(ring.stages, starts)):
+        if number in played_stages:
+            continue
         cell = cells[stage.cell]
         for name, value in start.stored.items():
             trace = storage_trace(number, cell, name)
@@ -172,10 +199,11 @@ def _check_crossings(time: np.ndarray, inputs: list[np.ndarray], stop: float, vd
         )
 
 
-def measure_ring(plot: Plot, ring: RingCase, cells: dict[str, Cell], kit: Kit, stop: float) -> RingReference:
+def measure_ring(plot: Plot, ring: RingCase, cells: dict[str, Cell], kit: Kit, stop: float, played_stages: frozenset[int] = frozenset()) -> RingReference:
     """The period and each stage's delay for each output edge, from a run of ring_deck with its stop in ns.
 
-    Every failure's message begins with the ring's name, so a caller adds none.
+    A stage of played_stages is a subcircuit with no storage node whose start to check. Every
+    failure's message begins with the ring's name, so a caller adds none.
     """
     where = f"ring {ring.name}"
     vdd = kit.corner.vdd
@@ -184,7 +212,7 @@ def measure_ring(plot: Plot, ring: RingCase, cells: dict[str, Cell], kit: Kit, s
     inputs = [_trace(plot, input_trace(number), time.size, where) for number in range(len(ring.stages))]
 
     # check the start and the crossings
-    _check_start(plot, ring, cells, start_levels(ring, cells), time.size, vdd, where)
+    _check_start(plot, ring, cells, start_levels(ring, cells), time.size, vdd, where, played_stages)
     _check_crossings(time, inputs, stop, vdd, where)
 
     # take the periods from stage 0's rising crossings

@@ -1,4 +1,4 @@
-* ring ${name} of ${stages} stages, transistor level at a ${max_step} maximum step
+* ring ${name} of ${stages} stages, ${level} at a ${max_step} maximum step
 ${device_lines}
 .option seed=1 itl1=200 itl2=100 itl4=50 reltol=1e-4
 

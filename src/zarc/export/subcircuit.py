@@ -28,6 +28,13 @@ EXTENSION_V = 1.8
 # each voltage's rate of change is read as the current of its copy into this capacitor
 SENSE_CAPACITANCE = 1e-15
 
+# table2D returns the bilinear value but takes its slopes from an essentially
+# non-oscillatory fit of the table, and the slope in the output voltage can vanish at
+# points that the operating-point iteration visits. Each node that a table drives
+# inside the subcircuit therefore leaks to VGND through this resistance, which draws
+# under 2 nA at each corner's supply.
+LEAK_RESISTANCE = 1e9
+
 # The input's direction is a node that a rising input drives to 1 and a falling one
 # to 0 within about a ps once it moves at 1 V/ns, and that holds between edges. A
 # weak pull towards the edge that the input's level allows next sets it at DC.
@@ -144,16 +151,21 @@ def capacitance_line(name: str, element: Weighted, rate: str) -> str:
 class Writer:
     """The lines of one subcircuit body and the tables it reads."""
 
-    def __init__(self, name: str, table_folder: Path):
+    def __init__(self, name: str, ports: list[str]):
         self.name = name
-        self.table_folder = Path(table_folder)
+        self.ports = tuple(ports)
         self.lines: list[str] = []
         self.tables: dict[str, str] = {}
         self.rates: dict[tuple[str, str], str] = {}
         self.count = 0
 
     def table(self, table, input_node: str, output_node: str, what: str) -> None:
-        """A table2D source of a stage's current into its output node."""
+        """A table2D source of a stage's current into its output node, with a leak to VGND where that node is internal.
+
+        The table file is named without a folder, so ngspice looks for it in the
+        folder of the deck it runs, then in NGSPICE_INPUT_DIR, then in its working
+        folder.
+        """
         text = table_text(table, what)
         file = table_name(text)
         self.tables[file] = text
@@ -161,8 +173,10 @@ class Writer:
         model = f"{self.name}_table{self.count}"
         self.lines += [
             f"a{self.count} %vd({input_node} {GROUND}) %vd({output_node} {GROUND}) %id({GROUND} {output_node}) {model}",
-            f'.model {model} table2d (offset=0 gain=1 order=2 file="{(self.table_folder / file).resolve()}")',
+            f'.model {model} table2d (offset=0 gain=1 order=2 file="{file}")',
         ]
+        if output_node not in self.ports:
+            self.lines.append(f"rleak{self.count} {output_node} {GROUND} {LEAK_RESISTANCE:g}")
 
     def rate(self, first: str, second: str) -> str:
         """The expression of d(v(first) - v(second))/dt, the current of a copy of that voltage into a small capacitor.
@@ -218,8 +232,8 @@ def chain_elements(model: CsmModel, input_pin: str, nodes: list[str], weights: l
     return sources, elements
 
 
-def export_model(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Path, thresholds: Thresholds) -> Exported:
-    """A subcircuit with the cell's own ports, and the table files it reads from table_folder.
+def export_model(model, cell: Cell, arc: Arc, ports: list[str], thresholds: Thresholds) -> Exported:
+    """A subcircuit with the cell's own ports, and the table files it reads from its own folder.
 
     A chain's capacitances follow the direction of its input's last edge. A
     flip-flop's front and back follow the output edge that its side pins give, and
@@ -230,7 +244,7 @@ def export_model(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Pa
         if pin not in ports:
             raise ExportError(f"{cell.name}: port {pin} is not among the cell's ports {' '.join(ports)}")
     name = subcircuit_name(cell.name, arc.name, model.corner)
-    writer = Writer(name, table_folder)
+    writer = Writer(name, ports)
     if isinstance(model, ClockedModel):
         clocked_body(writer, model, arc, thresholds)
     elif isinstance(model, CsmModel):
@@ -435,7 +449,7 @@ def chain_receiver(writer: Writer, model: CsmModel, pin: str) -> None:
         writer.capacitance(element)
 
 
-def export_receiver(model, cell: Cell, arc: Arc, ports: list[str], table_folder: Path) -> Exported:
+def export_receiver(model, cell: Cell, arc: Arc, ports: list[str]) -> Exported:
     """A subcircuit with the cell's own ports that holds only the first stage of the arc that starts at its input pin.
 
     It loads a wire's far end as the receiver of zarc's solver does. A flip-flop's
@@ -445,7 +459,7 @@ def export_receiver(model, cell: Cell, arc: Arc, ports: list[str], table_folder:
         if pin not in ports:
             raise ExportError(f"{cell.name}: port {pin} is not among the cell's ports {' '.join(ports)}")
     name = receiver_name(cell.name, arc.related_pin, model.corner)
-    writer = Writer(name, table_folder)
+    writer = Writer(name, ports)
     if isinstance(model, ClockedModel):
         clocked_front(writer, model, arc)
     elif isinstance(model, CsmModel):

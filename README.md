@@ -28,7 +28,7 @@ Data moves in one direction.
 
 1. `kit.py` finds the kit's netlist, device models and Liberty file for a corner. It reads the nine measurement thresholds from the header of the kit's Liberty file, and the table index and `max_capacitance` of each arc.
 2. Deck templates in `src/zarc/decks/` are filled in and handed to the runner.
-3. The runner (`runner.py`) runs each deck in batch mode in its own folder, one single-threaded ngspice at a time per worker. It hashes the expanded deck with every file the deck reads and the ngspice version, and keeps results in `build/cache/`. A failed run raises an error that names the deck and its log, and is never cached.
+3. The runner (`runner.py`) runs each deck in batch mode in its own folder, one single-threaded ngspice at a time per worker. It hashes the expanded deck with every file the deck reads and the ngspice version, and keeps results in `build/cache/`. A failed run raises an error that names the deck and its log, and is never cached. Where an included subcircuit names its table files without a folder, the runner sets `NGSPICE_INPUT_DIR` to that subcircuit's folder for the run, so ngspice reads the tables that the hash took.
    Each deck reads the kit's device models as the lines of the corner's section of `sky130.lib.spice`, every included file named by its absolute path, and not through a `.lib` line. ngspice 45 reads the files of every section of a `.lib` file before it takes the one named. On dlclkp_1's fitting deck at tt that load took 10.0 s of the run's 10.4 s, against 0.77 s for the section's own lines, with every sample of the nine transients the same. `tests/test_kit.py` runs an inverter both ways and compares every sample. signoff's model header reads the section the same way.
 4. `raw.py` reads ngspice's binary raw files. `measure.py` finds crossings, delays, slews and charges on the waveforms.
 5. The Liberty characteriser (`liberty/`) simulates the kit's index, checks the centre of every table cell and refines the index where bilinear interpolation misses ngspice by more than 2.5% or 1 ps.
@@ -437,10 +437,21 @@ make export
 It writes `build/export/tt/zarc_CELL__ARC__tt.sp` for each arc, and `build/export/tt/zarc_CELL__PIN_receiver__tt.sp` for each input pin that starts a modelled arc, with the table files beside them. Each subcircuit has the cell's own ports, so it drops into a deck in place of the cell. Its parts follow the model.
 
 - Each stage's current I(vin, vout) is an XSPICE `table2D` source that reads its table file. table2D interpolates bilinearly, as zarc does, but holds its last output where an input leaves the table, so each axis gains a point 1.8 V out on both sides, extended linearly as zarc's own lookup extends its edge cells. A table file is named by a hash of its contents, so a changed table changes every deck that reads it.
+- Each node that a table source drives inside the subcircuit leaks to VGND through 1 Gohm. table2D returns the bilinear value but takes its slopes from an essentially non-oscillatory fit of the table, and the slope in the node's own voltage can vanish at points that the operating-point iteration visits. The leak keeps a DC path there, and draws under 2 nA at each corner's supply.
 - Each capacitance is a B source of current C(v) dv/dt, with C piecewise linear at the model's breakpoints. ngspice integrates dv/dt itself, as the current of a copy of the voltage into a 1 fF capacitor, because `ddt()` in a B source held the solver at steps of 1e-24 s.
 - A chain takes the capacitances of the input edge in progress. A node of the subcircuit follows the direction of the input's last edge, and holds it between edges.
 - A flip-flop's side pin D picks the output edge, as its level picks the stored values of the cell. Its CLK stage drives the middle, a step between the stored levels that is triggered where the CLK stage's output crosses its input threshold and held after the clock edge. Once the output edge's delay has passed, the middle rises along that edge's first-order lag. The subcircuit reads the delay and the lag from the middle table at the slew of the CLK stage's output, which it times itself between the library's slew thresholds, so it takes no parameter. A delay can end before the CLK stage's output has passed its last slew threshold. Until then, the slew is the larger of the span so far and the early part of the edge, from its first slew threshold to the trigger, scaled to the whole span. Past the table's slowest slew the delay and lag extend its last interval, where zarc's solver stops with an error.
 - A receiver subcircuit holds only the first stage of the arc that starts at its pin, with its table, its pin and Miller capacitances and the capacitance of its output node. The Miller coupling of the stage after it counts to ground, as in zarc's solver. It loads the far end of a wire as the receiving cell does in zarc's own stage solves. A flip-flop's CLK receiver takes the capacitances of the side state that its D pin gives.
+
+A subcircuit names its table files without a folder, so the folder's files keep working wherever you copy them together. ngspice looks for a table file in the folder of the deck it runs, then in the folder that the environment variable `NGSPICE_INPUT_DIR` names, then in its working folder. A deck beside the subcircuits finds its tables as it is. For a deck in another folder, include the subcircuits by their path and set `NGSPICE_INPUT_DIR` to their folder:
+
+```
+NGSPICE_INPUT_DIR=build/export/tt ngspice -b my_ring.sp
+```
+
+One run reads table files from one folder only, so keep the subcircuits that a deck includes together.
+
+A test closes ring7_met3 at ss with every stage replaced by its subcircuit and starts it as the transistor ring starts, from `.ic` on stage 0's input alone. Each internal node's leak gives the ring its operating point, and the test holds its period within 10% of the transistor ring's. In its run on the change that named the tables without a folder, the exported ring oscillated at 12.3036 ns and the transistor ring at 12.4259 ns.
 
 The playback bench runs every stage case with no transistor in it:
 
