@@ -160,12 +160,7 @@ class Writer:
         self.count = 0
 
     def table(self, table, input_node: str, output_node: str, what: str) -> None:
-        """A table2D source of a stage's current into its output node, with a leak to VGND where that node is internal.
-
-        The table file is named without a folder, so ngspice looks for it in the
-        folder of the deck it runs, then in NGSPICE_INPUT_DIR, then in its working
-        folder.
-        """
+        """A table2D source of a stage's current into its output node, which names its table file without a folder, with a leak to VGND where that node is internal."""
         text = table_text(table, what)
         file = table_name(text)
         self.tables[file] = text
